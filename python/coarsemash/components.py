@@ -1,0 +1,172 @@
+# Device values from the cell netlist
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from dataclasses import replace
+from pathlib import Path
+
+MEASURE_VOLTAGE = 0.1
+MEASURE_FREQUENCY = 1e6
+KIT = "ihp-sg13g2"
+MODELS = {"rppd": "resistor", "cap_cmim": "capacitor"}
+
+SIDES = ("P", "N")
+FILTER = {
+    "r_direct": ["RINP", "RINN"],
+    "r_cross": ["RXP", "RXN"],
+    "r_ff1": ["RF1P", "RF1N"],
+    "r_ff2": ["RF2P", "RF2N"],
+    "r_lf": ["RLP", "RLN"],
+}
+FILTER_SWITCHED = {
+    "c_cross": (["CAP", "CAN"], ["CAP2", "CAN2"]),
+    "c_int": (["CIP", "CIN"], ["CIP2", "CIN2"]),
+    "c_ff": (["CFP", "CFN"], ["CFP2", "CFN2"]),
+}
+TRIM = [[f"RT{bit}{side}" for side in SIDES] for bit in range(3)]
+DAC2_RESISTORS = [f"RD{unit}{side}" for unit in range(3) for side in SIDES]
+DAC2_CAPACITORS = [f"CD{unit}{side}" for unit in range(3) for side in SIDES]
+DAC2_SECOND = [f"CD{unit}{side}B" for unit in range(3) for side in SIDES]
+CDAC3_UNITS = [f"C{unit}{side}" for unit in range(7) for side in SIDES]
+CDAC3_SECOND = [f"C{unit}{side}B" for unit in range(7) for side in SIDES]
+C2 = (["C2P", "C2N"], ["C2P2", "C2N2"])
+
+
+def read_devices(netlist_path):
+    """rppd and cap_cmim instances of every .subckt, keyed by (cell, name)."""
+    text = Path(netlist_path).read_text()
+
+    # join continuation lines and drop comments
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+
+    devices = {}
+    cell = None
+    for line in lines:
+        tokens = line.split()
+        keyword = tokens[0].lower()
+        if keyword == ".subckt":
+            cell = tokens[1].lower()
+        elif keyword == ".ends":
+            cell = None
+        elif cell and keyword.startswith("x"):
+            positional = [t for t in tokens[1:] if "=" not in t]
+            model = positional[-1].lower()
+            if model not in MODELS:
+                continue
+            parameters = dict(re.findall(r"(\w+)\s*=\s*(\S+)", line[len(tokens[0]):]))
+            name = tokens[0][1:].upper()
+            devices[(cell, name)] = (model, positional[:-1], parameters)
+    return devices
+
+
+def _deck(devices, header_text):
+    lines = ["* device values at the corner", header_text.strip()]
+    for index, (key, (model, nodes, parameters)) in enumerate(devices.items()):
+        values = " ".join(f"{k}={v}" for k, v in parameters.items())
+        if model == "rppd":
+            lines.append(f"vm{index} n{index} 0 dc {MEASURE_VOLTAGE}")
+            lines.append(f"xd{index} n{index} 0 0 rppd {values}")
+        else:
+            lines.append(f"vm{index} n{index} 0 dc 0 ac 1")
+            lines.append(f"xd{index} n{index} 0 cap_cmim {values}")
+    lines += [".control", "set num_threads=1", "op"]
+    lines += [f"print i(vm{i})" for i, (_, (m, _, _)) in enumerate(devices.items()) if m == "rppd"]
+    lines.append(f"ac lin 1 {MEASURE_FREQUENCY} {MEASURE_FREQUENCY}")
+    lines += [f"print i(vm{i})" for i, (_, (m, _, _)) in enumerate(devices.items()) if m != "rppd"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def measure_devices(devices, header_path, workdir=None):
+    """Resistance or capacitance of every device, each instantiated alone."""
+    header_text = Path(header_path).read_text()
+    folder = Path(workdir) if workdir else Path(tempfile.mkdtemp(prefix="coarsemash_devices_"))
+    folder.mkdir(parents=True, exist_ok=True)
+    environment = dict(os.environ)
+    environment.setdefault("PDK_ROOT", "/opt/pdk")
+    environment["PDK"] = KIT
+
+    # load the kit's OSDI models through its start-up file
+    startup = Path(environment["PDK_ROOT"]) / environment["PDK"] / "libs.tech/ngspice/.spiceinit"
+    if not (folder / ".spiceinit").exists():
+        if not startup.exists():
+            raise FileNotFoundError(f"no ngspice start-up file at {startup}")
+        shutil.copy(startup, folder / ".spiceinit")
+
+    deck = folder / "devices.cir"
+    deck.write_text(_deck(devices, header_text))
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                         capture_output=True, text=True, check=False)
+    (folder / "devices.log").write_text(run.stdout + run.stderr)
+
+    # read one current per device
+    currents = {}
+    for match in re.finditer(r"^i\(vm(\d+)\)\s*=\s*(\S+)", run.stdout, re.MULTILINE):
+        currents[int(match.group(1))] = [float(x) for x in match.group(2).split(",")]
+    values = {}
+    for index, (key, (model, _, _)) in enumerate(devices.items()):
+        if index not in currents:
+            raise RuntimeError(f"ngspice gave no current for {key[1]} (see {folder}/devices.log)")
+        current = currents[index]
+        if model == "rppd":
+            value = MEASURE_VOLTAGE / abs(current[0])
+        else:
+            value = abs(current[1]) / (2 * math.pi * MEASURE_FREQUENCY)
+        if not math.isfinite(value) or value <= 0:
+            raise RuntimeError(f"no valid value for {key[1]}")
+        values[key] = value
+    return values
+
+
+def _mean(values, cell, names):
+    missing = [name for name in names if (cell, name) not in values]
+    if missing:
+        raise KeyError(f"cell {cell} lacks {', '.join(missing)}")
+    return sum(values[(cell, name)] for name in names) / len(names)
+
+
+def parameters_from_netlist(cls, netlist_path, header_path, mode, vdd, trim_code=4,
+                            workdir=None, **overrides):
+    wanted = {"s1_filter", "dac2", "cdac3", "gm2"}
+    devices = {key: device for key, device in read_devices(netlist_path).items()
+               if key[0] in wanted}
+    if not devices:
+        raise ValueError(f"{netlist_path} holds no rppd or cap_cmim of the loop cells")
+    values = measure_devices(devices, header_path, workdir)
+
+    # stage-1 filter
+    measured = {field: _mean(values, "s1_filter", names) for field, names in FILTER.items()}
+    for field, (first, second) in FILTER_SWITCHED.items():
+        measured[field] = _mean(values, "s1_filter", first)
+        if mode == 1:
+            measured[field] += _mean(values, "s1_filter", second)
+    measured["r_trim"] = tuple(_mean(values, "s1_filter", names) for names in TRIM)
+
+    # DAC2, whose second CDAC2 halves load VS at a fixed level in mode 0
+    measured["r_dac2_unit"] = _mean(values, "dac2", DAC2_RESISTORS)
+    second = _mean(values, "dac2", DAC2_SECOND)
+    measured["c_dac2_unit"] = _mean(values, "dac2", DAC2_CAPACITORS) + (second if mode == 1 else 0.0)
+    measured["c_dac2_idle"] = 3 * second if mode == 0 else 0.0
+
+    # CDAC3 and C2
+    second = _mean(values, "cdac3", CDAC3_SECOND)
+    measured["c_dac3_unit"] = _mean(values, "cdac3", CDAC3_UNITS) + (second if mode == 1 else 0.0)
+    measured["c_dac3_idle"] = 7 * second if mode == 0 else 0.0
+    measured["c2"] = _mean(values, "gm2", C2[0]) + (_mean(values, "gm2", C2[1]) if mode == 1 else 0.0)
+
+    base = cls.nominal(mode, vdd)
+    measured.update(trim_code=trim_code, devices={name: v for (_, name), v in values.items()})
+    measured.update(overrides)
+    return replace(base, **measured)

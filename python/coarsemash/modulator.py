@@ -1,0 +1,235 @@
+# Two-stage loop model
+
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.linalg import expm
+
+from .parameters import LoopParameters
+
+# state order, all differential
+CROSS, V1, FF, VS, V2, SINE, COSINE = range(7)
+LOOP_STATES = 5
+
+
+@dataclass
+class Record:
+    """Decisions and node voltages at the sampling edges nT."""
+
+    params: LoopParameters
+    amplitude: float
+    frequency: float
+    c1: np.ndarray
+    c2: np.ndarray
+    v1: np.ndarray
+    vs: np.ndarray
+    v2: np.ndarray
+    u: np.ndarray
+
+    @property
+    def d1(self):
+        return 2 * self.c1 - 3
+
+    @property
+    def d2(self):
+        return 2 * self.c2 - 7
+
+    @property
+    def y1(self):
+        return self.d1 / 3.0
+
+    @property
+    def y2(self):
+        return self.d2 / 7.0
+
+    @property
+    def e1(self):
+        """Stage-1 quantization error at VS, in volts."""
+        return self.vs - self.params.flash1_step * self.y1
+
+
+def state_matrices(p, omega=0.0):
+    """Continuous-time A and B for the state order above; B takes the DAC drive."""
+    a = np.zeros((7, 7))
+    b = np.zeros((7, 3))
+    tau_cross = p.r_cross * p.c_cross
+    r1, r2 = p.r_ff1, p.r_ff2_total
+    c_s, c_v2 = p.c_vs_node, p.c_v2_node
+
+    # cross branch capacitor, driven from the opposite input
+    a[CROSS, CROSS] = -1.0 / tau_cross
+    a[CROSS, SINE] = -1.0 / tau_cross
+
+    # integrator on the input current and DAC1
+    a[V1, SINE] = (1.0 / p.r_direct - 1.0 / p.r_cross) / p.c_int
+    a[V1, CROSS] = -1.0 / (p.r_cross * p.c_int)
+    b[V1, 0] = 1.0 / p.c_int
+
+    # T-network middle node
+    a[FF, SINE] = 1.0 / (r1 * p.c_ff)
+    a[FF, FF] = -(1.0 / r1 + 1.0 / r2) / p.c_ff
+    a[FF, VS] = 1.0 / (r2 * p.c_ff)
+
+    # quantizer input node with RDAC2
+    a[VS, V1] = 1.0 / (p.r_lf * c_s)
+    a[VS, FF] = 1.0 / (r2 * c_s)
+    a[VS, VS] = -(1.0 / p.r_lf + 1.0 / r2 + 3.0 / p.r_dac2_unit) / c_s
+    b[VS, 1] = 1.0 / c_s
+
+    # Gm-C integrator with DAC3
+    a[V2, V1] = p.gm2 / c_v2
+    b[V2, 2] = 1.0 / c_v2
+
+    # input oscillator
+    a[SINE, COSINE] = omega
+    a[COSINE, SINE] = -omega
+    return a, b
+
+
+def discretize(a, b, duration):
+    """Transition matrix and input matrix for a constant input over duration."""
+    n, m = b.shape
+    block = np.zeros((n + m, n + m))
+    block[:n, :n] = a
+    block[:n, n:] = b
+    exponential = expm(block * duration)
+    return exponential[:n, :n], exponential[:n, n:]
+
+
+class Modulator:
+    def __init__(self, params):
+        if not 0.0 <= params.t_latch < params.period / 2:
+            raise ValueError("t_latch must lie in [0, T/2)")
+        self.params = params
+        self.first = params.period / 2 + params.t_latch
+        self.second = params.period / 2 - params.t_latch
+        self._cache = {}
+
+        # DAC drive and charge kick of every code
+        p = params
+        self.drive = np.zeros((4, 8, 3))
+        for c1 in range(4):
+            for c2 in range(8):
+                self.drive[c1, c2] = (p.i_unit1 * (3 - 2 * c1),
+                                      p.vdd * (3 - 2 * c1) / p.r_dac2_unit,
+                                      -p.i_unit3 * (2 * c2 - 7))
+        self.kick1 = p.c_dac2_unit * p.vdd / p.c_vs_node * (3 - 2 * np.arange(4))
+        self.kick2 = p.c_dac3_unit * p.vdd / p.c_v2_node * (7 - 2 * np.arange(8))
+        self.thresholds1 = np.array(p.thresholds1)
+        self.thresholds2 = np.array(p.thresholds2)
+
+    def transitions(self, frequency):
+        key = float(frequency)
+        if key not in self._cache:
+            a, b = state_matrices(self.params, 2 * np.pi * frequency)
+            phi_a, gamma_a = discretize(a, b, self.first)
+            phi_b, gamma_b = discretize(a, b, self.second)
+            self._cache[key] = (phi_a, gamma_a @ self.drive[..., None],
+                                phi_b, gamma_b @ self.drive[..., None])
+        return self._cache[key]
+
+    def simulate(self, amplitude, frequency, cycles, warmup=32, phase=0.0,
+                 initial_codes=(2, 4)):
+        """Run the loops for warmup + cycles periods and keep the last cycles samples."""
+        if cycles < 1 or warmup < 0:
+            raise ValueError("cycles must be positive and warmup not negative")
+        p = self.params
+        phi_a, input_a, phi_b, input_b = self.transitions(frequency)
+        input_a = input_a[..., 0]
+        input_b = input_b[..., 0]
+        omega = 2 * np.pi * frequency
+
+        # start the tone so that its phase is exact at the first kept sample
+        start = phase - omega * warmup * p.period
+        state = np.zeros(7)
+        state[SINE] = amplitude * np.sin(start)
+        state[COSINE] = amplitude * np.cos(start)
+
+        total = warmup + cycles
+        samples = np.zeros((total, 4))
+        codes = np.zeros((total, 2), dtype=int)
+        c1_old, c2_old = initial_codes
+        thresholds1, thresholds2 = self.thresholds1, self.thresholds2
+        kick1, kick2 = self.kick1, self.kick2
+
+        for n in range(total):
+            # sample both flashes
+            c1 = int(np.count_nonzero(state[VS] > thresholds1))
+            c2 = int(np.count_nonzero(state[V2] > thresholds2))
+            samples[n] = state[V1], state[VS], state[V2], state[SINE]
+            codes[n] = c1, c2
+
+            # hold the old decisions until the DAC edge
+            state = phi_a @ state + input_a[c1_old, c2_old]
+
+            # DAC edge with charge sharing through CDAC2 and CDAC3
+            state[VS] += kick1[c1] - kick1[c1_old]
+            state[V2] += kick2[c2] - kick2[c2_old]
+            state = phi_b @ state + input_b[c1, c2]
+            c1_old, c2_old = c1, c2
+
+        kept = slice(warmup, total)
+        return Record(params=p, amplitude=amplitude, frequency=frequency,
+                      c1=codes[kept, 0], c2=codes[kept, 1],
+                      v1=samples[kept, 0], vs=samples[kept, 1],
+                      v2=samples[kept, 2], u=samples[kept, 3])
+
+
+def sampled_loop(params):
+    """Sampled-data loop from y1 and y2 to the loop states.
+
+    Returns phi, p and r with z[n+1] = phi z[n] + p y[n-1] + r y[n], for
+    y = (y1, y2) in units of full scale.
+    """
+    model = Modulator(params)
+    a, b = state_matrices(params)
+    a, b = a[:LOOP_STATES, :LOOP_STATES], b[:LOOP_STATES]
+    phi_a, gamma_a = discretize(a, b, model.first)
+    phi_b, gamma_b = discretize(a, b, model.second)
+
+    # drive and kick per unit of y1 and of y2
+    pr = params
+    drive = np.array([[-3 * pr.i_unit1, -3 * pr.vdd / pr.r_dac2_unit, 0.0],
+                      [0.0, 0.0, -7 * pr.i_unit3]]).T
+    kick = np.zeros((LOOP_STATES, 2))
+    kick[VS, 0] = -3 * pr.c_dac2_unit * pr.vdd / pr.c_vs_node
+    kick[V2, 1] = -7 * pr.c_dac3_unit * pr.vdd / pr.c_v2_node
+
+    phi = phi_b @ phi_a
+    p = phi_b @ (gamma_a @ drive - kick)
+    r = phi_b @ kick + gamma_b @ drive
+    return phi, p, r
+
+
+def loop_response(params, frequencies):
+    """Transfer from y1 and y2 to every loop state at z = exp(j 2 pi f T)."""
+    phi, p, r = sampled_loop(params)
+    identity = np.eye(LOOP_STATES)
+    result = []
+    for f in np.atleast_1d(frequencies):
+        z = np.exp(2j * np.pi * f * params.period)
+        result.append(np.linalg.solve(z * identity - phi, p / z + r))
+    return np.array(result)
+
+
+def noise_transfer(params, frequencies):
+    """NTF of stage 1 and stage 2 with each flash as unity gain plus error."""
+    response = loop_response(params, frequencies)
+    ntf1 = 1.0 / (1.0 - response[:, VS, 0] / params.flash1_step)
+    ntf2 = 1.0 / (1.0 - response[:, V2, 1] / params.flash2_step)
+    return ntf1, ntf2
+
+
+def input_suppression_linear(params, frequency):
+    """Input over V1 tone in dB, flash 1 as unity gain and its error left out."""
+    a, _ = state_matrices(params)
+    omega = 2 * np.pi * frequency
+    a_loop = a[:LOOP_STATES, :LOOP_STATES]
+    b_input = a[:LOOP_STATES, SINE]
+    open_loop = np.linalg.solve(1j * omega * np.eye(LOOP_STATES) - a_loop, b_input)
+
+    response = loop_response(params, frequency)[0]
+    gain1 = response[VS, 0] / params.flash1_step
+    y1 = open_loop[VS] / params.flash1_step / (1.0 - gain1)
+    v1 = open_loop[V1] + response[V1, 0] * y1
+    return -20 * np.log10(abs(v1))

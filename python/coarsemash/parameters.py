@@ -1,0 +1,157 @@
+# Loop parameters
+
+from dataclasses import dataclass, field, replace
+
+PERIODS = {0: 10e-9, 1: 20e-9}
+FULL_SCALE_RATIO = 2.0 / 3.0
+OSR = 10
+TRIM_NOMINAL = 4
+
+
+@dataclass(frozen=True)
+class LoopParameters:
+    """Per-side component values of both loops at one corner and mode."""
+
+    mode: int = 0
+    vdd: float = 1.2
+    period: float = 10e-9
+    t_latch: float = 0.15e-9
+
+    # input all-pass branch
+    r_direct: float = 20e3
+    r_cross: float = 10e3
+    c_cross: float = 0.5e-12
+
+    # stage-1 integrator and DAC1
+    i_unit1: float = 1.2 / 90e3
+    c_int: float = 0.5e-12
+
+    # VS node
+    r_lf: float = 20e3
+    r_ff1: float = 0.2 * 13.333e3
+    r_ff2: float = 11.852e3
+    r_trim: tuple = (426.7e3, 213.3e3, 106.7e3)
+    trim_code: int = TRIM_NOMINAL
+    c_ff: float = 0.78e-12
+    r_dac2_unit: float = 180e3
+    c_dac2_unit: float = 20e-15
+    c_dac2_idle: float = 60e-15
+    c_vs: float = 60e-15
+
+    # stage 2
+    gm2: float = 100e-6
+    i_unit3: float = 40e-6 / 7
+    c2: float = 1.0e-12 - 14 * 24e-15 - 50e-15
+    c_dac3_unit: float = 24e-15
+    c_dac3_idle: float = 7 * 24e-15
+    c_v2: float = 50e-15
+
+    # flash thresholds (differential, volts)
+    th1: float = 0.1567 * 1.2
+    th2: float = 2 * 0.0476 * 1.2
+    offsets1: tuple = (0.0, 0.0, 0.0)
+    offsets2: tuple = (0.0,) * 7
+
+    # measured device values by instance name
+    devices: dict = field(default_factory=dict, compare=False, repr=False)
+
+    @classmethod
+    def nominal(cls, mode=0, vdd=1.2, **overrides):
+        """Values at tt for the given mode and supply."""
+        scale = 2.0 if mode == 1 else 1.0
+        r_ff = 13.333e3
+
+        # Each trim code adds one conductance step that lowers (1 - k) R_FF by
+        # 2 % of R_FF at code 4.
+        trim_step = 0.02 * r_ff / (0.8 * r_ff) ** 2
+        c_dac3_unit = 24e-15 * scale
+        c_dac3_idle = 7 * c_dac3_unit if mode == 0 else 0.0
+        c_v2 = overrides.get("c_v2", 50e-15)
+
+        # C_FF best for input suppression at 2 MHz (1 MHz in mode 1). VS keeps
+        # c_vs and the idle CDAC2 halves in both modes, so mode 1 needs more
+        # than twice the mode-0 value.
+        c_ff = {0: 0.78e-12, 1: 2.18e-12}[mode]
+
+        # C2 is what is left of the V2 node total of 1 pF (2 pF) once CDAC3
+        # and the comparator load are counted, so DAC3 moves V2 by one flash
+        # full scale per period.
+        c2 = 1.0e-12 * scale - 7 * c_dac3_unit - c_dac3_idle - c_v2
+        values = dict(
+            mode=mode,
+            vdd=vdd,
+            period=PERIODS[mode],
+            c_cross=0.5e-12 * scale,
+            c_int=0.5e-12 * scale,
+            i_unit1=vdd / 90e3,
+            r_ff1=0.2 * r_ff,
+            r_ff2=1 / (1 / (0.8 * r_ff) - 4 * trim_step),
+            r_trim=(1 / trim_step, 1 / (2 * trim_step), 1 / (4 * trim_step)),
+            c_ff=c_ff,
+            c_dac2_unit=20e-15 * scale,
+            c_dac2_idle=3 * 20e-15 if mode == 0 else 0.0,
+            c2=c2,
+            c_dac3_unit=c_dac3_unit,
+            c_dac3_idle=c_dac3_idle,
+            th1=0.1567 * vdd,
+            th2=2 * 0.0476 * vdd,
+        )
+        values.update(overrides)
+        return cls(**values)
+
+    @classmethod
+    def from_netlist(cls, netlist_path, header_path, mode, vdd, trim_code=TRIM_NOMINAL,
+                     workdir=None, **overrides):
+        """Values of the cells' rppd and cap_cmim devices measured at the corner."""
+        from .components import parameters_from_netlist
+        return parameters_from_netlist(cls, netlist_path, header_path, mode, vdd,
+                                       trim_code=trim_code, workdir=workdir, **overrides)
+
+    def with_values(self, **changes):
+        return replace(self, **changes)
+
+    @property
+    def r_ff2_total(self):
+        # trim branches whose TRIM bit is 1 sit in parallel with R_FF2
+        conductance = 1 / self.r_ff2
+        conductance += sum(1 / r for bit, r in enumerate(self.r_trim) if (self.trim_code >> bit) & 1)
+        return 1 / conductance
+
+    @property
+    def r_ff(self):
+        return self.r_ff1 + self.r_ff2_total
+
+    @property
+    def k_ff(self):
+        return self.r_ff1 / self.r_ff
+
+    @property
+    def full_scale(self):
+        """Differential peak input at 0 dBFS."""
+        return FULL_SCALE_RATIO * self.vdd
+
+    @property
+    def c_vs_node(self):
+        return self.c_vs + 3 * self.c_dac2_unit + self.c_dac2_idle
+
+    @property
+    def c_v2_node(self):
+        return self.c2 + 7 * self.c_dac3_unit + self.c_dac3_idle + self.c_v2
+
+    @property
+    def thresholds1(self):
+        return tuple(k * self.th1 + offset for k, offset in zip((-1, 0, 1), self.offsets1))
+
+    @property
+    def thresholds2(self):
+        return tuple(k * self.th2 + offset for k, offset in zip(range(-3, 4), self.offsets2))
+
+    @property
+    def flash1_step(self):
+        """VS change per unit of y1 = (2 c1 - 3) / 3."""
+        return 1.5 * self.th1
+
+    @property
+    def flash2_step(self):
+        """V2 change per unit of y2 = (2 c2 - 7) / 7."""
+        return 3.5 * self.th2

@@ -1,0 +1,102 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {DAC1: current-steering main DAC into VG with common-mode sinks} -600 -760 0 0 0.4 0.4 {}
+C {iopin.sym} -600 -680 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -600 -640 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -600 -600 0 0 {name=p3 lab=VGP}
+C {iopin.sym} -600 -560 0 0 {name=p4 lab=VGN}
+C {iopin.sym} -600 -520 0 0 {name=p5 lab=D0}
+C {iopin.sym} -600 -480 0 0 {name=p6 lab=D1}
+C {iopin.sym} -600 -440 0 0 {name=p7 lab=D2}
+C {iopin.sym} -600 -400 0 0 {name=p8 lab=DB0}
+C {iopin.sym} -600 -360 0 0 {name=p9 lab=DB1}
+C {iopin.sym} -600 -320 0 0 {name=p10 lab=DB2}
+C {iopin.sym} -600 -280 0 0 {name=p11 lab=IREF}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MREF l=7.5u w=30u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 0 0 0 {name=lMREFg lab=IREF}
+C {lab_pin.sym} 20 30 0 0 {name=lMREFd lab=IREF}
+C {lab_pin.sym} 20 -30 0 0 {name=lMREFs lab=VDD}
+C {lab_pin.sym} 20 0 0 0 {name=lMREFb lab=VDD}
+T {reference diode for the 1/R current, same size as a unit} 40 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MU0 l=7.5u w=30u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 0 0 0 {name=lMU0g lab=IREF}
+C {lab_pin.sym} 420 30 0 0 {name=lMU0d lab=NU0}
+C {lab_pin.sym} 420 -30 0 0 {name=lMU0s lab=VDD}
+C {lab_pin.sym} 420 0 0 0 {name=lMU0b lab=VDD}
+T {unit 13.3 uA, 225 um2 for 0.1 % sigma at 0.3 V overdrive} 440 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=MSP0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 300 0 0 {name=lMSP0g lab=D0}
+C {lab_pin.sym} 420 330 0 0 {name=lMSP0d lab=VGP}
+C {lab_pin.sym} 420 270 0 0 {name=lMSP0s lab=NU0}
+C {lab_pin.sym} 420 300 0 0 {name=lMSP0b lab=VDD}
+T {steers to VGP when the bit is 0} 440 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 300 0 0 {name=MSN0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 300 0 0 {name=lMSN0g lab=DB0}
+C {lab_pin.sym} 720 330 0 0 {name=lMSN0d lab=VGN}
+C {lab_pin.sym} 720 270 0 0 {name=lMSN0s lab=NU0}
+C {lab_pin.sym} 720 300 0 0 {name=lMSN0b lab=VDD}
+T {steers to VGN when the bit is 1} 740 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MU1 l=7.5u w=30u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 0 0 0 {name=lMU1g lab=IREF}
+C {lab_pin.sym} 1020 30 0 0 {name=lMU1d lab=NU1}
+C {lab_pin.sym} 1020 -30 0 0 {name=lMU1s lab=VDD}
+C {lab_pin.sym} 1020 0 0 0 {name=lMU1b lab=VDD}
+T {unit 13.3 uA, 225 um2 for 0.1 % sigma at 0.3 V overdrive} 1040 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 300 0 0 {name=MSP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 300 0 0 {name=lMSP1g lab=D1}
+C {lab_pin.sym} 1020 330 0 0 {name=lMSP1d lab=VGP}
+C {lab_pin.sym} 1020 270 0 0 {name=lMSP1s lab=NU1}
+C {lab_pin.sym} 1020 300 0 0 {name=lMSP1b lab=VDD}
+T {steers to VGP when the bit is 0} 1040 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 300 0 0 {name=MSN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 300 0 0 {name=lMSN1g lab=DB1}
+C {lab_pin.sym} 1320 330 0 0 {name=lMSN1d lab=VGN}
+C {lab_pin.sym} 1320 270 0 0 {name=lMSN1s lab=NU1}
+C {lab_pin.sym} 1320 300 0 0 {name=lMSN1b lab=VDD}
+T {steers to VGN when the bit is 1} 1340 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MU2 l=7.5u w=30u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 0 0 0 {name=lMU2g lab=IREF}
+C {lab_pin.sym} 1620 30 0 0 {name=lMU2d lab=NU2}
+C {lab_pin.sym} 1620 -30 0 0 {name=lMU2s lab=VDD}
+C {lab_pin.sym} 1620 0 0 0 {name=lMU2b lab=VDD}
+T {unit 13.3 uA, 225 um2 for 0.1 % sigma at 0.3 V overdrive} 1640 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 300 0 0 {name=MSP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 300 0 0 {name=lMSP2g lab=D2}
+C {lab_pin.sym} 1620 330 0 0 {name=lMSP2d lab=VGP}
+C {lab_pin.sym} 1620 270 0 0 {name=lMSP2s lab=NU2}
+C {lab_pin.sym} 1620 300 0 0 {name=lMSP2b lab=VDD}
+T {steers to VGP when the bit is 0} 1640 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 300 0 0 {name=MSN2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1880 300 0 0 {name=lMSN2g lab=DB2}
+C {lab_pin.sym} 1920 330 0 0 {name=lMSN2d lab=VGN}
+C {lab_pin.sym} 1920 270 0 0 {name=lMSN2s lab=NU2}
+C {lab_pin.sym} 1920 300 0 0 {name=lMSN2b lab=VDD}
+T {steers to VGN when the bit is 1} 1940 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MR2 l=7.5u w=30u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 600 0 0 {name=lMR2g lab=IREF}
+C {lab_pin.sym} 20 630 0 0 {name=lMR2d lab=NBD}
+C {lab_pin.sym} 20 570 0 0 {name=lMR2s lab=VDD}
+C {lab_pin.sym} 20 600 0 0 {name=lMR2b lab=VDD}
+T {copy of the unit current for the sinks} 40 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MND l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 600 0 0 {name=lMNDg lab=NBD}
+C {lab_pin.sym} 420 570 0 0 {name=lMNDd lab=NBD}
+C {lab_pin.sym} 420 630 0 0 {name=lMNDs lab=VSS}
+C {lab_pin.sym} 420 600 0 0 {name=lMNDb lab=VSS}
+T {sink reference, 0.2 V overdrive} 440 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MKP l=4u w=19.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 600 0 0 {name=lMKPg lab=NBD}
+C {lab_pin.sym} 820 570 0 0 {name=lMKPd lab=VGP}
+C {lab_pin.sym} 820 630 0 0 {name=lMKPs lab=VSS}
+C {lab_pin.sym} 820 600 0 0 {name=lMKPb lab=VSS}
+T {2.4 units, 32 uA: 12 uA more than the units give, so VG sits near 0.3 VDD} 840 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MKN l=4u w=19.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 600 0 0 {name=lMKNg lab=NBD}
+C {lab_pin.sym} 1220 570 0 0 {name=lMKNd lab=VGN}
+C {lab_pin.sym} 1220 630 0 0 {name=lMKNs lab=VSS}
+C {lab_pin.sym} 1220 600 0 0 {name=lMKNb lab=VSS}
+T {matched to MKP} 1240 580 0 0 0.2 0.2 {}

@@ -1,0 +1,115 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -400 -320 0 0 {name=p3 lab=INP}
+C {iopin.sym} -400 -280 0 0 {name=p4 lab=INN}
+C {iopin.sym} -400 -240 0 0 {name=p5 lab=REFP}
+C {iopin.sym} -400 -200 0 0 {name=p6 lab=REFN}
+C {iopin.sym} -400 -160 0 0 {name=p7 lab=CK}
+C {iopin.sym} -400 -120 0 0 {name=p8 lab=IBIAS}
+C {iopin.sym} -400 -80 0 0 {name=p9 lab=Q}
+C {iopin.sym} -400 -40 0 0 {name=p10 lab=QB}
+T {Preamplifier subtracts the threshold, StrongARM evaluates while CK is high, X nodes precharge through MS3 and MS4} -400 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MT1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 0 {name=l1 lab=TA}
+C {lab_pin.sym} -20 400 0 0 {name=l2 lab=IBIAS}
+C {lab_pin.sym} 20 430 0 0 {name=l3 lab=VSS}
+C {lab_pin.sym} 20 400 0 0 {name=l4 lab=VSS}
+T {Same W/L as the bias diode, 1:1 mirror, 10 uA} 50 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MT2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 370 0 0 {name=l5 lab=TB}
+C {lab_pin.sym} 380 400 0 0 {name=l6 lab=IBIAS}
+C {lab_pin.sym} 420 430 0 0 {name=l7 lab=VSS}
+C {lab_pin.sym} 420 400 0 0 {name=l8 lab=VSS}
+T {Same W/L as the bias diode, 1:1 mirror, 10 uA} 450 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 250 0 0 {name=MA1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 220 0 0 {name=l9 lab=CN}
+C {lab_pin.sym} -120 250 0 0 {name=l10 lab=INP}
+C {lab_pin.sym} -80 280 0 0 {name=l11 lab=TA}
+C {lab_pin.sym} -80 250 0 0 {name=l12 lab=VSS}
+T {L=0.5u for lower Vth, near weak inversion at 0.59 V gate} -50 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 250 0 0 {name=MA2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 220 0 0 {name=l13 lab=CP}
+C {lab_pin.sym} 180 250 0 0 {name=l14 lab=REFP}
+C {lab_pin.sym} 220 280 0 0 {name=l15 lab=TA}
+C {lab_pin.sym} 220 250 0 0 {name=l16 lab=VSS}
+T {Matches MA1, compares INP with REFP} 250 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=MB1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 220 0 0 {name=l17 lab=CP}
+C {lab_pin.sym} 380 250 0 0 {name=l18 lab=INN}
+C {lab_pin.sym} 420 280 0 0 {name=l19 lab=TB}
+C {lab_pin.sym} 420 250 0 0 {name=l20 lab=VSS}
+T {Matches MA1, about 20 fF of gate per input} 450 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 250 0 0 {name=MB2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 220 0 0 {name=l21 lab=CN}
+C {lab_pin.sym} 680 250 0 0 {name=l22 lab=REFN}
+C {lab_pin.sym} 720 280 0 0 {name=l23 lab=TB}
+C {lab_pin.sym} 720 250 0 0 {name=l24 lab=VSS}
+T {Matches MA1, compares INN with REFN} 750 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 100 0 0 {name=RL1 w=0.5e-6 l=54e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 70 0 0 {name=l25 lab=VDD}
+C {lab_pin.sym} 100 130 0 0 {name=l26 lab=PN}
+T {About 30 kOhm, 0.3 V drop keeps the StrongARM pair on} 150 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 100 0 0 {name=RL2 w=0.5e-6 l=54e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 70 0 0 {name=l27 lab=VDD}
+C {lab_pin.sym} 500 130 0 0 {name=l28 lab=PP}
+T {Matches RL1} 550 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 450 0 0 {name=MS0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 420 0 0 {name=l29 lab=SX}
+C {lab_pin.sym} 1180 450 0 0 {name=l30 lab=CK}
+C {lab_pin.sym} 1220 480 0 0 {name=l31 lab=VSS}
+C {lab_pin.sym} 1220 450 0 0 {name=l32 lab=VSS}
+T {Clocked tail, minimum L for fast start} 1250 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 350 0 0 {name=MS1 l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 320 0 0 {name=l33 lab=XN}
+C {lab_pin.sym} 1080 350 0 0 {name=l34 lab=PP}
+C {lab_pin.sym} 1120 380 0 0 {name=l35 lab=SX}
+C {lab_pin.sym} 1120 350 0 0 {name=l36 lab=VSS}
+T {Input pair, offset divided by preamplifier gain} 1150 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 350 0 0 {name=MS2 l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 320 0 0 {name=l37 lab=XP}
+C {lab_pin.sym} 1380 350 0 0 {name=l38 lab=PN}
+C {lab_pin.sym} 1420 380 0 0 {name=l39 lab=SX}
+C {lab_pin.sym} 1420 350 0 0 {name=l40 lab=VSS}
+T {Matches MS1} 1450 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 200 0 0 {name=MS3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 170 0 0 {name=l41 lab=ON}
+C {lab_pin.sym} 1080 200 0 0 {name=l42 lab=OP}
+C {lab_pin.sym} 1120 230 0 0 {name=l43 lab=XN}
+C {lab_pin.sym} 1120 200 0 0 {name=l44 lab=VSS}
+T {Cross-coupled NMOS, minimum L for regeneration} 1150 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MS4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 170 0 0 {name=l45 lab=OP}
+C {lab_pin.sym} 1380 200 0 0 {name=l46 lab=ON}
+C {lab_pin.sym} 1420 230 0 0 {name=l47 lab=XP}
+C {lab_pin.sym} 1420 200 0 0 {name=l48 lab=VSS}
+T {Matches MS3} 1450 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 50 0 0 {name=MS5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 20 0 0 {name=l49 lab=VDD}
+C {lab_pin.sym} 1080 50 0 0 {name=l50 lab=OP}
+C {lab_pin.sym} 1120 80 0 0 {name=l51 lab=ON}
+C {lab_pin.sym} 1120 50 0 0 {name=l52 lab=VDD}
+T {Cross-coupled PMOS, minimum L} 1150 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 50 0 0 {name=MS6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 20 0 0 {name=l53 lab=VDD}
+C {lab_pin.sym} 1380 50 0 0 {name=l54 lab=ON}
+C {lab_pin.sym} 1420 80 0 0 {name=l55 lab=OP}
+C {lab_pin.sym} 1420 50 0 0 {name=l56 lab=VDD}
+T {Matches MS5} 1450 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -150 0 0 {name=MS7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 -180 0 0 {name=l57 lab=VDD}
+C {lab_pin.sym} 1080 -150 0 0 {name=l58 lab=CK}
+C {lab_pin.sym} 1120 -120 0 0 {name=l59 lab=ON}
+C {lab_pin.sym} 1120 -150 0 0 {name=l60 lab=VDD}
+T {Output reset, small to limit clock load} 1150 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -150 0 0 {name=MS8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 -180 0 0 {name=l61 lab=VDD}
+C {lab_pin.sym} 1380 -150 0 0 {name=l62 lab=CK}
+C {lab_pin.sym} 1420 -120 0 0 {name=l63 lab=OP}
+C {lab_pin.sym} 1420 -150 0 0 {name=l64 lab=VDD}
+T {Matches MS7} 1450 -190 0 0 0.2 0.2 {}
