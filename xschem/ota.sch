@@ -119,6 +119,14 @@ C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RS2 w=0.5e-6 l=120e-6 model=rppd body=VSS
 C {lab_pin.sym} 0 770 0 0 {name=l55 lab=OUTN}
 C {lab_pin.sym} 0 830 0 0 {name=l56 lab=VCMS}
 T {matched to RS1} 20 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 150 600 0 0 {name=CS1 model=cap_cmim w=6.3e-6 l=6.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 150 570 0 0 {name=l85 lab=OUTP}
+C {lab_pin.sym} 150 630 0 0 {name=l86 lab=VCMS}
+T {60 fF across RS1, a lead that lifts the common-mode phase margin} 170 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 150 800 0 0 {name=CS2 model=cap_cmim w=6.3e-6 l=6.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 150 770 0 0 {name=l87 lab=OUTN}
+C {lab_pin.sym} 150 830 0 0 {name=l88 lab=VCMS}
+T {matched to CS1} 170 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=M9 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 600 0 0 {name=l57 lab=VCMO}
 C {lab_pin.sym} 320 570 0 0 {name=l58 lab=CMP}

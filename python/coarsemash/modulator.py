@@ -222,6 +222,11 @@ def noise_transfer(params, frequencies):
 
 def input_suppression_linear(params, frequency):
     """Input over V1 tone in dB, flash 1 as unity gain and its error left out."""
+    return -20 * np.log10(abs(v1_input_transfer(params, frequency)))
+
+
+def v1_input_transfer(params, frequency):
+    """Complex V1 tone per unit input, both sampled at nT."""
     a, _ = state_matrices(params)
     omega = 2 * np.pi * frequency
     a_loop = a[:LOOP_STATES, :LOOP_STATES]
@@ -231,5 +236,4 @@ def input_suppression_linear(params, frequency):
     response = loop_response(params, frequency)[0]
     gain1 = response[VS, 0] / params.flash1_step
     y1 = open_loop[VS] / params.flash1_step / (1.0 - gain1)
-    v1 = open_loop[V1] + response[V1, 0] * y1
-    return -20 * np.log10(abs(v1))
+    return open_loop[V1] + response[V1, 0] * y1

@@ -1,0 +1,93 @@
+#!/usr/bin/env python3
+# Whole-modulator SNDR bench
+
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from coarsemash.measure import BENCH_RECORD, sndr_db  # noqa: E402
+from coarsemash.model_sndr import model_sndr  # noqa: E402
+from coarsemash.ncf import ncf_apply  # noqa: E402
+from coarsemash.parameters import PERIODS, LoopParameters  # noqa: E402
+from coarsemash import transistor  # noqa: E402
+
+WARMUP_CYCLES = 32
+SIGNAL_BIN = 5
+AMPLITUDE_DBFS = -6.0
+CALIBRATION_CYCLES = 16384
+
+
+def say(text):
+    print(text, flush=True)
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    mode = int(float(os.environ.get("SIGNOFF_MODE", "0")))
+    period = PERIODS[mode]
+    started = time.process_time()
+
+    # model at this corner, devices measured from the netlist
+    say(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, mode {mode}, {vdd} V")
+    params = LoopParameters.from_netlist(netlist, header, mode, vdd, workdir=folder / "devices")
+    model = model_sndr(params, AMPLITUDE_DBFS, BENCH_RECORD, calibration_cycles=CALIBRATION_CYCLES)
+    taps = model["coefficients"]
+    say(f"model: {model['sndr_db']:.1f} dB at {AMPLITUDE_DBFS} dBFS, taps {taps.tolist()}")
+
+    # transistor run, 32 + 256 cycles
+    cycles = WARMUP_CYCLES + BENCH_RECORD
+    frequency = SIGNAL_BIN / (BENCH_RECORD * period)
+    amplitude = params.full_scale * 10 ** (AMPLITUDE_DBFS / 20)
+    deck = folder / "modulator.cir"
+    deck.write_text(transistor.modulator_deck(header, netlist, vdd, mode, period, amplitude,
+                                              frequency, cycles))
+    say(f"transistor run: {cycles} cycles at {1e-6 / period:.0f} MS/s, tone {frequency / 1e6:.3f} MHz")
+    run = transistor.run_ngspice(deck, folder)
+    say(f"ngspice CPU {run['cpu_s']:.1f} s")
+
+    # decisions read after each rising edge
+    time_axis, columns = transistor.read_record(folder / "modulator.txt")
+    clock = columns[:, 0]
+    bits1 = columns[:, 1:1 + transistor.D1_BITS]
+    bits2 = columns[:, 1 + transistor.D1_BITS:1 + transistor.D1_BITS + transistor.D2_BITS]
+    supply = columns[:, 1 + transistor.D1_BITS + transistor.D2_BITS]
+    reads = (np.arange(cycles) + 0.85) * period
+    c1 = transistor.codes_at(time_axis, bits1, reads, vdd)
+    c2 = transistor.codes_at(time_axis, bits2, reads, vdd)
+    say(f"D1 counts {np.bincount(c1, minlength=4).tolist()}, D2 counts {np.bincount(c2, minlength=8).tolist()}")
+
+    # noise cancellation with the model's taps
+    out = ncf_apply(c1, c2, taps)[-BENCH_RECORD:]
+    sndr = sndr_db(out, SIGNAL_BIN)
+
+    # supply power over the measured record
+    window = time_axis >= WARMUP_CYCLES * period
+    power = -np.trapezoid(supply[window], time_axis[window]) / (time_axis[window][-1] - time_axis[window][0]) * vdd
+
+    # time from each DAC edge to the next sampling edge
+    falling = transistor.edges(time_axis, clock, vdd / 2, rising=False)
+    dac_edges = np.concatenate([transistor.edges(time_axis, bit, vdd / 2, rising=r)
+                                for bit in np.hstack([bits1, bits2]).T for r in (True, False)])
+    following = np.searchsorted(falling, dac_edges)
+    valid = following < len(falling)
+    margin = float(np.min(falling[following[valid]] - dac_edges[valid]))
+
+    say(f"bench CPU {time.process_time() - started:.1f} s")
+    print(f"sndr_db = {sndr:.2f}")
+    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"dac_edge_to_sample_ns = {margin * 1e9:.3f}")
+    print(f"model_sndr_6dbfs_db = {model['sndr_db']:.2f}")
+    print(f"ngspice_cpu_s = {run['cpu_s']:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,110 @@
+#!/usr/bin/env python3
+# Input suppression and R_FF trim search
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from coarsemash import transistor  # noqa: E402
+from coarsemash.measure import tone_fit  # noqa: E402
+from coarsemash.modulator import v1_input_transfer  # noqa: E402
+from coarsemash.parameters import PERIODS, TRIM_NOMINAL, LoopParameters  # noqa: E402
+
+FREQUENCY = 2.0e6
+AMPLITUDE_DBFS = -6.0
+WARMUP_CYCLES = 50
+RECORD_CYCLES = 250
+CODES = range(8)
+
+
+def say(text):
+    print(text, flush=True)
+
+
+def phasor(coefficients):
+    """Complex tone from the fitted sine and cosine terms."""
+    return coefficients[2] - 1j * coefficients[1]
+
+
+def run_code(code, header, netlist, vdd, folder, params):
+    period = params.period
+    amplitude = params.full_scale * 10 ** (AMPLITUDE_DBFS / 20)
+    cycles = WARMUP_CYCLES + RECORD_CYCLES
+    name = f"stage1_code{code}"
+    deck = folder / f"{name}.cir"
+    deck.write_text(transistor.stage1_deck(header, netlist, vdd, period, amplitude, FREQUENCY,
+                                           cycles, code, output=f"{name}.txt"))
+    run = transistor.run_ngspice(deck, folder)
+    time_axis, columns = transistor.read_record(folder / f"{name}.txt")
+    samples = (np.arange(WARMUP_CYCLES, cycles)) * period
+    reads = samples + 0.85 * period
+
+    def at(column):
+        return np.interp(samples, time_axis, columns[:, column])
+
+    v1 = at(4) - at(5)
+    vs = at(6) - at(7)
+    u = at(8) - at(9)
+    c1 = transistor.codes_at(time_axis, columns[:, 1:4], reads, vdd)
+    e1 = vs - params.flash1_step * (2 * c1 - 3) / 3
+    ratio = FREQUENCY * period
+    _, fitted = tone_fit(v1, e1, ratio)
+    _, fitted_input = tone_fit(u, np.zeros_like(u), ratio)
+    residue = phasor(fitted) / phasor(fitted_input)
+    suppression = -20 * np.log10(abs(residue))
+    swing = float(np.max(np.abs(v1)))
+    say(f"code {code}: suppression {suppression:.1f} dB, V1 peak {swing:.3f} V, "
+        f"ngspice CPU {run['cpu_s']:.1f} s")
+    return suppression, residue, swing
+
+
+def predicted_code(code, residue, sensitivity):
+    step = -np.real(residue * np.conj(sensitivity)) / abs(sensitivity) ** 2
+    return int(np.clip(np.round(code + step), min(CODES), max(CODES)))
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    mode = int(float(os.environ.get("SIGNOFF_MODE", "0")))
+    say(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, mode {mode}")
+
+    # model trim sensitivity at this corner
+    models = {code: LoopParameters.from_netlist(netlist, header, mode, vdd, trim_code=code,
+                                                workdir=folder / f"devices{code}")
+              for code in (TRIM_NOMINAL - 1, TRIM_NOMINAL, TRIM_NOMINAL + 1)}
+    sensitivity = (v1_input_transfer(models[TRIM_NOMINAL + 1], FREQUENCY)
+                   - v1_input_transfer(models[TRIM_NOMINAL - 1], FREQUENCY)) / 2
+    params = models[TRIM_NOMINAL]
+
+    # code 4, then the predicted code, then once more if that missed by more than one
+    results = {}
+    code = TRIM_NOMINAL
+    results[code] = run_code(code, header, netlist, vdd, folder, params)
+    swing = results[code][2]
+    guess = predicted_code(code, results[code][1], sensitivity)
+    say(f"predicted code {guess}")
+    if guess not in results:
+        results[guess] = run_code(guess, header, netlist, vdd, folder, params)
+        again = predicted_code(guess, results[guess][1], sensitivity)
+        if abs(again - guess) > 1 and again not in results:
+            say(f"second prediction {again}")
+            results[again] = run_code(again, header, netlist, vdd, folder, params)
+
+    best = max(results, key=lambda c: results[c][0])
+    print(f"untrimmed_db = {results[TRIM_NOMINAL][0]:.2f}")
+    print(f"trimmed_db = {results[best][0]:.2f}")
+    print(f"trim_code = {best}")
+    print(f"v1_peak_v = {swing:.4f}")
+    print(f"runs = {len(results)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

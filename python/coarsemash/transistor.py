@@ -1,0 +1,171 @@
+# Transistor runs of the modulator
+
+import os
+import re
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+KIT = "ihp-sg13g2"
+LEVELS = ["s1_core", "stage1", "flash1", "flash2", "stage2", "coarsemash"]
+D1_BITS = 3
+D2_BITS = 7
+SOURCE_OHMS = 50
+CLOCK_EDGE = 100e-12
+
+
+def start_up_file(folder):
+    """Write the ngspice start-up file that loads the kit's OSDI models."""
+    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    osdi = pdk_root / KIT / "libs.tech/ngspice/osdi"
+    models = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+    missing = [name for name in models if not (osdi / name).exists()]
+    if missing:
+        raise FileNotFoundError(f"kit models missing: {', '.join(missing)}")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {osdi / name}" for name in models]
+    Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run_ngspice(deck, folder):
+    """Run one deck in batch mode; any ngspice error raises."""
+    start_up_file(folder)
+    environment = dict(os.environ, PDK=KIT)
+    started = time.time()
+    run = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=folder, env=environment,
+                         capture_output=True, text=True, check=False)
+    log = Path(folder, Path(deck).stem + ".log")
+    log.write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or re.search(r"^\s*Error|fatal|aborted|timestep too small",
+                                        run.stdout + run.stderr, re.MULTILINE | re.IGNORECASE):
+        raise RuntimeError(f"ngspice failed on {deck} (see {log})")
+    cpu = re.findall(r"Total analysis time \(seconds\)\s*=\s*(\S+)", run.stdout)
+    return {"log": log, "wall_s": time.time() - started,
+            "cpu_s": float(cpu[-1]) if cpu else float("nan")}
+
+
+def level_includes(names=LEVELS):
+    return "\n".join(f".include {ROOT / 'spice' / (name + '.spice')}" for name in names)
+
+
+def modulator_deck(header, netlist, vdd, mode, period, amplitude, frequency, cycles,
+                   trim_code=4, output="modulator.txt"):
+    """Whole modulator driven from a 50 Ohm source and a real clock edge."""
+    trims = "\n".join(f"vtrim{bit} trim{bit} 0 {vdd if (trim_code >> bit) & 1 else 0}"
+                     for bit in range(3))
+    d1 = " ".join(f"d1_{bit}" for bit in range(D1_BITS))
+    d2 = " ".join(f"d2_{bit}" for bit in range(D2_BITS))
+    loads = "\n".join(f"cload_{name} {name} 0 20f" for name in (d1 + " " + d2).split())
+    stop = cycles * period
+    step = period / 10
+    return f"""* whole modulator
+.include {header}
+.include {netlist}
+{level_includes()}
+.options method=trap reltol=1e-3
+
+* supply, mode and trim
+vdd vdd 0 {vdd}
+vmode mode 0 {vdd if mode else 0}
+{trims}
+
+* input driver referenced to the VCM pin
+ecm cm 0 vcm 0 1
+vinp srcp cm dc 0 sin(0 {amplitude / 2} {frequency})
+vinn srcn cm dc 0 sin(0 {-amplitude / 2} {frequency})
+rsp srcp inp {SOURCE_OHMS}
+rsn srcn inn {SOURCE_OHMS}
+
+* clock: falling edge at each sample time nT
+vclk clksrc 0 pulse({vdd} 0 0 {CLOCK_EDGE} {CLOCK_EDGE} {period / 2 - CLOCK_EDGE} {period})
+rclk clksrc clk {SOURCE_OHMS}
+
+xdut vdd 0 inp inn vcm clk mode trim0 trim1 trim2 {d1} {d2} coarsemash
+{loads}
+
+.save v(clk) {d1} {d2} i(vdd) v(xdut.v1p) v(xdut.v1n) v(xdut.xstage1.vsp) v(xdut.xstage1.vsn) v(inp) v(inn)
+.control
+tran {step} {stop}
+wrdata {output} v(clk) {d1} {d2} i(vdd) v(xdut.v1p) v(xdut.v1n) v(xdut.xstage1.vsp) v(xdut.xstage1.vsn) v(inp) v(inn)
+.endc
+.end
+"""
+
+
+def read_record(path):
+    """Columns of a wrdata file: time and value pairs, one pair per vector."""
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[0] < 10:
+        raise ValueError(f"{path} holds no transient record")
+    return data[:, 0], data[:, 1::2]
+
+
+def codes_at(time_axis, bits, sample_times, vdd):
+    """Thermometer counts read from latched bits at the given times."""
+    levels = np.stack([np.interp(sample_times, time_axis, bit) for bit in bits.T])
+    if np.any((levels > 0.2 * vdd) & (levels < 0.8 * vdd)):
+        raise ValueError("a latched bit sits between the rails at a read time")
+    return (levels > 0.5 * vdd).sum(axis=0)
+
+
+def edges(time_axis, wave, level, rising):
+    """Times where a waveform crosses a level in one direction."""
+    above = wave > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    t0, t1 = time_axis[index], time_axis[index + 1]
+    w0, w1 = wave[index], wave[index + 1]
+    return t0 + (level - w0) * (t1 - t0) / (w1 - w0)
+
+
+def stage1_deck(header, netlist, vdd, period, amplitude, frequency, cycles, trim_code,
+                output="stage1.txt"):
+    """Stage 1 closed loop with its real clock, V1 loaded by Gm2 at mode 0."""
+    trims = "\n".join(f"vtrim{bit} trim{bit} 0 {vdd if (trim_code >> bit) & 1 else 0}"
+                      for bit in range(3))
+    held = " ".join(f"h{i}" for i in range(7))
+    held_bar = " ".join(f"hb{i}" for i in range(7))
+    held_sources = "\n".join(f"vh{i} h{i} 0 {vdd if i < 4 else 0}\nvhb{i} hb{i} 0 {0 if i < 4 else vdd}"
+                             for i in range(7))
+    stop = cycles * period
+    return f"""* stage 1 with Gm2 as its load
+.include {header}
+.include {netlist}
+{level_includes(['s1_core', 'flash1', 'stage1'])}
+.options method=trap reltol=1e-3
+
+vdd vdd 0 {vdd}
+vmode mode 0 0
+{trims}
+
+* input driver referenced to the VCM pin
+ecm cm 0 vcm 0 1
+vinp srcp cm dc 0 sin(0 {amplitude / 2} {frequency})
+vinn srcn cm dc 0 sin(0 {-amplitude / 2} {frequency})
+rsp srcp inp {SOURCE_OHMS}
+rsn srcn inn {SOURCE_OHMS}
+
+vclk clksrc 0 pulse({vdd} 0 0 {CLOCK_EDGE} {CLOCK_EDGE} {period / 2 - CLOCK_EDGE} {period})
+rclk clksrc clk {SOURCE_OHMS}
+xclock vdd 0 clk ck ckb clkgen
+xbias vdd 0 mode ib_ota ib_gm ib_cmp bias
+xiref vdd 0 ib_cmp iref1 iref3 iref
+xvcm vdd 0 vcm vcmo1 vcmo2 vcm
+xstage1 vdd 0 inp inn v1p v1n ck ckb d0 d1 d2 trim0 trim1 trim2 mode ib_ota ib_cmp iref1 vcmo1 stage1
+
+* Gm2 with its DAC3 units held, as the V1 load
+{held_sources}
+xgm vdd 0 v1p v1n v2p v2n xp xn vcmo2 ib_gm mode gm2
+xdac3 vdd xp xn {held} {held_bar} iref3 dac3
+
+.save v(clk) v(d0) v(d1) v(d2) v(v1p) v(v1n) v(xstage1.vsp) v(xstage1.vsn) v(inp) v(inn)
+.control
+tran {period / 10} {stop}
+wrdata {output} v(clk) v(d0) v(d1) v(d2) v(v1p) v(v1n) v(xstage1.vsp) v(xstage1.vsn) v(inp) v(inn)
+.endc
+.end
+"""
