@@ -26,5 +26,25 @@ build/xschem/%.spice: xschem/%.sch | $(HOME)/.xschem
 $(HOME)/.xschem:
 	mkdir -p $@
 
+# Python packages the model, benches and plots import
+python: build/python.stamp
+
+build/python.stamp:
+	@mkdir -p build
+	$(PYTHON) -m pip install -q numpy scipy pytest matplotlib
+	touch $@
+
+# whole modulator at typical, mode 0, with its spectrum
+SIM_RUN := build/signoff/coarsemash.sim.sndr/spec/sndr/tt_mode_0.0
+sim: netlists python
+	signoff sim $(CONFIG) sndr --corner tt --at mode=0 --samples 0
+	PYTHONPATH=python $(PYTHON) -m coarsemash.plots $(SIM_RUN)/ncf_output.txt doc/spectrum_tt_mode0.png \
+	  --title "Schematic, tt, 100 MS/s, -6 dBFS at 1.95 MHz, 256 samples"
+
+# unit tests, then the whole sign-off
+test: netlists python
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
+
 clean:
 	rm -rf build

@@ -6,6 +6,7 @@ flash1 timing with a 1 mV overdrive at each threshold
 .param td = {per/2}
 .param tchg = {per+0.3n}
 .param large = 0.1
+.param small = 1m
 .param ibias = {10u/(1+mode)}
 
 * supplies, separate for the flash so its current can be read
@@ -23,8 +24,8 @@ rclk clksrc clk 50
 xclk vdd 0 clk ck ckb clkgen
 
 * clock pin load of the other seven comparators and latches
-cck ck 0 50f
-cckb ckb 0 110f
+cck ck 0 85f
+cckb ckb 0 265f
 
 * reference ladder, only for the thresholds and its own current
 xref vddr 0 r0 r1 r2 ladder1
@@ -32,17 +33,17 @@ xref vddr 0 r0 r1 r2 ladder1
 * threshold select and overdrive, both changed just after each rising edge
 vsel sel 0 pwl(0 -1 {tchg+3*per} -1 {tchg+3*per+100p} 0 {tchg+7*per} 0 {tchg+7*per+100p} 1)
 vod od 0 pwl(0 {-large}
-+ {tchg} {-large} {tchg+100p} 1m
-+ {tchg+per} 1m {tchg+per+100p} {large}
-+ {tchg+2*per} {large} {tchg+2*per+100p} -1m
-+ {tchg+3*per} -1m {tchg+3*per+100p} {-large}
-+ {tchg+4*per} {-large} {tchg+4*per+100p} 1m
-+ {tchg+5*per} 1m {tchg+5*per+100p} {large}
-+ {tchg+6*per} {large} {tchg+6*per+100p} -1m
-+ {tchg+7*per} -1m {tchg+7*per+100p} {-large}
-+ {tchg+8*per} {-large} {tchg+8*per+100p} 1m
-+ {tchg+9*per} 1m {tchg+9*per+100p} {large}
-+ {tchg+10*per} {large} {tchg+10*per+100p} -1m)
++ {tchg} {-large} {tchg+100p} {small}
++ {tchg+per} {small} {tchg+per+100p} {large}
++ {tchg+2*per} {large} {tchg+2*per+100p} {-small}
++ {tchg+3*per} {-small} {tchg+3*per+100p} {-large}
++ {tchg+4*per} {-large} {tchg+4*per+100p} {small}
++ {tchg+5*per} {small} {tchg+5*per+100p} {large}
++ {tchg+6*per} {large} {tchg+6*per+100p} {-small}
++ {tchg+7*per} {-small} {tchg+7*per+100p} {-large}
++ {tchg+8*per} {-large} {tchg+8*per+100p} {small}
++ {tchg+9*per} {small} {tchg+9*per+100p} {large}
++ {tchg+10*per} {large} {tchg+10*per+100p} {-small})
 
 * input through 7 kOhm per side at 0.55 VDD common mode
 bsp srcp 0 v = {0.55*vdd} + 0.5*(v(sel)*(v(r2)-v(r0)) + v(od))
@@ -65,7 +66,8 @@ cqb2 dqb2 0 60f
 
 .options method=gear reltol=1e-4
 .tran 10p {td+12*per} 0 50p
-.save v(ck) v(ckb) v(q0) v(q1) v(q2) v(dq0) v(dq1) v(dq2) v(inp) v(inn) i(vddf) i(vddr) v(vdd)
+.save v(ck) v(ckb) v(q0) v(q1) v(q2) v(dq0) v(dq1) v(dq2) v(inp) v(inn) v(srcp) v(srcn) i(vddf) i(vddr) v(vdd)
+.save v(xflash.t0) v(xflash.t2)
 
 .control
 set num_threads=1
@@ -78,6 +80,13 @@ let high = 0.9*vsup
 let low = 0.1*vsup
 
 * resolve and spare for samples 1, 5, 9 (rising) and 3, 7, 11 (falling)
+* preset every crossing so that a missed one reads as a negative spare
+let tq1 = 1
+let tq3 = 1
+let tq5 = 1
+let tq7 = 1
+let tq9 = 1
+let tq11 = 1
 meas tran ts1 when v(ck)=$&half fall=2
 meas tran tq1 when v(q0)=$&high rise=1 from=$&ts1
 meas tran tr1 when v(ck)=$&half rise=1 from=$&ts1
@@ -113,6 +122,21 @@ let spare[4] = tr9 - tq9
 let spare[5] = tr11 - tq11
 print resolve spare
 
+* check each decision 2 ns before the rising edge
+let c1 = tr1 - 2n
+let c3 = tr3 - 2n
+let c5 = tr5 - 2n
+let c7 = tr7 - 2n
+let c9 = tr9 - 2n
+let c11 = tr11 - 2n
+meas tran d1 find v(q0) at=$&c1
+meas tran d3 find v(q0) at=$&c3
+meas tran d5 find v(q1) at=$&c5
+meas tran d7 find v(q1) at=$&c7
+meas tran d9 find v(q2) at=$&c9
+meas tran d11 find v(q2) at=$&c11
+let decision_errors = (d1 lt high) + (d3 gt low) + (d5 lt high) + (d7 gt low) + (d9 lt high) + (d11 gt low)
+
 * check that each latch passed the decision on
 let t1 = tr1 + 1n
 let t3 = tr3 + 1n
@@ -126,7 +150,15 @@ meas tran l5 find v(dq1) at=$&t5
 meas tran l7 find v(dq1) at=$&t7
 meas tran l9 find v(dq2) at=$&t9
 meas tran l11 find v(dq2) at=$&t11
-let wrong = (l1 < high) + (l3 > low) + (l5 < high) + (l7 > low) + (l9 < high) + (l11 > low)
+let wrong = (l1 lt high) + (l3 gt low) + (l5 lt high) + (l7 gt low) + (l9 lt high) + (l11 gt low)
+
+* kickback on the input in the 4 ns after a sampling edge, and on the threshold span
+let kickv = abs(v(inp) - v(inn) - v(srcp) + v(srcn))
+let tk = ts5 + 4n
+meas tran kick max kickv from=$&ts5 to=$&tk
+let span = v(xflash.t2) - v(xflash.t0)
+meas tran spanmax max span from=$&ts1 to=$&tr11
+meas tran spanmin min span from=$&ts1 to=$&tr11
 
 * supply current over whole periods
 let tfrom = ts1
@@ -140,7 +172,12 @@ let comparator_ua = -(iflash - iladder)/3*1e6
 let ladder_ua = -iladder*1e6
 echo "resolve_ns = $&resolve_ns"
 echo "spare_ns = $&spare_ns"
+echo "decision_errors = $&decision_errors"
 echo "latch_errors = $&wrong"
+let kick_mv = kick*1e3
+let tap_drift_mv = (spanmax - spanmin)*1e3
+echo "kick_mv = $&kick_mv"
+echo "tap_drift_mv = $&tap_drift_mv"
 echo "comparator_ua = $&comparator_ua"
 echo "ladder_ua = $&ladder_ua"
 .endc

@@ -11,8 +11,8 @@ rclk clksrc clk 50
 xclk vdd 0 clk ck ckb clkgen
 
 * clock pin load of the ten comparators and the other eight latches
-cck ck 0 60f
-cckb ckb 0 160f
+cck ck 0 100f
+cckb ckb 0 310f
 
 * data from a 5 kOhm source, changed 1 ns after each falling edge
 vd0 d0src 0 pwl(0 0 {td+1n} 0 {td+1.1n} {vdd} {td+per+1n} {vdd} {td+per+1.1n} 0)

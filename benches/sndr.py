@@ -14,7 +14,7 @@ from coarsemash.measure import BENCH_RECORD, sndr_db  # noqa: E402
 from coarsemash.model_sndr import model_sndr  # noqa: E402
 from coarsemash.ncf import ncf_apply  # noqa: E402
 from coarsemash.parameters import PERIODS, LoopParameters  # noqa: E402
-from coarsemash import transistor  # noqa: E402
+from coarsemash import blocks, transistor  # noqa: E402
 
 WARMUP_CYCLES = 32
 SIGNAL_BIN = 5
@@ -38,6 +38,8 @@ def main():
     # model at this corner, devices measured from the netlist
     say(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, mode {mode}, {vdd} V")
     params = LoopParameters.from_netlist(netlist, header, mode, vdd, workdir=folder / "devices")
+    params = blocks.measured_parameters(params, header, netlist, vdd, mode, folder / "blocks")
+    say(f"block simulations: VS load {params.c_vs * 1e15:.0f} fF, V2 load {params.c_v2 * 1e15:.0f} fF")
     model = model_sndr(params, AMPLITUDE_DBFS, BENCH_RECORD, calibration_cycles=CALIBRATION_CYCLES)
     taps = model["coefficients"]
     say(f"model: {model['sndr_db']:.1f} dB at {AMPLITUDE_DBFS} dBFS, taps {taps.tolist()}")
@@ -67,6 +69,8 @@ def main():
     # noise cancellation with the model's taps
     out = ncf_apply(c1, c2, taps)[-BENCH_RECORD:]
     sndr = sndr_db(out, SIGNAL_BIN)
+    np.savetxt(folder / "ncf_output.txt", out, fmt="%d",
+               header=f"NCF output, {BENCH_RECORD} samples, tone in bin {SIGNAL_BIN}, mode {mode}")
 
     # supply power over the measured record
     window = time_axis >= WARMUP_CYCLES * period

@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from coarsemash import transistor  # noqa: E402
-from coarsemash.probe import split_net  # noqa: E402
+from coarsemash.probe import MOS_MODELS, cell_lines, split_net  # noqa: E402
 
 # DAC codes held during the search: c1 = 2, c2 = 4
 D1_HELD = (1, 1, 0)
@@ -46,6 +46,39 @@ def variants(netlist_text):
     gm = split_net(netlist_text + gm, "gm2_p", "V2N", gates_only=True, suffix="n")
     ref = split_net(netlist_text, "iref", "G", gates_only=True, suffix="p")
     return ota, gm, ref
+
+
+# cells whose saturated devices get a headroom print, by deck instance
+HEADROOM_CELLS = {"xota": "ota", "xgm": "gm2", "xdac1": "dac1", "xdac3": "dac3",
+                  "xbias": "bias", "xiref": "iref"}
+# mode switches whose on-resistance is printed
+SWITCHES = {"xfilter": ["MSAP", "MSAN", "MSIP", "MSIN", "MSFP", "MSFN"]}
+
+
+def mos_devices(text, cell):
+    """(name, model) of every MOSFET instance of a cell."""
+    devices = []
+    for line in cell_lines(text, cell)[1:-1]:
+        tokens = line.split()
+        positional = [t for t in tokens[1:] if "=" not in t]
+        if positional and positional[-1] in MOS_MODELS:
+            devices.append((tokens[0][1:], positional[-1]))
+    return devices
+
+
+def operating_prints(text):
+    """Control lines that print the headroom and switch resistance at the operating point."""
+    lines = []
+    for instance, cell in HEADROOM_CELLS.items():
+        for name, model in mos_devices(text, cell):
+            lines.append(f"let margin = @n.{instance}.x{name.lower()}.n{model}[vsat]")
+            lines.append(f'echo "headroom {instance}.{name} $&margin V"')
+    for instance, names in SWITCHES.items():
+        for name in names:
+            vector = f"@n.{instance}.x{name.lower()}.nsg13_lv_nmos[gds]"
+            lines.append(f"let ron = 1/{vector}")
+            lines.append(f'echo "switch {instance}.{name} $&ron Ohm"')
+    return "\n".join(lines)
 
 
 def refinements():
@@ -95,8 +128,8 @@ def deck(header, netlist, vdd, mode):
         lines += [f"alter ip_{tag}{i} acmag=0" for i in range(len(signs))]
         analyses.append("\n".join(lines) + "\n")
     return f"""* loop stability with held DAC codes
-.include {header}
-.include {netlist}
+.include {Path(header).resolve()}
+.include {Path(netlist).resolve()}
 {ota}
 {gm}
 {ref}
@@ -155,6 +188,7 @@ echo "v2n_from_cm_v = $&v2n_off"
 echo "v1_differential_v = $&v1d"
 echo "v1_common_mode_v = $&v1cm"
 echo "vg_common_mode_v = $&v(vgp)"
+{operating_prints(text)}
 if abs(v2p_off) > {V2_WINDOW} | abs(v2n_off) > {V2_WINDOW} | abs(v1d) > 0.4
   echo "search_failed = 1"
   quit

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from coarsemash import transistor  # noqa: E402
+from coarsemash import blocks, transistor  # noqa: E402
 from coarsemash.measure import tone_fit  # noqa: E402
 from coarsemash.modulator import v1_input_transfer  # noqa: E402
 from coarsemash.parameters import PERIODS, TRIM_NOMINAL, LoopParameters  # noqa: E402
@@ -81,7 +81,10 @@ def main():
               for code in (TRIM_NOMINAL - 1, TRIM_NOMINAL, TRIM_NOMINAL + 1)}
     sensitivity = (v1_input_transfer(models[TRIM_NOMINAL + 1], FREQUENCY)
                    - v1_input_transfer(models[TRIM_NOMINAL - 1], FREQUENCY)) / 2
-    params = models[TRIM_NOMINAL]
+    params = blocks.measured_parameters(models[TRIM_NOMINAL], header, netlist, vdd, mode,
+                                        folder / "blocks")
+    models = {code: blocks.measured_parameters(model, header, netlist, vdd, mode, folder / "blocks")
+              for code, model in models.items()}
 
     # code 4, then the predicted code, then once more if that missed by more than one
     results = {}

@@ -205,11 +205,11 @@ C {lab_pin.sym} 2420 830 0 0 {name=l119 lab=VSS}
 C {lab_pin.sym} 2420 800 0 0 {name=l120 lab=VSS}
 T {sink diode, 1/10 of MSP} 2440 780 0 0 0.2 0.2 {}
 T {C2 bank and V2 wire load} 0 1340 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1500 0 0 {name=C2P model=cap_cmim w=20.17e-6 l=20.17e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1500 0 0 {name=C2P model=cap_cmim w=17.6e-6 l=17.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1470 0 0 {name=l121 lab=V2P}
 C {lab_pin.sym} 0 1530 0 0 {name=l122 lab=VSS}
-T {C2 0.614 pF: 1 pF node less CDAC3 and comparator load} 20 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 1500 0 0 {name=C2N model=cap_cmim w=20.17e-6 l=20.17e-6 m=1 spiceprefix=X}
+T {C2 0.47 pF: the 1 pF node less CDAC3, flash-2 inputs, CMFB gates and wire, 0.15 pF at tt} 20 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 1500 0 0 {name=C2N model=cap_cmim w=17.6e-6 l=17.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 1470 0 0 {name=l123 lab=V2N}
 C {lab_pin.sym} 400 1530 0 0 {name=l124 lab=VSS}
 T {matched to C2P} 420 1480 0 0 0.2 0.2 {}

@@ -4,127 +4,109 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
-C {iopin.sym} -400 -320 0 0 {name=p3 lab=D}
-C {iopin.sym} -400 -280 0 0 {name=p4 lab=CK}
-C {iopin.sym} -400 -240 0 0 {name=p5 lab=CKB}
-C {iopin.sym} -400 -200 0 0 {name=p6 lab=Q}
-C {iopin.sym} -400 -160 0 0 {name=p7 lab=QB}
-T {Transparent while CK is high, both storage nodes written at once} -400 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MI1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -130 0 0 {name=l1 lab=VDD}
-C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=D}
-C {lab_pin.sym} 20 -70 0 0 {name=l3 lab=DB}
-C {lab_pin.sym} 20 -100 0 0 {name=l4 lab=VDD}
-T {Input buffer, drives TG2 and the second buffer} 50 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MI2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 70 0 0 {name=l5 lab=DB}
-C {lab_pin.sym} -20 100 0 0 {name=l6 lab=D}
-C {lab_pin.sym} 20 130 0 0 {name=l7 lab=VSS}
-C {lab_pin.sym} 20 100 0 0 {name=l8 lab=VSS}
-T {Input buffer pull-down} 50 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=MI3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -130 0 0 {name=l9 lab=VDD}
-C {lab_pin.sym} 280 -100 0 0 {name=l10 lab=DB}
-C {lab_pin.sym} 320 -70 0 0 {name=l11 lab=DD}
-C {lab_pin.sym} 320 -100 0 0 {name=l12 lab=VDD}
-T {Same drive as MI1 so X and XB charge alike} 350 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=MI4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 70 0 0 {name=l13 lab=DD}
-C {lab_pin.sym} 280 100 0 0 {name=l14 lab=DB}
-C {lab_pin.sym} 320 130 0 0 {name=l15 lab=VSS}
-C {lab_pin.sym} 320 100 0 0 {name=l16 lab=VSS}
-T {Matches MI2} 350 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=MG1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 70 0 0 {name=l17 lab=X}
-C {lab_pin.sym} 680 100 0 0 {name=l18 lab=CK}
-C {lab_pin.sym} 720 130 0 0 {name=l19 lab=DD}
-C {lab_pin.sym} 720 100 0 0 {name=l20 lab=VSS}
-T {Pass gate into X} 750 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -100 0 0 {name=MG2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 -130 0 0 {name=l21 lab=DD}
-C {lab_pin.sym} 680 -100 0 0 {name=l22 lab=CKB}
-C {lab_pin.sym} 720 -70 0 0 {name=l23 lab=X}
-C {lab_pin.sym} 720 -100 0 0 {name=l24 lab=VDD}
-T {Pass gate PMOS half} 750 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=MG3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 70 0 0 {name=l25 lab=XB}
-C {lab_pin.sym} 980 100 0 0 {name=l26 lab=CK}
-C {lab_pin.sym} 1020 130 0 0 {name=l27 lab=DB}
-C {lab_pin.sym} 1020 100 0 0 {name=l28 lab=VSS}
-T {Matches MG1} 1050 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -100 0 0 {name=MG4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -130 0 0 {name=l29 lab=DB}
-C {lab_pin.sym} 980 -100 0 0 {name=l30 lab=CKB}
-C {lab_pin.sym} 1020 -70 0 0 {name=l31 lab=XB}
-C {lab_pin.sym} 1020 -100 0 0 {name=l32 lab=VDD}
-T {Matches MG2} 1050 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -300 0 0 {name=MK1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 -330 0 0 {name=l33 lab=VDD}
-C {lab_pin.sym} 1380 -300 0 0 {name=l34 lab=CK}
-C {lab_pin.sym} 1420 -270 0 0 {name=l35 lab=KP}
-C {lab_pin.sym} 1420 -300 0 0 {name=l36 lab=VDD}
-T {Keeper header, off while transparent} 1450 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -100 0 0 {name=MK2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -130 0 0 {name=l37 lab=KP}
-C {lab_pin.sym} 1280 -100 0 0 {name=l38 lab=XB}
-C {lab_pin.sym} 1320 -70 0 0 {name=l39 lab=X}
-C {lab_pin.sym} 1320 -100 0 0 {name=l40 lab=VDD}
-T {Weak keeper} 1350 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -100 0 0 {name=MK3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 -130 0 0 {name=l41 lab=KP}
-C {lab_pin.sym} 1580 -100 0 0 {name=l42 lab=X}
-C {lab_pin.sym} 1620 -70 0 0 {name=l43 lab=XB}
-C {lab_pin.sym} 1620 -100 0 0 {name=l44 lab=VDD}
-T {Weak keeper} 1650 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 100 0 0 {name=MK4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 70 0 0 {name=l45 lab=X}
-C {lab_pin.sym} 1280 100 0 0 {name=l46 lab=XB}
-C {lab_pin.sym} 1320 130 0 0 {name=l47 lab=KN}
-C {lab_pin.sym} 1320 100 0 0 {name=l48 lab=VSS}
-T {Weak keeper} 1350 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 100 0 0 {name=MK5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 70 0 0 {name=l49 lab=XB}
-C {lab_pin.sym} 1580 100 0 0 {name=l50 lab=X}
-C {lab_pin.sym} 1620 130 0 0 {name=l51 lab=KN}
-C {lab_pin.sym} 1620 100 0 0 {name=l52 lab=VSS}
-T {Weak keeper} 1650 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 300 0 0 {name=MK6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 270 0 0 {name=l53 lab=KN}
-C {lab_pin.sym} 1380 300 0 0 {name=l54 lab=CKB}
-C {lab_pin.sym} 1420 330 0 0 {name=l55 lab=VSS}
-C {lab_pin.sym} 1420 300 0 0 {name=l56 lab=VSS}
-T {Keeper footer, off while transparent} 1450 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -100 0 0 {name=MO1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 -130 0 0 {name=l57 lab=VDD}
-C {lab_pin.sym} 1980 -100 0 0 {name=l58 lab=XB}
-C {lab_pin.sym} 2020 -70 0 0 {name=l59 lab=Q}
-C {lab_pin.sym} 2020 -100 0 0 {name=l60 lab=VDD}
-T {Drives 60 fF of DAC gates and pin} 2050 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 100 0 0 {name=MO2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 70 0 0 {name=l61 lab=Q}
-C {lab_pin.sym} 1980 100 0 0 {name=l62 lab=XB}
-C {lab_pin.sym} 2020 130 0 0 {name=l63 lab=VSS}
-C {lab_pin.sym} 2020 100 0 0 {name=l64 lab=VSS}
-T {Drives 60 fF} 2050 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -100 0 0 {name=MO3 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 -130 0 0 {name=l65 lab=VDD}
-C {lab_pin.sym} 2280 -100 0 0 {name=l66 lab=X}
-C {lab_pin.sym} 2320 -70 0 0 {name=l67 lab=QB}
-C {lab_pin.sym} 2320 -100 0 0 {name=l68 lab=VDD}
-T {Matches MO1} 2350 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 100 0 0 {name=MO4 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 70 0 0 {name=l69 lab=QB}
-C {lab_pin.sym} 2280 100 0 0 {name=l70 lab=X}
-C {lab_pin.sym} 2320 130 0 0 {name=l71 lab=VSS}
-C {lab_pin.sym} 2320 100 0 0 {name=l72 lab=VSS}
-T {Matches MO2} 2350 60 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2000 300 0 0 {name=CW1 m=1 value=8f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2000 270 0 0 {name=l73 lab=Q}
-C {lab_pin.sym} 2000 330 0 0 {name=l74 lab=VSS}
-T {Wire load estimate, 40 um to the DAC switches} 2050 260 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2300 300 0 0 {name=CW2 m=1 value=8f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2300 270 0 0 {name=l75 lab=QB}
-C {lab_pin.sym} 2300 330 0 0 {name=l76 lab=VSS}
-T {Wire load estimate, 40 um to the DAC switches} 2350 260 0 0 0.2 0.2 {}
+T {Pass-gate latch, transparent while CK is high: the pass gates drive the outputs, which a weak keeper holds} -600 -760 0 0 0.4 0.4 {}
+C {iopin.sym} -600 -680 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -600 -640 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -600 -600 0 0 {name=p3 lab=D}
+C {iopin.sym} -600 -560 0 0 {name=p4 lab=CK}
+C {iopin.sym} -600 -520 0 0 {name=p5 lab=CKB}
+C {iopin.sym} -600 -480 0 0 {name=p6 lab=Q}
+C {iopin.sym} -600 -440 0 0 {name=p7 lab=QB}
+T {data drivers, settled before CK rises} 0 -520 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MI1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 -400 0 0 {name=lMI1g lab=D}
+C {lab_pin.sym} 20 -370 0 0 {name=lMI1d lab=A}
+C {lab_pin.sym} 20 -430 0 0 {name=lMI1s lab=VDD}
+C {lab_pin.sym} 20 -400 0 0 {name=lMI1b lab=VDD}
+T {small input load on the comparator's SR latch} 40 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MI2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 -200 0 0 {name=lMI2g lab=D}
+C {lab_pin.sym} 20 -230 0 0 {name=lMI2d lab=A}
+C {lab_pin.sym} 20 -170 0 0 {name=lMI2s lab=VSS}
+C {lab_pin.sym} 20 -200 0 0 {name=lMI2b lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=MI3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 -400 0 0 {name=lMI3g lab=A}
+C {lab_pin.sym} 420 -370 0 0 {name=lMI3d lab=B}
+C {lab_pin.sym} 420 -430 0 0 {name=lMI3s lab=VDD}
+C {lab_pin.sym} 420 -400 0 0 {name=lMI3b lab=VDD}
+T {second small stage, so both outputs get a strong driver} 440 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=MI4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 -200 0 0 {name=lMI4g lab=A}
+C {lab_pin.sym} 420 -230 0 0 {name=lMI4d lab=B}
+C {lab_pin.sym} 420 -170 0 0 {name=lMI4s lab=VSS}
+C {lab_pin.sym} 420 -200 0 0 {name=lMI4b lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -400 0 0 {name=MD1 l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 -400 0 0 {name=lMD1g lab=A}
+C {lab_pin.sym} 820 -370 0 0 {name=lMD1d lab=DQ}
+C {lab_pin.sym} 820 -430 0 0 {name=lMD1s lab=VDD}
+C {lab_pin.sym} 820 -400 0 0 {name=lMD1b lab=VDD}
+T {12u/4u drive 70 fF through the pass gate in about 50 ps, PMOS wide for equal edges} 840 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -200 0 0 {name=MD2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 -200 0 0 {name=lMD2g lab=A}
+C {lab_pin.sym} 820 -230 0 0 {name=lMD2d lab=DQ}
+C {lab_pin.sym} 820 -170 0 0 {name=lMD2s lab=VSS}
+C {lab_pin.sym} 820 -200 0 0 {name=lMD2b lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -400 0 0 {name=MD3 l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 -400 0 0 {name=lMD3g lab=B}
+C {lab_pin.sym} 1220 -370 0 0 {name=lMD3d lab=DQB}
+C {lab_pin.sym} 1220 -430 0 0 {name=lMD3s lab=VDD}
+C {lab_pin.sym} 1220 -400 0 0 {name=lMD3b lab=VDD}
+T {matched to MD1 and MD2 for Q/QB skew} 1240 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=MD4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 -200 0 0 {name=lMD4g lab=B}
+C {lab_pin.sym} 1220 -230 0 0 {name=lMD4d lab=DQB}
+C {lab_pin.sym} 1220 -170 0 0 {name=lMD4s lab=VSS}
+C {lab_pin.sym} 1220 -200 0 0 {name=lMD4b lab=VSS}
+T {pass gates} 0 80 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MT1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 200 0 0 {name=lMT1g lab=CK}
+C {lab_pin.sym} 20 170 0 0 {name=lMT1d lab=Q}
+C {lab_pin.sym} 20 230 0 0 {name=lMT1s lab=DQ}
+C {lab_pin.sym} 20 200 0 0 {name=lMT1b lab=VSS}
+T {about 500 Ohm on, so CK-to-Q is set by the clock edge} 40 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MT2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 400 0 0 {name=lMT2g lab=CKB}
+C {lab_pin.sym} 20 430 0 0 {name=lMT2d lab=Q}
+C {lab_pin.sym} 20 370 0 0 {name=lMT2s lab=DQ}
+C {lab_pin.sym} 20 400 0 0 {name=lMT2b lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MT3 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 200 0 0 {name=lMT3g lab=CK}
+C {lab_pin.sym} 420 170 0 0 {name=lMT3d lab=QB}
+C {lab_pin.sym} 420 230 0 0 {name=lMT3s lab=DQB}
+C {lab_pin.sym} 420 200 0 0 {name=lMT3b lab=VSS}
+T {matched to MT1 and MT2} 440 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=MT4 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 400 0 0 {name=lMT4g lab=CKB}
+C {lab_pin.sym} 420 430 0 0 {name=lMT4d lab=QB}
+C {lab_pin.sym} 420 370 0 0 {name=lMT4s lab=DQB}
+C {lab_pin.sym} 420 400 0 0 {name=lMT4b lab=VDD}
+T {weak keeper} 800 80 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=MK1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 200 0 0 {name=lMK1g lab=Q}
+C {lab_pin.sym} 820 230 0 0 {name=lMK1d lab=QB}
+C {lab_pin.sym} 820 170 0 0 {name=lMK1s lab=VDD}
+C {lab_pin.sym} 820 200 0 0 {name=lMK1b lab=VDD}
+T {long and narrow, holds Q and QB while CK is low} 840 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MK2 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 400 0 0 {name=lMK2g lab=Q}
+C {lab_pin.sym} 820 370 0 0 {name=lMK2d lab=QB}
+C {lab_pin.sym} 820 430 0 0 {name=lMK2s lab=VSS}
+C {lab_pin.sym} 820 400 0 0 {name=lMK2b lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=MK3 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 200 0 0 {name=lMK3g lab=QB}
+C {lab_pin.sym} 1220 230 0 0 {name=lMK3d lab=Q}
+C {lab_pin.sym} 1220 170 0 0 {name=lMK3s lab=VDD}
+C {lab_pin.sym} 1220 200 0 0 {name=lMK3b lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MK4 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 400 0 0 {name=lMK4g lab=QB}
+C {lab_pin.sym} 1220 370 0 0 {name=lMK4d lab=Q}
+C {lab_pin.sym} 1220 430 0 0 {name=lMK4s lab=VSS}
+C {lab_pin.sym} 1220 400 0 0 {name=lMK4b lab=VSS}
+C {capa.sym} 1600 200 0 0 {name=CW1 value=8f}
+C {lab_pin.sym} 1600 170 0 0 {name=lCW1a lab=Q}
+C {lab_pin.sym} 1600 230 0 0 {name=lCW1b lab=VSS}
+T {wire load estimate, Q} 1620 180 0 0 0.2 0.2 {}
+C {capa.sym} 1800 200 0 0 {name=CW2 value=8f}
+C {lab_pin.sym} 1800 170 0 0 {name=lCW2a lab=QB}
+C {lab_pin.sym} 1800 230 0 0 {name=lCW2b lab=VSS}
+T {wire load estimate, QB} 1820 180 0 0 0.2 0.2 {}

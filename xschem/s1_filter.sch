@@ -60,10 +60,10 @@ C {sg13g2_pr/rppd.sym} 0 1200 0 0 0 {name=RF1P w=1e-6 l=10.2e-6 model=rppd body=
 C {lab_pin.sym} 0 1170 0 0 0 {name=lP21 lab=INP}
 C {lab_pin.sym} 0 1230 0 0 0 {name=lP22 lab=FFP}
 T {k R_FF with k = 0.2 on the input side, so C_FF loads VS lightly} 20 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 0 {name=CFP model=cap_cmim w=22.8e-6 l=22.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 0 {name=CFP model=cap_cmim w=21.6e-6 l=21.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1370 0 0 0 {name=lP23 lab=FFP}
 C {lab_pin.sym} 0 1430 0 0 0 {name=lP24 lab=VSS}
-T {C_FF = 0.78 pF, best suppression at 2 MHz in the model} 20 1380 0 0 0.2 0.2 {}
+T {C_FF = 0.70 pF, best suppression at 2 MHz in the model with the measured VS load} 20 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 0 {name=CFP2 model=cap_cmim w=30.5e-6 l=30.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1570 0 0 0 {name=lP25 lab=FFP}
 C {lab_pin.sym} 0 1630 0 0 0 {name=lP26 lab=CFSP}
@@ -181,10 +181,10 @@ C {sg13g2_pr/rppd.sym} 1200 1200 0 0 0 {name=RF1N w=1e-6 l=10.2e-6 model=rppd bo
 C {lab_pin.sym} 1200 1170 0 0 0 {name=lN21 lab=INN}
 C {lab_pin.sym} 1200 1230 0 0 0 {name=lN22 lab=FFN}
 T {k R_FF with k = 0.2 on the input side, so C_FF loads VS lightly} 1220 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 1400 0 0 0 {name=CFN model=cap_cmim w=22.8e-6 l=22.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 1400 0 0 0 {name=CFN model=cap_cmim w=21.6e-6 l=21.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1370 0 0 0 {name=lN23 lab=FFN}
 C {lab_pin.sym} 1200 1430 0 0 0 {name=lN24 lab=VSS}
-T {C_FF = 0.78 pF, best suppression at 2 MHz in the model} 1220 1380 0 0 0.2 0.2 {}
+T {C_FF = 0.70 pF, best suppression at 2 MHz in the model with the measured VS load} 1220 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 1600 0 0 0 {name=CFN2 model=cap_cmim w=30.5e-6 l=30.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1570 0 0 0 {name=lN25 lab=FFN}
 C {lab_pin.sym} 1200 1630 0 0 0 {name=lN26 lab=CFSN}

@@ -32,11 +32,11 @@ class LoopParameters:
     r_ff2: float = 11.852e3
     r_trim: tuple = (426.7e3, 213.3e3, 106.7e3)
     trim_code: int = TRIM_NOMINAL
-    c_ff: float = 0.78e-12
+    c_ff: float = 0.70e-12
     r_dac2_unit: float = 180e3
     c_dac2_unit: float = 20e-15
     c_dac2_idle: float = 60e-15
-    c_vs: float = 60e-15
+    c_vs: float = 85e-15
 
     # stage 2
     gm2: float = 100e-6
@@ -44,7 +44,7 @@ class LoopParameters:
     c2: float = 1.0e-12 - 14 * 24e-15 - 50e-15
     c_dac3_unit: float = 24e-15
     c_dac3_idle: float = 7 * 24e-15
-    c_v2: float = 50e-15
+    c_v2: float = 190e-15
 
     # flash thresholds (differential, volts)
     th1: float = 0.1567 * 1.2
@@ -66,12 +66,13 @@ class LoopParameters:
         trim_step = 0.02 * r_ff / (0.8 * r_ff) ** 2
         c_dac3_unit = 24e-15 * scale
         c_dac3_idle = 7 * c_dac3_unit if mode == 0 else 0.0
-        c_v2 = overrides.get("c_v2", 50e-15)
+        # comparator inputs, Gm2 output and wire, from the tt block simulation
+        c_v2 = overrides.get("c_v2", 190e-15)
 
         # C_FF best for input suppression at 2 MHz (1 MHz in mode 1). VS keeps
         # c_vs and the idle CDAC2 halves in both modes, so mode 1 needs more
         # than twice the mode-0 value.
-        c_ff = {0: 0.78e-12, 1: 2.18e-12}[mode]
+        c_ff = {0: 0.70e-12, 1: 2.11e-12}[mode]
 
         # C2 is what is left of the V2 node total of 1 pF (2 pF) once CDAC3
         # and the comparator load are counted, so DAC3 moves V2 by one flash

@@ -2,7 +2,7 @@
 
 import os
 import re
-import shutil
+import resource
 import subprocess
 import time
 from pathlib import Path
@@ -36,6 +36,7 @@ def run_ngspice(deck, folder):
     start_up_file(folder)
     environment = dict(os.environ, PDK=KIT)
     started = time.time()
+    cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     run = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=folder, env=environment,
                          capture_output=True, text=True, check=False)
     log = Path(folder, Path(deck).stem + ".log")
@@ -43,9 +44,8 @@ def run_ngspice(deck, folder):
     if run.returncode != 0 or re.search(r"^\s*Error|fatal|aborted|timestep too small",
                                         run.stdout + run.stderr, re.MULTILINE | re.IGNORECASE):
         raise RuntimeError(f"ngspice failed on {deck} (see {log})")
-    cpu = re.findall(r"Total analysis time \(seconds\)\s*=\s*(\S+)", run.stdout)
-    return {"log": log, "wall_s": time.time() - started,
-            "cpu_s": float(cpu[-1]) if cpu else float("nan")}
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_before
+    return {"log": log, "wall_s": time.time() - started, "cpu_s": cpu}
 
 
 def level_includes(names=LEVELS):
@@ -63,8 +63,8 @@ def modulator_deck(header, netlist, vdd, mode, period, amplitude, frequency, cyc
     stop = cycles * period
     step = period / 10
     return f"""* whole modulator
-.include {header}
-.include {netlist}
+.include {Path(header).resolve()}
+.include {Path(netlist).resolve()}
 {level_includes()}
 .options method=trap reltol=1e-3
 
@@ -133,8 +133,8 @@ def stage1_deck(header, netlist, vdd, period, amplitude, frequency, cycles, trim
                              for i in range(7))
     stop = cycles * period
     return f"""* stage 1 with Gm2 as its load
-.include {header}
-.include {netlist}
+.include {Path(header).resolve()}
+.include {Path(netlist).resolve()}
 {level_includes(['s1_core', 'flash1', 'stage1'])}
 .options method=trap reltol=1e-3
 

@@ -1,0 +1,95 @@
+Design notes
+============
+
+Each entry is a design failure met while building the first cut, with its
+cause and the fix. Figures come from schematic simulations unless stated.
+
+Netlists with missing symbols
+-----------------------------
+
+The first leaf netlists held only "IS MISSING" comments. The machine exports a
+``PDK`` variable for another kit, and the kit's xschemrc takes its symbol path
+from it. The Makefile now forces ``PDK`` to the IHP kit and fails a netlist that
+still names a missing symbol.
+
+OTA gain with the resistive common-mode sense
+----------------------------------------------
+
+The first OTA (L = 0.5 um loads, 31 kOhm local common-mode sense resistors)
+had 40 dB of open-loop gain into 0.6 pF. The sense resistors loaded the first
+stage. They were raised to 104 kOhm, and the loads, the second stage and the
+output sources moved to L = 1 um, which gave 47 dB in the same bench. The plan
+asks for 50 dB; V1 is loaded by R_LF in the modulator anyway, so the figure
+with the real load is what the model will take.
+
+OTA common-mode loop margin
+---------------------------
+
+The stability bench read 34.7 degrees for the OTA's common-mode loop at tt
+(limit 45). The diode that drives the output sources sits at a node with the
+large gate capacitance of M7 and M8, which puts a pole near the 35 MHz
+crossover. Two 60 fF capacitors across the sense resistors add a lead, and the
+margin rose to 58 degrees at 23 MHz.
+
+Stability operating point in ngspice's control language
+--------------------------------------------------------
+
+A bisection written as a ``while`` loop around ``op`` lost its variables,
+because every ``op`` opens a new plot and ``let`` vectors belong to the plot
+that made them. The search is now a coarse DC sweep of the input offset and
+four finer sweeps around the zero of V2, which also costs less time. With the
+offset on one input only the input common mode moved by 0.14 V, so VG read
+0.46 V. The offset is now split between both inputs.
+
+The V2 window of the search
+---------------------------
+
+The Gm2 common-mode loop settles about 26 mV above VCMO2 at tt, so a search
+that asked V2 to sit within 20 mV of VCMO2 never converged. The search now
+centres V2P and V2N on their own common mode, and the offset from VCMO2 is
+printed as ``v2_cm_error_v``.
+
+1/R reference that did not regulate
+-----------------------------------
+
+The first iref drew R_ref from VDD into an NMOS sink. The amplifier inputs sat
+at 0.75 VDD and its NMOS-pair output could not reach the 0.45 V that the sink
+gate needed, so the current came out at 17.1 uA instead of 13.3 uA. A PMOS pass
+device now drives a 67.5 kOhm string to VSS held at 0.75 VDD, which gives the
+same VDD / 90 kOhm.
+
+Start-up settling at the slow corner
+------------------------------------
+
+With 2 pF on the comparator bias line, ss_cold in the 50 MS/s mode took
+1.08 us to settle after a 0.1 us ramp, and IREF was the slow current. The
+capacitor is now 0.5 pF (0.67 us), at a cost of 10 degrees of margin in the
+reference loop, which stays above 61 degrees.
+
+Comparator decisions held by the SR latch
+-----------------------------------------
+
+With a NAND SR latch on the StrongARM outputs the comparator kept its previous
+decision even at +-3 mV, because the latch loaded the two outputs unequally
+depending on its state. Buffers between the StrongARM and a NOR SR latch fixed
+the hold.
+
+Gm2 common-mode offset and linearity
+------------------------------------
+
+The first Gm2 sat 150 mV below VCMO2 and lost linearity at ss_cold when the
+tails left saturation. A level-shift diode in the CMFB reference and L = 4 um
+tails with a wider input pair brought the offset to about +20 mV and the
+worst Gm error over +-0.45 V to 0.41 % at ss_cold.
+
+Whole-modulator CPU time
+------------------------
+
+The first whole-modulator run with ``method=gear reltol=1e-4`` needed about
+5.6 CPU-s a cycle, so the 288-cycle record would take 27 CPU-minutes. With the
+trapezoidal method and ``reltol=1e-3`` the 10-cycle start of the run needs
+2850 Newton iterations instead of 7766, and the full run took 14 CPU-minutes.
+The run evaluates about 640 PSP MOSFETs per iteration at about 10 us each, and
+the clock, comparator and latch edges need about 60 time points per cycle.
+Looser current and voltage tolerances and a larger truncation tolerance gained
+less than 20 % more. The plan's 5 CPU-minute target is not met.
