@@ -12,22 +12,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from coarsemash import blocks, transistor  # noqa: E402
 from coarsemash.measure import tone_fit  # noqa: E402
 from coarsemash.modulator import v1_input_transfer  # noqa: E402
-from coarsemash.parameters import PERIODS, TRIM_NOMINAL, LoopParameters  # noqa: E402
+from coarsemash.parameters import TRIM_NOMINAL, LoopParameters  # noqa: E402
+from coarsemash.trim import best_code, phasor, predicted_code  # noqa: E402
 
 FREQUENCY = 2.0e6
 AMPLITUDE_DBFS = -6.0
 WARMUP_CYCLES = 50
 RECORD_CYCLES = 250
-CODES = range(8)
 
 
 def say(text):
     print(text, flush=True)
-
-
-def phasor(coefficients):
-    """Complex tone from the fitted sine and cosine terms."""
-    return coefficients[2] - 1j * coefficients[1]
 
 
 def run_code(code, header, netlist, vdd, folder, params):
@@ -60,11 +55,6 @@ def run_code(code, header, netlist, vdd, folder, params):
     say(f"code {code}: suppression {suppression:.1f} dB, V1 peak {swing:.3f} V, "
         f"ngspice CPU {run['cpu_s']:.1f} s")
     return suppression, residue, swing
-
-
-def predicted_code(code, residue, sensitivity):
-    step = -np.real(residue * np.conj(sensitivity)) / abs(sensitivity) ** 2
-    return int(np.clip(np.round(code + step), min(CODES), max(CODES)))
 
 
 def main():
@@ -100,7 +90,7 @@ def main():
             say(f"second prediction {again}")
             results[again] = run_code(again, header, netlist, vdd, folder, params)
 
-    best = max(results, key=lambda c: results[c][0])
+    best = best_code({code: result[0] for code, result in results.items()})
     print(f"untrimmed_db = {results[TRIM_NOMINAL][0]:.2f}")
     print(f"trimmed_db = {results[best][0]:.2f}")
     print(f"trim_code = {best}")

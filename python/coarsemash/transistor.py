@@ -66,7 +66,7 @@ def modulator_deck(header, netlist, vdd, mode, period, amplitude, frequency, cyc
 .include {Path(header).resolve()}
 .include {Path(netlist).resolve()}
 {level_includes()}
-.options method=trap reltol=1e-3
+.options method=gear reltol=1e-3
 
 * supply, mode and trim
 vdd vdd 0 {vdd}
@@ -136,7 +136,7 @@ def stage1_deck(header, netlist, vdd, period, amplitude, frequency, cycles, trim
 .include {Path(header).resolve()}
 .include {Path(netlist).resolve()}
 {level_includes(['s1_core', 'flash1', 'stage1'])}
-.options method=trap reltol=1e-3
+.options method=gear reltol=1e-3
 
 vdd vdd 0 {vdd}
 vmode mode 0 0
