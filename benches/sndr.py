@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Whole-modulator SNDR bench
 
-import os
 import sys
 import time
 from pathlib import Path
@@ -15,6 +14,7 @@ from coarsemash.model_sndr import model_sndr  # noqa: E402
 from coarsemash.ncf import ncf_apply  # noqa: E402
 from coarsemash.parameters import PERIODS, LoopParameters  # noqa: E402
 from coarsemash import blocks, transistor  # noqa: E402
+from coarsemash.transistor import say  # noqa: E402
 
 WARMUP_CYCLES = 32
 SIGNAL_BIN = 5
@@ -22,21 +22,15 @@ AMPLITUDE_DBFS = -6.0
 CALIBRATION_CYCLES = 16384
 
 
-def say(text):
-    print(text, flush=True)
-
-
 def main():
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    mode = int(float(os.environ.get("SIGNOFF_MODE", "0")))
+    corner = transistor.bench_corner()
+    header, netlist, folder, vdd, mode = (corner.header, corner.netlist, corner.folder,
+                                          corner.vdd, corner.mode)
     period = PERIODS[mode]
     started = time.process_time()
 
     # model at this corner, devices measured from the netlist
-    say(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, mode {mode}, {vdd} V")
+    say(f"corner {corner.name}, mode {mode}, {vdd} V")
     params = LoopParameters.from_netlist(netlist, header, mode, vdd, workdir=folder / "devices")
     params = blocks.measured_parameters(params, header, netlist, vdd, mode, folder / "blocks")
     say(f"block simulations: VS load {params.c_vs * 1e15:.0f} fF, V2 load {params.c_v2 * 1e15:.0f} fF")

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Loop stability bench
 
-import os
 import re
 import sys
 from pathlib import Path
@@ -11,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from coarsemash import transistor  # noqa: E402
+from coarsemash.transistor import say  # noqa: E402
 from coarsemash.probe import MOS_MODELS, cell_lines, split_net  # noqa: E402
 
 # DAC codes held during the search: c1 = 2, c2 = 4
@@ -32,10 +32,6 @@ LOOPS = {
     "pm_gm_cm_deg": (("v2p", "v2n"), ("gcm_p", "gcm_n"), 1),
     "pm_ref_deg": (("rg",), ("rg_b",), None),
 }
-
-
-def say(text):
-    print(text, flush=True)
 
 
 def variants(netlist_text):
@@ -237,12 +233,10 @@ def phase_margin(folder, name):
 
 
 def main():
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    mode = int(float(os.environ.get("SIGNOFF_MODE", "0")))
-    say(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, mode {mode}")
+    corner = transistor.bench_corner()
+    header, netlist, folder, vdd, mode = (corner.header, corner.netlist, corner.folder,
+                                          corner.vdd, corner.mode)
+    say(f"corner {corner.name}, mode {mode}")
     path = folder / "stability.cir"
     path.write_text(deck(header, netlist, vdd, mode))
     run = transistor.run_ngspice(path, folder)

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Input suppression and R_FF trim search
 
-import os
 import sys
 from pathlib import Path
 
@@ -10,6 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from coarsemash import blocks, transistor  # noqa: E402
+from coarsemash.transistor import say  # noqa: E402
 from coarsemash.measure import tone_fit  # noqa: E402
 from coarsemash.modulator import v1_input_transfer  # noqa: E402
 from coarsemash.parameters import TRIM_NOMINAL, LoopParameters  # noqa: E402
@@ -19,10 +19,6 @@ FREQUENCY = 2.0e6
 AMPLITUDE_DBFS = -6.0
 WARMUP_CYCLES = 50
 RECORD_CYCLES = 250
-
-
-def say(text):
-    print(text, flush=True)
 
 
 def run_code(code, header, netlist, vdd, folder, params):
@@ -58,12 +54,10 @@ def run_code(code, header, netlist, vdd, folder, params):
 
 
 def main():
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    mode = int(float(os.environ.get("SIGNOFF_MODE", "0")))
-    say(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, mode {mode}")
+    corner = transistor.bench_corner()
+    header, netlist, folder, vdd, mode = (corner.header, corner.netlist, corner.folder,
+                                          corner.vdd, corner.mode)
+    say(f"corner {corner.name}, mode {mode}")
 
     # model trim sensitivity at this corner
     models = {code: LoopParameters.from_netlist(netlist, header, mode, vdd, trim_code=code,

@@ -1,12 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the
-requirements and the plan. Eight findings were fixed in the plan. A second
-reading of the plan and the specification added two cases, C-1 and C-2. The
-table gives each finding's failing case, its severity, the fix, and the test or
-run that covers it now. "Open" means the covering run is not built yet, and the
-item stands in ``signoff/pending``.
+The design review of the plan found eight faults, DR-1 to DR-8, each with a
+worked failing case, and the plan was fixed before design work. A
+second reading of the plan and the specification added two cases, C-1 and C-2.
+The table gives each finding's failing case, its severity, the fix, and the
+test or run that covers it now. "Open" means the covering run is not built
+yet, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -48,8 +48,10 @@ item stands in ``signoff/pending``.
      - serious
      - VG near 0.3 VDD with a PMOS-input OTA, V1 near 0.65 VDD with an NMOS
        Gm2, NMOS comparator preamplifiers.
-     - The stability bench prints the VG and V1 levels at its operating point.
-       The Vds - Vdsat print of every saturated device is open.
+     - The stability bench prints the VG and V1 levels and, for every MOSFET of
+       the OTA, Gm2, DAC1, DAC3, bias and iref cells, Vds - Vdsat at its
+       operating point. At ss_cold its operating-point search does not converge
+       yet, so the ss_cold print is open.
    * - DR-5
      - Mode switches at VDD/2 lack gate drive at ss_cold, and floating CDAC
        halves are kicked beyond the rails.
@@ -57,7 +59,9 @@ item stands in ``signoff/pending``.
      - Switches only at VG or VSS, MODE-gated drivers for the second CDAC
        halves.
      - The schematics place every mode switch at VG or VSS. ``pm_integrator``
-       runs in mode 1. The switch on-resistance print is open.
+       runs in mode 1. The stability bench prints the on-resistance of the
+       stage-1 mode switches; at ss_cold it waits for the operating point as
+       DR-4 does.
    * - DR-6
      - Gm2's linear range is below the V1 swing, and a 10 % gain loss leaks
        -61 dBFS.

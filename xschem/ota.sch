@@ -14,6 +14,7 @@ C {iopin.sym} -400 -240 0 0 {name=p6 lab=OUTN}
 C {iopin.sym} -400 -200 0 0 {name=p7 lab=VCMO}
 C {iopin.sym} -400 -160 0 0 {name=p8 lab=IBIAS}
 C {iopin.sym} -400 -120 0 0 {name=p9 lab=MODE}
+T {MODE has no load here: the bias cell halves IB_OTA for 50 MS/s, and the whole OTA scales with it} -360 -130 0 0 0.2 0.2 {}
 
 T {bias input} 0 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MB l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

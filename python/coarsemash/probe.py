@@ -1,7 +1,5 @@
 # Loop-break probes inside cell netlists
 
-import re
-
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 

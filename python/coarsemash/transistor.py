@@ -5,6 +5,7 @@ import re
 import resource
 import subprocess
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +17,32 @@ D1_BITS = 3
 D2_BITS = 7
 SOURCE_OHMS = 50
 CLOCK_EDGE = 100e-12
+
+
+@dataclass
+class Corner:
+    """What signoff hands to a command bench for one corner and sample."""
+
+    name: str
+    header: str
+    netlist: str
+    folder: Path
+    vdd: float
+    mode: int
+
+
+def bench_corner():
+    return Corner(name=os.environ.get("SIGNOFF_CORNER", "?"),
+                  header=os.environ["SIGNOFF_HEADER"],
+                  netlist=os.environ["SIGNOFF_NETLIST"],
+                  folder=Path(os.environ["SIGNOFF_DIR"]),
+                  vdd=float(os.environ["SIGNOFF_VDD"]),
+                  mode=int(float(os.environ.get("SIGNOFF_MODE", "0"))))
+
+
+def say(text):
+    """Progress line; it holds no ' = ', so signoff reads no figure from it."""
+    print(text, flush=True)
 
 
 def start_up_file(folder):
@@ -48,6 +75,20 @@ def run_ngspice(deck, folder):
     return {"log": log, "wall_s": time.time() - started, "cpu_s": cpu}
 
 
+def stimulus(vdd, period, amplitude, frequency):
+    """Input driver referenced to the VCM pin and the clock, each through 50 Ohm."""
+    return f"""* input driver referenced to the VCM pin
+ecm cm 0 vcm 0 1
+vinp srcp cm dc 0 sin(0 {amplitude / 2} {frequency})
+vinn srcn cm dc 0 sin(0 {-amplitude / 2} {frequency})
+rsp srcp inp {SOURCE_OHMS}
+rsn srcn inn {SOURCE_OHMS}
+
+* clock: falling edge at each sample time nT
+vclk clksrc 0 pulse({vdd} 0 0 {CLOCK_EDGE} {CLOCK_EDGE} {period / 2 - CLOCK_EDGE} {period})
+rclk clksrc clk {SOURCE_OHMS}"""
+
+
 def level_includes(names=LEVELS):
     return "\n".join(f".include {ROOT / 'spice' / (name + '.spice')}" for name in names)
 
@@ -73,16 +114,7 @@ vdd vdd 0 {vdd}
 vmode mode 0 {vdd if mode else 0}
 {trims}
 
-* input driver referenced to the VCM pin
-ecm cm 0 vcm 0 1
-vinp srcp cm dc 0 sin(0 {amplitude / 2} {frequency})
-vinn srcn cm dc 0 sin(0 {-amplitude / 2} {frequency})
-rsp srcp inp {SOURCE_OHMS}
-rsn srcn inn {SOURCE_OHMS}
-
-* clock: falling edge at each sample time nT
-vclk clksrc 0 pulse({vdd} 0 0 {CLOCK_EDGE} {CLOCK_EDGE} {period / 2 - CLOCK_EDGE} {period})
-rclk clksrc clk {SOURCE_OHMS}
+{stimulus(vdd, period, amplitude, frequency)}
 
 xdut vdd 0 inp inn vcm clk mode trim0 trim1 trim2 {d1} {d2} coarsemash
 {loads}
@@ -142,15 +174,7 @@ vdd vdd 0 {vdd}
 vmode mode 0 0
 {trims}
 
-* input driver referenced to the VCM pin
-ecm cm 0 vcm 0 1
-vinp srcp cm dc 0 sin(0 {amplitude / 2} {frequency})
-vinn srcn cm dc 0 sin(0 {-amplitude / 2} {frequency})
-rsp srcp inp {SOURCE_OHMS}
-rsn srcn inn {SOURCE_OHMS}
-
-vclk clksrc 0 pulse({vdd} 0 0 {CLOCK_EDGE} {CLOCK_EDGE} {period / 2 - CLOCK_EDGE} {period})
-rclk clksrc clk {SOURCE_OHMS}
+{stimulus(vdd, period, amplitude, frequency)}
 xclock vdd 0 clk ck ckb clkgen
 xbias vdd 0 mode ib_ota ib_gm ib_cmp bias
 xiref vdd 0 ib_cmp iref1 iref3 iref
