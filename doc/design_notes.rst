@@ -93,3 +93,66 @@ The run evaluates about 640 PSP MOSFETs per iteration at about 10 us each, and
 the clock, comparator and latch edges need about 60 time points per cycle.
 Looser current and voltage tolerances and a larger truncation tolerance gained
 less than 20 % more. The plan's 5 CPU-minute target is not met.
+
+Latch that was not a pass-gate latch
+------------------------------------
+
+A clocked-inverter latch met the CK-to-Q budget (117 ps at ss_cold) but is not
+the pass-gate latch that the specification names for DAC1 and DAC2. The first
+pass-gate versions, with the transmission gates writing a storage node ahead
+of two inverters, took 178 to 290 ps at tt. The fast form lets the pass gates
+drive the outputs themselves: strong inverters hold the new data at the gate
+inputs half a period before CK rises, and a weak keeper holds Q and QB while
+CK is low. It gives 66 ps at tt and 106 ps at ss_cold, with 10 ps of Q/QB
+skew once the pull-up drivers were widened to balance the edges.
+
+Flash and Gm2 loads on the integrating nodes
+--------------------------------------------
+
+The model took 60 fF at VS and 50 fF at V2 for the comparator inputs and wire.
+A block simulation at tt reads 83 fF at VS and 196 fF at V2, where the flash-2
+preamplifiers, the Gm2 common-mode sense gates and the wire add up. With
+C2 = 0.614 pF the V2 node held 1.15 pF instead of 1 pF, so stage 2 integrated
+13 % too little per period. C2 is now 0.47 pF, the sndr bench measures both
+loads at its corner before it calibrates the model, and C_FF moved from
+0.78 pF to 0.70 pF, the model's best suppression with the larger VS load.
+
+Trapezoidal integration stopped in the 50 MS/s mode
+---------------------------------------------------
+
+With ``method=trap`` the whole-modulator run at tt in the 50 MS/s mode stopped
+at 3.74 us with "timestep too small" at the input driver's common-mode node.
+The transistor runs now use the gear method at ``reltol=1e-3``, which costs
+about a third more CPU time.
+
+Stability search at the slow and fast corners
+---------------------------------------------
+
+At ss_cold in both modes and at ff_hot in the 100 MS/s mode, the coarse DC
+sweep of the input offset finds no zero of V2 within +-0.6 V, and V1 sits at
+a rail at every point. The stability rows stay open at those corners; the
+cause is not found yet.
+
+Model against transistors in the 100 MS/s mode
+----------------------------------------------
+
+At tt in the 100 MS/s mode the noise-cancelled SNDR is 40 to 41 dB, 10 dB
+below the model at the same corner, while the 50 MS/s mode reaches 44.7 dB.
+Regressing the low-passed D2 on V1 gives 2.23 full-scale units a volt on
+transistors against 2.50 in the model, so the interstage gain on transistors
+is about 11 % lower. A block simulation of Gm2 and DAC3 at their operating
+point accounts for about 4.5 % of it (Gm2 99.6 uS, DAC3 unit 5.95 uA), and
+feeding those values, the DAC1 unit current and the latch delay to the model
+did not raise the transistor figure. The rest is not explained yet; the
+model's OTA and Gm2 are ideal, which is the next place to look.
+
+Time step collapse in a mismatch sample
+---------------------------------------
+
+In the whole sign-off run, the ff_hot 50 MS/s run of mismatch sample 1 stopped
+at 2.14 us with "timestep too small", reported at the input driver's
+common-mode node, although gear integration was in use. The nominal run and
+sample 2 at that corner, and every other corner and sample, completed. The
+cause is not found yet, so the row for every corner stays open.
+The same collapse, reported at an input node, stopped the ss_cold stage-1
+run of mismatch sample 2 at trim code 5 in the suppression bench.

@@ -37,6 +37,7 @@ at the corner named, without mismatch samples.
 | | tt, 50 MS/s | 44.7 dB | sim sndr | schematic |
 | Same, every corner (>= 36 dB) | ff_hot, 100 MS/s / 50 MS/s | 43.6 / 44.9 dB | sndr bench at ff_hot | schematic |
 | | ss_cold, 100 MS/s / 50 MS/s | 46.7 / 40.9 dB | sndr bench at ss_cold | schematic |
+| | mismatch samples, all corners | 41.3 to 53.7 dB; one ff_hot 50 MS/s sample stopped | signoff run | schematic |
 | Power (<= 6 mW, stretch <= 2 mW at 50 MS/s) | tt | 1.61 mW / 1.15 mW | sim sndr | schematic |
 | Suppression at V1, after trim (>= 20 dB) | tt / ss_cold / ff_hot | 33.4 / 43.4 / 26.9 dB (codes 1, 5, 0) | sim suppression | schematic |
 | Suppression before trim (stretch, >= 30 dB) | tt / ss_cold / ff_hot | 24.2 / 31.5 / 19.1 dB | sim suppression | schematic |
@@ -48,7 +49,9 @@ at the corner named, without mismatch samples.
 | Model SNDR at -3 dBFS, 16384 cycles (>= 52 dB) | nominal values, both modes | 56.7 / 57.9 dB | `python3 -m coarsemash.model_sndr` | model |
 
 The stability bench finds no operating point at ss_cold, nor at ff_hot in the
-100 MS/s mode, so its rows are open there. The model figure uses nominal
+100 MS/s mode, so its rows are open there. In the whole sign-off run two
+mismatch-sample runs stopped with "timestep too small" (sndr at ff_hot in the
+50 MS/s mode, suppression at ss_cold), so those rows are open too. The model figure uses nominal
 component values with an ideal OTA and Gm2; its error and noise terms are not
 built. Every open row stands in `signoff/pending`.
 
@@ -57,55 +60,20 @@ noise-cancelled output spectrum of the tt, 100 MS/s sndr run.
 
 ### CPU time
 
-One ngspice thread a run. These figures come from the individual sim runs
-above, made with up to ten runs sharing eight cores, and include that
-contention.
+One ngspice thread a run. The figures come from one whole `signoff run` on a
+clean clone with eight cores (its spec check took 65 minutes of wall time),
+read from the benches' own CPU prints, and include the contention of eight
+parallel runs. The stability and deck figures come from single sim runs.
 
-| Bench | Transistor runs in one execution | CPU time |
+| Bench | Executions in the run | CPU time |
 |---|---|---|
-| sndr (whole modulator, 288 cycles) | 1 | 19 to 21 min |
-| suppression (stage 1 with Gm2 as load, 300 cycles) | 2 | 8 to 10 min a run |
-| stability (DC search, eight AC sweeps) | 1 | about 2 min |
-| startup | 1 | about 10 s |
-| flash_timing, latch_timing | 1 | under 1 min |
+| sndr (whole modulator, 288 cycles) | 14 | 23 min each, 303 min for the 13 that finished |
+| suppression (stage 1 with Gm2 as load, 300 cycles, two runs each) | 6 | 15 min each, 91 min in all |
+| stability (DC search, eight AC sweeps) | 6 | about 2 min each |
+| startup | 12 | about 10 s each |
+| flash_timing, latch_timing | 9 | under 1 min each |
 
-The whole-modulator run misses the plan's target of 5 CPU-minutes: it
-evaluates about 700 PSP MOSFETs at about 10 us each, with 60 to 80 time points
-a cycle around the clock, comparator and latch edges. The sign-off holds about
-18 sndr runs and 9 suppression executions, so a whole `signoff run` needs
-several CPU-hours and about 70 minutes on eight cores.
-
-## Commands
-
-You need the tools listed below on the PATH. `make sim` netlists the leaf
-schematics, runs the whole modulator at typical in the 100 MS/s mode through the
-sndr bench, and writes its output spectrum to `doc/spectrum_tt_mode0.png`.
-`make test` runs the Python tests and then `signoff run signoff/coarsemash.toml`
-on the whole configuration. Both install the Python packages they import
-(numpy, scipy, pytest, matplotlib) and create `$HOME/.xschem`.
-
-```
-make sim
-make test
-```
-
-The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, xschem,
-Python 3.11, and `signoff`, the project's sign-off tool. The last line of a
-`signoff run` is its verdict, and only SIGNOFF PASS is signed off. Items that are
-not met yet stand in `signoff/pending`, which CI prints.
-
-## Layout of the repository
-
-| Path | Contents |
-|---|---|
-| `xschem/` | leaf cells as xschem schematics, with the reason for each size beside the device |
-| `spice/` | hand-written SPICE levels: s1_core, stage1, flash1, flash2, stage2, coarsemash |
-| `python/coarsemash/` | the loop model, the NCF calibration and arithmetic, and the measurement code |
-| `benches/` | ngspice decks and the command benches (sndr, suppression, stability) |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest cases, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review record, design notes and plots |
-
-The leaf schematics connect their devices by net labels on the pins. They were
-first laid out by small scripts that are not kept, and are edited as xschem
-sources since.
+The total is about 420 CPU-minutes, against the plan's 180. The
+whole-modulator run misses the plan's target of 5 CPU-minutes: it evaluates
+about 700 PSP MOSFETs at about 10 us each, with 60 to 80 time points a cycle
+around the clock, comparator and latch edges.
