@@ -67,8 +67,6 @@ def main():
                    - v1_input_transfer(models[TRIM_NOMINAL - 1], FREQUENCY)) / 2
     params = blocks.measured_parameters(models[TRIM_NOMINAL], header, netlist, vdd, mode,
                                         folder / "blocks")
-    models = {code: blocks.measured_parameters(model, header, netlist, vdd, mode, folder / "blocks")
-              for code, model in models.items()}
 
     # code 4, then the predicted code, then once more if that missed by more than one
     results = {}

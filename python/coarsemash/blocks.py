@@ -33,10 +33,9 @@ v1p v1p 0 {0.65 * vdd}
 v1n v1n 0 {0.65 * vdd}
 v2p v2p 0 dc {common} ac 0.5
 v2n v2n 0 dc {common} ac -0.5
-{chr(10).join(f"vh{i} h{i} 0 {vdd if i < 4 else 0}" for i in range(7))}
-{chr(10).join(f"vhb{i} hb{i} 0 {0 if i < 4 else vdd}" for i in range(7))}
+{transistor.held_dac3_sources(vdd)}
 xgm vdd 0 v1p v1n v2p v2n xp xn vcmo2 ib_gm mode gm2
-xdac3 vdd xp xn {' '.join(f'h{i}' for i in range(7))} {' '.join(f'hb{i}' for i in range(7))} iref3 dac3
+xdac3 vdd xp xn {transistor.HELD_DAC3_PINS} iref3 dac3
 xflash2 vdd 0 v2p v2n ckb ib_cmp {' '.join(f'a{i}' for i in range(7))} {' '.join(f'b{i}' for i in range(7))} flash2
 
 .control

@@ -89,6 +89,21 @@ vclk clksrc 0 pulse({vdd} 0 0 {CLOCK_EDGE} {CLOCK_EDGE} {period / 2 - CLOCK_EDGE
 rclk clksrc clk {SOURCE_OHMS}"""
 
 
+def trim_sources(vdd, trim_code):
+    """TRIM0..TRIM2 pins held at a code."""
+    return "\n".join(f"vtrim{bit} trim{bit} 0 {vdd if (trim_code >> bit) & 1 else 0}"
+                     for bit in range(3))
+
+
+# DAC3 bits h0..h6 and hb0..hb6 held at count 4, for runs without the stage-2 loop
+HELD_DAC3_PINS = " ".join(f"h{i}" for i in range(D2_BITS)) + " " + " ".join(f"hb{i}" for i in range(D2_BITS))
+
+
+def held_dac3_sources(vdd):
+    return "\n".join(f"vh{i} h{i} 0 {vdd if i < 4 else 0}\nvhb{i} hb{i} 0 {0 if i < 4 else vdd}"
+                      for i in range(D2_BITS))
+
+
 def level_includes(names=LEVELS):
     return "\n".join(f".include {ROOT / 'spice' / (name + '.spice')}" for name in names)
 
@@ -96,8 +111,6 @@ def level_includes(names=LEVELS):
 def modulator_deck(header, netlist, vdd, mode, period, amplitude, frequency, cycles,
                    trim_code=4, output="modulator.txt"):
     """Whole modulator driven from a 50 Ohm source and a real clock edge."""
-    trims = "\n".join(f"vtrim{bit} trim{bit} 0 {vdd if (trim_code >> bit) & 1 else 0}"
-                     for bit in range(3))
     d1 = " ".join(f"d1_{bit}" for bit in range(D1_BITS))
     d2 = " ".join(f"d2_{bit}" for bit in range(D2_BITS))
     loads = "\n".join(f"cload_{name} {name} 0 20f" for name in (d1 + " " + d2).split())
@@ -112,7 +125,7 @@ def modulator_deck(header, netlist, vdd, mode, period, amplitude, frequency, cyc
 * supply, mode and trim
 vdd vdd 0 {vdd}
 vmode mode 0 {vdd if mode else 0}
-{trims}
+{trim_sources(vdd, trim_code)}
 
 {stimulus(vdd, period, amplitude, frequency)}
 
@@ -157,12 +170,6 @@ def edges(time_axis, wave, level, rising):
 def stage1_deck(header, netlist, vdd, period, amplitude, frequency, cycles, trim_code,
                 output="stage1.txt"):
     """Stage 1 closed loop with its real clock, V1 loaded by Gm2 at mode 0."""
-    trims = "\n".join(f"vtrim{bit} trim{bit} 0 {vdd if (trim_code >> bit) & 1 else 0}"
-                      for bit in range(3))
-    held = " ".join(f"h{i}" for i in range(7))
-    held_bar = " ".join(f"hb{i}" for i in range(7))
-    held_sources = "\n".join(f"vh{i} h{i} 0 {vdd if i < 4 else 0}\nvhb{i} hb{i} 0 {0 if i < 4 else vdd}"
-                             for i in range(7))
     stop = cycles * period
     return f"""* stage 1 with Gm2 as its load
 .include {Path(header).resolve()}
@@ -172,7 +179,7 @@ def stage1_deck(header, netlist, vdd, period, amplitude, frequency, cycles, trim
 
 vdd vdd 0 {vdd}
 vmode mode 0 0
-{trims}
+{trim_sources(vdd, trim_code)}
 
 {stimulus(vdd, period, amplitude, frequency)}
 xclock vdd 0 clk ck ckb clkgen
@@ -182,9 +189,9 @@ xvcm vdd 0 vcm vcmo1 vcmo2 vcm
 xstage1 vdd 0 inp inn v1p v1n ck ckb d0 d1 d2 trim0 trim1 trim2 mode ib_ota ib_cmp iref1 vcmo1 stage1
 
 * Gm2 with its DAC3 units held, as the V1 load
-{held_sources}
+{held_dac3_sources(vdd)}
 xgm vdd 0 v1p v1n v2p v2n xp xn vcmo2 ib_gm mode gm2
-xdac3 vdd xp xn {held} {held_bar} iref3 dac3
+xdac3 vdd xp xn {HELD_DAC3_PINS} iref3 dac3
 
 .save v(clk) v(d0) v(d1) v(d2) v(v1p) v(v1n) v(xstage1.vsp) v(xstage1.vsn) v(inp) v(inn)
 .control
