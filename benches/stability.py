@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 # Loop stability bench
 
+# Command bench: the CMFB and reference loops are opened in edited cell copies, which signoff drops from a deck
+
 import re
 import sys
 from pathlib import Path
@@ -11,18 +13,21 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from coarsemash import transistor  # noqa: E402
 from coarsemash.transistor import say  # noqa: E402
-from coarsemash.probe import MOS_MODELS, cell_lines, split_net  # noqa: E402
+from coarsemash.probe import (MOS_MODELS, cell_lines, combine_sides, fell_back,  # noqa: E402
+                              level_faults, loop_gain, nodeset_lines, phase_margin,
+                              read_operating_point, split_net, worst_headroom)
 
-# DAC codes held during the search: c1 = 2, c2 = 4
+# held decisions: c1 = 2 of 0..3, c2 = 4 of 0..7
 D1_HELD = (1, 1, 0)
 D2_HELD = (1, 1, 1, 1, 0, 0, 0)
-V2_WINDOW = 0.02
-OFFSET_LIMIT = 0.6
-COARSE_STEP = 0.005
-REFINEMENTS = 4
-POINTS = 100
-POINTS_PER_DECADE = 40
-START_HZ = 1e3
+
+# DC servos, open in every AC analysis
+SERVO_HENRY = 1e12
+V1_SERVO_GAIN = 1e4
+V2_SERVO_SIEMENS = 1.0
+
+POINTS_PER_DECADE = 20
+START_HZ = 1e4
 STOP_HZ = 1e10
 
 # probe pairs: driver-side nodes, load-side nodes, injection sign on N
@@ -32,6 +37,28 @@ LOOPS = {
     "pm_gm_cm_deg": (("v2p", "v2n"), ("gcm_p", "gcm_n"), 1),
     "pm_ref_deg": (("rg",), ("rg_b",), None),
 }
+
+# cells whose saturated devices get a headroom print, by deck instance
+HEADROOM_CELLS = {"xota": "ota", "xgm": "gm2", "xdac1": "dac1", "xdac3": "dac3",
+                  "xbias": "bias", "xiref": "iref"}
+# mode switches whose on-resistance is printed
+SWITCHES = {"xfilter": ("s1_filter", ["MSAP", "MSAN", "MSIP", "MSIN", "MSFP", "MSFN"]),
+            "xgm": ("gm2", ["MWP", "MWN"])}
+SWITCH_LENGTH = 0.13e-6
+SAMPLE_HZ = {0: 100e6, 1: 50e6}
+ZERO_TIMES_FS = 10
+# start-up devices of the bias cell idle in triode or off once it runs
+START_UP = {"xbias.MS1", "xbias.MS2", "xbias.MS3"}
+# devices below this drain current are off and carry no headroom figure
+OFF_AMPS = 1e-9
+
+LEVELS = {"vg_cm": "(v(vgp)+v(vgn))/2", "vg_diff": "v(vgp)-v(vgn)",
+          "v1_cm": "(v(v1p)+v(v1n))/2", "v1_diff": "v(v1p)-v(v1n)",
+          "v2_cm": "(v(v2p)+v(v2n))/2", "v2_diff": "v(v2p)-v(v2n)",
+          "vcmo1_level": "v(vcmo1)", "vcmo2_level": "v(vcmo2)",
+          "reference_gate": "v(rg)", "offset": "v(srcp)-v(srcn)"}
+# a second solution further than this from the first is a second DC state
+SAME_STATE_V = 5e-3
 
 
 def variants(netlist_text):
@@ -44,85 +71,132 @@ def variants(netlist_text):
     return ota, gm, ref
 
 
-# cells whose saturated devices get a headroom print, by deck instance
-HEADROOM_CELLS = {"xota": "ota", "xgm": "gm2", "xdac1": "dac1", "xdac3": "dac3",
-                  "xbias": "bias", "xiref": "iref"}
-# mode switches whose on-resistance is printed
-SWITCHES = {"xfilter": ["MSAP", "MSAN", "MSIP", "MSIN", "MSFP", "MSFN"]}
-
-
-def mos_devices(text, cell):
-    """(name, model) of every MOSFET instance of a cell."""
-    devices = []
+def instances(text, cell):
+    """(name, nodes, model, parameters) of every device line of a cell."""
+    found = []
     for line in cell_lines(text, cell)[1:-1]:
         tokens = line.split()
+        if not tokens or tokens[0].startswith("*"):
+            continue
         positional = [t for t in tokens[1:] if "=" not in t]
-        if positional and positional[-1] in MOS_MODELS:
-            devices.append((tokens[0][1:], positional[-1]))
+        parameters = dict(t.lower().split("=", 1) for t in tokens[1:] if "=" in t)
+        if positional:
+            found.append((tokens[0][1:], positional[:-1], positional[-1], parameters))
+    return found
+
+
+def length(parameters):
+    value = parameters.get("l", "0")
+    scale = {"u": 1e-6, "n": 1e-9}.get(value[-1], 1)
+    return float(value.rstrip("un")) * scale
+
+
+def headroom_devices(text):
+    """(instance path, model) of every MOSFET that is meant to run saturated."""
+    devices = []
+    for instance, cell in HEADROOM_CELLS.items():
+        for name, nodes, model, parameters in instances(text, cell):
+            path = f"{instance}.{name}"
+            if (model in MOS_MODELS and length(parameters) > SWITCH_LENGTH * 1.01
+                    and path not in START_UP):
+                devices.append((path, f"@n.{instance}.x{name.lower()}.n{model}"))
     return devices
 
 
-def operating_prints(text):
-    """Control lines that print the headroom and switch resistance at the operating point."""
-    lines = []
-    for instance, cell in HEADROOM_CELLS.items():
-        for name, model in mos_devices(text, cell):
-            lines.append(f"let margin = @n.{instance}.x{name.lower()}.n{model}[vsat]")
-            lines.append(f'echo "headroom {instance}.{name} $&margin V"')
-    for instance, names in SWITCHES.items():
+def switch_capacitors(text):
+    """(instance path, switch vector, capacitor vector) for each mode switch."""
+    pairs = []
+    for instance, (cell, names) in SWITCHES.items():
+        devices = instances(text, cell)
         for name in names:
-            vector = f"@n.{instance}.x{name.lower()}.nsg13_lv_nmos[gds]"
-            lines.append(f"let ron = 1/{vector}")
-            lines.append(f'echo "switch {instance}.{name} $&ron Ohm"')
-    return "\n".join(lines)
+            nodes, model = next((d[1], d[2]) for d in devices if d[0].upper() == name)
+            drain = nodes[0]
+            capacitor = next(d[0] for d in devices if d[2] == "cap_cmim" and drain in d[1])
+            pairs.append((f"{instance}.{name}", f"@n.{instance}.x{name.lower()}.n{model}",
+                          f"@c.{instance}.x{capacitor.lower()}.c1[capacitance]"))
+    return pairs
 
 
-def refinements():
-    """DC sweeps around the last zero of V2, each POINTS / 2 times finer."""
+def level_prints():
     lines = []
-    span = COARSE_STEP
-    for _ in range(REFINEMENTS):
-        step = 2 * span / POINTS
-        lines += [f"let low = found-{span}", f"let high = found+{span}",
-                  'set low = "$&low"', 'set high = "$&high"',
-                  f"dc vofs $low $high {step}",
-                  "let v2d = v(v2p)-v(v2n)",
-                  "meas dc found when v2d=0"]
-        span = 2 * step
+    for name, expression in LEVELS.items():
+        lines += [f"let {name} = {expression}", f'echo "level {name} $&{name}"']
     return "\n".join(lines)
 
 
-def deck(header, netlist, vdd, mode):
-    text = Path(netlist).read_text()
-    ota, gm, ref = variants(text)
-    bits1 = "\n".join(f"vd1_{i} d{i} 0 {vdd * b}\nvdb1_{i} db{i} 0 {vdd * (1 - b)}"
-                     for i, b in enumerate(D1_HELD))
-    bits2 = "\n".join(f"vd2_{i} e{i} 0 {vdd * b}\nvdb2_{i} eb{i} 0 {vdd * (1 - b)}"
-                     for i, b in enumerate(D2_HELD))
-    e = " ".join(f"e{i}" for i in range(7))
-    eb = " ".join(f"eb{i}" for i in range(7))
-    probes = []
+def device_prints(text):
+    """Control lines that print headroom and switch resistance at the operating point."""
+    lines = []
+    for name, vector in headroom_devices(text):
+        lines.append(f"let margin = {vector}[vsat]")
+        lines.append(f"let current = abs({vector}[ids])")
+        lines.append(f'echo "headroom {name} $&margin $&current"')
+    for name, vector, capacitor in switch_capacitors(text):
+        lines.append(f"let ron = 1/{vector}[gds]")
+        lines.append(f"let farad = {capacitor}")
+        lines.append(f'echo "switch {name} $&ron $&farad"')
+    return "\n".join(lines)
+
+
+def level_windows(vdd):
+    """Levels that the architecture gives, with room for the corners."""
+    return {"vg_cm": (0.2 * vdd, 0.4 * vdd),
+            "v1_cm": (0.55 * vdd, 0.75 * vdd),
+            "vg_diff": (-5e-3, 5e-3),
+            "v1_diff": (-1e-3, 1e-3),
+            "v2_diff": (-1e-3, 1e-3),
+            "v2_cm": (0.45 * vdd, 0.65 * vdd)}
+
+
+def held_sources(vdd):
+    """DAC bits and flash outputs held at the chosen codes."""
+    lines = []
+    for i, bit in enumerate(D1_HELD):
+        lines += [f"vd1_{i} d{i} 0 {vdd * bit}", f"vdb1_{i} db{i} 0 {vdd * (1 - bit)}",
+                  f"vq1_{i} q1{i} 0 {vdd * bit}", f"vqb1_{i} qb1{i} 0 {vdd * (1 - bit)}"]
+    for i, bit in enumerate(D2_HELD):
+        lines += [f"vd2_{i} e{i} 0 {vdd * bit}", f"vdb2_{i} eb{i} 0 {vdd * (1 - bit)}",
+                  f"vq2_{i} q2{i} 0 {vdd * bit}", f"vqb2_{i} qb2{i} 0 {vdd * (1 - bit)}"]
+    return "\n".join(lines)
+
+
+def probe_lines():
+    lines = []
     for name, (drivers, loads, sign) in LOOPS.items():
         tag = name.split("_")[1]
         for side, (a, b) in enumerate(zip(drivers, loads)):
-            probes.append(f"vp_{tag}{side} {b} {a} dc 0 ac 0")
-            probes.append(f"ip_{tag}{side} 0 {b} dc 0 ac 0")
-    analyses = []
+            lines.append(f"vp_{tag}{side} {b} {a} dc 0 ac 0")
+            lines.append(f"ip_{tag}{side} 0 {b} dc 0 ac 0")
+    return "\n".join(lines)
+
+
+def analyses():
+    """Voltage then current injection for each loop, both sides at once."""
+    blocks = []
     for name, (drivers, loads, sign) in LOOPS.items():
         tag = name.split("_")[1]
         signs = [1] if sign is None else [1, sign]
         lines = [f"* {name}"]
-        for i, s in enumerate(signs):
-            lines += [f"alter vp_{tag}{i} acmag=1", f"alter vp_{tag}{i} acphase={0 if s > 0 else 180}"]
-        nodes = " ".join(f"v({n})" for n in drivers + loads)
-        lines += [f"ac dec {POINTS_PER_DECADE} {START_HZ} {STOP_HZ}", f"wrdata {tag}_v.txt {nodes}"]
-        lines += [f"alter vp_{tag}{i} acmag=0" for i in range(len(signs))]
-        for i, s in enumerate(signs):
-            lines += [f"alter ip_{tag}{i} acmag=1", f"alter ip_{tag}{i} acphase={0 if s > 0 else 180}"]
-        currents = " ".join(f"i(vp_{tag}{i})" for i in range(len(signs)))
-        lines += [f"ac dec {POINTS_PER_DECADE} {START_HZ} {STOP_HZ}", f"wrdata {tag}_i.txt {currents}"]
-        lines += [f"alter ip_{tag}{i} acmag=0" for i in range(len(signs))]
-        analyses.append("\n".join(lines) + "\n")
+        for kind, saved in (("vp", " ".join(f"v({n})" for n in drivers + loads)),
+                            ("ip", " ".join(f"i(vp_{tag}{i})" for i in range(len(signs))))):
+            for i, s in enumerate(signs):
+                lines += [f"alter {kind}_{tag}{i} acmag=1",
+                          f"alter {kind}_{tag}{i} acphase={0 if s > 0 else 180}"]
+            lines += [f"ac dec {POINTS_PER_DECADE} {START_HZ} {STOP_HZ}",
+                      f"wrdata {tag}_{kind[0]}.txt {saved}"]
+            lines += [f"alter {kind}_{tag}{i} acmag=0" for i in range(len(signs))]
+        blocks.append("\n".join(lines))
+    return "\n".join(blocks)
+
+
+def deck(header, netlist, vdd, mode, control, start, options=""):
+    """The bench circuit with its control block, Newton start and extra options."""
+    text = Path(netlist).read_text()
+    ota, gm, ref = variants(text)
+    e = " ".join(f"e{i}" for i in range(7))
+    eb = " ".join(f"eb{i}" for i in range(7))
+    q2 = " ".join(f"q2{i}" for i in range(7))
+    qb2 = " ".join(f"qb2{i}" for i in range(7))
     return f"""* loop stability with held DAC codes
 .include {Path(header).resolve()}
 .include {Path(netlist).resolve()}
@@ -130,22 +204,33 @@ def deck(header, netlist, vdd, mode):
 {gm}
 {ref}
 {transistor.level_includes(['flash1', 'flash2'])}
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 {options}
 
 vdd vdd 0 {vdd}
 vmode mode 0 {vdd if mode else 0}
 vckb ckb 0 0
 
-* input driver with the searched offset
+* input driver, offset set by the V1 servo
 ecm cm 0 vcm 0 1
-vofs srcp cm dc 0
-eofs srcn cm srcp cm -1
+eofsp srcp cm f1 0 {-V1_SERVO_GAIN / 2}
+eofsn srcn cm f1 0 {V1_SERVO_GAIN / 2}
 rsp srcp inp {transistor.SOURCE_OHMS}
 rsn srcn inn {transistor.SOURCE_OHMS}
 
-* held decisions
-{bits1}
-{bits2}
+* V1 servo: differential V1 through a 1 TH inductor, zero in AC
+es1 s1 0 v1p v1n 1
+ls1 s1 f1 {SERVO_HENRY}
+rf1 f1 0 1
+
+* V2 servo: differential current into the fold nodes, zero in AC
+es2 s2 0 v2p v2n 1
+ls2 s2 f2 {SERVO_HENRY}
+rf2 f2 0 1
+gs2n 0 xn f2 0 {V2_SERVO_SIEMENS}
+gs2p 0 xp f2 0 {-V2_SERVO_SIEMENS}
+
+* held DAC bits and comparator outputs
+{held_sources(vdd)}
 
 xbias vdd 0 mode ib_ota ib_gm ib_cmp bias
 xiref vdd 0 ib_cmp iref1 iref3 rg rg_b iref_p
@@ -158,96 +243,148 @@ xflash1 vdd 0 vsp vsn ckb ib_cmp q10 q11 q12 qb10 qb11 qb12 flash1
 xgm vdd 0 v1p v1n v2p v2n xp xn vcmo2 ib_gm mode gcm_p gcm_n gm2_p_n
 xdac3 vdd xp xn {e} {eb} iref3 dac3
 xcdac3 vdd 0 v2p v2n {e} {eb} mode cdac3
-xflash2 vdd 0 v2p v2n ckb ib_cmp {' '.join(f'q2{i}' for i in range(7))} {' '.join(f'qb2{i}' for i in range(7))} flash2
+xflash2 vdd 0 v2p v2n ckb ib_cmp {q2} {qb2} flash2
 
 * loop probes, all at 0 V and 0 A until injected
-{chr(10).join(probes)}
+{probe_lines()}
+
+{start}
 
 .control
-* find the offset that centres V2 by ever finer DC sweeps
-dc vofs -{OFFSET_LIMIT} {OFFSET_LIMIT} {COARSE_STEP}
-let v2d = v(v2p)-v(v2n)
-meas dc found when v2d=0
-{refinements()}
-set offset = "$&found"
-alter vofs dc = $offset
-op
-echo "offset_v = $offset"
-let v2p_off = v(v2p)-(v(v2p)+v(v2n))/2
-let v2n_off = v(v2n)-(v(v2p)+v(v2n))/2
-let v2cm_err = (v(v2p)+v(v2n))/2-v(vcmo2)
-let v1d = v(v1p)-v(v1n)
-let v1cm = (v(v1p)+v(v1n))/2
-echo "v2p_from_cm_v = $&v2p_off"
-echo "v2_cm_error_v = $&v2cm_err"
-echo "v2n_from_cm_v = $&v2n_off"
-echo "v1_differential_v = $&v1d"
-echo "v1_common_mode_v = $&v1cm"
-echo "vg_common_mode_v = $&v(vgp)"
-{operating_prints(text)}
-if abs(v2p_off) > {V2_WINDOW} | abs(v2n_off) > {V2_WINDOW} | abs(v1d) > 0.4
-  echo "search_failed = 1"
-  quit
-end
-{''.join(analyses)}
+{control}
+rusage all
 .endc
 .end
 """
 
 
+def start(vdd, vg, v1, v2, reference=None):
+    """Newton start for the integrator, CMFB and reference loop nodes."""
+    nodes = {"vgp": vg, "vgn": vg, "v1p": v1, "v1n": v1, "oa_p": v1, "oa_n": v1,
+             "ocm_p": v1, "ocm_n": v1, "v2p": v2, "v2n": v2, "gcm_p": v2, "gcm_n": v2}
+    if reference is not None:
+        nodes.update(rg=reference, rg_b=reference)
+    return ".nodeset " + " ".join(f"v({node})={value * vdd:.4g}" for node, value in nodes.items())
+
+
+# first start at the levels of the architecture, then two from the rails
+STARTS = {"op": (0.3, 0.65, 0.55, None),
+          "op_low": (0.05, 0.05, 0.05, 0.05),
+          "op_high": (0.95, 0.95, 0.95, 0.95)}
+
+
 def complex_columns(path):
     data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 10:
+        raise ValueError(f"{path} holds no AC sweep")
     frequency = data[:, 0]
     values = [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(data.shape[1] // 3)]
     return frequency, values
 
 
-def phase_margin(folder, name):
-    """Middlebrook's double injection: T = (Tv Ti - 1) / (Tv + Ti + 2)."""
-    drivers, loads, sign = LOOPS[name]
+def loop_margin(folder, name):
+    """Phase margin, unity frequency and low-frequency gain of one probed loop."""
+    sign = LOOPS[name][2]
     tag = name.split("_")[1]
     frequency, voltages = complex_columns(folder / f"{tag}_v.txt")
     _, currents = complex_columns(folder / f"{tag}_i.txt")
-    if sign is None:
-        driver, load, current = voltages[0], voltages[1], currents[0]
-    else:
-        driver = voltages[0] + sign * voltages[1]
-        load = voltages[2] + sign * voltages[3]
-        current = (currents[0] + sign * currents[1]) / 2
-    tv = -driver / load
-    ti = current / (1 - current)
-    loop = (tv * ti - 1) / (tv + ti + 2)
-    magnitude = 20 * np.log10(np.abs(loop))
-    phase = np.degrees(np.unwrap(np.angle(loop)))
+    return phase_margin(frequency, loop_gain(*combine_sides(voltages, currents, sign)))
 
-    # last downward crossing of 0 dB
-    crossings = np.nonzero((magnitude[:-1] > 0) & (magnitude[1:] <= 0))[0]
-    if crossings.size == 0:
-        raise RuntimeError(f"{name}: loop gain never falls through 0 dB")
-    k = crossings[-1]
-    share = magnitude[k] / (magnitude[k] - magnitude[k + 1])
-    unity = frequency[k] * (frequency[k + 1] / frequency[k]) ** share
-    at_unity = phase[k] + share * (phase[k + 1] - phase[k])
-    margin = 180 + at_unity
-    return (margin + 180) % 360 - 180, unity, magnitude[0]
+
+def parse_prints(log):
+    levels = {name: float(value) for name, value in
+              re.findall(r"^level (\w+) (\S+)$", log, re.MULTILINE)}
+    headroom = [(name, float(margin), float(current)) for name, margin, current in
+                re.findall(r"^headroom (\S+) (\S+) (\S+)$", log, re.MULTILINE)]
+    switches = [(name, float(ohm), float(farad)) for name, ohm, farad in
+                re.findall(r"^switch (\S+) (\S+) (\S+)$", log, re.MULTILINE)]
+    return levels, headroom, switches
 
 
 def main():
     corner = transistor.bench_corner()
-    header, netlist, folder, vdd, mode = (corner.header, corner.netlist, corner.folder,
-                                          corner.vdd, corner.mode)
+    vdd, mode, folder = corner.vdd, corner.mode, corner.folder
     say(f"corner {corner.name}, mode {mode}")
-    path = folder / "stability.cir"
-    path.write_text(deck(header, netlist, vdd, mode))
-    run = transistor.run_ngspice(path, folder)
-    log = run["log"].read_text()
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", log, re.MULTILINE))
-    if "search_failed" in figures or "offset_v" not in figures:
-        raise RuntimeError(f"operating-point search did not converge (see {run['log']})")
-    for name, value in figures.items():
-        print(f"{name} = {value}")
+    text = Path(corner.netlist).read_text()
+
+    # solve the operating point, then sweep the loops from it
+    # Every AC sweep solves the operating point again and needs gmin stepping
+    # from a cold start, so the sweeps start from a nodeset of every node.
+    (folder / "op.raw").unlink(missing_ok=True)
+    cpu = 0.0
+    logs = {}
+    for name in list(STARTS) + ["ac"]:
+        if name == "ac":
+            control = analyses()
+            first = nodeset_lines(read_operating_point(folder / "op.raw"))
+        elif name == "op":
+            control = f"op\n{level_prints()}\n{device_prints(text)}\nset filetype=ascii\nwrite op.raw all"
+            first = start(vdd, *STARTS[name])
+        else:
+            control = f"op\n{level_prints()}"
+            first = start(vdd, *STARTS[name])
+        path = folder / f"stability_{name}.cir"
+        # Plain Newton never converges from a cold start here, so the cold
+        # starts go straight to gmin stepping, which halves their cost.
+        options = "" if name == "ac" else "noopiter"
+        path.write_text(deck(corner.header, corner.netlist, vdd, mode, control, first, options))
+        run = transistor.run_ngspice(path, folder)
+        cpu += run["cpu_s"]
+        logs[name] = run["log"].read_text()
+
+        # refuse a transient operating point, where the servos do nothing
+        if fell_back(logs[name]):
+            say(f"Newton failed and ngspice fell back to a transient operating point (see {run['log']})")
+            return 1
+    print(f"ngspice_cpu_s = {cpu:.1f}")
+    log = logs["op"]
+
+    # the same state from every start
+    levels = parse_prints(log)[0]
+    for name in STARTS:
+        other = parse_prints(logs[name])[0]
+        moved = {key: other.get(key, np.inf) - value for key, value in levels.items()
+                 if abs(other.get(key, np.inf) - value) > SAME_STATE_V}
+        if moved:
+            say(f"second DC state from the {name} start: "
+                + ", ".join(f"{key} moved {value:+.3g} V" for key, value in moved.items()))
+            return 1
+    say(f"the same operating point from {len(STARTS)} starts")
+
+    # levels against the architecture
+    levels, headroom, switches = parse_prints(log)
+    for name in ("vg_cm", "vg_diff", "v1_cm", "v1_diff", "v2_cm", "v2_diff", "offset"):
+        if name in levels:
+            print(f"{name}_v = {levels[name]:.5g}")
+    print(f"v2_cm_error_v = {levels.get('v2_cm', np.nan) - levels.get('vcmo2_level', np.nan):.4g}")
+    faults = level_faults(levels, level_windows(vdd))
+    if faults:
+        say("operating point off its levels: " + "; ".join(faults))
+        return 1
+
+    # headroom of every saturated device that carries current
+    on = [(name, margin) for name, margin, current in headroom if current > OFF_AMPS]
+    say(f"headroom (Vds - Vdsat) of {len(on)} saturated devices, least first:")
+    for name, margin in worst_headroom(on, len(on)):
+        say(f"  {name:14s} {margin * 1e3:8.1f} mV")
+    print(f"headroom_min_mv = {worst_headroom(on, 1)[0][1] * 1e3:.1f}")
+
+    # mode switches: on-resistance and the zero it makes with its capacitor
+    if not switches:
+        raise RuntimeError("no mode-switch rows in the log")
+    if not mode:
+        say(f"mode switches are off in the 100 MS/s mode, at least {min(s[1] for s in switches):.3g} Ohm")
+    else:
+        say(f"mode switches, zero against {ZERO_TIMES_FS} fs = {ZERO_TIMES_FS * SAMPLE_HZ[mode] / 1e6:.0f} MHz:")
+        for name, ohm, farad in switches:
+            zero = 1 / (2 * np.pi * ohm * farad)
+            say(f"  {name:14s} {ohm:8.1f} Ohm {farad * 1e15:7.1f} fF  zero {zero / 1e6:7.1f} MHz")
+        worst = max(switches, key=lambda s: s[1] * s[2])
+        print(f"switch_ron_max_ohm = {max(s[1] for s in switches):.1f}")
+        print(f"switch_zero_min_mhz = {1 / (2 * np.pi * worst[1] * worst[2]) / 1e6:.1f}")
+
     for name in LOOPS:
-        margin, unity, low = phase_margin(folder, name)
+        margin, unity, low = loop_margin(folder, name)
         print(f"{name} = {margin:.2f}")
         print(f"{name.replace('_deg', '_unity_mhz')} = {unity / 1e6:.3f}")
     return 0

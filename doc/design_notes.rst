@@ -129,9 +129,95 @@ Stability search at the slow and fast corners
 ---------------------------------------------
 
 At ss_cold in both modes and at ff_hot in the 100 MS/s mode, the coarse DC
-sweep of the input offset finds no zero of V2 within +-0.6 V, and V1 sits at
-a rail at every point. The stability rows stay open at those corners; the
-cause is not found yet.
+sweep of the input offset found no zero of V2 within +-0.6 V, and V1 sat at a
+rail at every point. Neither integrator has DC feedback, so both are linear
+over only a few microvolts of input offset, far less than the 5 mV step of
+the sweep. The zero of V2 that the sweep found elsewhere was a jump between
+rails.
+
+The search is gone. Two DC servos on the bench side now centre the
+differential V1 and V2, each closed through a 1 TH inductor so that every AC
+analysis sees it open. The V1 servo sets the input offset, and the V2 servo
+feeds a differential current into the Gm2 fold nodes. The held DAC codes and
+the flash outputs are driven by sources, so no latch sits at a metastable
+point. The bench fails when ngspice falls back to a transient operating
+point, when VG, V1 or V2 lie outside their windows (VG 0.2 to 0.4 VDD, V1
+common mode 0.55 to 0.75 VDD, V2 common mode 0.45 to 0.65 VDD, V1 and V2
+differential within 1 mV), and when a solution started from either rail
+differs from the first by more than 5 mV. No second DC state showed up at
+tt, ss_cold, ff_hot or the four crossed corners, in either mode.
+
+Every AC sweep solves the operating point again, and each solution from a
+cold start needs gmin stepping (about 600 Newton iterations). The sweeps
+therefore start from a nodeset of every node of the first solution. A run
+with cold-started sweeps took 35 CPU-seconds at ss_cold; with the nodeset
+and both rail starts it takes 15 to 19.
+
+Gm2 common-mode loop margin
+---------------------------
+
+With the servos in place the Gm2 common-mode loop read 45.4 to 46.2 degrees
+in the 100 MS/s mode at tt, ss_cold and ff_hot, and 44.4 degrees at ss with
+VDD at 1.32 V and -20 C (schematic, stability bench, no mismatch). The loop
+crossed unity near 17 MHz, where the poles beyond the dominant one took about
+47 degrees. The degeneration resistors of the sense pairs (RKP, RKN) were
+raised from 61 to 92 kOhm, which lowers the loop gain and moves the crossover
+to 12 to 16 MHz. The margin is now 51.2 degrees or more at tt,
+ss_cold, ff_hot and ss at 1.32 V, and 50.0 degrees at the worst crossed corner
+(ss at 1.08 V and -20 C with best-case resistors and capacitors).
+
+The common-mode loop's DC gain falls by the same amount, so V2's common mode
+sits further above VCMO2: 42 mV at tt, 15 mV at ss_cold and 93 mV at ff_hot
+in the stability bench (29, 10 and 65 mV before). In the Gm2 linearity bench
+the offset moves from 20 to 30 mV at tt, and Gm and its error over +-0.45 V
+are unchanged.
+
+Headroom at the slow corner
+---------------------------
+
+The stability bench prints Vds - Vdsat of every saturated device of the OTA,
+Gm2, DAC1, DAC3, bias and iref cells. At ss_cold some devices sit just in
+the linear region:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - 100 MS/s
+     - 50 MS/s
+   * - iref MA2 (amplifier pair, drain at G)
+     - -34.0 mV
+     - -49.6 mV
+   * - OTA MT (tail)
+     - -14.6 mV
+     - +70.4 mV
+   * - Gm2 MFP, MFN (fold sources)
+     - -9.2 mV
+     - -9.3 mV
+   * - DAC3 MU0 to MU6 (unit sources)
+     - -3.9 mV
+     - -3.8 mV
+
+Every loop still meets its margin there, and the figures are a print, not a
+row. The iref amplifier's output sits one PMOS gate-source voltage below
+VDD, which leaves MA2 too little drain voltage. The OTA tail loses its
+headroom to the PMOS pair's gate-source voltage above VG. These cells have
+not been changed for it yet. At the crossed corners the least headroom is
+-81 mV (OTA MT, ff at 1.08 V and 85 C, 100 MS/s, where the OTA's CMFB pair
+M9 and M10 also reads -36 mV) and -63 mV (iref MA2, ss at 1.08 V and -20 C
+with best-case resistors and capacitors, 50 MS/s).
+
+Mode-switch zeros in the 50 MS/s mode
+-------------------------------------
+
+The stability bench prints the on-resistance of each mode switch in the
+50 MS/s mode and the zero that it makes with its capacitor. At ss_cold the
+C_a and C_int switches (MSAP, MSAN, MSIP, MSIN, 4 um wide) read 750 Ohm with
+549 fF, a zero at 386 MHz, below ten times the 50 MHz sample rate (500 MHz).
+The crossed corner at ss with best-case resistors and capacitors gives 451 MHz.
+The C_FF switches give 521 MHz and the Gm2 C2 switches 1.56 GHz. Widening
+the C_a and C_int switches to 6 um would bring the zero to about 580 MHz. The
+switches have not been changed yet.
 
 Model against transistors in the 100 MS/s mode
 ----------------------------------------------

@@ -142,10 +142,10 @@ C {lab_pin.sym} 420 770 0 0 {name=l78 lab=VCMD}
 C {lab_pin.sym} 420 830 0 0 {name=l79 lab=KPR}
 C {lab_pin.sym} 420 800 0 0 {name=l80 lab=VSS}
 T {VCMO side, steals current from the sink diode} 440 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 800 0 0 {name=RKP w=0.5e-6 l=120e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 800 0 0 {name=RKP w=0.5e-6 l=180e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 770 0 0 {name=l81 lab=KP}
 C {lab_pin.sym} 800 830 0 0 {name=l82 lab=KPR}
-T {100 kOhm keeps the pair linear over 0.2 V per side} 820 780 0 0 0.2 0.2 {}
+T {92 kOhm: CM loop gain low enough for 50 deg at every corner, linear over 0.2 V per side} 820 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MQP l=4u w=18.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 800 0 0 {name=l83 lab=VBN}
 C {lab_pin.sym} 1220 770 0 0 {name=l84 lab=KP}
@@ -170,7 +170,7 @@ C {lab_pin.sym} 420 1070 0 0 {name=l96 lab=VCMD}
 C {lab_pin.sym} 420 1130 0 0 {name=l97 lab=KNR}
 C {lab_pin.sym} 420 1100 0 0 {name=l98 lab=VSS}
 T {matched to MKPR} 440 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 1100 0 0 {name=RKN w=0.5e-6 l=120e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 1100 0 0 {name=RKN w=0.5e-6 l=180e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 1070 0 0 {name=l99 lab=KN}
 C {lab_pin.sym} 800 1130 0 0 {name=l100 lab=KNR}
 T {matched to RKP} 820 1080 0 0 0.2 0.2 {}
