@@ -7,6 +7,8 @@
 .csparam mode={mode}
 .csparam vsupply={vdd}
 .options method=gear reltol=1e-4
+.include ../spice/flash1.spice
+.include ../spice/flash2.spice
 
 * supply and mode pin ramp together
 vdd vdd 0 dc {vdd} pwl(0 0 {tramp_us*1u} {vdd})
@@ -16,62 +18,73 @@ xbias vdd 0 mode ib_ota ib_gm ib_cmp bias
 xiref vdd 0 ib_cmp iref1 iref3 iref
 xvcm vdd 0 vcm vcmo1 vcmo2 vcm
 
-* OTA and Gm-stage bias diodes
-vota vdd ota_s dc 0
-xlota ib_ota ib_ota ota_s vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
-vgm vdd gm_s dc 0
-xlgm ib_gm ib_gm gm_s vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
+* held levels of the loads' inputs, ramped with the supply
+vvg vg 0 dc {0.3*vdd} pwl(0 0 {tramp_us*1u} {0.3*vdd})
+vv1 v1 0 dc {0.65*vdd} pwl(0 0 {tramp_us*1u} {0.65*vdd})
+vvs vs 0 dc {0.55*vdd} pwl(0 0 {tramp_us*1u} {0.55*vdd})
 
-* DAC1 and DAC3 reference diodes
-vref1 vdd dac1_s dc 0
-xldac1 iref1 iref1 dac1_s vdd sg13_lv_pmos w=4u l=2u ng=1 m=1
-vref3 vdd dac3_s dc 0
-xldac3 iref3 iref3 dac3_s vdd sg13_lv_pmos w=4u l=2u ng=1 m=1
+* V2 held where the stage-2 loop keeps it on average
+vv2p v2p 0 dc {0.55*vdd} pwl(0 0 {tramp_us*1u} {0.55*vdd})
+vv2n v2n 0 dc {0.55*vdd} pwl(0 0 {tramp_us*1u} {0.55*vdd})
+vckb ckb 0 dc 0
 
-* ten comparator tails, drains held near the preamplifier tail level
+* OTA and Gm2 as the loads of their bias pins
+vota ota_b ib_ota dc 0
+xota vdd 0 vg vg oap oan vcmo1 ota_b mode ota
+vgm gm_b ib_gm dc 0
+vgmgnd gm_gnd 0 dc 0
+xgm vdd gm_gnd v1 v1 v2p v2n xp xn vcmo2 gm_b mode gm2
+
+* DAC1 and DAC3 at mid code on their references
+vref1 dac1_r iref1 dc 0
+xdac1 vdd 0 vg vg vdd vdd 0 0 0 vdd dac1_r dac1
+vref3 dac3_r iref3 dc 0
+xdac3 vdd xp xn vdd vdd vdd vdd 0 0 0 0 0 0 0 vdd vdd vdd dac3_r dac3
+
+* both flashes, the ten comparator tails on IB_CMP
+vcmp vdd cmp_s dc 0
+xflash1 cmp_s 0 vs vs ckb ib_cmp q10 q11 q12 qb10 qb11 qb12 flash1
+xflash2 cmp_s 0 v2p v2n ckb ib_cmp q20 q21 q22 q23 q24 q25 q26 qb20 qb21 qb22 qb23 qb24 qb25 qb26 flash2
+
+* one tail replica, its drain near the preamplifier tail level, for the design check
 vtail tail 0 dc {0.35*vdd} pwl(0 0 {tramp_us*1u} {0.35*vdd})
-vcmp tail cmp_d dc 0
-xlcmp0 cmp_d ib_cmp 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
-xlcmp1 cmp_d ib_cmp 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
-xlcmp2 cmp_d ib_cmp 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
-xlcmp3 cmp_d ib_cmp 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
-xlcmp4 cmp_d ib_cmp 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
-xlcmp5 cmp_d ib_cmp 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
-xlcmp6 cmp_d ib_cmp 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
-xlcmp7 cmp_d ib_cmp 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
-xlcmp8 cmp_d ib_cmp 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
-xlcmp9 cmp_d ib_cmp 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+vprobe tail probe_d dc 0
+xlprobe probe_d ib_cmp 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 
-* input driver and CMFB reference loads
+* R_ref replica, so the design DAC reference follows the corner's rppd
+vrref rref_top 0 dc {vdd} pwl(0 0 {tramp_us*1u} {vdd})
+xrref rref_top 0 0 rppd w=1u l=258.75u m=1 b=0
+
+* input driver load on VCM
 rvcm vcm 0 600k
-xlcmo1 0 vcmo1 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
-xlcmo2 0 vcmo2 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 
 * Start the live operating point from the running core. The nodesets only
 * steer the first Newton steps of the separate operating point, so a circuit
 * with no live state still converges to its dead one and fails the check below.
 .nodeset v(xbias.nb)=0.35 v(xbias.pb)={vdd-0.55} v(ib_cmp)=0.4
 
+
 .control
 set num_threads=1
-save vota#branch vgm#branch vref1#branch vref3#branch vcmp#branch vdd#branch
+save vrref#branch vota#branch vgm#branch vref1#branch vref3#branch vprobe#branch vcmp#branch vgmgnd#branch vdd#branch
 
 * live operating point
 op
-let live = vector(5)
+let live = vector(6)
 let live[0] = vota#branch
 let live[1] = vgm#branch
 let live[2] = vref1#branch
 let live[3] = vref3#branch
-let live[4] = vcmp#branch / 10
+let live[4] = vprobe#branch
+let live[5] = vgmgnd#branch
 let idd_live = -vdd#branch
 
 * design currents and the band the live state must fall in
 let design = vector(5)
 let design[0] = 20e-6 / (1 + mode)
 let design[1] = 10e-6
-let design[2] = vsupply / 90e3
-let design[3] = vsupply / 90e3
+let design[2] = -0.75 * vrref#branch
+let design[3] = -0.75 * vrref#branch
 let design[4] = 10e-6 / (1 + mode)
 let lower = vector(5)
 let upper = vector(5)
@@ -85,14 +98,14 @@ let lower[3] = 0.8
 let upper[3] = 1.2
 let lower[4] = 0.5
 let upper[4] = 2
-let ratio = live / design
 let live_ok = 1
 let k = 0
 while k < 5
-  if ratio[k] < lower[k]
+  let ratio = live[k] / design[k]
+  if ratio < lower[k]
     let live_ok = 0
   end
-  if ratio[k] > upper[k]
+  if ratio > upper[k]
     let live_ok = 0
   end
   let k = k + 1
@@ -102,12 +115,14 @@ let ib_gm_ua = live[1] * 1e6
 let iref1_ua = live[2] * 1e6
 let iref3_ua = live[3] * 1e6
 let ib_cmp_ua = live[4] * 1e6
+let gm2_ua = live[5] * 1e6
 let idd_ua = idd_live * 1e6
 echo "ib_ota_ua = $&ib_ota_ua"
 echo "ib_gm_ua = $&ib_gm_ua"
 echo "iref1_ua = $&iref1_ua"
 echo "iref3_ua = $&iref3_ua"
 echo "ib_cmp_ua = $&ib_cmp_ua"
+echo "gm2_ground_ua = $&gm2_ua"
 echo "idd_ua = $&idd_ua"
 echo "live_ok = $&live_ok"
 
@@ -130,24 +145,34 @@ if tend < tstop * 0.9999
   quit 1
 end
 
-* last time any current is outside 1 % of its live value
-let ota = vota#branch
-let gm = vgm#branch
-let dac1 = vref1#branch
-let dac3 = vref3#branch
-let cmp = vcmp#branch / 10
-let bad = (abs(ota / live[0] - 1) gt 0.01) + (abs(gm / live[1] - 1) gt 0.01)
-let bad = bad + (abs(dac1 / live[2] - 1) gt 0.01) + (abs(dac3 / live[3] - 1) gt 0.01)
-let bad = bad + (abs(cmp / live[4] - 1) gt 0.01)
-let last_bad = vecmax((bad gt 0) * time)
+* last time each load current is outside 1 % of its live value
+let bad = (abs(vota#branch / live[0] - 1) gt 0.01) + (abs(vgm#branch / live[1] - 1) gt 0.01)
+let bad = bad + (abs(vref1#branch / live[2] - 1) gt 0.01) + (abs(vref3#branch / live[3] - 1) gt 0.01)
+let bad = bad + (abs(vprobe#branch / live[4] - 1) gt 0.01)
+
+* The operating point leaves the comparators' SR latches metastable, with a
+* crowbar current that a running flash never draws, so the flash supply is
+* judged against its own value at the end of the ramp.
+let flash_end = vcmp#branch[length(time) - 1]
+let bad = bad + (abs(vcmp#branch / flash_end - 1) gt 0.01)
+let gm2_bad = abs(vgmgnd#branch / live[5] - 1) gt 0.01
+let last_bad = vecmax(((bad + gm2_bad) gt 0) * time)
 let settle = (last_bad - tramp) * 1e6
 if settle < 0
   let settle = 0
 end
+let gm2_settle = (vecmax(gm2_bad * time) - tramp) * 1e6
+if gm2_settle < 0
+  let gm2_settle = 0
+end
 if live_ok = 0
   echo "live state outside its design band, settle time replaced by the simulated time"
   let settle = tstop * 1e6
+  let gm2_settle = tstop * 1e6
 end
+let flash_end_ua = flash_end * 1e6
+echo "flash_supply_ua = $&flash_end_ua"
+echo "gm2_tail_settle_us = $&gm2_settle"
 echo "settle_us = $&settle"
 .endc
 .end

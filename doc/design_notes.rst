@@ -235,10 +235,55 @@ model's OTA and Gm2 are ideal, which is the next place to look.
 Time step collapse in a mismatch sample
 ---------------------------------------
 
-In the whole sign-off run, the ff_hot 50 MS/s run of mismatch sample 1 stopped
-at 2.14 us with "timestep too small", reported at the input driver's
-common-mode node, although gear integration was in use. The nominal run and
-sample 2 at that corner, and every other corner and sample, completed. The
-cause is not found yet, so the row for every corner stays open.
-The same collapse, reported at an input node, stopped the ss_cold stage-1
-run of mismatch sample 2 at trim code 5 in the suppression bench.
+In the whole sign-off run of the first cut, the ff_hot 50 MS/s run of
+mismatch sample 1 stopped at 2.14 us with "timestep too small", and the
+ss_cold stage-1 run of mismatch sample 2 at trim code 5 stopped too. Both
+repeat exactly, because the mismatch draws are seeded. The sndr run stopped at
+the driver's common-mode node, which an ideal controlled source copied from the
+VCM pin, and with a 100 kOhm and 10 pF filter in the copy it stopped at the
+same time on the VCM pin itself. With the driver's own mid-supply reference
+and the VCM pin loaded by its 1 uA, the same deck ran past that point. The
+suppression run then still stopped at 0.25 us on the clock pin. Every driven
+pin was a sub-picosecond node behind 50 Ohm, with only gate and resistor
+parasitics on it, and gear integration could not bound its error at an edge.
+The benches now give each driver an output capacitance of 0.5 pF at INP, INN
+and CLK, which is a 25 ps time constant against the 100 ps clock edge, and the
+stopped suppression deck then ran through (ngspice on the first cut's
+schematics, the decks of those two samples, rerun by hand).
+
+Start-up with the real loads
+----------------------------
+
+The first start-up bench loaded the reference with small replica diodes. With
+the real OTA, Gm2, DAC1, DAC3 and both flashes as loads, the Gm2 ground current
+at tt settled 1.7 us after a 0.1 us ramp (``signoff sim`` of the start-up
+bench, schematic). The tails (415 um by 4 um each) put tens of picofarads on
+VBN, which the 5 uA diode branch charged, and the 2.4 uA fold-source diode was
+as slow on VBP. The Gm2 bias was rebuilt around a 22 uA VBN diode with L = 2 um
+tails in 4 um fingers, and L = 1 um fold sources. The tails' lower output
+resistance raised Gm by about 6 %, so the degeneration went from 20.8 to
+22.9 kOhm. The hand-run Gm2 linearity deck (schematic) then reads 102.0,
+101.1 and 102.8 uS at tt, ss_cold and ff_hot, with a worst chord error of
+0.57 % over +-0.45 V. The start-up row reads 0.46 us at tt, 0.91 us at ss_cold
+in the 50 MS/s mode and 0.38 us at ff_hot, and the Gm2 ground current settles
+within 0.87 us everywhere.
+
+Two checks of the bench itself changed with the real loads. The operating
+point leaves the comparators' SR latches metastable with a crowbar current
+that a running flash never draws (557 uA against 270 uA at tt), so the flash
+supply is judged against its own value at the end of the ramp. The design DAC
+reference currents are now 0.75 VDD over a replica of R_ref at the corner,
+because the 1/R reference follows the rppd corner by design.
+
+DAC reference mirror error
+--------------------------
+
+With the real DAC reference diodes as loads, IREF1 reads 14.13 uA and IREF3
+14.86 uA at tt against the 13.37 uA of the pass device (start-up bench,
+schematic). The copy MPC sees 0.78 V of drain drop against the pass device's
+0.30 V, and the NMOS outputs MO1 and MO3 sit 0.14 V and 0.38 V above their
+diode, so DAC1 full scale is 5.7 % high at tt and 8.4 % at ff_hot. This is the
+ratiometric error behind the trim that landed off centre. Lengthening every
+mirror device to 8 um removed only half a percent, because the outputs keep
+their drain offset. A cascoded output pair is the fix. It is not built yet, so
+the trim still absorbs this error.

@@ -23,36 +23,36 @@ C {lab_pin.sym} 20 -430 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -370 0 0 {name=l3 lab=IBIAS}
 C {lab_pin.sym} 20 -400 0 0 {name=l4 lab=VDD}
 T {reference diode for the 10 uA from the bias cell} 40 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=MBN l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=MBN l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -400 0 0 {name=l5 lab=IBIAS}
 C {lab_pin.sym} 420 -430 0 0 {name=l6 lab=VDD}
 C {lab_pin.sym} 420 -370 0 0 {name=l7 lab=VBN}
 C {lab_pin.sym} 420 -400 0 0 {name=l8 lab=VDD}
-T {half of the reference, 5 uA for the NMOS bias} 440 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -400 0 0 {name=MNB l=4u w=32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {twice the reference, 22 uA, so VBN charges the tail gates within the start-up time} 440 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -400 0 0 {name=MNB l=2u w=60u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 -400 0 0 {name=l9 lab=VBN}
 C {lab_pin.sym} 820 -430 0 0 {name=l10 lab=VBN}
 C {lab_pin.sym} 820 -370 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 820 -400 0 0 {name=l12 lab=VSS}
 T {NMOS bias diode, low density so the tails keep a small Vdsat} 840 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -400 0 0 {name=MNP l=4u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -400 0 0 {name=MNP l=2u w=6.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 -400 0 0 {name=l13 lab=VBN}
 C {lab_pin.sym} 1220 -430 0 0 {name=l14 lab=VBP}
 C {lab_pin.sym} 1220 -370 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 1220 -400 0 0 {name=l16 lab=VSS}
-T {2.4 uA for the fold source diode, kept small for the current budget} 1240 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -400 0 0 {name=MBP l=2u w=6.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2.7 uA for the fold source diode, kept small for the current budget} 1240 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -400 0 0 {name=MBP l=1u w=3.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 -400 0 0 {name=l17 lab=VBP}
 C {lab_pin.sym} 1620 -430 0 0 {name=l18 lab=VDD}
 C {lab_pin.sym} 1620 -370 0 0 {name=l19 lab=VBP}
 C {lab_pin.sym} 1620 -400 0 0 {name=l20 lab=VDD}
 T {fold source diode, wide for a low Vdsat} 1640 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -400 0 0 {name=MNC l=4u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -400 0 0 {name=MNC l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 -400 0 0 {name=l21 lab=VBN}
 C {lab_pin.sym} 2020 -430 0 0 {name=l22 lab=VBC}
 C {lab_pin.sym} 2020 -370 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 2020 -400 0 0 {name=l24 lab=VSS}
-T {2.3 uA for the cascode bias} 2040 -420 0 0 0.2 0.2 {}
+T {3 uA for the cascode bias} 2040 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -400 0 0 {name=MBC l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2380 -400 0 0 {name=l25 lab=VBC}
 C {lab_pin.sym} 2420 -430 0 0 {name=l26 lab=YBC}
@@ -76,30 +76,30 @@ C {lab_pin.sym} 420 -30 0 0 {name=l36 lab=XP}
 C {lab_pin.sym} 420 30 0 0 {name=l37 lab=SN}
 C {lab_pin.sym} 420 0 0 0 {name=l38 lab=VSS}
 T {matched to MIP} 440 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RDEG w=1e-6 l=80e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RDEG w=1e-6 l=88e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l39 lab=SP}
 C {lab_pin.sym} 800 30 0 0 {name=l40 lab=SN}
-T {20.8 kOhm degeneration, sets Gm near 100 uS with the pair's 1/gm} 820 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MTP l=4u w=415u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {22.9 kOhm degeneration, sets Gm near 100 uS with the pair's 1/gm and the tails' output resistance} 820 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MTP l=2u w=192u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 0 {name=l41 lab=VBN}
 C {lab_pin.sym} 1220 -30 0 0 {name=l42 lab=SP}
 C {lab_pin.sym} 1220 30 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 1220 0 0 0 {name=l44 lab=VSS}
-T {tail 70 uA, three times the largest signal current, L=4u for output resistance} 1240 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MTN l=4u w=415u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail 70 uA, three times the largest signal current, L=2u for output resistance, 4u fingers as MNB} 1240 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MTN l=2u w=192u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 0 0 0 {name=l45 lab=VBN}
 C {lab_pin.sym} 1620 -30 0 0 {name=l46 lab=SN}
 C {lab_pin.sym} 1620 30 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 1620 0 0 0 {name=l48 lab=VSS}
 T {matched to MTP} 1640 -20 0 0 0.2 0.2 {}
 T {fold sources, cascodes and output sinks} 0 240 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MFP l=2u w=236u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MFP l=1u w=107u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 400 0 0 {name=l49 lab=VBP}
 C {lab_pin.sym} 20 370 0 0 {name=l50 lab=VDD}
 C {lab_pin.sym} 20 430 0 0 {name=l51 lab=XP}
 C {lab_pin.sym} 20 400 0 0 {name=l52 lab=VDD}
-T {80 uA fold source, DAC3 adds 20 uA on average, L=2u for output resistance} 40 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=MFN l=2u w=236u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {80 uA fold source, DAC3 adds 20 uA on average, L=1u keeps the VBP gate load small for start-up} 40 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=MFN l=1u w=107u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 400 0 0 {name=l53 lab=VBP}
 C {lab_pin.sym} 420 370 0 0 {name=l54 lab=VDD}
 C {lab_pin.sym} 420 430 0 0 {name=l55 lab=XN}
@@ -146,18 +146,18 @@ C {sg13g2_pr/rppd.sym} 800 800 0 0 {name=RKP w=0.5e-6 l=180e-6 model=rppd body=V
 C {lab_pin.sym} 800 770 0 0 {name=l81 lab=KP}
 C {lab_pin.sym} 800 830 0 0 {name=l82 lab=KPR}
 T {92 kOhm: CM loop gain low enough for 50 deg at every corner, linear over 0.2 V per side} 820 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MQP l=4u w=18.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MQP l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 800 0 0 {name=l83 lab=VBN}
 C {lab_pin.sym} 1220 770 0 0 {name=l84 lab=KP}
 C {lab_pin.sym} 1220 830 0 0 {name=l85 lab=VSS}
 C {lab_pin.sym} 1220 800 0 0 {name=l86 lab=VSS}
-T {tail 2.5 uA, 1/28 of MTP} 1240 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 800 0 0 {name=MQPR l=4u w=18.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail 3 uA, 1/24 of MTP} 1240 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 800 0 0 {name=MQPR l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 800 0 0 {name=l87 lab=VBN}
 C {lab_pin.sym} 1620 770 0 0 {name=l88 lab=KPR}
 C {lab_pin.sym} 1620 830 0 0 {name=l89 lab=VSS}
 C {lab_pin.sym} 1620 800 0 0 {name=l90 lab=VSS}
-T {tail 2.5 uA, 1/28 of MTP} 1640 780 0 0 0.2 0.2 {}
+T {tail 3 uA, 1/24 of MTP} 1640 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MKN l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 1100 0 0 {name=l91 lab=V2N}
 C {lab_pin.sym} 20 1070 0 0 {name=l92 lab=VDD}
@@ -174,18 +174,18 @@ C {sg13g2_pr/rppd.sym} 800 1100 0 0 {name=RKN w=0.5e-6 l=180e-6 model=rppd body=
 C {lab_pin.sym} 800 1070 0 0 {name=l99 lab=KN}
 C {lab_pin.sym} 800 1130 0 0 {name=l100 lab=KNR}
 T {matched to RKP} 820 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1100 0 0 {name=MQN l=4u w=18.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1100 0 0 {name=MQN l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1100 0 0 {name=l101 lab=VBN}
 C {lab_pin.sym} 1220 1070 0 0 {name=l102 lab=KN}
 C {lab_pin.sym} 1220 1130 0 0 {name=l103 lab=VSS}
 C {lab_pin.sym} 1220 1100 0 0 {name=l104 lab=VSS}
-T {tail 2.5 uA, 1/28 of MTP} 1240 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1100 0 0 {name=MQNR l=4u w=18.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail 3 uA, 1/24 of MTP} 1240 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1100 0 0 {name=MQNR l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1100 0 0 {name=l105 lab=VBN}
 C {lab_pin.sym} 1620 1070 0 0 {name=l106 lab=KNR}
 C {lab_pin.sym} 1620 1130 0 0 {name=l107 lab=VSS}
 C {lab_pin.sym} 1620 1100 0 0 {name=l108 lab=VSS}
-T {tail 2.5 uA, 1/28 of MTP} 1640 1080 0 0 0.2 0.2 {}
+T {tail 3 uA, 1/24 of MTP} 1640 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 800 0 0 {name=MPC l=2u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 800 0 0 {name=l109 lab=VBP}
 C {lab_pin.sym} 2020 770 0 0 {name=l110 lab=VDD}

@@ -17,6 +17,7 @@ D1_BITS = 3
 D2_BITS = 7
 SOURCE_OHMS = 50
 CLOCK_EDGE = 100e-12
+PIN_FARADS = 0.5e-12
 
 
 @dataclass
@@ -76,9 +77,12 @@ def run_ngspice(deck, folder):
 
 
 def stimulus(vdd, period, amplitude, frequency):
-    """Input driver referenced to the VCM pin and the clock, each through 50 Ohm."""
-    return f"""* input driver referenced to the VCM pin
-ecm cm 0 vcm 0 1
+    """Input driver with its own mid-supply reference, and the clock, each through 50 Ohm."""
+    return f"""* Input driver. Its output common mode comes from its own mid-supply
+* reference, and the VCM pin carries the 1 uA that the driver may draw. An ideal
+* copy of the VCM pin here stopped mismatch runs with 'timestep too small'.
+vcmdrv cm 0 {vdd / 2}
+rvcmload vcm 0 {vdd / 2 / 1e-6}
 vinp srcp cm dc 0 sin(0 {amplitude / 2} {frequency})
 vinn srcn cm dc 0 sin(0 {-amplitude / 2} {frequency})
 rsp srcp inp {SOURCE_OHMS}
@@ -86,7 +90,13 @@ rsn srcn inn {SOURCE_OHMS}
 
 * clock: falling edge at each sample time nT
 vclk clksrc 0 pulse({vdd} 0 0 {CLOCK_EDGE} {CLOCK_EDGE} {period / 2 - CLOCK_EDGE} {period})
-rclk clksrc clk {SOURCE_OHMS}"""
+rclk clksrc clk {SOURCE_OHMS}
+
+* Output capacitance of the drivers at each pin. Without it the pins are
+* sub-picosecond nodes behind 50 Ohm, and gear integration stopped on them.
+cpinp inp 0 {PIN_FARADS}
+cpinn inn 0 {PIN_FARADS}
+cpinclk clk 0 {PIN_FARADS}"""
 
 
 def trim_sources(vdd, trim_code):
