@@ -30,14 +30,19 @@ $(HOME)/.xschem:
 python: build/python.stamp
 
 build/python.stamp:
-	@mkdir -p build
+	@rm -rf build/signoff/coarsemash.sim.sndr; mkdir -p build
 	$(PYTHON) -m pip install -q numpy scipy pytest matplotlib
 	touch $@
 
 # whole modulator at typical, mode 0, with its spectrum
 SIM_RUN := build/signoff/coarsemash.sim.sndr/spec/sndr/tt_mode_0.0
 sim: netlists python
-	signoff sim $(CONFIG) sndr --corner tt --at mode=0 --samples 0
+	@echo "sim: whole modulator at tt, 100 MS/s, about 15 CPU-minutes; the bench's log follows"
+	@rm -rf build/signoff/coarsemash.sim.sndr; mkdir -p build
+	@signoff sim $(CONFIG) sndr --corner tt --at mode=0 --samples 0 > build/sim.log 2>&1 & run=$$!; \
+	  until [ -f $(SIM_RUN)/command.log ] || ! kill -0 $$run 2>/dev/null; do sleep 2; done; \
+	  tail -n +1 -f --pid=$$run $(SIM_RUN)/command.log 2>/dev/null; \
+	  wait $$run; status=$$?; cat build/sim.log; exit $$status
 	PYTHONPATH=python $(PYTHON) -m coarsemash.plots $(SIM_RUN)/ncf_output.txt doc/spectrum_tt_mode0.png \
 	  --title "Schematic, tt, 100 MS/s, -6 dBFS at 1.95 MHz, 256 samples"
 

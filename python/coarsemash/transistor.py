@@ -18,6 +18,7 @@ D2_BITS = 7
 SOURCE_OHMS = 50
 CLOCK_EDGE = 100e-12
 PIN_FARADS = 0.5e-12
+PROGRESS_SECONDS = 60
 
 
 @dataclass
@@ -65,12 +66,21 @@ def run_ngspice(deck, folder):
     environment = dict(os.environ, PDK=KIT)
     started = time.time()
     cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    run = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=folder, env=environment,
-                         capture_output=True, text=True, check=False)
     log = Path(folder, Path(deck).stem + ".log")
-    log.write_text(run.stdout + run.stderr)
+
+    # report the elapsed time while a long run is busy
+    with open(log, "w") as output:
+        run = subprocess.Popen(["ngspice", "-b", Path(deck).name], cwd=folder, env=environment,
+                               stdout=output, stderr=subprocess.STDOUT, text=True)
+        while True:
+            try:
+                run.wait(timeout=PROGRESS_SECONDS)
+                break
+            except subprocess.TimeoutExpired:
+                say(f"ngspice on {Path(deck).name}: {time.time() - started:.0f} s")
+    text = log.read_text()
     if run.returncode != 0 or re.search(r"^\s*Error|fatal|aborted|timestep too small",
-                                        run.stdout + run.stderr, re.MULTILINE | re.IGNORECASE):
+                                        text, re.MULTILINE | re.IGNORECASE):
         raise RuntimeError(f"ngspice failed on {deck} (see {log})")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_before
     return {"log": log, "wall_s": time.time() - started, "cpu_s": cpu}
