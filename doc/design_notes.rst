@@ -278,12 +278,18 @@ because the 1/R reference follows the rppd corner by design.
 DAC reference mirror error
 --------------------------
 
-With the real DAC reference diodes as loads, IREF1 reads 14.13 uA and IREF3
+With the real DAC reference diodes as loads, IREF1 read 14.13 uA and IREF3
 14.86 uA at tt against the 13.37 uA of the pass device (start-up bench,
 schematic). The copy MPC sees 0.78 V of drain drop against the pass device's
-0.30 V, and the NMOS outputs MO1 and MO3 sit 0.14 V and 0.38 V above their
-diode, so DAC1 full scale is 5.7 % high at tt and 8.4 % at ff_hot. This is the
+0.30 V, and the NMOS outputs MO1 and MO3 sat 0.14 V and 0.38 V above their
+diode, so DAC1 full scale was 5.7 % high at tt and 8.4 % at ff_hot. This is the
 ratiometric error behind the trim that landed off centre. Lengthening every
 mirror device to 8 um removed only half a percent, because the outputs keep
-their drain offset. A cascoded output pair is the fix. It is not built yet, so
-the trim still absorbs this error.
+their drain offset. The NMOS mirror now has wide-swing cascodes (L = 0.5 um on
+the diode and both outputs, biased from a quarter-size diode fed by a third
+copy of the pass device). IREF1 then reads 13.65, 11.16 and 16.65 uA at tt,
+ss_cold and ff_hot, 2.1 % and 2.7 % above the pass device at tt and ff_hot,
+and the 1/R reference loop margin rose from 62 to 69 degrees (start-up and
+stability benches, schematic). The PMOS copy's 1.8 % remains. At ff_hot the
+diode-side cascode MCD runs 87 mV into triode, and at ss_cold MO1 keeps only
+13 mV of headroom (stability bench headroom print).

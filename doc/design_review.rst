@@ -48,10 +48,11 @@ yet, and the item stands in ``signoff/pending``.
      - serious
      - VG near 0.3 VDD with a PMOS-input OTA, V1 near 0.65 VDD with an NMOS
        Gm2, NMOS comparator preamplifiers.
-     - The stability bench prints the VG and V1 levels and, for every MOSFET of
-       the OTA, Gm2, DAC1, DAC3, bias and iref cells, Vds - Vdsat at its
-       operating point. At ss_cold its operating-point search does not converge
-       yet, so the ss_cold print is open.
+     - The stability bench prints the VG, V1 and V2 levels and, for every
+       saturated MOSFET of the OTA, Gm2, DAC1, DAC3, bias and iref cells,
+       Vds - Vdsat at its operating point, at every corner. At ss_cold the iref
+       amplifier input and the OTA tail still sit in triode, which stands in
+       the pending list. The phase-margin rows at ss_cold pass.
    * - DR-5
      - Mode switches at VDD/2 lack gate drive at ss_cold, and floating CDAC
        halves are kicked beyond the rails.
@@ -59,9 +60,10 @@ yet, and the item stands in ``signoff/pending``.
      - Switches only at VG or VSS, MODE-gated drivers for the second CDAC
        halves.
      - The schematics place every mode switch at VG or VSS. ``pm_integrator``
-       runs in mode 1. The stability bench prints the on-resistance of the
-       stage-1 mode switches; at ss_cold it waits for the operating point as
-       DR-4 does.
+       runs in mode 1 at every corner. The stability bench prints the
+       on-resistance and zero of every mode switch in mode 1. At ss_cold the
+       C_a and C_int switches put their zero at 386 MHz, under ten times the
+       sample rate, which stands in the pending list.
    * - DR-6
      - Gm2's linear range is below the V1 swing, and a 10 % gain loss leaks
        -61 dBFS.
@@ -82,10 +84,11 @@ yet, and the item stands in ``signoff/pending``.
        no operating point because neither integrator has DC feedback.
      - serious
      - Two-run trim search, faults on short benches, the modulator run held to
-       5 CPU-minutes, and a DC search for the stability operating point.
-     - The stability bench sweeps the input offset until V2 is centred and
-       fails when it is not. The modulator run's CPU time is recorded in the
-       README, where it misses the 5-minute target.
+       5 CPU-minutes. The stability operating point comes from bench-side DC
+       servos (R-4), not a search.
+     - The stability bench fails when ngspice falls back to a transient
+       operating point or a level is off. The modulator run's CPU time is
+       recorded in the README, where it misses its target (R-6).
    * - C-1
      - The logic captures D1 and D2 on the rising edge that changes them. At
        the fast corner the latches can change about 0.2 ns after CLK, so a

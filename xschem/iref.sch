@@ -78,19 +78,19 @@ C {lab_pin.sym} 1220 430 0 0 {name=l35 lab=ND}
 C {lab_pin.sym} 1220 400 0 0 {name=l36 lab=VDD}
 T {Copy of the pass device} 1240 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MND l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 370 0 0 {name=l37 lab=ND}
+C {lab_pin.sym} 1620 370 0 0 {name=l37 lab=NX}
 C {lab_pin.sym} 1580 400 0 0 {name=l38 lab=ND}
 C {lab_pin.sym} 1620 430 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 1620 400 0 0 {name=l40 lab=VSS}
-T {Output diode, 13.33 uA} 1640 440 0 0 0.2 0.2 {}
+T {Output diode, 13.33 uA, its gate on top of the cascode (wide swing)} 1640 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MO1 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 370 0 0 {name=l41 lab=IREF1}
+C {lab_pin.sym} 2020 370 0 0 {name=l41 lab=NO1}
 C {lab_pin.sym} 1980 400 0 0 {name=l42 lab=ND}
 C {lab_pin.sym} 2020 430 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 2020 400 0 0 {name=l44 lab=VSS}
 T {DAC1 reference sink} 2040 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MO3 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l45 lab=IREF3}
+C {lab_pin.sym} 20 570 0 0 {name=l45 lab=NO3}
 C {lab_pin.sym} -20 600 0 0 {name=l46 lab=ND}
 C {lab_pin.sym} 20 630 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 20 600 0 0 {name=l48 lab=VSS}
@@ -129,3 +129,34 @@ C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=CG model=cap_cmim w=18u l=18u m=1 spi
 C {lab_pin.sym} 0 770 0 0 {name=l69 lab=VDD}
 C {lab_pin.sym} 0 830 0 0 {name=l70 lab=G}
 T {0.5 pF, with the pass gates the dominant pole, kept small for a fast start} 40 840 0 0 0.2 0.2 {}
+T {wide-swing cascodes, so the mirror drains sit at equal voltages} 0 920 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MPB l=4u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 0 {name=l200 lab=VDD}
+C {lab_pin.sym} -20 1000 0 0 {name=l201 lab=G}
+C {lab_pin.sym} 20 1030 0 0 {name=l202 lab=VBC}
+C {lab_pin.sym} 20 1000 0 0 {name=l203 lab=VDD}
+T {Third copy of the pass device, feeds the cascode bias} 40 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=MBD l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 970 0 0 {name=l204 lab=VBC}
+C {lab_pin.sym} 380 1000 0 0 {name=l205 lab=VBC}
+C {lab_pin.sym} 420 1030 0 0 {name=l206 lab=VSS}
+C {lab_pin.sym} 420 1000 0 0 {name=l207 lab=VSS}
+T {Cascode bias diode, a quarter of MND, about one Vdsat above its gate} 440 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MCD l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 970 0 0 {name=l208 lab=ND}
+C {lab_pin.sym} 780 1000 0 0 {name=l209 lab=VBC}
+C {lab_pin.sym} 820 1030 0 0 {name=l210 lab=NX}
+C {lab_pin.sym} 820 1000 0 0 {name=l211 lab=VSS}
+T {Cascode of the output diode, short for a low Vgs} 840 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=MC1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 970 0 0 {name=l212 lab=IREF1}
+C {lab_pin.sym} 1180 1000 0 0 {name=l213 lab=VBC}
+C {lab_pin.sym} 1220 1030 0 0 {name=l214 lab=NO1}
+C {lab_pin.sym} 1220 1000 0 0 {name=l215 lab=VSS}
+T {Cascode of the DAC1 reference sink, matched to MCD} 1240 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=MC3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 970 0 0 {name=l216 lab=IREF3}
+C {lab_pin.sym} 1580 1000 0 0 {name=l217 lab=VBC}
+C {lab_pin.sym} 1620 1030 0 0 {name=l218 lab=NO3}
+C {lab_pin.sym} 1620 1000 0 0 {name=l219 lab=VSS}
+T {Cascode of the DAC3 reference sink, matched to MCD} 1640 1040 0 0 0.2 0.2 {}
