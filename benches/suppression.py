@@ -11,9 +11,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from coarsemash import blocks, transistor  # noqa: E402
 from coarsemash.transistor import say  # noqa: E402
 from coarsemash.measure import tone_fit  # noqa: E402
-from coarsemash.modulator import v1_input_transfer  # noqa: E402
 from coarsemash.parameters import TRIM_NOMINAL, LoopParameters  # noqa: E402
-from coarsemash.trim import best_code, phasor, predicted_code  # noqa: E402
+from coarsemash.trim import (best_code, code_sensitivity, gain_sensitivity,  # noqa: E402
+                             neighbour_code, phasor, predicted_code, trim_step)
 
 FREQUENCY = 2.0e6
 AMPLITUDE_DBFS = -6.0
@@ -59,34 +59,36 @@ def main():
                                           corner.vdd, corner.mode)
     say(f"corner {corner.name}, mode {mode}")
 
-    # model trim sensitivity at this corner
-    models = {code: LoopParameters.from_netlist(netlist, header, mode, vdd, trim_code=code,
-                                                workdir=folder / f"devices{code}")
-              for code in (TRIM_NOMINAL - 1, TRIM_NOMINAL, TRIM_NOMINAL + 1)}
-    sensitivity = (v1_input_transfer(models[TRIM_NOMINAL + 1], FREQUENCY)
-                   - v1_input_transfer(models[TRIM_NOMINAL - 1], FREQUENCY)) / 2
-    params = blocks.measured_parameters(models[TRIM_NOMINAL], header, netlist, vdd, mode,
-                                        folder / "blocks")
+    # model at this corner with the measured VS and V2 loads
+    params = LoopParameters.from_netlist(netlist, header, mode, vdd, trim_code=TRIM_NOMINAL,
+                                         workdir=folder / "devices")
+    params = blocks.measured_parameters(params, header, netlist, vdd, mode, folder / "blocks")
+    sensitivity = code_sensitivity(params, FREQUENCY)
+    gain = gain_sensitivity(params, FREQUENCY)
+    say(f"model trim step {100 * trim_step(sensitivity, gain):.2f} % of the DAC1 gain per code")
 
-    # code 4, then the predicted code, then once more if that missed by more than one
+    # code 4, then the predicted code (its neighbour if that is 4 again),
+    # then once more if the prediction missed by more than one
     results = {}
     code = TRIM_NOMINAL
     results[code] = run_code(code, header, netlist, vdd, folder, params)
-    swing = results[code][2]
     guess = predicted_code(code, results[code][1], sensitivity)
+    if guess == code:
+        guess = neighbour_code(code, results[code][1], sensitivity)
     say(f"predicted code {guess}")
-    if guess not in results:
-        results[guess] = run_code(guess, header, netlist, vdd, folder, params)
-        again = predicted_code(guess, results[guess][1], sensitivity)
-        if abs(again - guess) > 1 and again not in results:
-            say(f"second prediction {again}")
-            results[again] = run_code(again, header, netlist, vdd, folder, params)
+    results[guess] = run_code(guess, header, netlist, vdd, folder, params)
+    again = predicted_code(guess, results[guess][1], sensitivity)
+    if abs(again - guess) > 1 and again not in results:
+        say(f"second prediction {again}")
+        results[again] = run_code(again, header, netlist, vdd, folder, params)
 
+    measured_step = trim_step((results[guess][1] - results[code][1]) / (guess - code), gain)
     best = best_code({code: result[0] for code, result in results.items()})
     print(f"untrimmed_db = {results[TRIM_NOMINAL][0]:.2f}")
     print(f"trimmed_db = {results[best][0]:.2f}")
     print(f"trim_code = {best}")
-    print(f"v1_peak_v = {swing:.4f}")
+    print(f"trim_step_pct = {100 * measured_step:.2f}")
+    print(f"v1_peak_v = {max(result[2] for result in results.values()):.4f}")
     print(f"runs = {len(results)}")
     return 0
 

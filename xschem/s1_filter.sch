@@ -56,28 +56,28 @@ C {lab_pin.sym} 20 970 0 0 0 {name=lP18 lab=CISP}
 C {lab_pin.sym} 20 1030 0 0 0 {name=lP19 lab=VGP}
 C {lab_pin.sym} 20 1000 0 0 0 {name=lP20 lab=VSS}
 T {as MSA, zero above 500 MHz} 40 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1200 0 0 0 {name=RF1P w=1e-6 l=10.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1200 0 0 0 {name=RF1P w=1e-6 l=10.60e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1170 0 0 0 {name=lP21 lab=INP}
 C {lab_pin.sym} 0 1230 0 0 0 {name=lP22 lab=FFP}
 T {k R_FF with k = 0.2 on the input side, so C_FF loads VS lightly} 20 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 0 {name=CFP model=cap_cmim w=21.6e-6 l=21.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 0 {name=CFP model=cap_cmim w=17.4e-6 l=17.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1370 0 0 0 {name=lP23 lab=FFP}
 C {lab_pin.sym} 0 1430 0 0 0 {name=lP24 lab=VSS}
-T {C_FF = 0.70 pF, best suppression at 2 MHz in the model with the measured VS load} 20 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 0 {name=CFP2 model=cap_cmim w=30.5e-6 l=30.5e-6 m=1 spiceprefix=X}
+T {C_FF = 0.45 pF, with about 0.14 pF of trim switches at code 4 the best suppression at 2 MHz in the model} 20 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 0 {name=CFP2 model=cap_cmim w=30.2e-6 l=30.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1570 0 0 0 {name=lP25 lab=FFP}
 C {lab_pin.sym} 0 1630 0 0 0 {name=lP26 lab=CFSP}
-T {1.4 pF more for 50 MS/s, VS keeps its fixed load in both modes} 20 1580 0 0 0.2 0.2 {}
+T {1.37 pF more for 50 MS/s, VS keeps its fixed load in both modes} 20 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 0 {name=MSFP l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 1800 0 0 0 {name=lP27 lab=MODE}
 C {lab_pin.sym} 20 1770 0 0 0 {name=lP28 lab=CFSP}
 C {lab_pin.sym} 20 1830 0 0 0 {name=lP29 lab=VSS}
 C {lab_pin.sym} 20 1800 0 0 0 {name=lP30 lab=VSS}
 T {switch to VSS, full gate drive} 40 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 2000 0 0 0 {name=RF2P w=1e-6 l=45.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 2000 0 0 0 {name=RF2P w=1e-6 l=55.42e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1970 0 0 0 {name=lP31 lab=FFP}
 C {lab_pin.sym} 0 2030 0 0 0 {name=lP32 lab=VSP}
-T {(1 - k) R_FF at trim code 0, 11.85 kOhm} 20 1980 0 0 0.2 0.2 {}
+T {(1 - k) R_FF at trim code 0, 14.3 kOhm} 20 1980 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 2200 0 0 0 {name=RLP w=1e-6 l=77e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2170 0 0 0 {name=lP33 lab=V1P}
 C {lab_pin.sym} 0 2230 0 0 0 {name=lP34 lab=VSP}
@@ -94,48 +94,48 @@ C {capa.sym} 0 2800 0 0 0 {name=CW1P value=30f}
 C {lab_pin.sym} 0 2770 0 0 0 {name=lP39 lab=V1P}
 C {lab_pin.sym} 0 2830 0 0 0 {name=lP40 lab=VSS}
 T {wire load estimate, V1} 20 2780 0 0 0.2 0.2 {}
-T {R_FF trim: 1, 2 and 4 steps of 2 % as switched parallel branches} 0 3000 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 3200 0 0 0 {name=RT0P w=0.5e-6 l=820e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {R_FF trim: 1, 2 and 4 steps as switched parallel branches, each step cancels about 3 % of DAC1 full-scale error} 0 3000 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 3200 0 0 0 {name=RT0P w=0.5e-6 l=400.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 3170 0 0 0 {name=lP41 lab=T0P}
 C {lab_pin.sym} 0 3230 0 0 0 {name=lP42 lab=VSP}
-T {427 kOhm, one 2 % step; switch resistance is small beside it} 20 3180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 3400 0 0 0 {name=RT1P w=0.5e-6 l=410e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {204 kOhm, one step} 20 3180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 3400 0 0 0 {name=RT1P w=0.5e-6 l=200.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 3370 0 0 0 {name=lP43 lab=T1P}
 C {lab_pin.sym} 0 3430 0 0 0 {name=lP44 lab=VSP}
-T {213 kOhm, two steps} 20 3380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 3600 0 0 0 {name=RT2P w=0.5e-6 l=205e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {102 kOhm, two steps} 20 3380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 3600 0 0 0 {name=RT2P w=0.5e-6 l=100.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 3570 0 0 0 {name=lP45 lab=T2P}
 C {lab_pin.sym} 0 3630 0 0 0 {name=lP46 lab=VSP}
-T {107 kOhm, four steps} 20 3580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3800 0 0 0 {name=MTN0P l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {51 kOhm, four steps} 20 3580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3800 0 0 0 {name=MTN0P l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 3800 0 0 0 {name=lP47 lab=TRIM0}
 C {lab_pin.sym} 20 3770 0 0 0 {name=lP48 lab=FFP}
 C {lab_pin.sym} 20 3830 0 0 0 {name=lP49 lab=T0P}
 C {lab_pin.sym} 20 3800 0 0 0 {name=lP50 lab=VSS}
-T {transmission gate, a few kOhm against 107 kOhm or more} 40 3780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3900 0 0 0 {name=MTP0P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {gate at the middle node near 0.55 VDD, sized to 1.3 kOhm at ss_cold over the swing, a tenth of a step; widths scale with the leg} 40 3780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3900 0 0 0 {name=MTP0P l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 3900 0 0 0 {name=lP51 lab=TRIMB0}
 C {lab_pin.sym} 20 3870 0 0 0 {name=lP52 lab=FFP}
 C {lab_pin.sym} 20 3930 0 0 0 {name=lP53 lab=T0P}
 C {lab_pin.sym} 20 3900 0 0 0 {name=lP54 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4000 0 0 0 {name=MTN1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4000 0 0 0 {name=MTN1P l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 4000 0 0 0 {name=lP55 lab=TRIM1}
 C {lab_pin.sym} 20 3970 0 0 0 {name=lP56 lab=FFP}
 C {lab_pin.sym} 20 4030 0 0 0 {name=lP57 lab=T1P}
 C {lab_pin.sym} 20 4000 0 0 0 {name=lP58 lab=VSS}
 T {as bit 0} 40 3980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4100 0 0 0 {name=MTP1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4100 0 0 0 {name=MTP1P l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 4100 0 0 0 {name=lP59 lab=TRIMB1}
 C {lab_pin.sym} 20 4070 0 0 0 {name=lP60 lab=FFP}
 C {lab_pin.sym} 20 4130 0 0 0 {name=lP61 lab=T1P}
 C {lab_pin.sym} 20 4100 0 0 0 {name=lP62 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4200 0 0 0 {name=MTN2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4200 0 0 0 {name=MTN2P l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 4200 0 0 0 {name=lP63 lab=TRIM2}
 C {lab_pin.sym} 20 4170 0 0 0 {name=lP64 lab=FFP}
 C {lab_pin.sym} 20 4230 0 0 0 {name=lP65 lab=T2P}
 C {lab_pin.sym} 20 4200 0 0 0 {name=lP66 lab=VSS}
 T {as bit 0} 40 4180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4300 0 0 0 {name=MTP2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4300 0 0 0 {name=MTP2P l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 4300 0 0 0 {name=lP67 lab=TRIMB2}
 C {lab_pin.sym} 20 4270 0 0 0 {name=lP68 lab=FFP}
 C {lab_pin.sym} 20 4330 0 0 0 {name=lP69 lab=T2P}
@@ -177,28 +177,28 @@ C {lab_pin.sym} 1220 970 0 0 0 {name=lN18 lab=CISN}
 C {lab_pin.sym} 1220 1030 0 0 0 {name=lN19 lab=VGN}
 C {lab_pin.sym} 1220 1000 0 0 0 {name=lN20 lab=VSS}
 T {as MSA, zero above 500 MHz} 1240 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 1200 0 0 0 {name=RF1N w=1e-6 l=10.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 1200 0 0 0 {name=RF1N w=1e-6 l=10.60e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1170 0 0 0 {name=lN21 lab=INN}
 C {lab_pin.sym} 1200 1230 0 0 0 {name=lN22 lab=FFN}
 T {k R_FF with k = 0.2 on the input side, so C_FF loads VS lightly} 1220 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 1400 0 0 0 {name=CFN model=cap_cmim w=21.6e-6 l=21.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 1400 0 0 0 {name=CFN model=cap_cmim w=17.4e-6 l=17.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1370 0 0 0 {name=lN23 lab=FFN}
 C {lab_pin.sym} 1200 1430 0 0 0 {name=lN24 lab=VSS}
-T {C_FF = 0.70 pF, best suppression at 2 MHz in the model with the measured VS load} 1220 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 1600 0 0 0 {name=CFN2 model=cap_cmim w=30.5e-6 l=30.5e-6 m=1 spiceprefix=X}
+T {C_FF = 0.45 pF, with about 0.14 pF of trim switches at code 4 the best suppression at 2 MHz in the model} 1220 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1600 0 0 0 {name=CFN2 model=cap_cmim w=30.2e-6 l=30.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1570 0 0 0 {name=lN25 lab=FFN}
 C {lab_pin.sym} 1200 1630 0 0 0 {name=lN26 lab=CFSN}
-T {1.4 pF more for 50 MS/s, VS keeps its fixed load in both modes} 1220 1580 0 0 0.2 0.2 {}
+T {1.37 pF more for 50 MS/s, VS keeps its fixed load in both modes} 1220 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1800 0 0 0 {name=MSFN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1800 0 0 0 {name=lN27 lab=MODE}
 C {lab_pin.sym} 1220 1770 0 0 0 {name=lN28 lab=CFSN}
 C {lab_pin.sym} 1220 1830 0 0 0 {name=lN29 lab=VSS}
 C {lab_pin.sym} 1220 1800 0 0 0 {name=lN30 lab=VSS}
 T {switch to VSS, full gate drive} 1240 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 2000 0 0 0 {name=RF2N w=1e-6 l=45.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 2000 0 0 0 {name=RF2N w=1e-6 l=55.42e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1970 0 0 0 {name=lN31 lab=FFN}
 C {lab_pin.sym} 1200 2030 0 0 0 {name=lN32 lab=VSN}
-T {(1 - k) R_FF at trim code 0, 11.85 kOhm} 1220 1980 0 0 0.2 0.2 {}
+T {(1 - k) R_FF at trim code 0, 14.3 kOhm} 1220 1980 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 2200 0 0 0 {name=RLN w=1e-6 l=77e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 2170 0 0 0 {name=lN33 lab=V1N}
 C {lab_pin.sym} 1200 2230 0 0 0 {name=lN34 lab=VSN}
@@ -215,48 +215,48 @@ C {capa.sym} 1200 2800 0 0 0 {name=CW1N value=30f}
 C {lab_pin.sym} 1200 2770 0 0 0 {name=lN39 lab=V1N}
 C {lab_pin.sym} 1200 2830 0 0 0 {name=lN40 lab=VSS}
 T {wire load estimate, V1} 1220 2780 0 0 0.2 0.2 {}
-T {R_FF trim: 1, 2 and 4 steps of 2 % as switched parallel branches} 1200 3000 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1200 3200 0 0 0 {name=RT0N w=0.5e-6 l=820e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {R_FF trim: 1, 2 and 4 steps as switched parallel branches, each step cancels about 3 % of DAC1 full-scale error} 1200 3000 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 1200 3200 0 0 0 {name=RT0N w=0.5e-6 l=400.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 3170 0 0 0 {name=lN41 lab=T0N}
 C {lab_pin.sym} 1200 3230 0 0 0 {name=lN42 lab=VSN}
-T {427 kOhm, one 2 % step; switch resistance is small beside it} 1220 3180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 3400 0 0 0 {name=RT1N w=0.5e-6 l=410e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {204 kOhm, one step} 1220 3180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 3400 0 0 0 {name=RT1N w=0.5e-6 l=200.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 3370 0 0 0 {name=lN43 lab=T1N}
 C {lab_pin.sym} 1200 3430 0 0 0 {name=lN44 lab=VSN}
-T {213 kOhm, two steps} 1220 3380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 3600 0 0 0 {name=RT2N w=0.5e-6 l=205e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {102 kOhm, two steps} 1220 3380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 3600 0 0 0 {name=RT2N w=0.5e-6 l=100.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 3570 0 0 0 {name=lN45 lab=T2N}
 C {lab_pin.sym} 1200 3630 0 0 0 {name=lN46 lab=VSN}
-T {107 kOhm, four steps} 1220 3580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3800 0 0 0 {name=MTN0N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {51 kOhm, four steps} 1220 3580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3800 0 0 0 {name=MTN0N l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 3800 0 0 0 {name=lN47 lab=TRIM0}
 C {lab_pin.sym} 1220 3770 0 0 0 {name=lN48 lab=FFN}
 C {lab_pin.sym} 1220 3830 0 0 0 {name=lN49 lab=T0N}
 C {lab_pin.sym} 1220 3800 0 0 0 {name=lN50 lab=VSS}
-T {transmission gate, a few kOhm against 107 kOhm or more} 1240 3780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3900 0 0 0 {name=MTP0N l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {gate at the middle node near 0.55 VDD, sized to 1.3 kOhm at ss_cold over the swing, a tenth of a step; widths scale with the leg} 1240 3780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3900 0 0 0 {name=MTP0N l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 3900 0 0 0 {name=lN51 lab=TRIMB0}
 C {lab_pin.sym} 1220 3870 0 0 0 {name=lN52 lab=FFN}
 C {lab_pin.sym} 1220 3930 0 0 0 {name=lN53 lab=T0N}
 C {lab_pin.sym} 1220 3900 0 0 0 {name=lN54 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 4000 0 0 0 {name=MTN1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 4000 0 0 0 {name=MTN1N l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 4000 0 0 0 {name=lN55 lab=TRIM1}
 C {lab_pin.sym} 1220 3970 0 0 0 {name=lN56 lab=FFN}
 C {lab_pin.sym} 1220 4030 0 0 0 {name=lN57 lab=T1N}
 C {lab_pin.sym} 1220 4000 0 0 0 {name=lN58 lab=VSS}
 T {as bit 0} 1240 3980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 4100 0 0 0 {name=MTP1N l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 4100 0 0 0 {name=MTP1N l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 4100 0 0 0 {name=lN59 lab=TRIMB1}
 C {lab_pin.sym} 1220 4070 0 0 0 {name=lN60 lab=FFN}
 C {lab_pin.sym} 1220 4130 0 0 0 {name=lN61 lab=T1N}
 C {lab_pin.sym} 1220 4100 0 0 0 {name=lN62 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 4200 0 0 0 {name=MTN2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 4200 0 0 0 {name=MTN2N l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 4200 0 0 0 {name=lN63 lab=TRIM2}
 C {lab_pin.sym} 1220 4170 0 0 0 {name=lN64 lab=FFN}
 C {lab_pin.sym} 1220 4230 0 0 0 {name=lN65 lab=T2N}
 C {lab_pin.sym} 1220 4200 0 0 0 {name=lN66 lab=VSS}
 T {as bit 0} 1240 4180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 4300 0 0 0 {name=MTP2N l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 4300 0 0 0 {name=MTP2N l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 4300 0 0 0 {name=lN67 lab=TRIMB2}
 C {lab_pin.sym} 1220 4270 0 0 0 {name=lN68 lab=FFN}
 C {lab_pin.sym} 1220 4330 0 0 0 {name=lN69 lab=T2N}

@@ -29,8 +29,8 @@ class LoopParameters:
     # VS node
     r_lf: float = 20e3
     r_ff1: float = 0.2 * 13.333e3
-    r_ff2: float = 11.852e3
-    r_trim: tuple = (426.7e3, 213.3e3, 106.7e3)
+    r_ff2: float = 13.863e3
+    r_trim: tuple = (184.9e3, 92.44e3, 46.22e3)
     trim_code: int = TRIM_NOMINAL
     c_ff: float = 0.70e-12
     r_dac2_unit: float = 180e3
@@ -61,9 +61,9 @@ class LoopParameters:
         scale = 2.0 if mode == 1 else 1.0
         r_ff = 13.333e3
 
-        # Each trim code adds one conductance step that lowers (1 - k) R_FF by
-        # 2 % of R_FF at code 4.
-        trim_step = 0.02 * r_ff / (0.8 * r_ff) ** 2
+        # Each trim code adds one conductance step across (1 - k) R_FF. The
+        # step cancels about 3 % of DAC1 full-scale error per code near code 4.
+        trim_step = 5.409e-6
         c_dac3_unit = 24e-15 * scale
         c_dac3_idle = 7 * c_dac3_unit if mode == 0 else 0.0
         # comparator inputs, Gm2 output and wire, from the tt block simulation

@@ -12,20 +12,20 @@ XCIP VGP V1N cap_cmim w=18e-6 l=18e-6 m=1
 XCIN VGN V1P cap_cmim w=18e-6 l=18e-6 m=1
 XCIP2 SIP V1N cap_cmim w=18e-6 l=18e-6 m=1
 XCIN2 SIN V1P cap_cmim w=18e-6 l=18e-6 m=1
-XRF1P INP FFP VSS rppd w=1e-6 l=10e-6 m=1 b=0
-XRF1N INN FFN VSS rppd w=1e-6 l=10e-6 m=1 b=0
-XCFP FFP VSS cap_cmim w=22.8e-6 l=22.8e-6 m=1
-XCFN FFN VSS cap_cmim w=22.8e-6 l=22.8e-6 m=1
-XCFP2 FFP SFP cap_cmim w=30.5e-6 l=30.5e-6 m=1
-XCFN2 FFN SFN cap_cmim w=30.5e-6 l=30.5e-6 m=1
-XRF2P FFP VSP VSS rppd w=1e-6 l=45e-6 m=1 b=0
-XRF2N FFN VSN VSS rppd w=1e-6 l=45e-6 m=1 b=0
-XRT0P T0P VSP VSS rppd w=0.5e-6 l=820e-6 m=1 b=0
-XRT0N T0N VSN VSS rppd w=0.5e-6 l=820e-6 m=1 b=0
-XRT1P T1P VSP VSS rppd w=0.5e-6 l=410e-6 m=1 b=0
-XRT1N T1N VSN VSS rppd w=0.5e-6 l=410e-6 m=1 b=0
-XRT2P T2P VSP VSS rppd w=0.5e-6 l=205e-6 m=1 b=0
-XRT2N T2N VSN VSS rppd w=0.5e-6 l=205e-6 m=1 b=0
+XRF1P INP FFP VSS rppd w=1e-6 l=10.6e-6 m=1 b=0
+XRF1N INN FFN VSS rppd w=1e-6 l=10.6e-6 m=1 b=0
+XCFP FFP VSS cap_cmim w=17.4e-6 l=17.4e-6 m=1
+XCFN FFN VSS cap_cmim w=17.4e-6 l=17.4e-6 m=1
+XCFP2 FFP SFP cap_cmim w=30.2e-6 l=30.2e-6 m=1
+XCFN2 FFN SFN cap_cmim w=30.2e-6 l=30.2e-6 m=1
+XRF2P FFP VSP VSS rppd w=1e-6 l=55.4e-6 m=1 b=0
+XRF2N FFN VSN VSS rppd w=1e-6 l=55.4e-6 m=1 b=0
+XRT0P T0P VSP VSS rppd w=0.5e-6 l=400.8e-6 m=1 b=0
+XRT0N T0N VSN VSS rppd w=0.5e-6 l=400.8e-6 m=1 b=0
+XRT1P T1P VSP VSS rppd w=0.5e-6 l=200.4e-6 m=1 b=0
+XRT1N T1N VSN VSS rppd w=0.5e-6 l=200.4e-6 m=1 b=0
+XRT2P T2P VSP VSS rppd w=0.5e-6 l=100.2e-6 m=1 b=0
+XRT2N T2N VSN VSS rppd w=0.5e-6 l=100.2e-6 m=1 b=0
 XRLP V1P VSP VSS rppd w=1e-6 l=77e-6 m=1 b=0
 XRLN V1N VSN VSS rppd w=1e-6 l=77e-6 m=1 b=0
 .ends
