@@ -88,7 +88,7 @@ def main():
     print(f"trimmed_db = {results[best][0]:.2f}")
     print(f"trim_code = {best}")
     print(f"trim_step_pct = {100 * measured_step:.2f}")
-    print(f"v1_peak_v = {max(result[2] for result in results.values()):.4f}")
+    print(f"v1_peak_v = {results[best][2]:.4f}")
     print(f"runs = {len(results)}")
     return 0
 

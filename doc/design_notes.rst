@@ -156,3 +156,137 @@ sample 2 at that corner, and every other corner and sample, completed. The
 cause is not found yet, so the row for every corner stays open.
 The same collapse, reported at an input node, stopped the ss_cold stage-1
 run of mismatch sample 2 at trim code 5 in the suppression bench.
+
+R_FF trim off centre: DAC1 full scale above the input current
+--------------------------------------------------------------
+
+The first suppression runs picked trim code 1 at tt and code 0, the end of the
+range, at ff_hot. Read against the model with the measured resistors and
+capacitors, the tt residue at code 4 is a DAC1 full-scale error of +5.3 % in
+phase and -1.2 % in quadrature. A block simulation of bias, iref and dac1 at
+their operating levels (VG held at 0.3 VDD, DAC1 at code 3), beside a copy of
+the 20 kOhm input resistor, gives the ratio of DAC1 full scale to input current
+below. Every figure comes from the schematic.
+
+========  ===============  ==================  ==================
+Corner    DAC1 unit (uA)   VDD / 90 kOhm (uA)  DAC1 / input
+========  ===============  ==================  ==================
+tt        14.11            13.33               1.050
+ff_hot    17.59            14.67               1.084
+ss_cold   11.03            12.00               0.996
+========  ===============  ==================  ==================
+
+The resistor string of the 1/R reference carries the right current. The error
+comes from the two mirrors behind it, whose drains sit at unequal voltages. The
+PMOS copy into the NMOS diode adds 1.8 % at every corner. The NMOS output that
+feeds the DAC1 reference diode sits at 0.56 V at tt and 0.70 V at ff_hot, while
+its diode sits at 0.42 V, and adds 3.8 % at tt and 6.5 % at ff_hot. The lv NMOS
+at L = 2 um changes its current by about 3 % per 100 mV of drain voltage, and
+still by 2 % at L = 8 um, so a longer channel does not remove it. The same
+mirror feeds the DAC3 units through IREF3. The fix belongs in iref, where both
+mirrors need equal drain voltages at every corner. A plain NMOS cascode does not
+fit at ss_cold, where IREF1 sits at 0.43 V. Until that is done the trim is
+centred between the reference as it is and a corrected one (next entry).
+
+R_FF trim gates at the T-network's middle node
+-----------------------------------------------
+
+The trim legs hang from the T-network's middle node, which sits near 0.55 VDD.
+At ss_cold a transmission gate of 1 um (NMOS) and 2 um (PMOS) reads 26 kOhm at
+0.50 V and 4.7 kOhm at 0.35 V, so the switched conductance moved with the
+corner and with the signal. The gates are now 5, 10 and 20 um (NMOS) with
+twice that in PMOS, scaled with their legs. At ss_cold the widest reads at most
+1.3 kOhm over 0.35 to 0.70 V, 2.6 % of its 51 kOhm leg, which is a tenth of a
+step. The gates add 63 fF (code 0) to 193 fF (code 7) at the middle node, and
+C_FF is reduced to 0.45 pF to leave the model's best total at code 4. The model
+treats the gate capacitance as part of C_FF and its resistance as zero.
+
+Shunt legs from the middle node to VDD and VSS, with switches at the rails,
+were tried first in the model and on transistors. A shunt adds about 13 % of
+the T-network's transfer conductance to the VS node without carrying signal,
+which lowers the weight of V1 and of DAC2 at the flash. The stage-1 NTF error
+against 1 - z^-1 rose from 0.057 to 0.139, the model's V1 peak at -3 dBFS rose
+from 0.283 V to 0.309 V and stage 2 reached code 7. No pair of R_LF and C_int
+brought the NTF error below 0.06 without raising V1 past 0.33 V, so the legs
+stay across R_FF2. On transistors that form read 36.5 dB at code 4 at tt and a
+V1 peak of 0.284 V against 0.253 V now (suppression bench, nominal sample).
+Restoring the shunt form would need the flash-1 thresholds lowered by about 7 %.
+
+Trim step and centre
+--------------------
+
+The first cut's step (2 % of R_FF) cancels about 1.4 % of DAC1 full-scale error
+per code, which cannot span the corners of the table above. Each code now adds
+a conductance of 4.9 uS across R_FF2 (legs of 204, 102 and 51 kOhm), and code 4
+is centred where DAC1 is 3.5 % strong. The cancelled error per code is not
+even, because the legs add conductance. In the model at tt with the measured
+VS load, codes 0 to 7 cancel +18.8, +14.2, +10.2, +6.7, +3.5, +0.7, -1.9 and
+-4.2 %. With the reference as it is, tt should land on code 3 or 4, ff_hot on
+code 2 or 3 and ss_cold on 5. With a corrected reference every corner should
+land on 5. The suppression bench prints the step that it measures between its
+two runs as trim_step_pct, in the same unit.
+
+The table gives the suppression bench on the schematic at -6 dBFS and 2 MHz in
+the 100 MS/s mode (``signoff sim signoff/coarsemash.toml suppression``, nominal
+sample unless named). The first-cut row is the same bench before these changes.
+
+====================  ===========  =========  ====  =========  ===========
+Run                   Untrimmed    Trimmed    Code  Step (%)   V1 peak (V)
+====================  ===========  =========  ====  =========  ===========
+tt, first cut         24.2 dB      33.4 dB    1     n/a        0.243
+tt                    35.0 dB      35.0 dB    4     2.73       0.253
+ff_hot                23.9 dB      29.2 dB    3     2.50       0.389
+ff_hot, sample 2      23.5 dB      27.6 dB    2     2.56       0.413
+ss_cold               23.7 dB      35.9 dB    6     2.84       0.201
+====================  ===========  =========  ====  =========  ===========
+
+Read against the model, the in-phase residue crosses zero at code 3.7 (tt),
+2.7 (ff_hot), 2.6 (ff_hot, sample 2) and 5.7 (ss_cold), so every corner keeps
+at least 0.8 code of margin inside codes 1 to 6. The quadrature part, which the
+trim cannot reach, is -0.9 % of DAC1 full scale at tt, -2.0 % at ff_hot and
++0.8 % at ss_cold, and it limits the trimmed figure at ff_hot to about 29 dB.
+The search stops after two runs when its second prediction is within one code,
+so sample 2 at ff_hot ended on code 2 although code 3 lies nearer its zero.
+
+V1 swing and Gm2's linear range
+-------------------------------
+
+V1 swung 0.40 and 0.48 V differential at ff_hot in the first cut's mismatch
+samples, beyond the 0.45 V over which Gm2 was checked. The Gm2 linearity deck
+now takes its bias, reference currents and levels from the bias, iref, vcm and
+dac3 cells and sweeps V1 by +-0.8 V around the OTA's common-mode reference. It
+prints the widest V1 swing with the large-signal transconductance (output
+current over V1) within 2 % of its small-signal value, and the same for the
+incremental transconductance. The figures come from the schematic
+(``signoff sim`` of the deck with the bench added to a local copy of the
+configuration).
+
+=========  ========  =====================  ===========================
+Corner     Gm (uS)   Large-signal range     Incremental range
+=========  ========  =====================  ===========================
+tt         104.4     beyond +-0.795 V       +-0.770 V
+ss_cold    90.9      beyond +-0.795 V       +-0.425 V
+ff_hot     117.1     beyond +-0.795 V       +-0.735 V
+=========  ========  =====================  ===========================
+
+V1 is largest at ff_hot, where VDD is 10 % high and R and C are both at their
+low ends, so a DAC1 unit moves V1 by about a third more than at tt. The model
+with the components measured at each corner, the DAC1 full scale of the first
+table and flash-1 offsets of 3 sigma (30 mV on each comparator, every sign
+pattern of 0 and +-3 sigma, 4096 cycles at three tone phases) gives the V1
+peaks below at the trimmed code.
+
+=========  ====  ==================  ====================  ====================
+Corner     Code  No offset, -6 dBFS  3 sigma, -6 dBFS      3 sigma, -3 dBFS
+=========  ====  ==================  ====================  ====================
+tt         4     0.312 V             0.404 V               0.397 V
+ff_hot     3     0.492 V             0.575 V               0.565 V
+ss_cold    6     0.258 V             0.346 V               0.348 V
+=========  ====  ==================  ====================  ====================
+
+Every figure is inside Gm2's large-signal range, and inside its incremental
+range at the same corner. At ff_hot the 3-sigma peak is above 0.45 V, and a
+single 250-cycle record of the transistors (0.389 V, 0.413 V in sample 2) reads
+low against the model's longer records, which span 0.372 to 0.492 V over 12 tone
+phases without offsets. A corrected DAC1 reference lowers the ff_hot 3-sigma
+peak to 0.540 V.
