@@ -185,8 +185,13 @@ at L = 2 um changes its current by about 3 % per 100 mV of drain voltage, and
 still by 2 % at L = 8 um, so a longer channel does not remove it. The same
 mirror feeds the DAC3 units through IREF3. The fix belongs in iref, where both
 mirrors need equal drain voltages at every corner. A plain NMOS cascode does not
-fit at ss_cold, where IREF1 sits at 0.43 V. Until that is done the trim is
-centred between the reference as it is and a corrected one (next entry).
+fit at ss_cold, where IREF1 sits at 0.43 V. A wide-swing cascode does: L = 0.5 um
+cascodes on the NMOS diode and both outputs, biased from a quarter-size diode
+fed by a third copy of the PMOS mirror, bring the ratio to 1.015 (tt), 1.027
+(ff_hot) and 1.002 (ss_cold) in the same block simulation, and IREF1 keeps
+0.43 V at ss_cold. The PMOS copy's 1.8 % remains. Until the reference is
+changed, the trim is centred between the reference as it is and a corrected
+one (next entries).
 
 R_FF trim gates at the T-network's middle node
 -----------------------------------------------
@@ -221,10 +226,8 @@ a conductance of 4.9 uS across R_FF2 (legs of 204, 102 and 51 kOhm), and code 4
 is centred where DAC1 is 3.5 % strong. The cancelled error per code is not
 even, because the legs add conductance. In the model at tt with the measured
 VS load, codes 0 to 7 cancel +18.8, +14.2, +10.2, +6.7, +3.5, +0.7, -1.9 and
--4.2 %. With the reference as it is, tt should land on code 3 or 4, ff_hot on
-code 2 or 3 and ss_cold on 5. With a corrected reference every corner should
-land on 5. The suppression bench prints the step that it measures between its
-two runs as trim_step_pct, in the same unit.
+-4.2 %. The suppression bench prints the step that it measures between its two
+runs as trim_step_pct, in the same unit.
 
 The table gives the suppression bench on the schematic at -6 dBFS and 2 MHz in
 the 100 MS/s mode (``signoff sim signoff/coarsemash.toml suppression``, nominal
@@ -247,6 +250,11 @@ trim cannot reach, is -0.9 % of DAC1 full scale at tt, -2.0 % at ff_hot and
 +0.8 % at ss_cold, and it limits the trimmed figure at ff_hot to about 29 dB.
 The search stops after two runs when its second prediction is within one code,
 so sample 2 at ff_hot ended on code 2 although code 3 lies nearer its zero.
+With the wide-swing reference above, the DAC1 error drops by 3.5 % at tt, 5.7 %
+at ff_hot and rises by 0.6 % at ss_cold, which moves the zeros to about 4.9,
+4.2 and 5.4 (model step per code), still inside codes 3 to 5 at tt and 1 to 6
+elsewhere. The R_FF values therefore need no change when the reference is
+mended.
 
 V1 swing and Gm2's linear range
 -------------------------------
