@@ -112,7 +112,7 @@ C {lab_pin.sym} -20 3800 0 0 0 {name=lP47 lab=TRIM0}
 C {lab_pin.sym} 20 3770 0 0 0 {name=lP48 lab=FFP}
 C {lab_pin.sym} 20 3830 0 0 0 {name=lP49 lab=T0P}
 C {lab_pin.sym} 20 3800 0 0 0 {name=lP50 lab=VSS}
-T {gate at the middle node near 0.55 VDD, sized to 1.3 kOhm at ss_cold over the swing, a tenth of a step; widths scale with the leg} 40 3780 0 0 0.2 0.2 {}
+T {gate at the middle node near 0.55 VDD, sized to 1.3 kOhm at ss_cold over the swing, a tenth of a step, with widths scaled to the leg} 40 3780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3900 0 0 0 {name=MTP0P l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 3900 0 0 0 {name=lP51 lab=TRIMB0}
 C {lab_pin.sym} 20 3870 0 0 0 {name=lP52 lab=FFP}
@@ -233,7 +233,7 @@ C {lab_pin.sym} 1180 3800 0 0 0 {name=lN47 lab=TRIM0}
 C {lab_pin.sym} 1220 3770 0 0 0 {name=lN48 lab=FFN}
 C {lab_pin.sym} 1220 3830 0 0 0 {name=lN49 lab=T0N}
 C {lab_pin.sym} 1220 3800 0 0 0 {name=lN50 lab=VSS}
-T {gate at the middle node near 0.55 VDD, sized to 1.3 kOhm at ss_cold over the swing, a tenth of a step; widths scale with the leg} 1240 3780 0 0 0.2 0.2 {}
+T {gate at the middle node near 0.55 VDD, sized to 1.3 kOhm at ss_cold over the swing, a tenth of a step, with widths scaled to the leg} 1240 3780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3900 0 0 0 {name=MTP0N l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 3900 0 0 0 {name=lN51 lab=TRIMB0}
 C {lab_pin.sym} 1220 3870 0 0 0 {name=lN52 lab=FFN}
