@@ -239,13 +239,14 @@ Run                   Untrimmed    Trimmed    Code  Step (%)   V1 peak (V)
 tt, first cut         24.2 dB      33.4 dB    1     n/a        0.243
 tt                    35.0 dB      35.0 dB    4     2.73       0.253
 ff_hot                23.9 dB      29.2 dB    3     2.50       0.389
+ff_hot, sample 1      22.8 dB      28.3 dB    2     2.56       0.504
 ff_hot, sample 2      23.5 dB      27.6 dB    2     2.56       0.413
 ss_cold               23.7 dB      35.9 dB    6     2.84       0.201
 ====================  ===========  =========  ====  =========  ===========
 
 Read against the model, the in-phase residue crosses zero at code 3.7 (tt),
-2.7 (ff_hot), 2.6 (ff_hot, sample 2) and 5.7 (ss_cold), so every corner keeps
-at least 0.8 code of margin inside codes 1 to 6. The quadrature part, which the
+2.7 (ff_hot), 2.5 and 2.6 (ff_hot, samples 1 and 2) and 5.7 (ss_cold), so every
+run keeps at least 0.8 code of margin inside codes 1 to 6. The quadrature part, which the
 trim cannot reach, is -0.9 % of DAC1 full scale at tt, -2.0 % at ff_hot and
 +0.8 % at ss_cold, and it limits the trimmed figure at ff_hot to about 29 dB.
 The search stops after two runs when its second prediction is within one code,
@@ -293,8 +294,10 @@ ss_cold    6     0.258 V             0.346 V               0.348 V
 =========  ====  ==================  ====================  ====================
 
 Every figure is inside Gm2's large-signal range, and inside its incremental
-range at the same corner. At ff_hot the 3-sigma peak is above 0.45 V, and a
-single 250-cycle record of the transistors (0.389 V, 0.413 V in sample 2) reads
-low against the model's longer records, which span 0.372 to 0.492 V over 12 tone
-phases without offsets. A corrected DAC1 reference lowers the ff_hot 3-sigma
+range at the same corner. At ff_hot the 3-sigma peak is above 0.45 V. A single
+250-cycle record of the transistors scatters with the tone's phase and the
+sample (0.389 V nominal, 0.504 and 0.413 V in samples 1 and 2), as the model's
+250-cycle records do (0.372 to 0.492 V over 12 tone phases without offsets).
+A bound of 0.45 V on V1 therefore fails at ff_hot, while V1 stays well inside
+the range over which Gm2 is verified at that corner. A corrected DAC1 reference lowers the ff_hot 3-sigma
 peak to 0.540 V.
