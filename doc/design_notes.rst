@@ -238,6 +238,8 @@ Run                   Untrimmed    Trimmed    Code  Step (%)   V1 peak (V)
 ====================  ===========  =========  ====  =========  ===========
 tt, first cut         24.2 dB      33.4 dB    1     n/a        0.243
 tt                    35.0 dB      35.0 dB    4     2.73       0.253
+tt, sample 1          30.9 dB      33.7 dB    3     2.74       0.278
+tt, sample 2          34.3 dB      34.3 dB    4     2.69       0.273
 ff_hot                23.9 dB      29.2 dB    3     2.50       0.389
 ff_hot, sample 1      22.8 dB      28.3 dB    2     2.56       0.504
 ff_hot, sample 2      23.5 dB      27.6 dB    2     2.56       0.413
@@ -246,7 +248,8 @@ ss_cold, sample 1     26.5 dB      38.7 dB    5     2.91       0.236
 ss_cold, sample 2     23.9 dB      31.7 dB    5     2.89       0.242
 ====================  ===========  =========  ====  =========  ===========
 
-Read against the model, the in-phase residue crosses zero at code 3.7 (tt),
+Read against the model, the in-phase residue crosses zero at code 3.7 (tt), 3.4
+and 3.7 (tt, samples 1 and 2),
 2.7 (ff_hot), 2.5 and 2.6 (ff_hot, samples 1 and 2), 5.7 (ss_cold) and 5.2 and
 5.6 (ss_cold, samples 1 and 2), so every run keeps at least 0.8 code of margin
 inside codes 1 to 6. The quadrature part, which the
