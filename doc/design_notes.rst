@@ -249,22 +249,20 @@ ss_cold, sample 2     23.9 dB      31.7 dB    5     2.89       0.242
 ====================  ===========  =========  ====  =========  ===========
 
 Read against the model, the in-phase residue crosses zero at code 3.7 (tt), 3.4
-and 3.7 (tt, samples 1 and 2),
-2.7 (ff_hot), 2.5 and 2.6 (ff_hot, samples 1 and 2), 5.7 (ss_cold) and 5.2 and
-5.6 (ss_cold, samples 1 and 2), so every run keeps at least 0.8 code of margin
-inside codes 1 to 6. The quadrature part, which the
-trim cannot reach, is -0.9 % of DAC1 full scale at tt, -2.0 % at ff_hot and
-+0.8 % at ss_cold, and it limits the trimmed figure at ff_hot to about 29 dB.
-The search stops after two runs when its second prediction is within one code,
-so sample 2 at ff_hot ended on code 2 and sample 2 at ss_cold on code 5,
-although the codes beside them lie nearer their zeros. The ss_cold run of
-sample 2 at code 5, which stopped with 'timestep too small' in the first cut,
-ran through.
-With the wide-swing reference above, the DAC1 error drops by 3.5 % at tt, 5.7 %
-at ff_hot and rises by 0.6 % at ss_cold, which moves the zeros to about 4.9,
-4.2 and 5.4 (model step per code), still inside codes 3 to 5 at tt and 1 to 6
-elsewhere. The R_FF values therefore need no change when the reference is
-mended.
+and 3.7 (tt, samples 1 and 2), 2.7 (ff_hot), 2.5 and 2.6 (ff_hot, samples 1 and
+2), 5.7 (ss_cold) and 5.2 and 5.6 (ss_cold, samples 1 and 2), so every run
+keeps at least 0.8 code of margin inside codes 1 to 6. The quadrature part,
+which the trim cannot reach, is -0.9 % of DAC1 full scale at tt, -2.0 % at
+ff_hot and +0.8 % at ss_cold, and it limits the trimmed figure at ff_hot to
+about 29 dB. The search stops after two runs when its second prediction is
+within one code, so sample 2 at ff_hot ended on code 2 and sample 2 at ss_cold
+on code 5, although the codes beside them lie nearer their zeros. The ss_cold
+run of sample 2 at code 5, which stopped with 'timestep too small' in the first
+cut, ran through. With the wide-swing reference above, the DAC1 error drops by
+3.5 % at tt, 5.7 % at ff_hot and rises by 0.6 % at ss_cold, which moves the
+zeros to about 4.9, 4.2 and 5.4 (model step per code), still inside codes 3 to
+5 at tt and 1 to 6 elsewhere. The R_FF values therefore need no change when the
+reference is mended.
 
 V1 swing and Gm2's linear range
 -------------------------------
