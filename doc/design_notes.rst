@@ -275,21 +275,161 @@ supply is judged against its own value at the end of the ramp. The design DAC
 reference currents are now 0.75 VDD over a replica of R_ref at the corner,
 because the 1/R reference follows the rppd corner by design.
 
-DAC reference mirror error
---------------------------
+R_FF trim off centre: DAC1 full scale above the input current
+--------------------------------------------------------------
 
-With the real DAC reference diodes as loads, IREF1 read 14.13 uA and IREF3
-14.86 uA at tt against the 13.37 uA of the pass device (start-up bench,
-schematic). The copy MPC sees 0.78 V of drain drop against the pass device's
-0.30 V, and the NMOS outputs MO1 and MO3 sat 0.14 V and 0.38 V above their
-diode, so DAC1 full scale was 5.7 % high at tt and 8.4 % at ff_hot. This is the
-ratiometric error behind the trim that landed off centre. Lengthening every
-mirror device to 8 um removed only half a percent, because the outputs keep
-their drain offset. The NMOS mirror now has wide-swing cascodes (L = 0.5 um on
-the diode and both outputs, biased from a quarter-size diode fed by a third
-copy of the pass device). IREF1 then reads 13.65, 11.16 and 16.65 uA at tt,
-ss_cold and ff_hot, 2.1 % and 2.7 % above the pass device at tt and ff_hot,
-and the 1/R reference loop margin rose from 62 to 69 degrees (start-up and
-stability benches, schematic). The PMOS copy's 1.8 % remains. At ff_hot the
-diode-side cascode MCD runs 87 mV into triode, and at ss_cold MO1 keeps only
-13 mV of headroom (stability bench headroom print).
+The first suppression runs picked trim code 1 at tt and code 0, the end of the
+range, at ff_hot. Read against the model with the measured resistors and
+capacitors, the tt residue at code 4 is a DAC1 full-scale error of +5.3 % in
+phase and -1.2 % in quadrature. A block simulation of bias, iref and dac1 at
+their operating levels (VG held at 0.3 VDD, DAC1 at code 3), beside a copy of
+the 20 kOhm input resistor, gives the ratio of DAC1 full scale to input current
+below. Every figure comes from the schematic.
+
+========  ===============  ==================  ==================
+Corner    DAC1 unit (uA)   VDD / 90 kOhm (uA)  DAC1 / input
+========  ===============  ==================  ==================
+tt        14.11            13.33               1.050
+ff_hot    17.59            14.67               1.084
+ss_cold   11.03            12.00               0.996
+========  ===============  ==================  ==================
+
+The resistor string of the 1/R reference carries the right current. The error
+comes from the two mirrors behind it, whose drains sit at unequal voltages. The
+PMOS copy into the NMOS diode adds 1.8 % at every corner. The NMOS output that
+feeds the DAC1 reference diode sits at 0.56 V at tt and 0.70 V at ff_hot, while
+its diode sits at 0.42 V, and adds 3.8 % at tt and 6.5 % at ff_hot. The lv NMOS
+at L = 2 um changes its current by about 3 % per 100 mV of drain voltage, and
+still by 2 % at L = 8 um, so a longer channel does not remove it. The same
+mirror feeds the DAC3 units through IREF3. The fix belongs in iref, where both
+mirrors need equal drain voltages at every corner. A plain NMOS cascode does not
+fit at ss_cold, where IREF1 sits at 0.43 V. A wide-swing cascode does: L = 0.5 um
+cascodes on the NMOS diode and both outputs, biased from a quarter-size diode
+fed by a third copy of the PMOS mirror, bring the ratio to 1.015 (tt), 1.027
+(ff_hot) and 1.002 (ss_cold) in the same block simulation, and IREF1 keeps
+0.43 V at ss_cold. The PMOS copy's 1.8 % remains. The trim is centred between
+the reference as it was and a corrected one (next entries).
+
+The reference now has that cascode. With the real DAC reference diodes as
+loads (start-up bench, schematic), IREF1 reads 13.65, 11.16 and 16.65 uA at
+tt, ss_cold and ff_hot, 2.1 % and 2.7 % above the pass device at tt and
+ff_hot, where it read 5.7 % and 8.4 % above before. The 1/R reference loop
+margin rose from 62 to 69 degrees. At ff_hot the diode-side cascode MCD runs
+87 mV into triode, and at ss_cold MO1 keeps only 13 mV of headroom (stability
+bench headroom print).
+
+R_FF trim gates at the T-network's middle node
+-----------------------------------------------
+
+The trim legs hang from the T-network's middle node, which sits near 0.55 VDD.
+At ss_cold a transmission gate of 1 um (NMOS) and 2 um (PMOS) reads 26 kOhm at
+0.50 V and 4.7 kOhm at 0.35 V, so the switched conductance moved with the
+corner and with the signal. The gates are now 5, 10 and 20 um (NMOS) with
+twice that in PMOS, scaled with their legs. At ss_cold the widest reads at most
+1.3 kOhm over 0.35 to 0.70 V, 2.6 % of its 51 kOhm leg, which is a tenth of a
+step. The gates add 63 fF (code 0) to 193 fF (code 7) at the middle node, and
+C_FF is reduced to 0.45 pF to leave the model's best total at code 4. The model
+treats the gate capacitance as part of C_FF and its resistance as zero.
+
+Shunt legs from the middle node to VDD and VSS, with switches at the rails,
+were tried first in the model and on transistors. A shunt adds about 13 % of
+the T-network's transfer conductance to the VS node without carrying signal,
+which lowers the weight of V1 and of DAC2 at the flash. The stage-1 NTF error
+against 1 - z^-1 rose from 0.057 to 0.139, the model's V1 peak at -3 dBFS rose
+from 0.283 V to 0.309 V and stage 2 reached code 7. No pair of R_LF and C_int
+brought the NTF error below 0.06 without raising V1 past 0.33 V, so the legs
+stay across R_FF2. On transistors that form read 36.5 dB at code 4 at tt and a
+V1 peak of 0.284 V against 0.253 V now (suppression bench, nominal sample).
+Restoring the shunt form would need the flash-1 thresholds lowered by about 7 %.
+
+Trim step and centre
+--------------------
+
+The first cut's step (2 % of R_FF) cancels about 1.4 % of DAC1 full-scale error
+per code, which cannot span the corners of the table above. Each code now adds
+a conductance of 4.9 uS across R_FF2 (legs of 204, 102 and 51 kOhm), and code 4
+is centred where DAC1 is 3.5 % strong. The cancelled error per code is not
+even, because the legs add conductance. In the model at tt with the measured
+VS load, codes 0 to 7 cancel +18.8, +14.2, +10.2, +6.7, +3.5, +0.7, -1.9 and
+-4.2 %. The suppression bench prints the step that it measures between its two
+runs as trim_step_pct, in the same unit.
+
+The table gives the suppression bench on the schematic at -6 dBFS and 2 MHz in
+the 100 MS/s mode (``signoff sim signoff/coarsemash.toml suppression``, nominal
+sample unless named). The first-cut row is the same bench before these changes.
+
+====================  ===========  =========  ====  =========  ===========
+Run                   Untrimmed    Trimmed    Code  Step (%)   V1 peak (V)
+====================  ===========  =========  ====  =========  ===========
+tt, first cut         24.2 dB      33.4 dB    1     n/a        0.243
+tt                    35.0 dB      35.0 dB    4     2.73       0.253
+tt, sample 1          30.9 dB      33.7 dB    3     2.74       0.278
+tt, sample 2          34.3 dB      34.3 dB    4     2.69       0.273
+ff_hot                23.9 dB      29.2 dB    3     2.50       0.389
+ff_hot, sample 1      22.8 dB      28.3 dB    2     2.56       0.504
+ff_hot, sample 2      23.5 dB      27.6 dB    2     2.56       0.413
+ss_cold               23.7 dB      35.9 dB    6     2.84       0.201
+ss_cold, sample 1     26.5 dB      38.7 dB    5     2.91       0.236
+ss_cold, sample 2     23.9 dB      31.7 dB    5     2.89       0.242
+====================  ===========  =========  ====  =========  ===========
+
+Read against the model, the in-phase residue crosses zero at code 3.7 (tt), 3.4
+and 3.7 (tt, samples 1 and 2), 2.7 (ff_hot), 2.5 and 2.6 (ff_hot, samples 1 and
+2), 5.7 (ss_cold) and 5.2 and 5.6 (ss_cold, samples 1 and 2), so every run
+keeps at least 0.8 code of margin inside codes 1 to 6. The quadrature part,
+which the trim cannot reach, is -0.9 % of DAC1 full scale at tt, -2.0 % at
+ff_hot and +0.8 % at ss_cold, and it limits the trimmed figure at ff_hot to
+about 29 dB. The search stops after two runs when its second prediction is
+within one code, so sample 2 at ff_hot ended on code 2 and sample 2 at ss_cold
+on code 5, although the codes beside them lie nearer their zeros. The ss_cold
+run of sample 2 at code 5, which stopped with 'timestep too small' in the first
+cut, ran through. With the wide-swing reference above, the DAC1 error drops by
+3.5 % at tt, 5.7 % at ff_hot and rises by 0.6 % at ss_cold, which moves the
+zeros to about 4.9, 4.2 and 5.4 (model step per code), still inside codes 3 to
+5 at tt and 1 to 6 elsewhere. The R_FF values therefore need no change when the
+reference is mended.
+
+V1 swing and Gm2's linear range
+-------------------------------
+
+V1 swung 0.40 and 0.48 V differential at ff_hot in the first cut's mismatch
+samples, beyond the 0.45 V over which Gm2 was checked. The Gm2 linearity deck
+now takes its bias, reference currents and levels from the bias, iref, vcm and
+dac3 cells and sweeps V1 by +-0.8 V around the OTA's common-mode reference. It
+prints the widest V1 swing with the large-signal transconductance (output
+current over V1) within 2 % of its small-signal value, and the same for the
+incremental transconductance. The figures come from the schematic
+(``signoff sim`` of the deck with the bench added to a local copy of the
+configuration).
+
+=========  ========  =====================  ===========================
+Corner     Gm (uS)   Large-signal range     Incremental range
+=========  ========  =====================  ===========================
+tt         104.4     beyond +-0.795 V       +-0.770 V
+ss_cold    90.9      beyond +-0.795 V       +-0.425 V
+ff_hot     117.1     beyond +-0.795 V       +-0.735 V
+=========  ========  =====================  ===========================
+
+V1 is largest at ff_hot, where VDD is 10 % high and R and C are both at their
+low ends, so a DAC1 unit moves V1 by about a third more than at tt. The model
+with the components measured at each corner, the DAC1 full scale of the first
+table and flash-1 offsets of 3 sigma (30 mV on each comparator, every sign
+pattern of 0 and +-3 sigma, 4096 cycles at three tone phases) gives the V1
+peaks below at the trimmed code.
+
+=========  ====  ==================  ====================  ====================
+Corner     Code  No offset, -6 dBFS  3 sigma, -6 dBFS      3 sigma, -3 dBFS
+=========  ====  ==================  ====================  ====================
+tt         4     0.312 V             0.404 V               0.397 V
+ff_hot     3     0.492 V             0.575 V               0.565 V
+ss_cold    6     0.258 V             0.346 V               0.348 V
+=========  ====  ==================  ====================  ====================
+
+Every figure is inside Gm2's large-signal range, and inside its incremental
+range at the same corner. At ff_hot the 3-sigma peak is above 0.45 V. A single
+250-cycle record of the transistors scatters with the tone's phase and the
+sample (0.389 V nominal, 0.504 and 0.413 V in samples 1 and 2), as the model's
+250-cycle records do (0.372 to 0.492 V over 12 tone phases without offsets).
+A bound of 0.45 V on V1 therefore fails at ff_hot, while V1 stays well inside
+the range over which Gm2 is verified at that corner. A corrected DAC1 reference lowers the ff_hot 3-sigma
+peak to 0.540 V.
