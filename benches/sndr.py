@@ -59,6 +59,9 @@ def main():
     c1 = transistor.codes_at(time_axis, bits1, reads, vdd)
     c2 = transistor.codes_at(time_axis, bits2, reads, vdd)
     say(f"D1 counts {np.bincount(c1, minlength=4).tolist()}, D2 counts {np.bincount(c2, minlength=8).tolist()}")
+    np.savetxt(folder / "codes.txt", np.column_stack([c1, c2]), fmt="%d",
+               header=f"D1 and D2 counts, {cycles} cycles, tone in bin {SIGNAL_BIN} of the last "
+                      f"{BENCH_RECORD}, mode {mode}, {vdd} V")
 
     # noise cancellation with the model's taps
     out = ncf_apply(c1, c2, taps)[-BENCH_RECORD:]

@@ -117,18 +117,42 @@ C {lab_pin.sym} 1220 370 0 0 {name=l62 lab=XN}
 C {lab_pin.sym} 1220 430 0 0 {name=l63 lab=V2N}
 C {lab_pin.sym} 1220 400 0 0 {name=l64 lab=VDD}
 T {matched to MCP} 1240 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MSP l=2u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MSP l=2u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 400 0 0 {name=l65 lab=VCM}
-C {lab_pin.sym} 1620 370 0 0 {name=l66 lab=V2P}
+C {lab_pin.sym} 1620 370 0 0 {name=l66 lab=SDP}
 C {lab_pin.sym} 1620 430 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 1620 400 0 0 {name=l68 lab=VSS}
-T {output sink near 30 uA, 10 times MCM, L=2u for output resistance} 1640 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MSN l=2u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {output sink near 33 uA, 10 times MCM, wide for a Vdsat near 0.16 V under its cascode} 1640 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MSN l=2u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 400 0 0 {name=l69 lab=VCM}
-C {lab_pin.sym} 2020 370 0 0 {name=l70 lab=V2N}
+C {lab_pin.sym} 2020 370 0 0 {name=l70 lab=SDN}
 C {lab_pin.sym} 2020 430 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 2020 400 0 0 {name=l72 lab=VSS}
 T {matched to MSP} 2040 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 400 0 0 {name=MSCP l=0.5u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2380 400 0 0 {name=l141 lab=VBCN}
+C {lab_pin.sym} 2420 370 0 0 {name=l142 lab=V2P}
+C {lab_pin.sym} 2420 430 0 0 {name=l143 lab=SDP}
+C {lab_pin.sym} 2420 400 0 0 {name=l144 lab=VSS}
+T {sink cascode, raises the V2 output resistance so that stage 2 integrates without a leak in band} 2440 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 400 0 0 {name=MSCN l=0.5u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2780 400 0 0 {name=l145 lab=VBCN}
+C {lab_pin.sym} 2820 370 0 0 {name=l146 lab=V2N}
+C {lab_pin.sym} 2820 430 0 0 {name=l147 lab=SDN}
+C {lab_pin.sym} 2820 400 0 0 {name=l148 lab=VSS}
+T {matched to MSCP} 2840 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -400 0 0 {name=MPB l=2u w=13.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3180 -400 0 0 {name=l149 lab=VBP}
+C {lab_pin.sym} 3220 -430 0 0 {name=l150 lab=VDD}
+C {lab_pin.sym} 3220 -370 0 0 {name=l151 lab=VBCN}
+C {lab_pin.sym} 3220 -400 0 0 {name=l152 lab=VDD}
+T {5 uA, twice MBP, into the cascode gate diode} 3240 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 -400 0 0 {name=MNCB l=2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3980 -400 0 0 {name=l155 lab=VBCN}
+C {lab_pin.sym} 4020 -430 0 0 {name=l156 lab=VBCN}
+C {lab_pin.sym} 4020 -370 0 0 {name=l157 lab=VSS}
+C {lab_pin.sym} 4020 -400 0 0 {name=l158 lab=VSS}
+T {cascode gate diode at about 6 times the MSCP current density, so the sink drains sit near 1.2 Vdsat and track it over corners} 4040 -420 0 0 0.2 0.2 {}
 T {common-mode feedback, degenerated pairs against VCMO} 0 640 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MKP l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 800 0 0 {name=l73 lab=V2P}
@@ -198,7 +222,7 @@ C {lab_pin.sym} 2420 1070 0 0 {name=l114 lab=VCMD}
 C {lab_pin.sym} 2420 1130 0 0 {name=l115 lab=VCM}
 C {lab_pin.sym} 2420 1100 0 0 {name=l116 lab=VSS}
 T {level shift so that MKPR and MKNR stay saturated at ff_hot} 2440 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 800 0 0 {name=MCM l=2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 800 0 0 {name=MCM l=2u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2380 800 0 0 {name=l117 lab=VCM}
 C {lab_pin.sym} 2420 770 0 0 {name=l118 lab=VCM}
 C {lab_pin.sym} 2420 830 0 0 {name=l119 lab=VSS}
