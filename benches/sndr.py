@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from coarsemash.measure import BENCH_RECORD, sndr_db  # noqa: E402
+from coarsemash.measure import BENCH_RECORD, sndr_db, tap_gain_error_pct  # noqa: E402
 from coarsemash.model_sndr import model_sndr  # noqa: E402
 from coarsemash.ncf import ncf_apply  # noqa: E402
 from coarsemash.parameters import PERIODS, LoopParameters  # noqa: E402
@@ -32,7 +32,8 @@ def main():
     # model at this corner, devices measured from the netlist
     say(f"corner {corner.name}, mode {mode}, {vdd} V")
     params = LoopParameters.from_netlist(netlist, header, mode, vdd, workdir=folder / "devices")
-    params = blocks.measured_parameters(params, header, netlist, vdd, mode, folder / "blocks")
+    params, ota = blocks.loop_parameters(params, header, netlist, vdd, mode, folder / "blocks",
+                                         report=say)
     say(f"block simulations: VS load {params.c_vs * 1e15:.0f} fF, V2 load {params.c_v2 * 1e15:.0f} fF")
     model = model_sndr(params, AMPLITUDE_DBFS, BENCH_RECORD, calibration_cycles=CALIBRATION_CYCLES)
     taps = model["coefficients"]
@@ -66,6 +67,7 @@ def main():
     # noise cancellation with the model's taps
     out = ncf_apply(c1, c2, taps)[-BENCH_RECORD:]
     sndr = sndr_db(out, SIGNAL_BIN)
+    gain_error = tap_gain_error_pct(c1, c2, taps, SIGNAL_BIN)
     np.savetxt(folder / "ncf_output.txt", out, fmt="%d",
                header=f"NCF output, {BENCH_RECORD} samples, tone in bin {SIGNAL_BIN}, mode {mode}")
 
@@ -86,6 +88,9 @@ def main():
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"dac_edge_to_sample_ns = {margin * 1e9:.3f}")
     print(f"model_sndr_6dbfs_db = {model['sndr_db']:.2f}")
+    print(f"tap_gain_error_pct = {gain_error:.2f}")
+    print(f"ota_dc_gain_db = {20 * np.log10(ota.dc_gain):.2f}")
+    print(f"ota_unity_mhz = {ota.unity_hz / 1e6:.1f}")
     print(f"ngspice_cpu_s = {run['cpu_s']:.1f}")
     return 0
 

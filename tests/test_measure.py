@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from coarsemash.measure import hann_power, sndr_db, suppression_db, tone_fit
+from coarsemash.measure import hann_power, sndr_db, suppression_db, tap_gain_error_pct, tone_fit
 
 
 def tone(length, cycles, amplitude, phase=0.3):
@@ -149,3 +149,75 @@ def test_tone_fit_garbled_input_raises():
         tone_fit(v1, e1, 0.6)
     with pytest.raises(ValueError):
         suppression_db(v1, e1, 0.02, 0.0)
+
+
+# Tap gain error of the noise cancellation
+
+@pytest.fixture(scope="module")
+def model_record():
+    from coarsemash.model_sndr import HISTORY, tone_bin
+    from coarsemash.modulator import Modulator
+    from coarsemash.ncf import calibrate
+    from coarsemash.parameters import LoopParameters
+
+    params = LoopParameters.nominal(0)
+    length = 4096
+    signal_bin = tone_bin(length)
+    record = Modulator(params).simulate(params.full_scale * 10 ** (-6 / 20),
+                                        signal_bin / (length * params.period), length + HISTORY)
+    taps = calibrate(record.c1, record.c2, signal_bins=signal_bin, fft_size=length).coefficients
+    return record.c1, record.c2, taps, signal_bin, length
+
+
+def test_calibrated_taps_have_no_gain_error(model_record):
+    c1, c2, taps, signal_bin, length = model_record
+    print("fitting the gain of calibrated taps on a 4096-sample model record")
+    assert abs(tap_gain_error_pct(c1, c2, taps, signal_bin, length)) < 2.0
+
+
+@pytest.mark.parametrize("scale", [1.15, 0.87])
+def test_known_tap_gain_error_is_recovered(model_record, scale):
+    c1, c2, taps, signal_bin, length = model_record
+    print(f"fitting taps scaled by {scale}")
+    reference = 1 + tap_gain_error_pct(c1, c2, taps, signal_bin, length) / 100
+    error = tap_gain_error_pct(c1, c2, taps * scale, signal_bin, length)
+    assert error == pytest.approx(100 * (reference / scale - 1), abs=0.01)
+    assert error == pytest.approx(100 * (1 / scale - 1), abs=2.5)
+    rounded = tap_gain_error_pct(c1, c2, np.round(taps * scale).astype(int), signal_bin, length)
+    assert rounded == pytest.approx(error, abs=0.5)
+
+
+def test_tap_gain_fit_on_a_bench_record(model_record):
+    from coarsemash.model_sndr import HISTORY
+    from coarsemash.modulator import Modulator
+    from coarsemash.parameters import LoopParameters
+
+    _, _, taps, _, _ = model_record
+    print("fitting on a 256-sample record with the tone in bin 5")
+    params = LoopParameters.nominal(0)
+    record = Modulator(params).simulate(params.full_scale * 10 ** (-6 / 20),
+                                        5 / (256 * params.period), 256 + HISTORY)
+    error = tap_gain_error_pct(record.c1, record.c2, taps, 5)
+    assert abs(error) < 12
+    assert tap_gain_error_pct(record.c1, record.c2, taps * 1.3, 5) < error - 15
+
+
+def test_tap_gain_fit_rejects_garbled_input(model_record):
+    c1, c2, taps, signal_bin, length = model_record
+    print("checking that garbled records and taps are refused")
+    bad = c1.astype(float)
+    bad[10] = np.nan
+    with pytest.raises(ValueError):
+        tap_gain_error_pct(bad, c2, taps, signal_bin, length)
+    with pytest.raises(ValueError):
+        tap_gain_error_pct(c1 + 4, c2, taps, signal_bin, length)
+    with pytest.raises(ValueError):
+        tap_gain_error_pct(c1[:-1], c2, taps, signal_bin, length)
+    with pytest.raises(ValueError):
+        tap_gain_error_pct(c1, c2, taps[:5], signal_bin, length)
+    with pytest.raises(ValueError):
+        tap_gain_error_pct(c1[:length], c2[:length], taps, signal_bin, length)
+    with pytest.raises(ValueError):
+        tap_gain_error_pct(c1, c2, taps, 1, length)
+    with pytest.raises(ValueError):
+        tap_gain_error_pct(c1, np.full_like(c2, 3), taps, signal_bin, length)

@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from .ncf import D1_DELAY, STAGE1_GAIN, TAPS, _codes
+
 BENCH_RECORD = 256
 BAND_BINS = 12
 SIGNAL_HALF_WIDTH = 1
@@ -88,3 +90,58 @@ def suppression_db(v1, e1, frequency_ratio, input_amplitude, lags=E1_LAGS):
         raise ValueError("fitted V1 tone is zero")
     return 20 * np.log10(input_amplitude / amplitude)
 
+
+
+def noise_bins(size, signal_bin):
+    """In-band bins that sndr_db counts as noise, for a record of 256 * m samples."""
+    if size % BENCH_RECORD:
+        raise ValueError(f"record length {size} is not a multiple of {BENCH_RECORD}")
+    scale = size // BENCH_RECORD
+    group = int(round(signal_bin / scale))
+    if not LOWEST_NOISE_BIN + SIGNAL_HALF_WIDTH <= group <= BAND_BINS - SIGNAL_HALF_WIDTH:
+        raise ValueError(f"signal bin {signal_bin} is not inside the band")
+    groups = [k for k in range(LOWEST_NOISE_BIN, BAND_BINS + 1)
+              if abs(k - group) > SIGNAL_HALF_WIDTH]
+    return np.concatenate([np.arange(k * scale, (k + 1) * scale) for k in groups])
+
+
+def tap_gain(c1, c2, coefficients, signal_bin, length=BENCH_RECORD):
+    """Scale g of the D2 taps that minimises the in-band error of the last length samples.
+
+    The combined output is G1 d1[n - delay] + g sum_k h[k] d2[n - k], Hann
+    windowed as in sndr_db, and the error is its power in the noise bins.
+    """
+    c1 = _codes(c1, "c1", 3)
+    c2 = _codes(c2, "c2", 7)
+    if c1.size != c2.size:
+        raise ValueError(f"c1 and c2 differ in length ({c1.size} and {c2.size})")
+    taps = np.asarray(coefficients, dtype=float)
+    if taps.shape != (TAPS,) or not np.all(np.isfinite(taps)):
+        raise ValueError(f"coefficients must be {TAPS} finite numbers")
+    history = max(D1_DELAY, TAPS - 1)
+    if c1.size < length + history:
+        raise ValueError(f"record of {c1.size} samples is too short for {length} after "
+                         f"{history} samples of history")
+
+    # both paths over the last length samples
+    d1 = 2 * c1 - 3
+    d2 = 2 * c2 - 7
+    stop = c1.size
+    start = stop - length
+    stage1 = STAGE1_GAIN * d1[start - D1_DELAY: stop - D1_DELAY].astype(float)
+    stage2 = sum(taps[k] * d2[start - k: stop - k] for k in range(TAPS))
+
+    # least squares over the noise bins
+    window = np.hanning(length + 1)[:-1]
+    bins = noise_bins(length, signal_bin)
+    first = np.fft.rfft(window * stage1)[bins]
+    second = np.fft.rfft(window * stage2)[bins]
+    power = float(np.sum(np.abs(second) ** 2))
+    if power <= 0:
+        raise ValueError("the D2 path holds no in-band power")
+    return -float(np.real(np.vdot(second, first))) / power
+
+
+def tap_gain_error_pct(c1, c2, coefficients, signal_bin, length=BENCH_RECORD):
+    """Gain error of the taps on a record, 100 (g - 1) with g from tap_gain."""
+    return 100.0 * (tap_gain(c1, c2, coefficients, signal_bin, length) - 1.0)

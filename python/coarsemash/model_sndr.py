@@ -6,7 +6,7 @@ import time
 
 import numpy as np
 
-from .measure import BENCH_RECORD, sndr_db
+from .measure import BENCH_RECORD, sndr_db, tap_gain_error_pct
 from .modulator import Modulator
 from .ncf import D1_DELAY, TAPS, calibrate, ncf_apply
 from .parameters import LoopParameters
@@ -56,6 +56,26 @@ def model_sndr(params, amplitude_dbfs, cycles, calibration_cycles=CALIBRATION_CY
     }
 
 
+def tap_gain_scatter(params, amplitude_dbfs, coefficients, phases=12, cycles=BENCH_RECORD):
+    """Tap gain error fitted on short model records over evenly spaced tone phases.
+
+    The coefficients are the taps calibrated for these parameters, so every
+    figure is scatter of the fit and none is a real gain error.
+    """
+    if phases < 2:
+        raise ValueError("at least two tone phases are needed for a scatter")
+    model = Modulator(params)
+    amplitude = params.full_scale * 10 ** (amplitude_dbfs / 20)
+    signal_bin = tone_bin(cycles)
+    frequency = signal_bin / (cycles * params.period)
+    errors = []
+    for k in range(phases):
+        record = model.simulate(amplitude, frequency, cycles + HISTORY, warmup=WARMUP,
+                                phase=2 * np.pi * k / phases)
+        errors.append(tap_gain_error_pct(record.c1, record.c2, coefficients, signal_bin, cycles))
+    return np.array(errors)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="SNDR of the coarsemash model")
     parser.add_argument("--mode", type=int, choices=(0, 1), default=0)
@@ -65,6 +85,8 @@ def main(argv=None):
     parser.add_argument("--netlist", help="cell netlist for the device values")
     parser.add_argument("--header", help="corner header (.lib, .temp, .param vdd)")
     parser.add_argument("--trim", type=int, default=4)
+    parser.add_argument("--phases", type=int, default=0,
+                        help="also fit the tap gain error on 256-sample records at this many tone phases")
     arguments = parser.parse_args(argv)
 
     def say(text):
@@ -83,6 +105,12 @@ def main(argv=None):
     say(f"V1 peak {result['v1_peak']:.3f} V, V2 peak {result['v2_peak']:.3f} V (differential)")
     say(f"CPU time {time.process_time() - started:.1f} s")
     say(f"sndr_db = {result['sndr_db']:.2f}")
+    if arguments.phases:
+        errors = tap_gain_scatter(params, arguments.amplitude, result["coefficients"],
+                                  arguments.phases)
+        say(f"tap gain error over {arguments.phases} phases: {np.round(errors, 2).tolist()} %")
+        say(f"tap_gain_mean_pct = {np.mean(errors):.3f}")
+        say(f"tap_gain_sigma_pct = {np.std(errors, ddof=1):.3f}")
     return 0
 
 

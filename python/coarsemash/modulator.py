@@ -8,8 +8,9 @@ from scipy.linalg import expm
 from .parameters import LoopParameters
 
 # state order, all differential
-CROSS, V1, FF, VS, V2, SINE, COSINE = range(7)
-LOOP_STATES = 5
+CROSS, V1, FF, VS, V2, VG, SINE, COSINE = range(8)
+LOOP_STATES = 6
+STATES = 8
 
 
 @dataclass
@@ -50,8 +51,8 @@ class Record:
 
 def state_matrices(p, omega=0.0):
     """Continuous-time A and B for the state order above; B takes the DAC drive."""
-    a = np.zeros((7, 7))
-    b = np.zeros((7, 3))
+    a = np.zeros((STATES, STATES))
+    b = np.zeros((STATES, 3))
     tau_cross = p.r_cross * p.c_cross
     r1, r2 = p.r_ff1, p.r_ff2_total
     c_s, c_v2 = p.c_vs_node, p.c_v2_node
@@ -60,10 +61,23 @@ def state_matrices(p, omega=0.0):
     a[CROSS, CROSS] = -1.0 / tau_cross
     a[CROSS, SINE] = -1.0 / tau_cross
 
-    # integrator on the input current and DAC1
-    a[V1, SINE] = (1.0 / p.r_direct - 1.0 / p.r_cross) / p.c_int
-    a[V1, CROSS] = -1.0 / (p.r_cross * p.c_int)
-    b[V1, 0] = 1.0 / p.c_int
+    if p.ota_gain is None:
+        # ideal integrator on the input current and DAC1, VG stays at zero
+        a[V1, SINE] = (1.0 / p.r_direct - 1.0 / p.r_cross) / p.c_int
+        a[V1, CROSS] = -1.0 / (p.r_cross * p.c_int)
+        b[V1, 0] = 1.0 / p.c_int
+    else:
+        # single-pole OTA from VG to V1, and VG charged by the input, DAC1 and C_int
+        gbw = p.ota_gain * p.ota_pole
+        c_total = p.c_int + p.c_vg
+        a[V1, VG] = gbw
+        a[V1, V1] = -p.ota_pole
+        a[VG, SINE] = (1.0 / p.r_direct - 1.0 / p.r_cross) / c_total
+        a[VG, CROSS] = -1.0 / (p.r_cross * c_total)
+        a[VG, VG] = -(1.0 / p.r_direct + 1.0 / p.r_cross + p.g_vg + p.c_int * gbw) / c_total
+        a[VG, V1] = p.c_int * p.ota_pole / c_total
+        b[VG, 0] = 1.0 / c_total
+        a[CROSS, VG] = -1.0 / tau_cross
 
     # T-network middle node
     a[FF, SINE] = 1.0 / (r1 * p.c_ff)
@@ -76,8 +90,9 @@ def state_matrices(p, omega=0.0):
     a[VS, VS] = -(1.0 / p.r_lf + 1.0 / r2 + 3.0 / p.r_dac2_unit) / c_s
     b[VS, 1] = 1.0 / c_s
 
-    # Gm-C integrator with DAC3
+    # Gm-C integrator with DAC3 and the output conductance at V2
     a[V2, V1] = p.gm2 / c_v2
+    a[V2, V2] = -p.g_v2 / c_v2
     b[V2, 2] = 1.0 / c_v2
 
     # input oscillator
@@ -141,7 +156,7 @@ class Modulator:
 
         # start the tone so that its phase is exact at the first kept sample
         start = phase - omega * warmup * p.period
-        state = np.zeros(7)
+        state = np.zeros(STATES)
         state[SINE] = amplitude * np.sin(start)
         state[COSINE] = amplitude * np.cos(start)
 

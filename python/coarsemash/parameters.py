@@ -26,6 +26,12 @@ class LoopParameters:
     i_unit1: float = 1.2 / 90e3
     c_int: float = 0.5e-12
 
+    # OTA as A0 / (1 + s / pole) with V1's real load, ideal when ota_gain is None
+    ota_gain: float = None
+    ota_pole: float = None
+    c_vg: float = 0.0
+    g_vg: float = 0.0
+
     # VS node
     r_lf: float = 20e3
     r_ff1: float = 0.2 * 13.333e3
@@ -40,6 +46,7 @@ class LoopParameters:
 
     # stage 2
     gm2: float = 100e-6
+    g_v2: float = 0.0
     i_unit3: float = 40e-6 / 7
     c2: float = 1.0e-12 - 14 * 24e-15 - 50e-15
     c_dac3_unit: float = 24e-15
