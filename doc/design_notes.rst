@@ -136,15 +136,102 @@ cause is not found yet.
 Model against transistors in the 100 MS/s mode
 ----------------------------------------------
 
-At tt in the 100 MS/s mode the noise-cancelled SNDR is 40 to 41 dB, 10 dB
-below the model at the same corner, while the 50 MS/s mode reaches 44.7 dB.
-Regressing the low-passed D2 on V1 gives 2.23 full-scale units a volt on
-transistors against 2.50 in the model, so the interstage gain on transistors
-is about 11 % lower. A block simulation of Gm2 and DAC3 at their operating
-point accounts for about 4.5 % of it (Gm2 99.6 uS, DAC3 unit 5.95 uA), and
-feeding those values, the DAC1 unit current and the latch delay to the model
-did not raise the transistor figure. The rest is not explained yet; the
-model's OTA and Gm2 are ideal, which is the next place to look.
+At tt the first cut's noise-cancelled SNDR was 40.22 dB at 100 MS/s and
+44.66 dB at 50 MS/s, about 10 dB below the model at the same corner. The
+model's taps were 15 % (100 MS/s) and 13 % (50 MS/s) too small, and
+regressing the low-passed D2 on V1 gave 2.23 full-scale units a volt on
+transistors against 2.50 in the model.
+
+The cause was a leaky stage-2 integrator. Gm2's output sinks were plain NMOS
+devices (6 um / 2 um), which put 6.2 uS per side on V2. With the 1 pF node
+that is a pole near 1 MHz, inside the 5 MHz band. In the closed stage-2 loop
+V2 follows the flash-2 output, so the leak feeds back g_o times the flash-2
+step (0.4 V) per unit of D2, which adds 6 % to the 7 DAC3 units. Gm2
+(99.5 uS) and the DAC3 unit (5.97 uA against 5.71 uA) account for 4.5 %
+more. Together they give 2.25 full-scale units a volt, which matches the
+transistor record.
+
+The sinks are now 24 um / 2 um under 12 um / 0.5 um NMOS cascodes. The
+cascode gate comes from a diode at about six times the cascode's current
+density, so the sink drains sit near 1.2 Vdsat at every corner. The table
+gives the output conductance per side at V2 from the stage-2 block
+simulation (schematic, mode 0).
+
++---------+----------------+----------------+----------------------------+
+| Corner  | Before (uS)    | After (uS)     | After, at +-0.45 V on V2   |
++=========+================+================+============================+
+| tt      | 6.21           | 1.06           | 2.6                        |
++---------+----------------+----------------+----------------------------+
+| ss_cold |                | 1.08           | 3.2 to 4.1                 |
++---------+----------------+----------------+----------------------------+
+| ff_hot  |                | 1.47           | 8.5                        |
++---------+----------------+----------------+----------------------------+
+
+Before the change the conductance at +-0.45 V was 8.9 uS at tt. What is left
+comes mostly from the PMOS cascodes, whose fold nodes sit 0.2 V below VDD.
+
+The model now takes its stage-2 and stage-1 coefficients from block
+simulations at the bench's corner and sample: Gm2, the V2 output conductance
+and the DAC3 unit current, and the OTA's open-loop gain with V1's real load
+(fitted as a single pole), the VG node load and the DAC1 unit current. The
+OTA and Gm2 are no longer ideal in the model. With these taps the first
+cut's own tt records read 52.42 dB at 100 MS/s (tap gain error -0.01 %) and
+57.93 dB at 50 MS/s (+1.07 %), against 40.22 dB and 44.66 dB with the old
+taps. These are the records of the sndr runs at tt before the change,
+re-read offline.
+
+OTA gain and bandwidth with the real load
+-----------------------------------------
+
+The sndr bench prints the OTA's DC gain and unity-gain frequency with V1's
+real load (R_LF into VS, the common-mode sense, Gm2 and the DAC1 and DAC2
+cells). The figures below come from the stage-1 block simulation on the
+schematic. The plan's 50 dB and 300 MHz are not met; the model takes the
+measured gain and bandwidth instead.
+
++---------+------------------------+------------------------+
+| Corner  | 100 MS/s               | 50 MS/s                |
++=========+========================+========================+
+| tt      | 43.4 dB, 300 MHz       | 41.7 dB, 216 MHz       |
++---------+------------------------+------------------------+
+| ss_cold | 43.6 dB, 236 MHz       | 41.1 dB, 161 MHz       |
++---------+------------------------+------------------------+
+| ff_hot  | 41.2 dB, 353 MHz       | 41.3 dB, 264 MHz       |
++---------+------------------------+------------------------+
+
+DAC unit currents above the design value
+----------------------------------------
+
+The block simulations read a DAC1 unit of 14.12 uA and a DAC3 unit of
+5.97 uA at tt, 5.9 % and 4.5 % above VDD / 90 kOhm and its 3/7 share. The
+DAC3 reference diode carries 14.86 uA against 13.33 uA. The model takes the
+measured currents, so the taps are not affected, but full scale is. The
+cause in the 1/R reference's output mirrors is not established yet.
+
+Scatter of the tap gain error
+-----------------------------
+
+The sndr bench fits the gain error of the model's taps on its own record: the
+scale of the D2 taps that minimises the Hann-windowed power in the noise bins
+of the SNDR measurement, printed as ``tap_gain_error_pct``. On a 256-sample
+record this fit scatters with the tone's phase. Over 12 tone phases on model
+records, with the model's own taps so that the true error is zero, the
+standard deviation is as follows (model, block simulations of the schematic).
+
++---------+-----------------+-----------------+
+| Corner  | 100 MS/s (%)    | 50 MS/s (%)     |
++=========+=================+=================+
+| tt      | 1.30            | 1.85            |
++---------+-----------------+-----------------+
+| ss_cold | 2.30            | 4.44            |
++---------+-----------------+-----------------+
+| ff_hot  | 1.93            | 1.36            |
++---------+-----------------+-----------------+
+
+The largest sigma is 4.44 %, so a row at every corner and sample needs a
+window of at least +-17.8 %. The project row holds the figure within +-18 %.
+It catches an error like the first cut's 15 % only at tt, where a window of
++-8 % (4.3 sigma of the worst tt mode) is used as well.
 
 Time step collapse in a mismatch sample
 ---------------------------------------
