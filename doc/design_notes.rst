@@ -178,7 +178,26 @@ OTA and Gm2 are no longer ideal in the model. With these taps the first
 cut's own tt records read 52.42 dB at 100 MS/s (tap gain error -0.01 %) and
 57.93 dB at 50 MS/s (+1.07 %), against 40.22 dB and 44.66 dB with the old
 taps. These are the records of the sndr runs at tt before the change,
-re-read offline.
+re-read offline. The block simulation also shows that neither the fold-node
+pole nor the V2 node holds a surprise: Gm2 is flat within 0.5 % up to
+10 MHz with its fold-node pole above 300 MHz, and V2 holds 1.00 pF per side
+as planned.
+
+With the cascoded sinks and the new model, the sndr bench reads at tt
+(schematic, nominal sample):
+
++-----------+-----------+-----------------------+--------------------+
+| Mode      | SNDR (dB) | Tap gain error (%)    | Model SNDR (dB)    |
++===========+===========+=======================+====================+
+| 100 MS/s  | 49.34     | -1.3                  | 55.61              |
++-----------+-----------+-----------------------+--------------------+
+| 50 MS/s   | 54.79     | +0.84                 | 53.17              |
++-----------+-----------+-----------------------+--------------------+
+
+Scaling the taps by the fitted gain moves the 100 MS/s figure by less than
+0.3 dB, so the 6 dB left below the model there is not a gain error of the
+taps. The model itself reads 51.1 to 57.8 dB over 12 tone phases at this
+corner.
 
 OTA gain and bandwidth with the real load
 -----------------------------------------
