@@ -72,3 +72,42 @@ def test_finite_ota_and_v2_leak_raise_the_in_band_ntf():
     leaky1, leaky2 = noise_transfer(leaky, [1e5])
     assert abs(leaky2[0]) > 3 * abs(ntf2[0])
     assert abs(leaky1[0]) > abs(ntf1[0])
+
+
+def second_order_gain(frequency):
+    s = 2j * np.pi * frequency
+    pole, pole2, zero = 2 * np.pi * 1.5e6, 2 * np.pi * 400e6, 2 * np.pi * 250e6
+    return 150.0 * (1 - s / zero) / ((1 + s / pole) * (1 + s / pole2)), (pole, pole2, zero)
+
+
+def test_second_order_fit_recovers_poles_and_zero():
+    print("fitting 150 / (1 + s/1.5 MHz)(1 + s/400 MHz) with a right-half-plane zero at 250 MHz")
+    frequency = np.logspace(4, 9, 80)
+    gain, (pole, pole2, zero) = second_order_gain(frequency)
+    dc, c1, b1, b2 = OtaFit(frequency, gain).second_order(300e6)
+    assert dc == pytest.approx(150.0, rel=1e-3)
+    assert -dc / c1 == pytest.approx(zero, rel=1e-2)
+    assert b1 == pytest.approx(1 / pole + 1 / pole2, rel=1e-3)
+    assert b2 == pytest.approx(1 / (pole * pole2), rel=1e-2)
+
+
+def test_second_order_fit_refuses_a_rising_gain():
+    print("refusing a gain that rises with frequency")
+    frequency = np.logspace(4, 9, 40)
+    with pytest.raises(ValueError):
+        OtaFit(frequency, 10.0 * (1 + 1j * frequency / 1e6)).second_order(300e6)
+
+
+def test_second_order_ota_matches_its_transfer():
+    print("checking the model's OTA rows against A(s) at 20 MHz")
+    from coarsemash.modulator import OTA_STATE, STATES, VG, ota_rows
+    frequency = np.array([20e6])
+    expected, (pole, pole2, zero) = second_order_gain(frequency)
+    params = LoopParameters.nominal(0).with_values(
+        ota_gain=150.0, ota_second_order=(-150.0 / zero, 1 / pole + 1 / pole2, 1 / (pole * pole2)))
+    a = np.zeros((STATES, STATES))
+    ota_rows(a, params)
+    states = [V1, OTA_STATE]
+    s = 2j * np.pi * frequency[0]
+    response = np.linalg.solve(s * np.eye(2) - a[np.ix_(states, states)], a[states, VG])[0]
+    assert response == pytest.approx(expected[0], rel=1e-9)

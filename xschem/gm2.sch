@@ -117,13 +117,13 @@ C {lab_pin.sym} 1220 370 0 0 {name=l62 lab=XN}
 C {lab_pin.sym} 1220 430 0 0 {name=l63 lab=V2N}
 C {lab_pin.sym} 1220 400 0 0 {name=l64 lab=VDD}
 T {matched to MCP} 1240 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MSP l=2u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MSP l=1u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 400 0 0 {name=l65 lab=VCM}
 C {lab_pin.sym} 1620 370 0 0 {name=l66 lab=SDP}
 C {lab_pin.sym} 1620 430 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 1620 400 0 0 {name=l68 lab=VSS}
-T {output sink near 33 uA, 10 times MCM, wide for a Vdsat near 0.16 V under its cascode} 1640 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MSN l=2u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {output sink near 33 uA, 10 times MCM, W/L 12 for a Vdsat near 0.16 V under its cascode, gate area kept small for the CMFB pole} 1640 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MSN l=1u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 400 0 0 {name=l69 lab=VCM}
 C {lab_pin.sym} 2020 370 0 0 {name=l70 lab=SDN}
 C {lab_pin.sym} 2020 430 0 0 {name=l71 lab=VSS}
@@ -222,7 +222,7 @@ C {lab_pin.sym} 2420 1070 0 0 {name=l114 lab=VCMD}
 C {lab_pin.sym} 2420 1130 0 0 {name=l115 lab=VCM}
 C {lab_pin.sym} 2420 1100 0 0 {name=l116 lab=VSS}
 T {level shift so that MKPR and MKNR stay saturated at ff_hot} 2440 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 800 0 0 {name=MCM l=2u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 800 0 0 {name=MCM l=1u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2380 800 0 0 {name=l117 lab=VCM}
 C {lab_pin.sym} 2420 770 0 0 {name=l118 lab=VCM}
 C {lab_pin.sym} 2420 830 0 0 {name=l119 lab=VSS}

@@ -276,6 +276,31 @@ class OtaFit:
         return gain, 1.0 / (slope[0] * gain)
 
 
+    def second_order(self, top_hz, iterations=20):
+        """A0, c1, b1 and b2 of (A0 + c1 s) / (1 + b1 s + b2 s^2), fitted up to top_hz.
+
+        The fit is linear in the coefficients and is repeated with the last
+        denominator as a weight, so that it holds the relative error flat
+        from DC to top_hz.
+        """
+        keep = self.frequency <= top_hz
+        scale = 2 * np.pi * top_hz
+        s = 2j * np.pi * self.frequency[keep] / scale
+        gain = self.gain[keep]
+        columns = np.column_stack([np.ones_like(s), s, -s * gain, -s * s * gain])
+        x = np.zeros(4)
+        for _ in range(iterations):
+            weight = 1.0 / np.abs(gain) / np.abs(1 + x[2] * s + x[3] * s * s)
+            matrix = columns * weight[:, None]
+            target = gain * weight
+            x, *_ = np.linalg.lstsq(np.vstack([matrix.real, matrix.imag]),
+                                    np.concatenate([target.real, target.imag]), rcond=None)
+        dc, c1, b1, b2 = x[0], x[1] / scale, x[2] / scale, x[3] / scale ** 2
+        if dc <= 0 or b1 <= 0 or b2 <= 0:
+            raise ValueError("the OTA gain has no stable second-order fit with positive DC gain")
+        return float(dc), float(c1), float(b1), float(b2)
+
+
 def vg_admittance(frequency, vg, v1, params):
     """Conductance and capacitance at VG beyond C_int and the input branches."""
     s = 2j * np.pi * frequency
@@ -285,7 +310,7 @@ def vg_admittance(frequency, vg, v1, params):
     return rest.real, rest.imag / (2 * np.pi * frequency)
 
 
-OTA_FIT_TOP_HZ = 100e6
+OTA_FIT_TOP_HZ = 300e6
 VG_READ_HZ = 10e6
 
 
@@ -346,11 +371,13 @@ def loop_parameters(params, header, netlist, vdd, mode, folder, report=None):
 
     # stage 1
     ota, unit1, g_vg, c_vg = stage1_block(params, header, netlist, vdd, mode, folder)
-    gain, pole = ota.single_pole(OTA_FIT_TOP_HZ)
+    gain, c1, b1, b2 = ota.second_order(OTA_FIT_TOP_HZ)
+    poles = np.abs(np.roots([b2, b1, 1.0])) / (2 * np.pi)
     say(f"stage 1: OTA {20 * np.log10(ota.dc_gain):.1f} dB, unity {ota.unity_hz / 1e6:.0f} MHz, "
-        f"fit {20 * np.log10(gain):.1f} dB with its pole at {pole / (2 * np.pi) / 1e3:.0f} kHz, "
-        f"VG load {c_vg * 1e15:.0f} fF and {g_vg * 1e6:.2f} uS, DAC1 unit {unit1 * 1e6:.3f} uA")
+        f"fit {20 * np.log10(gain):.1f} dB with poles at {poles.min() / 1e6:.2f} and "
+        f"{poles.max() / 1e6:.0f} MHz and a zero at {-gain / c1 / (2 * np.pi) / 1e6:.0f} MHz")
+    say(f"stage 1: VG load {c_vg * 1e15:.0f} fF and {g_vg * 1e6:.2f} uS, DAC1 unit {unit1 * 1e6:.3f} uA")
     params = params.with_values(gm2=stage2["gm2"], g_v2=stage2["g_v2"], i_unit3=stage2["i_unit3"],
-                                i_unit1=unit1, ota_gain=gain, ota_pole=pole,
+                                i_unit1=unit1, ota_gain=gain, ota_second_order=(c1, b1, b2),
                                 c_vg=max(c_vg, 0.0), g_vg=max(g_vg, 0.0))
     return params, ota

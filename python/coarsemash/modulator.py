@@ -8,9 +8,9 @@ from scipy.linalg import expm
 from .parameters import LoopParameters
 
 # state order, all differential
-CROSS, V1, FF, VS, V2, VG, SINE, COSINE = range(8)
-LOOP_STATES = 6
-STATES = 8
+CROSS, V1, FF, VS, V2, VG, OTA_STATE, SINE, COSINE = range(9)
+LOOP_STATES = 7
+STATES = 9
 
 
 @dataclass
@@ -67,15 +67,13 @@ def state_matrices(p, omega=0.0):
         a[V1, CROSS] = -1.0 / (p.r_cross * p.c_int)
         b[V1, 0] = 1.0 / p.c_int
     else:
-        # single-pole OTA from VG to V1, and VG charged by the input, DAC1 and C_int
-        gbw = p.ota_gain * p.ota_pole
+        # OTA from VG to V1, then VG charged by the input, DAC1 and C_int
+        ota_rows(a, p)
         c_total = p.c_int + p.c_vg
-        a[V1, VG] = gbw
-        a[V1, V1] = -p.ota_pole
-        a[VG, SINE] = (1.0 / p.r_direct - 1.0 / p.r_cross) / c_total
-        a[VG, CROSS] = -1.0 / (p.r_cross * c_total)
-        a[VG, VG] = -(1.0 / p.r_direct + 1.0 / p.r_cross + p.g_vg + p.c_int * gbw) / c_total
-        a[VG, V1] = p.c_int * p.ota_pole / c_total
+        a[VG] -= p.c_int * a[V1] / c_total
+        a[VG, SINE] += (1.0 / p.r_direct - 1.0 / p.r_cross) / c_total
+        a[VG, CROSS] += -1.0 / (p.r_cross * c_total)
+        a[VG, VG] += -(1.0 / p.r_direct + 1.0 / p.r_cross + p.g_vg) / c_total
         b[VG, 0] = 1.0 / c_total
         a[CROSS, VG] = -1.0 / tau_cross
 
@@ -99,6 +97,29 @@ def state_matrices(p, omega=0.0):
     a[SINE, COSINE] = omega
     a[COSINE, SINE] = -omega
     return a, b
+
+
+def ota_rows(a, p):
+    """V1 and OTA_STATE rows of the OTA from VG to V1.
+
+    A single pole leaves OTA_STATE at zero. The second-order form is
+    (A0 + c1 s) / (1 + b1 s + b2 s^2) in controllable form, with the
+    derivative of its inner state as OTA_STATE.
+    """
+    gain = p.ota_gain
+    if p.ota_second_order is None:
+        a[V1, VG] = gain * p.ota_pole
+        a[V1, V1] = -p.ota_pole
+        return
+
+    c1, b1, b2 = p.ota_second_order
+    rate = np.zeros(STATES)
+    rate[VG] = 1.0 / b2
+    rate[V1] = -1.0 / (gain * b2)
+    rate[OTA_STATE] = c1 / (gain * b2) - b1 / b2
+    a[OTA_STATE] = rate
+    a[V1] = c1 * rate
+    a[V1, OTA_STATE] += gain
 
 
 def discretize(a, b, duration):

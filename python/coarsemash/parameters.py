@@ -26,9 +26,11 @@ class LoopParameters:
     i_unit1: float = 1.2 / 90e3
     c_int: float = 0.5e-12
 
-    # OTA as A0 / (1 + s / pole) with V1's real load, ideal when ota_gain is None
+    # OTA with V1's real load, ideal when ota_gain is None: A0 / (1 + s / ota_pole), or
+    # (A0 + c1 s) / (1 + b1 s + b2 s^2) when ota_second_order holds (c1, b1, b2)
     ota_gain: float = None
     ota_pole: float = None
+    ota_second_order: tuple = None
     c_vg: float = 0.0
     g_vg: float = 0.0
 
