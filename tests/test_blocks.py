@@ -84,7 +84,7 @@ def test_second_order_fit_recovers_poles_and_zero():
     print("fitting 150 / (1 + s/1.5 MHz)(1 + s/400 MHz) with a right-half-plane zero at 250 MHz")
     frequency = np.logspace(4, 9, 80)
     gain, (pole, pole2, zero) = second_order_gain(frequency)
-    dc, c1, b1, b2 = OtaFit(frequency, gain).second_order(300e6)
+    dc, c1, b1, b2 = OtaFit(frequency, gain).second_order(100e6)
     assert dc == pytest.approx(150.0, rel=1e-3)
     assert -dc / c1 == pytest.approx(zero, rel=1e-2)
     assert b1 == pytest.approx(1 / pole + 1 / pole2, rel=1e-3)
@@ -95,7 +95,7 @@ def test_second_order_fit_refuses_a_rising_gain():
     print("refusing a gain that rises with frequency")
     frequency = np.logspace(4, 9, 40)
     with pytest.raises(ValueError):
-        OtaFit(frequency, 10.0 * (1 + 1j * frequency / 1e6)).second_order(300e6)
+        OtaFit(frequency, 10.0 * (1 + 1j * frequency / 1e6)).second_order(100e6)
 
 
 def test_second_order_ota_matches_its_transfer():

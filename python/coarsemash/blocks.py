@@ -310,7 +310,7 @@ def vg_admittance(frequency, vg, v1, params):
     return rest.real, rest.imag / (2 * np.pi * frequency)
 
 
-OTA_FIT_TOP_HZ = 300e6
+OTA_FIT_TOP_HZ = 100e6
 VG_READ_HZ = 10e6
 
 
