@@ -151,20 +151,24 @@ step (0.4 V) per unit of D2, which adds 6 % to the 7 DAC3 units. Gm2
 more. Together they give 2.25 full-scale units a volt, which matches the
 transistor record.
 
-The sinks are now 24 um / 2 um under 12 um / 0.5 um NMOS cascodes. The
+The sinks are now 12 um / 1 um under 12 um / 0.5 um NMOS cascodes. The
 cascode gate comes from a diode at about six times the cascode's current
-density, so the sink drains sit near 1.2 Vdsat at every corner. The table
+density, so the sink drains sit near 1.2 Vdsat at every corner. A first
+version with 24 um / 2 um sinks put four times the gate area on the CMFB
+node and cut the Gm2 common-mode margin at tt to 31.7 degrees. The sinks
+keep the old gate area, and the stability bench at tt now reads 46.6 degrees
+at 100 MS/s and 62.2 degrees at 50 MS/s (45.6 and 58.0 before). The table
 gives the output conductance per side at V2 from the stage-2 block
 simulation (schematic, mode 0).
 
 +---------+----------------+----------------+----------------------------+
 | Corner  | Before (uS)    | After (uS)     | After, at +-0.45 V on V2   |
 +=========+================+================+============================+
-| tt      | 6.21           | 1.06           | 2.6                        |
+| tt      | 6.21           | 1.22           | 2.3                        |
 +---------+----------------+----------------+----------------------------+
-| ss_cold |                | 1.08           | 3.2 to 4.1                 |
+| ss_cold |                | 1.18           | 1.7                        |
 +---------+----------------+----------------+----------------------------+
-| ff_hot  |                | 1.47           | 8.5                        |
+| ff_hot  |                | 1.65           | 8.4                        |
 +---------+----------------+----------------+----------------------------+
 
 Before the change the conductance at +-0.45 V was 8.9 uS at tt. What is left
@@ -172,13 +176,17 @@ comes mostly from the PMOS cascodes, whose fold nodes sit 0.2 V below VDD.
 
 The model now takes its stage-2 and stage-1 coefficients from block
 simulations at the bench's corner and sample: Gm2, the V2 output conductance
-and the DAC3 unit current, and the OTA's open-loop gain with V1's real load
-(fitted as a single pole), the VG node load and the DAC1 unit current. The
-OTA and Gm2 are no longer ideal in the model. With these taps the first
+and the DAC3 unit current, and the OTA's open-loop gain with V1's real load,
+the VG node load and the DAC1 unit current. The OTA is fitted as
+(A0 + c1 s) / (1 + b1 s + b2 s^2) up to 100 MHz, which holds the measured gain
+within 1 % at 100 MS/s and 6 % at 50 MS/s (tt). A single pole missed the
+second pole and the right-half-plane zero near 150 to 400 MHz, and moved the
+taps by several percent at ss_cold. The OTA and Gm2 are no longer ideal in
+the model. With these taps the first
 cut's own tt records read 52.42 dB at 100 MS/s (tap gain error -0.01 %) and
 57.93 dB at 50 MS/s (+1.07 %), against 40.22 dB and 44.66 dB with the old
 taps. These are the records of the sndr runs at tt before the change,
-re-read offline. The block simulation also shows that neither the fold-node
+re-read offline with the single-pole OTA of the first version of the model. The block simulation also shows that neither the fold-node
 pole nor the V2 node holds a surprise: Gm2 is flat within 0.5 % up to
 10 MHz with its fold-node pole above 300 MHz, and V2 holds 1.00 pF per side
 as planned.
@@ -235,22 +243,25 @@ scale of the D2 taps that minimises the Hann-windowed power in the noise bins
 of the SNDR measurement, printed as ``tap_gain_error_pct``. On a 256-sample
 record this fit scatters with the tone's phase. Over 12 tone phases on model
 records, with the model's own taps so that the true error is zero, the
-standard deviation is as follows (model, block simulations of the schematic).
+standard deviation is as follows (model with block simulations of the
+schematic, nominal sample).
 
 +---------+-----------------+-----------------+
 | Corner  | 100 MS/s (%)    | 50 MS/s (%)     |
 +=========+=================+=================+
-| tt      | 1.30            | 1.85            |
+| tt      | 2.36            | 1.78            |
 +---------+-----------------+-----------------+
-| ss_cold | 2.30            | 4.44            |
+| ss_cold | 3.26            | 3.15            |
 +---------+-----------------+-----------------+
-| ff_hot  | 1.93            | 1.36            |
+| ff_hot  | 1.76            | 1.51            |
 +---------+-----------------+-----------------+
 
-The largest sigma is 4.44 %, so a row at every corner and sample needs a
-window of at least +-17.8 %. The project row holds the figure within +-18 %.
-It catches an error like the first cut's 15 % only at tt, where a window of
-+-8 % (4.3 sigma of the worst tt mode) is used as well.
+The largest sigma is 3.26 %, so a row at every corner and sample needs a
+window of at least +-13 %. The project row holds the figure within +-15 %,
+4.6 sigma, because a sigma from 12 records is itself uncertain by about
+20 %. At tt a second row holds it within +-10 % (4.2 sigma of 2.36 %). A
+single record cannot resolve a tap error much below these windows; the
+first cut's 15 % error would have failed both.
 
 Time step collapse in a mismatch sample
 ---------------------------------------
