@@ -260,8 +260,9 @@ The largest sigma is 3.26 %, so a row at every corner and sample needs a
 window of at least +-13 %. The project row holds the figure within +-15 %,
 4.6 sigma, because a sigma from 12 records is itself uncertain by about
 20 %. At tt a second row holds it within +-10 % (4.2 sigma of 2.36 %). A
-single record cannot resolve a tap error much below these windows; the
-first cut's 15 % error would have failed both.
+single record cannot resolve a tap error much below these windows. The
+first cut's errors (+14.8 % and +13.2 % at tt) fail the tt row but would
+pass the row at every corner.
 
 Time step collapse in a mismatch sample
 ---------------------------------------
