@@ -197,15 +197,15 @@ With the cascoded sinks and the new model, the sndr bench reads at tt
 +-----------+-----------+-----------------------+--------------------+
 | Mode      | SNDR (dB) | Tap gain error (%)    | Model SNDR (dB)    |
 +===========+===========+=======================+====================+
-| 100 MS/s  | 49.34     | -1.3                  | 55.61              |
+| 100 MS/s  | 49.57     | -0.96                 | 56.02              |
 +-----------+-----------+-----------------------+--------------------+
-| 50 MS/s   | 54.79     | +0.84                 | 53.17              |
+| 50 MS/s   | 53.61     | -0.05                 | 53.04              |
 +-----------+-----------+-----------------------+--------------------+
 
-Scaling the taps by the fitted gain moves the 100 MS/s figure by less than
-0.3 dB, so the 6 dB left below the model there is not a gain error of the
-taps. The model itself reads 51.1 to 57.8 dB over 12 tone phases at this
-corner.
+Both tap errors lie well inside the scatter of the fit, so the 6 dB left
+below the model at 100 MS/s is not a gain error of the taps. The model
+itself reads 51 to 58 dB over 12 tone phases at this corner, and its own
+figure is taken at another tone phase than the transistor record.
 
 OTA gain and bandwidth with the real load
 -----------------------------------------
