@@ -202,10 +202,11 @@ With the cascoded sinks and the new model, the sndr bench reads at tt
 | 50 MS/s   | 53.61     | -0.05                 | 53.04              |
 +-----------+-----------+-----------------------+--------------------+
 
-Both tap errors lie well inside the scatter of the fit, so the 6 dB left
-below the model at 100 MS/s is not a gain error of the taps. The model
-itself reads 51 to 58 dB over 12 tone phases at this corner, and its own
-figure is taken at another tone phase than the transistor record.
+Both tap errors lie well inside the scatter of the fit. The model's printed
+figure is taken at another tone phase than the transistor record and reads
+51 to 60 dB over 12 phases at this corner. At the transistor record's own
+tone phase the model reads 51.29 dB (100 MS/s) and 52.02 dB (50 MS/s), within
+2 dB of the transistors.
 
 OTA gain and bandwidth with the real load
 -----------------------------------------
