@@ -208,6 +208,12 @@ figure is taken at another tone phase than the transistor record and reads
 tone phase the model reads 51.29 dB (100 MS/s) and 52.02 dB (50 MS/s), within
 2 dB of the transistors.
 
+In the 100 MS/s mode the same bench reads 49.49 dB at ss_cold (tap gain
+error +6.99 %) and 53.49 dB at ff_hot (+1.86 %), schematic, nominal sample.
+The ss_cold error is 2.1 sigma of the fit's scatter there. It is the largest
+of the four runs, and the first place to look if a mismatch sample leaves the
+window.
+
 OTA gain and bandwidth with the real load
 -----------------------------------------
 
