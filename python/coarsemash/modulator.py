@@ -8,8 +8,9 @@ from scipy.linalg import expm
 from .parameters import LoopParameters
 
 # state order, all differential
-CROSS, V1, FF, VS, V2, SINE, COSINE = range(7)
-LOOP_STATES = 5
+CROSS, V1, FF, VS, V2, VG, OTA_STATE, SINE, COSINE = range(9)
+LOOP_STATES = 7
+STATES = 9
 
 
 @dataclass
@@ -50,8 +51,8 @@ class Record:
 
 def state_matrices(p, omega=0.0):
     """Continuous-time A and B for the state order above; B takes the DAC drive."""
-    a = np.zeros((7, 7))
-    b = np.zeros((7, 3))
+    a = np.zeros((STATES, STATES))
+    b = np.zeros((STATES, 3))
     tau_cross = p.r_cross * p.c_cross
     r1, r2 = p.r_ff1, p.r_ff2_total
     c_s, c_v2 = p.c_vs_node, p.c_v2_node
@@ -60,10 +61,21 @@ def state_matrices(p, omega=0.0):
     a[CROSS, CROSS] = -1.0 / tau_cross
     a[CROSS, SINE] = -1.0 / tau_cross
 
-    # integrator on the input current and DAC1
-    a[V1, SINE] = (1.0 / p.r_direct - 1.0 / p.r_cross) / p.c_int
-    a[V1, CROSS] = -1.0 / (p.r_cross * p.c_int)
-    b[V1, 0] = 1.0 / p.c_int
+    if p.ota_gain is None:
+        # ideal integrator on the input current and DAC1, VG stays at zero
+        a[V1, SINE] = (1.0 / p.r_direct - 1.0 / p.r_cross) / p.c_int
+        a[V1, CROSS] = -1.0 / (p.r_cross * p.c_int)
+        b[V1, 0] = 1.0 / p.c_int
+    else:
+        # OTA from VG to V1, then VG charged by the input, DAC1 and C_int
+        ota_rows(a, p)
+        c_total = p.c_int + p.c_vg
+        a[VG] -= p.c_int * a[V1] / c_total
+        a[VG, SINE] += (1.0 / p.r_direct - 1.0 / p.r_cross) / c_total
+        a[VG, CROSS] += -1.0 / (p.r_cross * c_total)
+        a[VG, VG] += -(1.0 / p.r_direct + 1.0 / p.r_cross + p.g_vg) / c_total
+        b[VG, 0] = 1.0 / c_total
+        a[CROSS, VG] = -1.0 / tau_cross
 
     # T-network middle node
     a[FF, SINE] = 1.0 / (r1 * p.c_ff)
@@ -76,14 +88,38 @@ def state_matrices(p, omega=0.0):
     a[VS, VS] = -(1.0 / p.r_lf + 1.0 / r2 + 3.0 / p.r_dac2_unit) / c_s
     b[VS, 1] = 1.0 / c_s
 
-    # Gm-C integrator with DAC3
+    # Gm-C integrator with DAC3 and the output conductance at V2
     a[V2, V1] = p.gm2 / c_v2
+    a[V2, V2] = -p.g_v2 / c_v2
     b[V2, 2] = 1.0 / c_v2
 
     # input oscillator
     a[SINE, COSINE] = omega
     a[COSINE, SINE] = -omega
     return a, b
+
+
+def ota_rows(a, p):
+    """V1 and OTA_STATE rows of the OTA from VG to V1.
+
+    A single pole leaves OTA_STATE at zero. The second-order form is
+    (A0 + c1 s) / (1 + b1 s + b2 s^2) in controllable form, with the
+    derivative of its inner state as OTA_STATE.
+    """
+    gain = p.ota_gain
+    if p.ota_second_order is None:
+        a[V1, VG] = gain * p.ota_pole
+        a[V1, V1] = -p.ota_pole
+        return
+
+    c1, b1, b2 = p.ota_second_order
+    rate = np.zeros(STATES)
+    rate[VG] = 1.0 / b2
+    rate[V1] = -1.0 / (gain * b2)
+    rate[OTA_STATE] = c1 / (gain * b2) - b1 / b2
+    a[OTA_STATE] = rate
+    a[V1] = c1 * rate
+    a[V1, OTA_STATE] += gain
 
 
 def discretize(a, b, duration):
@@ -141,7 +177,7 @@ class Modulator:
 
         # start the tone so that its phase is exact at the first kept sample
         start = phase - omega * warmup * p.period
-        state = np.zeros(7)
+        state = np.zeros(STATES)
         state[SINE] = amplitude * np.sin(start)
         state[COSINE] = amplitude * np.cos(start)
 
