@@ -141,7 +141,7 @@ C {lab_pin.sym} 2820 370 0 0 {name=l146 lab=V2N}
 C {lab_pin.sym} 2820 430 0 0 {name=l147 lab=SDN}
 C {lab_pin.sym} 2820 400 0 0 {name=l148 lab=VSS}
 T {matched to MSCP} 2840 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -400 0 0 {name=MPB l=2u w=13.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -400 0 0 {name=MPB l=1u w=6.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3180 -400 0 0 {name=l149 lab=VBP}
 C {lab_pin.sym} 3220 -430 0 0 {name=l150 lab=VDD}
 C {lab_pin.sym} 3220 -370 0 0 {name=l151 lab=VBCN}
@@ -210,7 +210,7 @@ C {lab_pin.sym} 1620 1070 0 0 {name=l106 lab=KNR}
 C {lab_pin.sym} 1620 1130 0 0 {name=l107 lab=VSS}
 C {lab_pin.sym} 1620 1100 0 0 {name=l108 lab=VSS}
 T {tail 3 uA, 1/24 of MTP} 1640 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 800 0 0 {name=MPC l=2u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 800 0 0 {name=MPC l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 800 0 0 {name=l109 lab=VBP}
 C {lab_pin.sym} 2020 770 0 0 {name=l110 lab=VDD}
 C {lab_pin.sym} 2020 830 0 0 {name=l111 lab=VCMD}
