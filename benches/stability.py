@@ -324,9 +324,11 @@ def main():
             control = f"op\n{level_prints()}"
             first = start(vdd, *STARTS[name])
         path = folder / f"stability_{name}.cir"
-        # Plain Newton never converges from a cold start here, so the cold
-        # starts go straight to gmin stepping, which halves their cost.
-        options = "" if name == "ac" else "noopiter"
+        # Plain Newton never converges from the architecture's levels here, so
+        # that start goes straight to gmin stepping, which halves its cost. The
+        # rail starts keep plain Newton first, because gmin stepping alone
+        # failed from the low rail at ss with 1.32 V in the 50 MS/s mode.
+        options = "noopiter" if name == "op" else ""
         path.write_text(deck(corner.header, corner.netlist, vdd, mode, control, first, options))
         run = transistor.run_ngspice(path, folder)
         cpu += run["cpu_s"]

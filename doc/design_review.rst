@@ -108,3 +108,108 @@ yet, and the item stands in ``signoff/pending``.
      - ``benches/startup.sp`` and the planted fault
        ``tests/faults/bias_startup_drain.patch``, which keeps the core dead at
        ss_cold and must fail the start-up row.
+
+Review of the first cut
+=======================
+
+The first cut was run once more from a clean clone and its records were read
+against the plan. Ten findings, R-1 to R-10, came out of that reading and of a
+second review of the amended plan. The table gives each one with the test or
+run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-1
+     - The model's taps were 13 to 17 % too small against the transistors, so
+       the 100 MS/s run read 40.2 dB at tt with almost no margin.
+     - serious
+     - Stage 2 leaked through the uncascoded Gm2 sinks (6.2 uS a side, a pole
+       near 1 MHz). The sinks are cascoded, and the model takes Gm2, the V2
+       output conductance, the DAC units and the OTA with its real load from
+       block simulations at the bench's corner and sample.
+     - The sndr bench prints ``tap_gain_error_pct``, held by
+       ``tap_gain_error`` (every corner and sample, 4.6 sigma of the fit's
+       scatter) and ``tap_gain_error_typical``. ``sndr_typical`` and
+       ``sndr_corners``.
+   * - R-2
+     - The R_FF trim picked code 0, the end of its range, at ff_hot and code
+       1 at tt.
+     - serious
+     - DAC1 full scale was 5 to 8 % above the input current because the
+       reference mirrors' drains sat at unequal voltages. The reference has
+       wide-swing cascodes, and the trim step and centre are set on the
+       measured spread.
+     - ``trim_code_range`` (1 to 6 at every corner and sample) and
+       ``trim_code_typical`` (3 to 5 at tt). The suppression bench prints
+       ``trim_step_pct``.
+   * - R-3
+     - V1 swung 0.40 and 0.48 V at ff_hot, past Gm2's verified range.
+     - serious
+     - Gm2's range is measured at every corner with its real bias, and V1 is
+       held inside it.
+     - ``gm2_linear_range`` (at least 0.6 V at every corner) and ``v1_swing``
+       (at most 0.6 V at every corner and sample). The model's V1 peak with
+       flash-1 offsets at 3 sigma is in the design notes.
+   * - R-4
+     - The stability rows could not be judged at ss_cold and at ff_hot,
+       because the DC search railed V1 and V2.
+     - serious
+     - Bench-side DC servos through 1 TH inductors, forced latch states, and
+       a run that fails on a transient operating point, an off level or a
+       second DC state.
+     - The four phase-margin rows at every corner in both modes. The headroom
+       and switch prints at ss_cold, whose misses stand in the pending list.
+   * - R-5
+     - Two mismatch runs stopped with "timestep too small" at the driver's
+       nodes.
+     - serious
+     - The drivers have their own mid-supply reference and a 0.5 pF output
+       capacitance at each pin, instead of an ideal copy of the VCM pin into
+       sub-picosecond nodes.
+     - ``sndr_corners`` and ``suppression_trimmed`` at every corner and
+       sample. Both stopped samples were rerun and completed.
+   * - R-6
+     - A whole-modulator run cost 690 to 840 CPU-s against a plan of 300.
+     - serious
+     - Not fixed. A 30-cycle profile shows that device evaluation takes 86 %
+       of the time, so the device count must come down.
+     - The README's CPU table from one whole sign-off run. The miss stands in
+       the pending list.
+   * - R-7
+     - The start-up bench loaded the reference with small replica diodes.
+     - moderate
+     - The bench loads the reference with the real OTA, Gm2, DAC1, DAC3 and
+       both flashes. Gm2's bias nodes were made fast enough to settle with
+       them.
+     - ``startup`` and ``startup_50msps``. The bench prints
+       ``gm2_tail_settle_us``.
+   * - R-8
+     - The OTA's gain and bandwidth with its real load were neither met nor
+       reported.
+     - moderate
+     - The model takes them from a block simulation. The OTA still misses the
+       plan's 50 dB and 300 MHz at some corners.
+     - The sndr bench prints ``ota_dc_gain_db`` and ``ota_unity_mhz`` at every
+       corner and sample.
+   * - R-9
+     - The trim switches sat at the T-network's mid-rail node with little
+       gate drive at ss_cold.
+     - serious
+     - The trim gates are wide enough to stay under a tenth of a step at
+       ss_cold over the signal swing. Shunt legs to the rails were tried and
+       rejected, because they raised the stage-1 NTF error.
+     - The suppression bench prints the measured step at each corner, and
+       ``trim_code_range``.
+   * - R-10
+     - A flat extraction of the core would join the OTA outputs to V1 and hide
+       the stability deck's injection point.
+     - serious
+     - Not built. The stage-1 core is not drawn yet.
+     - Open: ``s1_core_layout`` in the pending list.
