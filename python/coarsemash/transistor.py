@@ -102,11 +102,11 @@ rsn srcn inn {SOURCE_OHMS}
 vclk clksrc 0 pulse({vdd} 0 0 {CLOCK_EDGE} {CLOCK_EDGE} {period / 2 - CLOCK_EDGE} {period})
 rclk clksrc clk {SOURCE_OHMS}
 
-* Output capacitance of the drivers at each pin. Without it the pins are
-* sub-picosecond nodes behind 50 Ohm, and gear integration stopped on them.
+* Output capacitance of the input driver at each pin. Without it the inputs
+* are sub-picosecond nodes behind 50 Ohm, and gear integration stopped on them.
+* The same capacitance on CLK stopped a run at a clock edge, so CLK has none.
 cpinp inp 0 {PIN_FARADS}
-cpinn inn 0 {PIN_FARADS}
-cpinclk clk 0 {PIN_FARADS}"""
+cpinn inn 0 {PIN_FARADS}"""
 
 
 def trim_sources(vdd, trim_code):
