@@ -207,6 +207,15 @@ not been changed for it yet. At the crossed corners the least headroom is
 M9 and M10 also reads -36 mV) and -63 mV (iref MA2, ss at 1.08 V and -20 C
 with best-case resistors and capacitors, 50 MS/s).
 
+After the Gm2 bias rework (start-up entry below) the Gm2 fold sources and the
+DAC3 units keep more than 50 mV at ss_cold, and MA2 and MT are the two devices
+left in the linear region there. A wider OTA tail (40 um) brought MT to
++26 mV, but the stability bench's operating point from the low rail then
+stopped converging at ss_cold in the 50 MS/s mode, so the tail is unchanged.
+Wider iref input devices moved MA2 to -79 mV, because its source rises with
+the lower gate-source voltage, so they are unchanged too. With the cascoded
+DAC reference, its diode-side cascode MCD reads -87 mV at ff_hot.
+
 Mode-switch zeros in the 50 MS/s mode
 -------------------------------------
 
@@ -326,7 +335,8 @@ The block simulations read a DAC1 unit of 14.12 uA and a DAC3 unit of
 5.97 uA at tt, 5.9 % and 4.5 % above VDD / 90 kOhm and its 3/7 share. The
 DAC3 reference diode carries 14.86 uA against 13.33 uA. The model takes the
 measured currents, so the taps are not affected, but full scale is. The
-cause in the 1/R reference's output mirrors is not established yet.
+cause was the unequal drain voltages of the 1/R reference's mirrors, and the
+reference now has wide-swing cascodes (R_FF trim entry below).
 
 Scatter of the tap gain error
 -----------------------------
