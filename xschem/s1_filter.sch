@@ -36,12 +36,12 @@ C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 0 {name=CAP2 model=cap_cmim w=18.2e-6 l=18.
 C {lab_pin.sym} 0 170 0 0 0 {name=lP7 lab=APP}
 C {lab_pin.sym} 0 230 0 0 0 {name=lP8 lab=CASP}
 T {second C_a half for 50 MS/s} 20 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 0 {name=MSAP l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 0 {name=MSAP l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 400 0 0 0 {name=lP9 lab=MODE}
 C {lab_pin.sym} 20 370 0 0 0 {name=lP10 lab=CASP}
 C {lab_pin.sym} 20 430 0 0 0 {name=lP11 lab=VGP}
 C {lab_pin.sym} 20 400 0 0 0 {name=lP12 lab=VSS}
-T {switch at VG for full gate drive, below 600 Ohm at ss_cold} 40 380 0 0 0.2 0.2 {}
+T {switch at VG for full gate drive, 6 um for a zero above ten times fs at ss_cold} 40 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 0 {name=CIP model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 0 {name=lP13 lab=VGP}
 C {lab_pin.sym} 0 630 0 0 0 {name=lP14 lab=V1N}
@@ -50,7 +50,7 @@ C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 0 {name=CIP2 model=cap_cmim w=18.2e-6 l=18.
 C {lab_pin.sym} 0 770 0 0 0 {name=lP15 lab=V1N}
 C {lab_pin.sym} 0 830 0 0 0 {name=lP16 lab=CISP}
 T {second C_int half for 50 MS/s} 20 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 0 {name=MSIP l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 0 {name=MSIP l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 1000 0 0 0 {name=lP17 lab=MODE}
 C {lab_pin.sym} 20 970 0 0 0 {name=lP18 lab=CISP}
 C {lab_pin.sym} 20 1030 0 0 0 {name=lP19 lab=VGP}
@@ -157,12 +157,12 @@ C {sg13g2_pr/cap_cmim.sym} 1200 200 0 0 0 {name=CAN2 model=cap_cmim w=18.2e-6 l=
 C {lab_pin.sym} 1200 170 0 0 0 {name=lN7 lab=APN}
 C {lab_pin.sym} 1200 230 0 0 0 {name=lN8 lab=CASN}
 T {second C_a half for 50 MS/s} 1220 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 0 {name=MSAN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 0 {name=MSAN l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 400 0 0 0 {name=lN9 lab=MODE}
 C {lab_pin.sym} 1220 370 0 0 0 {name=lN10 lab=CASN}
 C {lab_pin.sym} 1220 430 0 0 0 {name=lN11 lab=VGN}
 C {lab_pin.sym} 1220 400 0 0 0 {name=lN12 lab=VSS}
-T {switch at VG for full gate drive, below 600 Ohm at ss_cold} 1240 380 0 0 0.2 0.2 {}
+T {switch at VG for full gate drive, 6 um for a zero above ten times fs at ss_cold} 1240 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 0 {name=CIN model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 570 0 0 0 {name=lN13 lab=VGN}
 C {lab_pin.sym} 1200 630 0 0 0 {name=lN14 lab=V1P}
@@ -171,7 +171,7 @@ C {sg13g2_pr/cap_cmim.sym} 1200 800 0 0 0 {name=CIN2 model=cap_cmim w=18.2e-6 l=
 C {lab_pin.sym} 1200 770 0 0 0 {name=lN15 lab=V1P}
 C {lab_pin.sym} 1200 830 0 0 0 {name=lN16 lab=CISN}
 T {second C_int half for 50 MS/s} 1220 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 0 {name=MSIN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 0 {name=MSIN l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1000 0 0 0 {name=lN17 lab=MODE}
 C {lab_pin.sym} 1220 970 0 0 0 {name=lN18 lab=CISN}
 C {lab_pin.sym} 1220 1030 0 0 0 {name=lN19 lab=VGN}

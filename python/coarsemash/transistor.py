@@ -20,6 +20,10 @@ CLOCK_EDGE = 100e-12
 PIN_FARADS = 0.5e-12
 PROGRESS_SECONDS = 60
 
+# Without rshunt, mismatch samples stopped with 'timestep too small' on the
+# input pins at clock edges. The 1 TOhm shunts leak 1 pA a volt from each node.
+TRANSIENT_OPTIONS = ".options method=gear reltol=1e-3 rshunt=1e12"
+
 
 @dataclass
 class Corner:
@@ -140,7 +144,7 @@ def modulator_deck(header, netlist, vdd, mode, period, amplitude, frequency, cyc
 .include {Path(header).resolve()}
 .include {Path(netlist).resolve()}
 {level_includes()}
-.options method=gear reltol=1e-3
+{TRANSIENT_OPTIONS}
 
 * supply, mode and trim
 vdd vdd 0 {vdd}
@@ -195,7 +199,7 @@ def stage1_deck(header, netlist, vdd, period, amplitude, frequency, cycles, trim
 .include {Path(header).resolve()}
 .include {Path(netlist).resolve()}
 {level_includes(['s1_core', 'flash1', 'stage1'])}
-.options method=gear reltol=1e-3
+{TRANSIENT_OPTIONS}
 
 vdd vdd 0 {vdd}
 vmode mode 0 0
