@@ -377,14 +377,19 @@ repeat exactly, because the mismatch draws are seeded. The sndr run stopped at
 the driver's common-mode node, which an ideal controlled source copied from the
 VCM pin, and with a 100 kOhm and 10 pF filter in the copy it stopped at the
 same time on the VCM pin itself. With the driver's own mid-supply reference
-and the VCM pin loaded by its 1 uA, the same deck ran past that point. The
-suppression run then still stopped at 0.25 us on the clock pin. Every driven
-pin was a sub-picosecond node behind 50 Ohm, with only gate and resistor
-parasitics on it, and gear integration could not bound its error at an edge.
-The benches now give each driver an output capacitance of 0.5 pF at INP, INN
-and CLK, which is a 25 ps time constant against the 100 ps clock edge, and the
-stopped suppression deck then ran through (ngspice on the first cut's
-schematics, the decks of those two samples, rerun by hand).
+and the VCM pin loaded by its 1 uA, the same sample ran through (42.9 dB). The
+suppression run then stopped at 0.25 us on the clock pin.
+
+Every stop falls on a clock edge, at a node that a bench source drives through
+50 Ohm. A 0.5 pF driver capacitance on INP and INN let the suppression sample
+run through (45.7 dB at code 5), but the same capacitance on CLK stopped the
+tt 50 MS/s run at 0.22 us, and with it on INP and INN only, two tt 50 MS/s
+mismatch samples of a whole sign-off run stopped at 1.92 us and 2.90 us on INP.
+The cause inside ngspice was not found. A 1 TOhm shunt from every node to
+ground (``rshunt``) let every one of these decks run through, rerun by hand on
+their own netlists, so every transient run of the modulator and of stage 1 now
+uses it. It leaks 1 pA a volt, far below any bias current of the design. The
+driver capacitance on INP and INN stays, because a driver has one.
 
 Start-up with the real loads
 ----------------------------
