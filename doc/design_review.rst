@@ -170,11 +170,12 @@ run that covers it now.
      - Two mismatch runs stopped with "timestep too small" at the driver's
        nodes.
      - serious
-     - The drivers have their own mid-supply reference and a 0.5 pF output
-       capacitance at each pin, instead of an ideal copy of the VCM pin into
-       sub-picosecond nodes.
+     - The input driver has its own mid-supply reference and 0.5 pF at INP
+       and INN, instead of an ideal copy of the VCM pin. Later stops at clock
+       edges on INP went away only with a 1 TOhm shunt on every node, which
+       every transient run now uses. The cause inside ngspice is not found.
      - ``sndr_corners`` and ``suppression_trimmed`` at every corner and
-       sample. Both stopped samples were rerun and completed.
+       sample. Every stopped deck was rerun by hand and completed.
    * - R-6
      - A whole-modulator run cost 690 to 840 CPU-s against a plan of 300.
      - serious
