@@ -391,6 +391,14 @@ their own netlists, so every transient run of the modulator and of stage 1 now
 uses it. It leaks 1 pA a volt, far below any bias current of the design. The
 driver capacitance on INP and INN stays, because a driver has one.
 
+Three attempts are recorded: the driver's own reference, the driver
+capacitance and the node shunts. In the whole sign-off run after the third,
+the tt 50 MS/s run of mismatch sample 1 still stopped at 2.32 us on INP, while
+every other sndr and suppression run completed. Every stop so far falls on a
+falling clock edge, at a node that a bench source drives through 50 Ohm, and
+all but one are in the 50 MS/s mode. The row stays open with the figures of
+the runs that completed.
+
 Start-up with the real loads
 ----------------------------
 
