@@ -410,11 +410,12 @@ VBN, which the 5 uA diode branch charged, and the 2.4 uA fold-source diode was
 as slow on VBP. The Gm2 bias was rebuilt around a 22 uA VBN diode with L = 2 um
 tails in 4 um fingers, and L = 1 um fold sources. The tails' lower output
 resistance raised Gm by about 6 %, so the degeneration went from 20.8 to
-22.9 kOhm. The hand-run Gm2 linearity deck (schematic) then reads 102.0,
-101.1 and 102.8 uS at tt, ss_cold and ff_hot, with a worst chord error of
-0.57 % over +-0.45 V. The start-up row reads 0.46 us at tt, 0.91 us at ss_cold
-in the 50 MS/s mode and 0.38 us at ff_hot, and the Gm2 ground current settles
-within 0.87 us everywhere.
+22.9 kOhm. The Gm2 linearity deck, then still fed from an ideal 10 uA bias,
+read 102.0, 101.1 and 102.8 uS at tt, ss_cold and ff_hot, with a worst chord
+error of 0.57 % over +-0.45 V (schematic). In the whole sign-off run the
+start-up row reads 0.44 us at tt, 0.72 us at ss_cold and 0.26 us at ff_hot
+after a 0.1 us ramp, and 0.52, 0.90 and 0.30 us in the 50 MS/s mode. The Gm2
+ground current is the last to settle at ss_cold.
 
 Two checks of the bench itself changed with the real loads. The operating
 point leaves the comparators' SR latches metastable with a crowbar current

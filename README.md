@@ -24,56 +24,84 @@ INP/INN ─┬─ R-RC all-pass ──► VG ─[OTA, C_int]─► V1 ─┬─ 
                                                                 └───── DAC3 ◄────────────┘
 ```
 
+
 ## Results
 
-All figures are from ngspice on the schematics (leaf netlists from xschem with
-estimated wire loads) or from the Python model, as the last column says. No
-block is drawn yet. "sim" runs are `signoff sim signoff/coarsemash.toml BENCH`
-at the corner named, without mismatch samples.
+Every figure below comes from ngspice on the schematics (leaf netlists from
+xschem with junction areas and estimated wire loads) or from the Python model,
+as the last column says. No block is drawn yet, so no figure comes from an
+extracted layout. The run named "sign-off" is one whole `signoff run` on a
+clean clone of the tree that holds this README's circuits, on eight cores. Mismatch figures span the nominal run and the two
+seeded samples of each corner.
 
-| Row (limit) | Corner, mode | Figure | Run | Source |
+| Row (limit) | Corners, mode | Figure | Run | Source |
 |---|---|---|---|---|
-| In-band SNDR at -6 dBFS, 256 cycles (>= 40 dB at tt) | tt, 100 MS/s | 40.2 dB | sim sndr | schematic |
-| | tt, 50 MS/s | 44.7 dB | sim sndr | schematic |
-| Same, every corner (>= 36 dB) | ff_hot, 100 MS/s / 50 MS/s | 43.6 / 44.9 dB | sndr bench at ff_hot | schematic |
-| | ss_cold, 100 MS/s / 50 MS/s | 46.7 / 40.9 dB | sndr bench at ss_cold | schematic |
-| | mismatch samples, all corners | 41.3 to 53.7 dB; one ff_hot 50 MS/s sample stopped | signoff run | schematic |
-| Power (<= 6 mW, stretch <= 2 mW at 50 MS/s) | tt | 1.61 mW / 1.15 mW | sim sndr | schematic |
-| Suppression at V1, after trim (>= 20 dB) | tt / ss_cold / ff_hot | 33.4 / 43.4 / 26.9 dB (codes 1, 5, 0) | sim suppression | schematic |
-| Suppression before trim (stretch, >= 30 dB) | tt / ss_cold / ff_hot | 24.2 / 31.5 / 19.1 dB | sim suppression | schematic |
-| Integrator loop phase margin (>= 55 deg) | tt, both modes | 69.5 / 65.6 deg | sim stability | schematic |
-| OTA common-mode loop (>= 45 deg) | tt, both modes | 58.1 / 62.4 deg | sim stability | schematic |
-| Gm2 common-mode loop (>= 45 deg) | tt, both modes | 45.6 / 58.0 deg | sim stability | schematic |
-| 1/R reference loop (>= 45 deg) | tt, 100 MS/s | 61.7 deg | sim stability | schematic |
-| Bias start-up after the ramp (<= 1 us) | worst, ss_cold 0.1 us ramp | 0.40 us (0.67 us at 50 MS/s) | sim startup | schematic |
-| Model SNDR at -3 dBFS, 16384 cycles (>= 52 dB) | nominal values, both modes | 56.7 / 57.9 dB | `python3 -m coarsemash.model_sndr` | model |
+| In-band SNDR at -6 dBFS, 256 cycles (at least 40 dB at tt) | tt, 100 / 50 MS/s | 56.5 / 54.8 dB | sign-off | schematic |
+| Same, with mismatch (at least 36 dB) | tt, ss_cold, ff_hot, both modes, two samples | 44.9 to 57.5 dB in 11 of 12 runs; tt 50 MS/s sample 1 stops in ngspice | sign-off | schematic |
+| Power (at most 6 mW; stretch at most 2 mW at 50 MS/s) | tt, 100 / 50 MS/s | 1.63 / 1.17 mW | sign-off | schematic |
+| Suppression at V1 after trim (at least 20 dB) | every corner, two samples, 100 MS/s | 27.7 to 38.3 dB, codes 4 and 5 | sign-off | schematic |
+| Suppression before trim (stretch, at least 30 dB) | every corner, two samples | 24.5 to 32.4 dB | sign-off | schematic |
+| Integrator loop phase margin (at least 55 deg) | every corner, both modes | 61.7 to 74.4 deg | sign-off | schematic |
+| OTA common-mode loop (at least 45 deg) | every corner, both modes | 57.7 to 64.8 deg | sign-off | schematic |
+| Gm2 common-mode loop (at least 45 deg) | every corner, both modes | 53.5 to 67.2 deg | sign-off | schematic |
+| 1/R reference loop (at least 45 deg) | every corner, both modes | 69.4 to 76.0 deg | sign-off | schematic |
+| Bias start-up after the ramp (at most 1 us) | every corner, 0.1 and 10 us ramps, both modes | 0.72 us (0.90 us at 50 MS/s), worst at ss_cold | sign-off | schematic |
+| Tap gain error of the model's taps (within 10 % at tt, 15 % everywhere) | tt / every corner and sample | -1.9 to -0.1 % / -6.2 to +11.2 % in 11 of 12 runs | sign-off | schematic against model |
+| R_FF trim code (1 to 6, and 3 to 5 at tt) | every corner, two samples | 4 to 5 | sign-off | schematic |
+| V1 peak at the trimmed code (at most 0.6 V) | every corner, two samples | 0.23 to 0.42 V | sign-off | schematic |
+| Gm2 range within 2 % of its Gm (at least 0.6 V) | every corner | 0.69 to 0.795 V | sign-off | schematic |
+| Mode-switch zero at 50 MS/s (at least 500 MHz) | every corner | 531 to 774 MHz | sign-off | schematic |
+| Flash 1 spare time and decisions, latch delay and skew | every corner | 3.93 ns, 0 errors, 106 ps, 10.4 ps at worst | sign-off | schematic |
+| Model SNDR at -3 dBFS, 16384 cycles (at least 52 dB) | nominal values, 100 / 50 MS/s | 56.7 / 57.9 dB | `python3 -m coarsemash.model_sndr` | model |
 
-The stability bench finds no operating point at ss_cold, nor at ff_hot in the
-100 MS/s mode, so its rows are open there. In the whole sign-off run two
-mismatch-sample runs stopped with "timestep too small" (sndr at ff_hot in the
-50 MS/s mode, suppression at ss_cold), so those rows are open too. The model figure uses nominal
-component values with an ideal OTA and Gm2; its error and noise terms are not
-built. Every open row stands in `signoff/pending`.
+The model row uses the model with component values measured from the tt
+netlist; its error and noise terms from block simulations are not built yet.
+The suppression rows are met on the schematic, while the specification asks
+for them on the extracted core. Every row or part that is not met or not built
+stands in `signoff/pending`, with its reason, and the sign-off prints that list.
+
+## Running it
+
+You need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice, xschem, Python 3 and
+`signoff`, the project's sign-off tool. Two commands cover normal use:
+
+| Command | What it does |
+|---|---|
+| `make sim` | the whole modulator at tt in the 100 MS/s mode, about 15 CPU-minutes; it streams the bench's log and writes the output spectrum to `doc/spectrum_tt_mode0.png` |
+| `make test` | the unit tests, then the whole sign-off, `signoff run signoff/coarsemash.toml` |
+
+`signoff` judges every row of the specification at every corner and sample.
+Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is on the pending list, which is the state of
+this release. `.ci/run` installs what it needs and runs `make test`.
+
+While you work on one block, run one bench at one corner, for example
+`signoff sim signoff/coarsemash.toml stability --corner ss_cold`.
+
+## CPU time
+
+One ngspice thread a run. The figures come from the sign-off run named above,
+read from the benches' own CPU prints, with eight runs sharing eight cores.
+
+| Bench | Runs | CPU time |
+|---|---|---|
+| sndr (whole modulator, 288 cycles, with its block simulations) | 14 | 778 to 956 CPU-s each, 190 CPU-minutes for the 13 that finished |
+| suppression (stage 1 with Gm2 as load, two 300-cycle runs) | 6 | 549 to 615 CPU-s each, 59 CPU-minutes |
+| startup (real loads, supply ramp) | 12 | about 55 s each, 11 minutes |
+| stability (operating point from three starts, eight AC sweeps) | 6 | 9 to 26 CPU-s each, 1.6 CPU-minutes |
+| flash_timing, latch_timing, gm2_linearity | 12 | 2 minutes in all |
+| fault (start-up row with the planted bias fault) | 12 | about 12 minutes |
+
+The total is about 275 CPU-minutes, against the plan's 240, and the spec
+check took 41 minutes of wall time on eight cores. Command benches give their
+ngspice CPU time. Deck runs give wall time, which is close to CPU time with one
+thread a run.
+
+The whole-modulator run misses the plan's 6 CPU-minutes. A 30-cycle profile
+at ff_hot in the 50 MS/s mode shows 88 accepted and 22 rejected time points a
+cycle, 3.7 Newton iterations a point, and device evaluation taking 86 % of the
+time, so only fewer devices will bring it down. The comparators (290
+MOSFETs) and the pass-gate latches (160) are most of them.
 
 Figure [doc/spectrum_tt_mode0.png](doc/spectrum_tt_mode0.png) is the
 noise-cancelled output spectrum of the tt, 100 MS/s sndr run.
-
-### CPU time
-
-One ngspice thread a run. The figures come from one whole `signoff run` on a
-clean clone with eight cores (its spec check took 65 minutes of wall time),
-read from the benches' own CPU prints, and include the contention of eight
-parallel runs. The stability and deck figures come from single sim runs.
-
-| Bench | Executions in the run | CPU time |
-|---|---|---|
-| sndr (whole modulator, 288 cycles) | 14 | 23 min each, 303 min for the 13 that finished |
-| suppression (stage 1 with Gm2 as load, 300 cycles, two runs each) | 6 | 15 min each, 91 min in all |
-| stability (DC search, eight AC sweeps) | 6 | about 2 min each |
-| startup | 12 | about 10 s each |
-| flash_timing, latch_timing | 9 | under 1 min each |
-
-The total is about 420 CPU-minutes, against the plan's 180. The
-whole-modulator run misses the plan's target of 5 CPU-minutes: it evaluates
-about 700 PSP MOSFETs at about 10 us each, with 60 to 80 time points a cycle
-around the clock, comparator and latch edges.
