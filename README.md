@@ -31,8 +31,8 @@ Every figure below comes from ngspice on the schematics (leaf netlists from
 xschem with junction areas and estimated wire loads) or from the Python model,
 as the last column says. No block is drawn yet, so no figure comes from an
 extracted layout. The run named "sign-off" is one whole `signoff run` on a
-clean clone of the tree that holds this README's circuits, on eight cores. Mismatch figures span the nominal run and the two
-seeded samples of each corner.
+clean clone with the circuits and benches of this tree, on eight cores. The
+mismatch rows run two seeded samples at each corner.
 
 | Row (limit) | Corners, mode | Figure | Run | Source |
 |---|---|---|---|---|
@@ -73,7 +73,7 @@ You need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice, xschem, Python 3 and
 `signoff` judges every row of the specification at every corner and sample.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list, which is the state of
-this release. `.ci/run` installs what it needs and runs `make test`.
+this tree. `.ci/run` installs what it needs and runs `make test`.
 
 While you work on one block, run one bench at one corner, for example
 `signoff sim signoff/coarsemash.toml stability --corner ss_cold`.
