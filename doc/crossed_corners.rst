@@ -18,7 +18,8 @@ ff_slow_rc    ff       1.32 V  85 C   wcs
 ============  =======  ======  =====  ===================
 
 The table gives the worst figure of each bench over its modes and ramps, with
-the limit of the row that the bench serves.
+the limit of the row that the bench serves. The suppression bench runs in the
+100 MS/s mode only, as its rows do.
 
 +--------------------------------------+--------------+------------+------------+------------+
 | Figure (limit)                       | ss_high_cold | ff_low_hot | ss_fast_rc | ff_slow_rc |
@@ -47,10 +48,18 @@ the limit of the row that the bench serves.
 +--------------------------------------+--------------+------------+------------+------------+
 | Latch Q/QB skew (at most 20 ps)      | 8.0 ps       | 1.2 ps     | 10.4 ps    | 1.1 ps     |
 +--------------------------------------+--------------+------------+------------+------------+
-@@SUPPRESSION@@
+| Suppression after trim (at least 20) | 37.1 dB      | 33.3 dB    | 28.0 dB    | 33.7 dB    |
++--------------------------------------+--------------+------------+------------+------------+
+| Suppression before trim (stretch 30) | 27.7 dB      | 31.2 dB    | 22.5 dB    | 33.7 dB    |
++--------------------------------------+--------------+------------+------------+------------+
+| Trim code (1 to 6)                   | 5            | 5          | 6          | 4          |
++--------------------------------------+--------------+------------+------------+------------+
+| V1 peak at the code (at most 0.6 V)  | 0.26 V       | 0.24 V     | 0.33 V     | 0.26 V     |
++--------------------------------------+--------------+------------+------------+------------+
 
-Two findings came out of these runs, and both were mended in the circuits
-that the sign-off corners run. At ss_high_cold in the 50 MS/s mode the
+Every row holds at every crossing. The trim lands on code 6 at ss_fast_rc,
+the edge of its window, where slow devices meet fast resistors and
+capacitors. Two findings came out of these runs, and both were mended. At ss_high_cold in the 50 MS/s mode the
 stability bench's operating point from the low rail did not converge once the
 OTA tail was widened, so the tail was left as it was and the bench keeps plain
 Newton ahead of gmin stepping for its rail starts. Before the Gm2 sense
