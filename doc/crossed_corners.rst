@@ -59,12 +59,14 @@ the limit of the row that the bench serves. The suppression bench runs in the
 
 Every row holds at every crossing. The trim lands on code 6 at ss_fast_rc,
 the edge of its window, where slow devices meet fast resistors and
-capacitors. Two findings came out of these runs, and both were mended. At ss_high_cold in the 50 MS/s mode the
-stability bench's operating point from the low rail did not converge once the
-OTA tail was widened, so the tail was left as it was and the bench keeps plain
-Newton ahead of gmin stepping for its rail starts. Before the Gm2 sense
-resistors were raised, the Gm2 common-mode loop read 44.4 degrees at
-ss_high_cold. The least headroom is a print, not a row. It comes from the iref
-diode cascode MCD and the OTA tail MT at the fast, low-supply crossings and
-from the iref amplifier input MA2 at ss_fast_rc, and it stands in the pending
-list with the same devices at ss_cold.
+capacitors.
+
+Two findings came out of these runs, and both were mended. At ss_high_cold
+in the 50 MS/s mode the stability bench's operating point from the low rail
+did not converge with gmin stepping alone, so the bench now tries plain Newton
+first for its rail starts. Before the Gm2 sense resistors were raised, the Gm2
+common-mode loop read 44.4 degrees at ss_high_cold. The least headroom is a
+print, not a row. It comes from the iref diode cascode MCD and the OTA tail MT
+at the fast, low-supply crossings and from the iref amplifier input MA2 at
+ss_fast_rc, and it stands in the pending list with the same devices at
+ss_cold.
