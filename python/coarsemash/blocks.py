@@ -53,13 +53,21 @@ echo "node_v2_f = $&c2"
 """
 
 
-def node_capacitances(header, netlist, vdd, mode, folder):
-    """Capacitance per side at VS (flash 1) and at V2 (Gm2, its C2 bank and flash 2)."""
+def run_block(folder, name, text, true_operating_point=False):
+    """Write a block deck into its folder and run it; optionally refuse a transient operating point."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "nodes.cir"
-    deck.write_text(node_deck(header, netlist, vdd, mode))
+    deck = folder / f"{name}.cir"
+    deck.write_text(text)
     run = transistor.run_ngspice(deck, folder)
+    if true_operating_point and "Transient op started" in run["log"].read_text():
+        raise RuntimeError(f"no DC operating point in {run['log']}")
+    return run
+
+
+def node_capacitances(header, netlist, vdd, mode, folder):
+    """Capacitance per side at VS (flash 1) and at V2 (Gm2, its C2 bank and flash 2)."""
+    run = run_block(folder, "nodes", node_deck(header, netlist, vdd, mode))
     found = dict(re.findall(r"^(node_\w+) = (\S+)$", run["log"].read_text(), re.MULTILINE))
     missing = [name for name in ("node_vs_f", "node_v2_f") if name not in found]
     if missing:
@@ -100,6 +108,14 @@ def held_code_sources(prefix, bits, count, vdd):
 
 def code_pins(prefix, bits):
     return " ".join(f"{prefix}{i}" for i in range(bits)) + " " + " ".join(f"{prefix}b{i}" for i in range(bits))
+
+
+def unit_step_control(servo, name, prefix, bit, vdd):
+    """Servo reading at the held code and with one held bit turned off, then restored."""
+    def read(tag):
+        return f"op\nlet servo = {servo}\necho \"{name}_{tag} = $&servo\""
+    return (f"{read('first')}\nalter v{prefix}{bit} dc=0\nalter v{prefix}b{bit} dc={vdd}\n"
+            f"{read('second')}\nalter v{prefix}{bit} dc={vdd}\nalter v{prefix}b{bit} dc=0")
 
 
 def bias_lines(vdd, mode):
@@ -152,16 +168,7 @@ iinjp 0 vgp dc 0 ac 0.5
 iinjn 0 vgn dc 0 ac -0.5
 
 .control
-op
-let servo = v(slow)
-echo "unit1_first = $&servo"
-alter vd1 dc=0
-alter vdb1 dc={vdd}
-op
-let servo = v(slow)
-echo "unit1_second = $&servo"
-alter vd1 dc={vdd}
-alter vdb1 dc=0
+{unit_step_control('v(slow)', 'unit1', 'd', 1, vdd)}
 ac {AC_SWEEP}
 wrdata stage1_vg.txt v(vgp)-v(vgn)
 wrdata stage1_v1.txt v(v1p)-v(v1n)
@@ -194,16 +201,7 @@ i2p 0 v2p dc 0 ac 0
 i2n 0 v2n dc 0 ac 0
 
 .control
-op
-let servo = i(vservo)
-echo "unit3_first = $&servo"
-alter vh3 dc=0
-alter vhb3 dc={vdd}
-op
-let servo = i(vservo)
-echo "unit3_second = $&servo"
-alter vh3 dc={vdd}
-alter vhb3 dc=0
+{unit_step_control('i(vservo)', 'unit3', 'h', 3, vdd)}
 ac {AC_SWEEP}
 wrdata stage2_drive.txt v(v2p)-v(v2n)
 alter @v1p[acmag]=0
@@ -317,12 +315,8 @@ VG_READ_HZ = 10e6
 def stage1_block(params, header, netlist, vdd, mode, folder):
     """OTA gain and bandwidth with the real load, VG load and DAC1 unit current."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "stage1.cir"
-    deck.write_text(stage1_deck(header, netlist, vdd, mode, params.trim_code))
-    run = transistor.run_ngspice(deck, folder)
-    if "Transient op started" in run["log"].read_text():
-        raise RuntimeError(f"no DC operating point in {run['log']}")
+    run = run_block(folder, "stage1", stage1_deck(header, netlist, vdd, mode, params.trim_code),
+                    true_operating_point=True)
     two, one = echoed(run["log"], "unit1")
     unit1 = abs(two - one) * SERVO_SIEMENS
     frequency, vg = read_ac(folder / "stage1_vg.txt")
@@ -336,12 +330,8 @@ def stage1_block(params, header, netlist, vdd, mode, folder):
 def stage2_block(header, netlist, vdd, mode, folder):
     """Gm2, output conductance and capacitance per side at V2, and the DAC3 unit current."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "stage2.cir"
-    deck.write_text(stage2_deck(header, netlist, vdd, mode))
-    run = transistor.run_ngspice(deck, folder)
-    if "Transient op started" in run["log"].read_text():
-        raise RuntimeError(f"no DC operating point in {run['log']}")
+    run = run_block(folder, "stage2", stage2_deck(header, netlist, vdd, mode),
+                    true_operating_point=True)
     four, three = echoed(run["log"], "unit3")
     frequency, drive = read_ac(folder / "stage2_drive.txt")
     _, inject = read_ac(folder / "stage2_inject.txt")

@@ -20,8 +20,9 @@ CLOCK_EDGE = 100e-12
 PIN_FARADS = 0.5e-12
 PROGRESS_SECONDS = 60
 
-# Without rshunt, mismatch samples stopped with 'timestep too small' on the
-# input pins at clock edges. The 1 TOhm shunts leak 1 pA a volt from each node.
+# Mismatch samples stopped with 'timestep too small' on the input pins at clock
+# edges, and rshunt let the stopped decks run through. The 1 TOhm shunts leak
+# 1 pA a volt from each node.
 TRANSIENT_OPTIONS = ".options method=gear reltol=1e-3 rshunt=1e12"
 
 
