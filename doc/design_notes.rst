@@ -309,6 +309,13 @@ The ss_cold error is 2.1 sigma of the fit's scatter there. It is the largest
 of the four runs, and the first place to look if a mismatch sample leaves the
 window.
 
+After the Gm2 bias rework, the cascoded DAC reference and the bench changes
+that followed, the whole sign-off run reads 56.46 dB (100 MS/s) and 54.81 dB
+(50 MS/s) at tt, with tap gain errors of -0.11 % and -1.86 %. Over every
+corner and mismatch sample that completed, the SNDR reads 44.9 to 57.5 dB and
+the tap gain error -6.2 to +11.2 %, the largest at ss_cold in the 100 MS/s mode
+(schematic).
+
 OTA gain and bandwidth with the real load
 -----------------------------------------
 
