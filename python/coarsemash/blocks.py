@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import transistor
+from .probe import fell_back
 
 FREQUENCY = 10e6
 
@@ -60,7 +61,7 @@ def run_block(folder, name, text, true_operating_point=False):
     deck = folder / f"{name}.cir"
     deck.write_text(text)
     run = transistor.run_ngspice(deck, folder)
-    if true_operating_point and "Transient op started" in run["log"].read_text():
+    if true_operating_point and fell_back(run["log"].read_text()):
         raise RuntimeError(f"no DC operating point in {run['log']}")
     return run
 
