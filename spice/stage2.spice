@@ -14,4 +14,13 @@ xlatch3 VDD VSS Q3 CK CKB D3 DB3 latch_pg
 xlatch4 VDD VSS Q4 CK CKB D4 DB4 latch_pg
 xlatch5 VDD VSS Q5 CK CKB D5 DB5 latch_pg
 xlatch6 VDD VSS Q6 CK CKB D6 DB6 latch_pg
+
+* flash-to-latch wires, estimated
+cwq0 Q0 VSS 8f
+cwq1 Q1 VSS 8f
+cwq2 Q2 VSS 8f
+cwq3 Q3 VSS 8f
+cwq4 Q4 VSS 8f
+cwq5 Q5 VSS 8f
+cwq6 Q6 VSS 8f
 .ends

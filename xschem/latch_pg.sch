@@ -102,11 +102,3 @@ C {lab_pin.sym} 1180 400 0 0 {name=lMK4g lab=QB}
 C {lab_pin.sym} 1220 370 0 0 {name=lMK4d lab=Q}
 C {lab_pin.sym} 1220 430 0 0 {name=lMK4s lab=VSS}
 C {lab_pin.sym} 1220 400 0 0 {name=lMK4b lab=VSS}
-C {capa.sym} 1600 200 0 0 {name=CW1 value=8f}
-C {lab_pin.sym} 1600 170 0 0 {name=lCW1a lab=Q}
-C {lab_pin.sym} 1600 230 0 0 {name=lCW1b lab=VSS}
-T {wire load estimate, Q} 1620 180 0 0 0.2 0.2 {}
-C {capa.sym} 1800 200 0 0 {name=CW2 value=8f}
-C {lab_pin.sym} 1800 170 0 0 {name=lCW2a lab=QB}
-C {lab_pin.sym} 1800 230 0 0 {name=lCW2b lab=VSS}
-T {wire load estimate, QB} 1820 180 0 0 0.2 0.2 {}

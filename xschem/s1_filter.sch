@@ -82,18 +82,6 @@ C {sg13g2_pr/rppd.sym} 0 2200 0 0 0 {name=RLP w=1e-6 l=77e-6 model=rppd body=VSS
 C {lab_pin.sym} 0 2170 0 0 0 {name=lP33 lab=V1P}
 C {lab_pin.sym} 0 2230 0 0 0 {name=lP34 lab=VSP}
 T {R_LF = 20 kOhm, V1 weight 1 against 1.5 for R_FF and 1/3 for RDAC2} 20 2180 0 0 0.2 0.2 {}
-C {capa.sym} 0 2400 0 0 0 {name=CWVP value=30f}
-C {lab_pin.sym} 0 2370 0 0 0 {name=lP35 lab=VSP}
-C {lab_pin.sym} 0 2430 0 0 0 {name=lP36 lab=VSS}
-T {wire load estimate, VS} 20 2380 0 0 0.2 0.2 {}
-C {capa.sym} 0 2600 0 0 0 {name=CWGP value=20f}
-C {lab_pin.sym} 0 2570 0 0 0 {name=lP37 lab=VGP}
-C {lab_pin.sym} 0 2630 0 0 0 {name=lP38 lab=VSS}
-T {wire load estimate, VG} 20 2580 0 0 0.2 0.2 {}
-C {capa.sym} 0 2800 0 0 0 {name=CW1P value=30f}
-C {lab_pin.sym} 0 2770 0 0 0 {name=lP39 lab=V1P}
-C {lab_pin.sym} 0 2830 0 0 0 {name=lP40 lab=VSS}
-T {wire load estimate, V1} 20 2780 0 0 0.2 0.2 {}
 T {R_FF trim: 1, 2 and 4 steps as switched parallel branches, each step cancels about 3 % of DAC1 full-scale error} 0 3000 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 3200 0 0 0 {name=RT0P w=0.5e-6 l=400.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 3170 0 0 0 {name=lP41 lab=T0P}
@@ -203,18 +191,6 @@ C {sg13g2_pr/rppd.sym} 1200 2200 0 0 0 {name=RLN w=1e-6 l=77e-6 model=rppd body=
 C {lab_pin.sym} 1200 2170 0 0 0 {name=lN33 lab=V1N}
 C {lab_pin.sym} 1200 2230 0 0 0 {name=lN34 lab=VSN}
 T {R_LF = 20 kOhm, V1 weight 1 against 1.5 for R_FF and 1/3 for RDAC2} 1220 2180 0 0 0.2 0.2 {}
-C {capa.sym} 1200 2400 0 0 0 {name=CWVN value=30f}
-C {lab_pin.sym} 1200 2370 0 0 0 {name=lN35 lab=VSN}
-C {lab_pin.sym} 1200 2430 0 0 0 {name=lN36 lab=VSS}
-T {wire load estimate, VS} 1220 2380 0 0 0.2 0.2 {}
-C {capa.sym} 1200 2600 0 0 0 {name=CWGN value=20f}
-C {lab_pin.sym} 1200 2570 0 0 0 {name=lN37 lab=VGN}
-C {lab_pin.sym} 1200 2630 0 0 0 {name=lN38 lab=VSS}
-T {wire load estimate, VG} 1220 2580 0 0 0.2 0.2 {}
-C {capa.sym} 1200 2800 0 0 0 {name=CW1N value=30f}
-C {lab_pin.sym} 1200 2770 0 0 0 {name=lN39 lab=V1N}
-C {lab_pin.sym} 1200 2830 0 0 0 {name=lN40 lab=VSS}
-T {wire load estimate, V1} 1220 2780 0 0 0.2 0.2 {}
 T {R_FF trim: 1, 2 and 4 steps as switched parallel branches, each step cancels about 3 % of DAC1 full-scale error} 1200 3000 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1200 3200 0 0 0 {name=RT0N w=0.5e-6 l=400.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 3170 0 0 0 {name=lN41 lab=T0N}
