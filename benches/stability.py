@@ -30,19 +30,25 @@ POINTS_PER_DECADE = 20
 START_HZ = 1e4
 STOP_HZ = 1e10
 
-# probe pairs: driver-side nodes, load-side nodes, injection sign on N
+# probe pairs: driver-side nodes, load-side nodes
+PROBES = {"oa": (("oa_p", "oa_n"), ("v1p", "v1n")),
+          "gm": (("v2p", "v2n"), ("gcm_p", "gcm_n")),
+          "ref": (("rg",), ("rg_b",))}
+
+# loops: probe pair and injection sign on N; the integrator and the OTA's
+# CMFB open at the same OTA outputs, differentially and in common mode
 LOOPS = {
-    "pm_int_deg": (("oa_p", "oa_n"), ("v1p", "v1n"), -1),
-    "pm_ota_cm_deg": (("oa_p", "oa_n"), ("ocm_p", "ocm_n"), 1),
-    "pm_gm_cm_deg": (("v2p", "v2n"), ("gcm_p", "gcm_n"), 1),
-    "pm_ref_deg": (("rg",), ("rg_b",), None),
+    "pm_int_deg": ("oa", -1),
+    "pm_ota_cm_deg": ("oa", 1),
+    "pm_gm_cm_deg": ("gm", 1),
+    "pm_ref_deg": ("ref", None),
 }
 
 # cells whose saturated devices get a headroom print, by deck instance
-HEADROOM_CELLS = {"xota": "ota", "xgm": "gm2", "xdac1": "dac1", "xdac3": "dac3",
+HEADROOM_CELLS = {"xcore.xota": "ota", "xgm": "gm2", "xcore.xdac1": "dac1", "xdac3": "dac3",
                   "xbias": "bias", "xiref": "iref"}
 # mode switches whose on-resistance is printed
-SWITCHES = {"xfilter": ("s1_filter", ["MSAP", "MSAN", "MSIP", "MSIN", "MSFP", "MSFN"]),
+SWITCHES = {"xcore.xfilter": ("s1_filter", ["MSAP", "MSAN", "MSIP", "MSIN", "MSFP", "MSFN"]),
             "xgm": ("gm2", ["MWP", "MWN"])}
 SWITCH_LENGTH = 0.13e-6
 SAMPLE_HZ = {0: 100e6, 1: 50e6}
@@ -62,13 +68,11 @@ SAME_STATE_V = 5e-3
 
 
 def variants(netlist_text):
-    """Cells with their common-mode sense and reference loops opened at a port."""
-    ota = split_net(netlist_text, "ota", "OUTP", devices=["RS1"], suffix="p")
-    ota = split_net(netlist_text + ota, "ota_p", "OUTN", devices=["RS2"], suffix="n")
+    """Gm2 and iref with their common-mode sense and reference loops opened at a port."""
     gm = split_net(netlist_text, "gm2", "V2P", gates_only=True, suffix="p")
     gm = split_net(netlist_text + gm, "gm2_p", "V2N", gates_only=True, suffix="n")
     ref = split_net(netlist_text, "iref", "G", gates_only=True, suffix="p")
-    return ota, gm, ref
+    return gm, ref
 
 
 def instances(text, cell):
@@ -152,8 +156,7 @@ def held_sources(vdd):
     """DAC bits and flash outputs held at the chosen codes."""
     lines = []
     for i, bit in enumerate(D1_HELD):
-        lines += [f"vd1_{i} d{i} 0 {vdd * bit}", f"vdb1_{i} db{i} 0 {vdd * (1 - bit)}",
-                  f"vq1_{i} q1{i} 0 {vdd * bit}", f"vqb1_{i} qb1{i} 0 {vdd * (1 - bit)}"]
+        lines += [f"vq1_{i} q1{i} 0 {vdd * bit}", f"vqb1_{i} qb1{i} 0 {vdd * (1 - bit)}"]
     for i, bit in enumerate(D2_HELD):
         lines += [f"vd2_{i} e{i} 0 {vdd * bit}", f"vdb2_{i} eb{i} 0 {vdd * (1 - bit)}",
                   f"vq2_{i} q2{i} 0 {vdd * bit}", f"vqb2_{i} qb2{i} 0 {vdd * (1 - bit)}"]
@@ -162,8 +165,7 @@ def held_sources(vdd):
 
 def probe_lines():
     lines = []
-    for name, (drivers, loads, sign) in LOOPS.items():
-        tag = name.split("_")[1]
+    for tag, (drivers, loads) in PROBES.items():
         for side, (a, b) in enumerate(zip(drivers, loads)):
             lines.append(f"vp_{tag}{side} {b} {a} dc 0 ac 0")
             lines.append(f"ip_{tag}{side} 0 {b} dc 0 ac 0")
@@ -173,8 +175,9 @@ def probe_lines():
 def analyses():
     """Voltage then current injection for each loop, both sides at once."""
     blocks = []
-    for name, (drivers, loads, sign) in LOOPS.items():
-        tag = name.split("_")[1]
+    for name, (tag, sign) in LOOPS.items():
+        loop = name.split("_")[1]
+        drivers, loads = PROBES[tag]
         signs = [1] if sign is None else [1, sign]
         lines = [f"* {name}"]
         for kind, saved in (("vp", " ".join(f"v({n})" for n in drivers + loads)),
@@ -183,7 +186,7 @@ def analyses():
                 lines += [f"alter {kind}_{tag}{i} acmag=1",
                           f"alter {kind}_{tag}{i} acphase={0 if s > 0 else 180}"]
             lines += [f"ac dec {POINTS_PER_DECADE} {START_HZ} {STOP_HZ}",
-                      f"wrdata {tag}_{kind[0]}.txt {saved}"]
+                      f"wrdata {loop}_{kind[0]}.txt {saved}"]
             lines += [f"alter {kind}_{tag}{i} acmag=0" for i in range(len(signs))]
         blocks.append("\n".join(lines))
     return "\n".join(blocks)
@@ -192,7 +195,7 @@ def analyses():
 def deck(header, netlist, vdd, mode, control, start, options=""):
     """The bench circuit with its control block, Newton start and extra options."""
     text = Path(netlist).read_text()
-    ota, gm, ref = variants(text)
+    gm, ref = variants(text)
     e = " ".join(f"e{i}" for i in range(7))
     eb = " ".join(f"eb{i}" for i in range(7))
     q2 = " ".join(f"q2{i}" for i in range(7))
@@ -200,14 +203,14 @@ def deck(header, netlist, vdd, mode, control, start, options=""):
     return f"""* loop stability with held DAC codes
 .include {Path(header).resolve()}
 .include {Path(netlist).resolve()}
-{ota}
 {gm}
 {ref}
-{transistor.level_includes(['flash1', 'flash2'])}
+{transistor.level_includes(['s1_core', 'flash1', 'flash2'], netlist)}
 .options method=gear reltol=1e-4 {options}
 
 vdd vdd 0 {vdd}
 vmode mode 0 {vdd if mode else 0}
+vck ck 0 {vdd}
 vckb ckb 0 0
 
 * input driver, offset set by the V1 servo
@@ -235,10 +238,9 @@ gs2p 0 xp f2 0 {-V2_SERVO_SIEMENS}
 xbias vdd 0 mode ib_ota ib_gm ib_cmp bias
 xiref vdd 0 ib_cmp iref1 iref3 rg rg_b iref_p
 xvcm vdd 0 vcm vcmo1 vcmo2 vcm
-xota vdd 0 vgp vgn oa_p oa_n vcmo1 ib_ota mode ocm_p ocm_n ota_p_n
-xfilter vdd 0 inp inn vgp vgn v1p v1n vsp vsn 0 0 vdd mode s1_filter
-xdac1 vdd 0 vgp vgn d0 d1 d2 db0 db1 db2 iref1 dac1
-xdac2 vdd 0 vsp vsn d0 d1 d2 db0 db1 db2 mode dac2
+* stage-1 core, its latches transparent; both loops open between OP/ON and V1
+xcore vdd 0 inp inn vgp vgn oa_p oa_n v1p v1n vsp vsn q10 q11 q12 ck ckb d0 d1 d2 db0 db1 db2
++ 0 0 vdd mode ib_ota iref1 vcmo1 s1_core
 xflash1 vdd 0 vsp vsn ckb ib_cmp q10 q11 q12 qb10 qb11 qb12 flash1
 xgm vdd 0 v1p v1n v2p v2n xp xn vcmo2 ib_gm mode gcm_p gcm_n gm2_p_n
 xdac3 vdd xp xn {e} {eb} iref3 dac3
@@ -261,7 +263,7 @@ rusage all
 def start(vdd, vg, v1, v2, reference=None):
     """Newton start for the integrator, CMFB and reference loop nodes."""
     nodes = {"vgp": vg, "vgn": vg, "v1p": v1, "v1n": v1, "oa_p": v1, "oa_n": v1,
-             "ocm_p": v1, "ocm_n": v1, "v2p": v2, "v2n": v2, "gcm_p": v2, "gcm_n": v2}
+             "v2p": v2, "v2n": v2, "gcm_p": v2, "gcm_n": v2}
     if reference is not None:
         nodes.update(rg=reference, rg_b=reference)
     return ".nodeset " + " ".join(f"v({node})={value * vdd:.4g}" for node, value in nodes.items())
@@ -284,10 +286,10 @@ def complex_columns(path):
 
 def loop_margin(folder, name):
     """Phase margin, unity frequency and low-frequency gain of one probed loop."""
-    sign = LOOPS[name][2]
-    tag = name.split("_")[1]
-    frequency, voltages = complex_columns(folder / f"{tag}_v.txt")
-    _, currents = complex_columns(folder / f"{tag}_i.txt")
+    sign = LOOPS[name][1]
+    loop = name.split("_")[1]
+    frequency, voltages = complex_columns(folder / f"{loop}_v.txt")
+    _, currents = complex_columns(folder / f"{loop}_i.txt")
     return phase_margin(frequency, loop_gain(*combine_sides(voltages, currents, sign)))
 
 
@@ -325,14 +327,18 @@ def main():
             first = start(vdd, *STARTS[name])
         path = folder / f"stability_{name}.cir"
         # Plain Newton never converges from the architecture's levels here, so
-        # that start goes straight to gmin stepping, which halves its cost. The
-        # rail starts keep plain Newton first, because gmin stepping alone
-        # failed from the low rail at ss with 1.32 V in the 50 MS/s mode.
-        options = "noopiter" if name == "op" else ""
-        path.write_text(deck(corner.header, corner.netlist, vdd, mode, control, first, options))
-        run = transistor.run_ngspice(path, folder)
-        cpu += run["cpu_s"]
-        logs[name] = run["log"].read_text()
+        # that start goes straight to gmin stepping, which halves its cost. A
+        # rail start tries plain Newton first and gmin stepping alone second:
+        # each of the two has failed alone from one rail at one corner.
+        tries = ["noopiter"] if name == "op" else ["", "noopiter"]
+        for options in tries:
+            path.write_text(deck(corner.header, corner.netlist, vdd, mode, control, first, options))
+            run = transistor.run_ngspice(path, folder)
+            cpu += run["cpu_s"]
+            logs[name] = run["log"].read_text()
+            if not fell_back(logs[name]):
+                break
+            say(f"{name}: Newton failed with options '{options}'")
 
         # refuse a transient operating point, where the servos do nothing
         if fell_back(logs[name]):

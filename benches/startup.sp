@@ -30,7 +30,7 @@ vckb ckb 0 dc 0
 
 * OTA and Gm2 as the loads of their bias pins
 vota ota_b ib_ota dc 0
-xota vdd 0 vg vg oap oan vcmo1 ota_b mode ota
+xota vdd 0 vg vg oap oan oap oan vcmo1 ota_b mode ota
 vgm gm_b ib_gm dc 0
 vgmgnd gm_gnd 0 dc 0
 xgm vdd gm_gnd v1 v1 v2p v2n xp xn vcmo2 gm_b mode gm2

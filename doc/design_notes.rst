@@ -589,3 +589,32 @@ sample (0.389 V nominal, 0.504 and 0.413 V in samples 1 and 2), as the model's
 A bound of 0.45 V on V1 therefore fails at ff_hot, while V1 stays well inside
 the range over which Gm2 is verified at that corner. A corrected DAC1 reference lowers the ff_hot 3-sigma
 peak to 0.540 V.
+
+OTA common-mode loop opened at the OTA outputs
+----------------------------------------------
+
+The stage-1 core now has its own OTA-output pins (OP, ON), joined to V1 in the
+level above, and the OTA senses its common mode on V1 through two new pins
+(SENP, SENN). The stability bench instantiates the core and opens both the
+integrator loop and the OTA's common-mode loop at OP/ON, differentially and in
+common mode. The earlier bench opened the common-mode loop at the sense
+resistors only, and the 60 fF lead capacitors across them stayed on the OTA
+output, so part of the loop was never opened. Opened as a whole, the loop read
+35.0 degrees at tt and 35.5 degrees at ss_cold in the 100 MS/s mode, against
+the specification's 45 degrees (schematic, ``signoff sim ... stability``).
+
+The second pole is the CMP node, where the CMFB diode M11 drives the 80 um of
+M7 and M8 gate. Three times the CMFB current with a wider diode raised the
+margin to 60 degrees at tt, but it put the tail M13 in triode (-35 mV at tt)
+and cost 72 uW. The kept fix splits the CMFB tail into two matched halves
+(M13A, M13B) with a 20 kOhm rppd between the pair's sources. The
+degeneration lowers the loop's gain about three times, so its unity gain
+(14 to 18 MHz) stays well below the CMP pole, at the same current and
+headroom. Margins with the fix (schematic, both modes): 69.0 and 79.6 degrees
+at tt, 67.2 and 82.8 degrees at ss_cold, 72.7 and 77.9 degrees at ff_hot.
+
+A rail start from the high rail at ss_cold in the 50 MS/s mode then failed
+plain Newton, gmin and source stepping, although gmin stepping alone solves it
+to the same state as the other starts. A rail start now tries plain Newton
+first and gmin stepping alone second, and the bench still fails when both fall
+back to a transient operating point.

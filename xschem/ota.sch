@@ -11,6 +11,9 @@ C {iopin.sym} -400 -360 0 0 {name=p3 lab=INP}
 C {iopin.sym} -400 -320 0 0 {name=p4 lab=INN}
 C {iopin.sym} -400 -280 0 0 {name=p5 lab=OUTP}
 C {iopin.sym} -400 -240 0 0 {name=p6 lab=OUTN}
+C {iopin.sym} -400 -80 0 0 {name=p10 lab=SENP}
+C {iopin.sym} -400 -40 0 0 {name=p11 lab=SENN}
+T {common-mode sense inputs, joined to OUTP and OUTN outside so a bench can open the CMFB loop there} -380 -60 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -200 0 0 {name=p7 lab=VCMO}
 C {iopin.sym} -400 -160 0 0 {name=p8 lab=IBIAS}
 C {iopin.sym} -400 -120 0 0 {name=p9 lab=MODE}
@@ -113,31 +116,31 @@ T {matched to CC1} 920 280 0 0 0.2 0.2 {}
 
 T {output common-mode feedback to VCMO} 0 480 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RS1 w=0.5e-6 l=120e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 570 0 0 {name=l53 lab=OUTP}
+C {lab_pin.sym} 0 570 0 0 {name=l53 lab=SENP}
 C {lab_pin.sym} 0 630 0 0 {name=l54 lab=VCMS}
 T {62 kOhm sense, small next to R_LF so V1 is barely loaded} 20 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RS2 w=0.5e-6 l=120e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 770 0 0 {name=l55 lab=OUTN}
+C {lab_pin.sym} 0 770 0 0 {name=l55 lab=SENN}
 C {lab_pin.sym} 0 830 0 0 {name=l56 lab=VCMS}
 T {matched to RS1} 20 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 150 600 0 0 {name=CS1 model=cap_cmim w=6.3e-6 l=6.3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 150 570 0 0 {name=l85 lab=OUTP}
+C {lab_pin.sym} 150 570 0 0 {name=l85 lab=SENP}
 C {lab_pin.sym} 150 630 0 0 {name=l86 lab=VCMS}
 T {60 fF across RS1, a lead that lifts the common-mode phase margin} 170 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 150 800 0 0 {name=CS2 model=cap_cmim w=6.3e-6 l=6.3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 150 770 0 0 {name=l87 lab=OUTN}
+C {lab_pin.sym} 150 770 0 0 {name=l87 lab=SENN}
 C {lab_pin.sym} 150 830 0 0 {name=l88 lab=VCMS}
 T {matched to CS1} 170 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=M9 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 600 0 0 {name=l57 lab=VCMO}
 C {lab_pin.sym} 320 570 0 0 {name=l58 lab=CMP}
-C {lab_pin.sym} 320 630 0 0 {name=l59 lab=CMT}
+C {lab_pin.sym} 320 630 0 0 {name=l59 lab=CMTA}
 C {lab_pin.sym} 320 600 0 0 {name=l60 lab=VSS}
 T {NMOS pair fits the 0.65 VDD level at ss_cold} 340 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 800 0 0 {name=M10 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 800 0 0 {name=l61 lab=VCMS}
 C {lab_pin.sym} 320 770 0 0 {name=l62 lab=CMD}
-C {lab_pin.sym} 320 830 0 0 {name=l63 lab=CMT}
+C {lab_pin.sym} 320 830 0 0 {name=l63 lab=CMTB}
 C {lab_pin.sym} 320 800 0 0 {name=l64 lab=VSS}
 T {matched to M9} 340 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=M11 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -152,12 +155,22 @@ C {lab_pin.sym} 620 770 0 0 {name=l70 lab=VDD}
 C {lab_pin.sym} 620 830 0 0 {name=l71 lab=CMD}
 C {lab_pin.sym} 620 800 0 0 {name=l72 lab=VDD}
 T {balances M11} 640 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=M13 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=M13A l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 600 0 0 {name=l73 lab=NB}
-C {lab_pin.sym} 920 570 0 0 {name=l74 lab=CMT}
+C {lab_pin.sym} 920 570 0 0 {name=l74 lab=CMTA}
 C {lab_pin.sym} 920 630 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 920 600 0 0 {name=l76 lab=VSS}
-T {30 uA tail, 1.5x M15} 940 580 0 0 0.2 0.2 {}
+T {half of the 30 uA tail, 0.75x M15} 940 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=M13B l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 400 0 0 {name=l73b lab=NB}
+C {lab_pin.sym} 920 370 0 0 {name=l74b lab=CMTB}
+C {lab_pin.sym} 920 430 0 0 {name=l75b lab=VSS}
+C {lab_pin.sym} 920 400 0 0 {name=l76b lab=VSS}
+T {matched to M13A} 940 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1100 400 0 0 {name=RD w=0.5e-6 l=38.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 370 0 0 {name=lRDa lab=CMTA}
+C {lab_pin.sym} 1100 430 0 0 {name=lRDb lab=CMTB}
+T {20 kOhm degeneration cuts the CM loop's gain about threefold, so its unity gain stays below the CMP pole} 1120 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 800 0 0 {name=M14 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 800 0 0 {name=l77 lab=IBIAS}
 C {lab_pin.sym} 920 770 0 0 {name=l78 lab=VDD}

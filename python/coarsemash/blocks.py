@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import transistor
-from .probe import fell_back
+from .probe import cell_lines, fell_back
 
 FREQUENCY = 10e6
 
@@ -87,13 +87,14 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIXES.get(suffix, 1.0)
 
 
-def wire_load(netlist, name):
-    """Value of a wire-load estimate capacitor, by instance name."""
-    found = re.findall(rf"^{name}\s+\S+\s+\S+\s+(\S+)", Path(netlist).read_text(),
-                       re.MULTILINE | re.IGNORECASE)
-    if len(found) != 1:
-        raise KeyError(f"wire load {name} not found once in {netlist}")
-    return spice_number(found[0])
+def wiring_capacitance(netlist, cell, net):
+    """Sum of the plain capacitors on one net of a level: extracted wiring, or none in a schematic."""
+    total = 0.0
+    for line in cell_lines(transistor.level_text(netlist, cell), cell)[1:-1]:
+        tokens = line.split()
+        if tokens and tokens[0][0] in "cC" and net.lower() in (t.lower() for t in tokens[1:3]):
+            total += spice_number(tokens[3])
+    return total
 
 
 AC_SWEEP = "dec 10 10k 2g"
@@ -146,7 +147,7 @@ rsn cm inn {transistor.SOURCE_OHMS}
 * filter, OTA, DAC1 and DAC2 at count 2, flash 1 on VS
 {held_code_sources('d', 3, 2, vdd)}
 xfilter vdd 0 inp inn vgp vgn v1p v1n vsp vsn trim0 trim1 trim2 mode s1_filter
-xota vdd 0 vgp vgn v1p v1n vcmo1 ib_ota mode ota
+xota vdd 0 vgp vgn v1p v1n v1p v1n vcmo1 ib_ota mode ota
 xdac1 vdd 0 vgp vgn d0 d1 d2 db0 db1 db2 iref1 dac1
 xdac2 vdd 0 vsp vsn d0 d1 d2 db0 db1 db2 mode dac2
 xflash1 vdd 0 vsp vsn ckb ib_cmp q0 q1 q2 qb0 qb1 qb2 flash1
@@ -347,7 +348,8 @@ def stage2_block(header, netlist, vdd, mode, folder):
 def measured_parameters(params, header, netlist, vdd, mode, folder):
     """Loop parameters with the comparator and Gm2 loads of this corner."""
     flash1, v2_node = node_capacitances(header, netlist, vdd, mode, folder)
-    return params.with_values(c_vs=flash1 + wire_load(netlist, "CWVP"), c_v2=v2_node - params.c2)
+    wiring = wiring_capacitance(netlist, "s1_core", "VSP")
+    return params.with_values(c_vs=flash1 + wiring, c_v2=v2_node - params.c2)
 
 
 def loop_parameters(params, header, netlist, vdd, mode, folder, report=None):

@@ -129,8 +129,23 @@ def held_dac3_sources(vdd):
                       for i in range(D2_BITS))
 
 
-def level_includes(names=LEVELS):
-    return "\n".join(f".include {ROOT / 'spice' / (name + '.spice')}" for name in names)
+def drawn(netlist, name):
+    """True when the netlist brings the level itself, as an extracted layout."""
+    pattern = rf"^\.subckt\s+{name}\s"
+    return re.search(pattern, Path(netlist).read_text(), re.MULTILINE | re.IGNORECASE) is not None
+
+
+def level_includes(names=LEVELS, netlist=None):
+    """Include lines of the SPICE levels that the netlist does not bring drawn."""
+    kept = [name for name in names if netlist is None or not drawn(netlist, name)]
+    return "\n".join(f".include {ROOT / 'spice' / (name + '.spice')}" for name in kept)
+
+
+def level_text(netlist, name):
+    """A level's subcircuit text, drawn or from its SPICE file."""
+    if drawn(netlist, name):
+        return Path(netlist).read_text()
+    return (ROOT / "spice" / f"{name}.spice").read_text()
 
 
 def modulator_deck(header, netlist, vdd, mode, period, amplitude, frequency, cycles,
@@ -144,7 +159,7 @@ def modulator_deck(header, netlist, vdd, mode, period, amplitude, frequency, cyc
     return f"""* whole modulator
 .include {Path(header).resolve()}
 .include {Path(netlist).resolve()}
-{level_includes()}
+{level_includes(netlist=netlist)}
 {TRANSIENT_OPTIONS}
 
 * supply, mode and trim
@@ -199,7 +214,7 @@ def stage1_deck(header, netlist, vdd, period, amplitude, frequency, cycles, trim
     return f"""* stage 1 with Gm2 as its load
 .include {Path(header).resolve()}
 .include {Path(netlist).resolve()}
-{level_includes(['s1_core', 'flash1', 'stage1'])}
+{level_includes(['s1_core', 'flash1', 'stage1'], netlist)}
 {TRANSIENT_OPTIONS}
 
 vdd vdd 0 {vdd}
