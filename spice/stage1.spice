@@ -2,7 +2,7 @@
 
 .subckt stage1 VDD VSS INP INN V1P V1N CK CKB D0 D1 D2 TRIM0 TRIM1 TRIM2 MODE
 + IB_OTA IB_CMP IREF VCMO
-xcore VDD VSS INP INN V1P V1N V1P V1N VSP VSN Q0 Q1 Q2 CK CKB D0 D1 D2 DB0 DB1 DB2
+xcore VDD VSS INP INN VGP VGN V1P V1N V1P V1N VSP VSN Q0 Q1 Q2 CK CKB D0 D1 D2 DB0 DB1 DB2
 + TRIM0 TRIM1 TRIM2 MODE IB_OTA IREF VCMO s1_core
 xflash VDD VSS VSP VSN CKB IB_CMP Q0 Q1 Q2 QB0 QB1 QB2 flash1
 
