@@ -216,6 +216,19 @@ Wider iref input devices moved MA2 to -79 mV, because its source rises with
 the lower gate-source voltage, so they are unchanged too. With the cascoded
 DAC reference, its diode-side cascode MCD reads -87 mV at ff_hot.
 
+Once a rail start could fall back from plain Newton to gmin stepping alone
+(previous entry), the 40 um OTA tail was tried again, with its reference
+diode MB and the copy M14 doubled so that the currents stay the same. MT
+then leaves the list at ss_cold in both modes, every margin holds at
+ss_cold and ff_hot, and the start-up stays at 0.72 and 0.90 us at ss_cold
+(schematic), so the wider tail is kept. Doubling the iref pass devices
+(MPP, MPC and MPB, 64 um) lifted the amplifier output G and brought MA2 out
+of the linear region at ss_cold in the 100 MS/s mode, but the 50 MS/s
+start-up at ss_cold then took 1.04 us, over the 1 us limit, because G carries
+twice the gate area. That change was dropped. After three attempts MA2
+(-34 and -50 mV at ss_cold) and MCD (-87 mV at ff_hot) stay in the linear
+region, and the Gm2 replica sinks MKNR and MKPR read -18 mV at ff_hot.
+
 Mode-switch zeros in the 50 MS/s mode
 -------------------------------------
 

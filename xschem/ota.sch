@@ -20,19 +20,19 @@ C {iopin.sym} -400 -120 0 0 {name=p9 lab=MODE}
 T {MODE has no load here: the bias cell halves IB_OTA for 50 MS/s, and the whole OTA scales with it} -360 -130 0 0 0.2 0.2 {}
 
 T {bias input} 0 -520 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MB l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MB l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -400 0 0 {name=l1 lab=IBIAS}
 C {lab_pin.sym} 20 -430 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -370 0 0 {name=l3 lab=IBIAS}
 C {lab_pin.sym} 20 -400 0 0 {name=l4 lab=VDD}
-T {reference diode, 20 uA from IB_OTA} 40 -420 0 0 0.2 0.2 {}
+T {reference diode, 20 uA from IB_OTA, wide for the tail's low Vdsat} 40 -420 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MT l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MT l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -200 0 0 {name=l5 lab=IBIAS}
 C {lab_pin.sym} 20 -230 0 0 {name=l6 lab=VDD}
 C {lab_pin.sym} 20 -170 0 0 {name=l7 lab=TAIL}
 C {lab_pin.sym} 20 -200 0 0 {name=l8 lab=VDD}
-T {tail 5x reference, 100 uA; L=1u keeps 0.2 V headroom at ss_cold} 40 -220 0 0 0.2 0.2 {}
+T {tail 5x reference, 100 uA; 40u so it stays saturated at ss_cold under the PMOS pair} 40 -220 0 0 0.2 0.2 {}
 
 T {input pair} 300 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=M1 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -171,12 +171,12 @@ C {sg13g2_pr/rppd.sym} 1100 400 0 0 {name=RD w=0.5e-6 l=38.5e-6 model=rppd body=
 C {lab_pin.sym} 1100 370 0 0 {name=lRDa lab=CMTA}
 C {lab_pin.sym} 1100 430 0 0 {name=lRDb lab=CMTB}
 T {20 kOhm degeneration cuts the CM loop's gain about threefold, so its unity gain stays below the CMP pole} 1120 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 800 0 0 {name=M14 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 800 0 0 {name=M14 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 800 0 0 {name=l77 lab=IBIAS}
 C {lab_pin.sym} 920 770 0 0 {name=l78 lab=VDD}
 C {lab_pin.sym} 920 830 0 0 {name=l79 lab=NB}
 C {lab_pin.sym} 920 800 0 0 {name=l80 lab=VDD}
-T {copies the 20 uA reference into the NMOS side} 940 780 0 0 0.2 0.2 {}
+T {copies the 20 uA reference into the NMOS side, matched to MB} 940 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=M15 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 800 0 0 {name=l81 lab=NB}
 C {lab_pin.sym} 1220 770 0 0 {name=l82 lab=NB}
