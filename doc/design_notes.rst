@@ -217,7 +217,7 @@ the lower gate-source voltage, so they are unchanged too. With the cascoded
 DAC reference, its diode-side cascode MCD reads -87 mV at ff_hot.
 
 Once a rail start could fall back from plain Newton to gmin stepping alone
-(previous entry), the 40 um OTA tail was tried again, with its reference
+(entry on the OTA common-mode loop below), the 40 um OTA tail was tried again, with its reference
 diode MB and the copy M14 doubled so that the currents stay the same. MT
 then leaves the list at ss_cold in both modes, every margin holds at
 ss_cold and ff_hot, and the start-up stays at 0.72 and 0.90 us at ss_cold
