@@ -1,0 +1,232 @@
+# Common drawing procs
+
+namespace eval lay {
+    variable grid 0.005
+    variable track_width 0.3
+    variable pad 0.3
+    variable stack_pad 0.4
+    variable device
+    array set device {}
+}
+
+proc lay::fail {message} {
+    error "layout: $message"
+}
+
+# Snap a coordinate to the manufacturing grid
+proc lay::on_grid {value} {
+    variable grid
+    return [format %.3f [expr {round($value / $grid) * $grid}]]
+}
+
+proc lay::area {x1 y1 x2 y2} {
+    set xa [on_grid [expr {min($x1, $x2)}]]
+    set xb [on_grid [expr {max($x1, $x2)}]]
+    set ya [on_grid [expr {min($y1, $y2)}]]
+    set yb [on_grid [expr {max($y1, $y2)}]]
+    magic::box values $xa $ya $xb $yb
+}
+
+proc lay::rect {layer x1 y1 x2 y2} {
+    area $x1 $y1 $x2 $y2
+    magic::paint $layer
+}
+
+# Start an empty cell and make it the edit cell
+proc lay::begin {cell} {
+    magic::load $cell
+    magic::units microns
+    magic::snap internal
+}
+
+# Find a label inside an instance; the box is left on the label
+proc lay::label_at {instance label} {
+    magic::box values -9999 -9999 -9999 -9999
+    magic::goto $instance/$label
+    set found [magic::box values]
+    if {[lindex $found 0] == -9999} {
+        return {}
+    }
+    return [list [expr {([lindex $found 0] + [lindex $found 2]) / 2.0}] \
+        [expr {([lindex $found 1] + [lindex $found 3]) / 2.0}]]
+}
+
+proc lay::instance_box {instance} {
+    magic::select clear
+    magic::select cell $instance
+    set values [magic::box values]
+    magic::select clear
+    return $values
+}
+
+# Place a kit MOSFET with its lower-left corner at x y
+#
+# Sizes follow the schematic (w is the total width over ng fingers). The
+# gates are joined and contacted at the bottom only, so drain and source
+# strips can leave upwards on Metal2. Flip "v" turns the device upside down.
+proc lay::mos {name type x y flip w l ng} {
+    variable device
+    set finger [expr {double($w) / $ng}]
+    magic::box values 0 0 0 0
+    if {[catch {magic::gencell sg13g2::$type $name w $finger l $l nf $ng m 1 \
+            guard 0 topc 0 botc 1 conn_gates 1 full_metal 1} message]} {
+        fail "generator sg13g2::$type failed for $name: $message"
+    }
+    if {[magic::instance list celldef $name] eq ""} {
+        fail "generator sg13g2::$type drew no cell for $name"
+    }
+    if {$flip eq "v"} {
+        magic::select clear
+        magic::select cell $name
+        magic::upsidedown
+    } elseif {$flip ne ""} {
+        fail "unknown flip $flip for $name"
+    }
+    set bbox [instance_box $name]
+    if {[lindex $bbox 2] - [lindex $bbox 0] <= 0 || [lindex $bbox 3] - [lindex $bbox 1] <= 0} {
+        fail "device $name came out empty"
+    }
+    magic::select clear
+    magic::select cell $name
+    magic::move [expr {$x - [lindex $bbox 0]}]um [expr {$y - [lindex $bbox 1]}]um
+    magic::select clear
+
+    # locate the strips from the first drain and source labels
+    if {$ng == 1} {
+        set drain [label_at $name D]
+        set source [label_at $name S]
+    } else {
+        set drain [label_at $name D0]
+        set source [label_at $name S1]
+    }
+    set gate [label_at $name G]
+    if {$drain eq {} || $source eq {} || $gate eq {}} {
+        fail "device $name has no drain, source or gate label"
+    }
+    set device($name,x0) [lindex $drain 0]
+    set device($name,pitch) [expr {[lindex $source 0] - [lindex $drain 0]}]
+    set device($name,y) [lindex $drain 1]
+    set device($name,gate) $gate
+    set device($name,ng) $ng
+    set device($name,box) [instance_box $name]
+    return $name
+}
+
+proc lay::bbox {name} {
+    variable device
+    return $device($name,box)
+}
+
+proc lay::strip_x {name index} {
+    variable device
+    return [expr {$device($name,x0) + $index * $device($name,pitch)}]
+}
+
+# Drop a via stack between two metals (1 to 3) at a point
+proc lay::via {x y from to {pad {}}} {
+    if {$pad eq ""} {
+        set pad [expr {$to - $from > 1 ? $lay::stack_pad : $lay::pad}]
+    }
+    set half [expr {$pad / 2.0}]
+    for {set level $from} {$level <= $to} {incr level} {
+        rect m$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+}
+
+# Run a Metal2 riser from a strip or gate contact to a Metal3 track
+proc lay::riser {x y0 y1} {
+    rect m2 [expr {$x - 0.1}] $y0 [expr {$x + 0.1}] $y1
+    via $x $y1 2 3
+}
+
+# Join drains (even strips), sources (odd strips) or the gate to a track
+proc lay::drains {name y} {
+    variable device
+    for {set index 0} {$index <= $device($name,ng)} {incr index 2} {
+        riser [strip_x $name $index] $device($name,y) $y
+    }
+}
+
+proc lay::sources {name y} {
+    variable device
+    for {set index 1} {$index <= $device($name,ng)} {incr index 2} {
+        riser [strip_x $name $index] $device($name,y) $y
+    }
+}
+
+proc lay::gate {name y {x {}}} {
+    variable device
+    set point $device($name,gate)
+    if {$x eq ""} {
+        riser [lindex $point 0] [lindex $point 1] $y
+    } else {
+        # move along the gate contact strip first
+        rect m1 [lindex $point 0] [expr {[lindex $point 1] - 0.1}] $x [expr {[lindex $point 1] + 0.1}]
+        via $x [lindex $point 1] 1 2
+        riser $x [lindex $point 1] $y
+    }
+}
+
+# Paint a horizontal Metal3 track
+proc lay::track {y x1 x2} {
+    variable track_width
+    set half [expr {$track_width / 2.0}]
+    rect m3 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+# Paint a vertical Metal2 link between two tracks
+proc lay::link {x y1 y2} {
+    rect m2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+    via $x $y1 2 3
+    via $x $y2 2 3
+}
+
+# Make a labelled Metal3 port
+proc lay::port {name index x1 y1 x2 y2} {
+    if {abs($x2 - $x1) < 0.799 || abs($y2 - $y1) < 0.799} {
+        fail "port $name is smaller than 0.8 um"
+    }
+    rect m3 $x1 $y1 $x2 $y2
+    area $x1 $y1 $x2 $y2
+    magic::label $name FreeSans 0.4 0 0 0 c m3
+    magic::port make $index
+    magic::port $name class bidirectional
+}
+
+# Draw a substrate (p) or well (n) tap row with contacts and Metal1
+proc lay::tap {kind x1 y1 x2 y2} {
+    switch $kind {
+        p {set diffusion psubdiff; set contact psubdiffcont}
+        n {set diffusion nsubdiff; set contact nsubdiffcont}
+        default {fail "unknown tap kind $kind"}
+    }
+    rect $diffusion $x1 $y1 $x2 $y2
+    rect $contact [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+    rect m1 $x1 $y1 $x2 $y2
+}
+
+# Check the cell in Magic's own rules and report the count
+proc lay::drc_count {} {
+    magic::drc check
+    magic::drc catchup
+    set errors [magic::drc listall why]
+    set count 0
+    foreach {rule boxes} $errors {
+        incr count [llength $boxes]
+        puts "drc: $rule at [lrange $boxes 0 2]"
+    }
+    return $count
+}
+
+# Write the cell as GDS
+proc lay::write_gds {cell path} {
+    magic::load $cell
+    file mkdir [file dirname $path]
+    magic::gds write $path
+    if {![file exists $path] || [file size $path] == 0} {
+        fail "no GDS written for $cell"
+    }
+}
