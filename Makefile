@@ -9,7 +9,7 @@ CONFIG := signoff/coarsemash.toml
 LEAVES := ota s1_filter dac1 dac2 latch_pg sa_comp ladder1 ladder2 gm2 dac3 cdac3 bias iref vcm clkgen
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists python sim test clean
+.PHONY: all netlists layout python sim test clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -25,6 +25,17 @@ build/xschem/%.spice: xschem/%.sch | $(HOME)/.xschem
 
 $(HOME)/.xschem:
 	mkdir -p $@
+
+# drawn cells as GDS from their Magic scripts
+DRAWN := latch_pg ota dac1
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/lib.tcl layout/build.tcl
+	@mkdir -p build/layout
+	LAYOUT_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl < /dev/null > build/layout/$*.log 2>&1 \
+	  || { cat build/layout/$*.log; exit 1; }
+	@grep '^layout:\|um$$' build/layout/$*.log
 
 # Python packages the model, benches and plots import
 python: build/python.stamp

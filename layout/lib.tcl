@@ -63,13 +63,16 @@ proc lay::instance_box {instance} {
 #
 # Sizes follow the schematic (w is the total width over ng fingers). The
 # gates are joined and contacted at the bottom only, so drain and source
-# strips can leave upwards on Metal2. Flip "v" turns the device upside down.
+# strips can leave upwards on Metal2. The gate contact sits further out than
+# the generator's default, because its Metal1 and Metal2 come too close to
+# the strips of narrow fingers. Flip "v" turns the device upside down.
 proc lay::mos {name type x y flip w l ng} {
     variable device
     set finger [expr {double($w) / $ng}]
     magic::box values 0 0 0 0
     if {[catch {magic::gencell sg13g2::$type $name w $finger l $l nf $ng m 1 \
-            guard 0 topc 0 botc 1 conn_gates 1 full_metal 1} message]} {
+            guard 0 topc 0 botc 1 conn_gates 1 full_metal 1 \
+            gate_to_polycont 0.34} message]} {
         fail "generator sg13g2::$type failed for $name: $message"
     }
     if {[magic::instance list celldef $name] eq ""} {
@@ -109,6 +112,15 @@ proc lay::mos {name type x y flip w l ng} {
     set device($name,gate) $gate
     set device($name,ng) $ng
     set device($name,box) [instance_box $name]
+
+    # lengthen the strips of narrow fingers away from the gate for Metal1 area
+    if {$finger < 0.45} {
+        set reach [expr {[lindex $drain 1] > [lindex $gate 1] ? 0.45 : -0.45}]
+        for {set index 0} {$index <= $ng} {incr index} {
+            set x [strip_x $name $index]
+            rect m1 [expr {$x - 0.1}] [lindex $drain 1] [expr {$x + 0.1}] [expr {[lindex $drain 1] + $reach}]
+        }
+    }
     return $name
 }
 
