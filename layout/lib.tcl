@@ -1,6 +1,7 @@
 # Common drawing procs
 
 namespace eval lay {
+    variable directory [file dirname [file normalize [info script]]]
     variable grid 0.005
     variable track_width 0.3
     variable pad 0.3
@@ -134,7 +135,7 @@ proc lay::strip_x {name index} {
     return [expr {$device($name,x0) + $index * $device($name,pitch)}]
 }
 
-# Drop a via stack between two metals (1 to 3) at a point
+# Drop a via stack between two metals (1 to 5) at a point
 proc lay::via {x y from to {pad {}}} {
     if {$pad eq ""} {
         set pad [expr {$to - $from > 1 ? $lay::stack_pad : $lay::pad}]
@@ -180,6 +181,108 @@ proc lay::gate {name y {x {}}} {
         via $x [lindex $point 1] 1 2
         riser $x [lindex $point 1] $y
     }
+}
+
+# Short every strip and the gate of a dummy to a Metal1 row at height y
+proc lay::tie {name y} {
+    variable device
+    tie_gate $name 0
+    for {set index 0} {$index <= $device($name,ng)} {incr index} {
+        set x [strip_x $name $index]
+        rect m1 [expr {$x - 0.1}] $device($name,y) [expr {$x + 0.1}] $y
+    }
+}
+
+# Join the gate of a dummy to one of its strips on Metal1
+proc lay::tie_gate {name index} {
+    variable device
+    set gate $device($name,gate)
+    set x [strip_x $name $index]
+    set side [expr {$x > [lindex $gate 0] ? 1 : -1}]
+    rect m1 [lindex $gate 0] [expr {[lindex $gate 1] - 0.1}] [expr {$x + 0.1 * $side}] [expr {[lindex $gate 1] + 0.1}]
+    rect m1 [expr {$x - 0.1}] [lindex $gate 1] [expr {$x + 0.1}] $device($name,y)
+}
+
+# Place a kit rppd as series segments in a row with their ends on top
+#
+# Segments are joined on Metal1, so the resistor has an even number of
+# segments. Returns the two end points.
+proc lay::resistor {name x y w l segments} {
+    variable device
+    if {$segments % 2 != 0} {
+        fail "resistor $name needs an even number of segments"
+    }
+    magic::box values 0 0 0 0
+    if {[catch {magic::gencell sg13g2::rppd $name w $w l $l nx $segments m 1 \
+            bar 0 guard 1 snake 0 vias 0} message]} {
+        fail "generator sg13g2::rppd failed for $name: $message"
+    }
+    if {[magic::instance list celldef $name] eq ""} {
+        fail "generator sg13g2::rppd drew no cell for $name"
+    }
+    set bbox [instance_box $name]
+    magic::select clear
+    magic::select cell $name
+    magic::move [expr {$x - [lindex $bbox 0]}]um [expr {$y - [lindex $bbox 1]}]um
+    magic::select clear
+    for {set index 0} {$index < $segments} {incr index} {
+        set top($index) [label_at $name R1_$index]
+        set bottom($index) [label_at $name R2_$index]
+        if {$top($index) eq {} || $bottom($index) eq {}} {
+            fail "resistor $name has no terminal labels for segment $index"
+        }
+    }
+    for {set index 0} {$index < $segments - 1} {incr index} {
+        if {$index % 2 == 0} {
+            set a $bottom($index)
+            set b $bottom([expr {$index + 1}])
+        } else {
+            set a $top($index)
+            set b $top([expr {$index + 1}])
+        }
+        rect m1 [lindex $a 0] [expr {[lindex $a 1] - 0.13}] [lindex $b 0] [expr {[lindex $a 1] + 0.13}]
+    }
+    set device($name,box) [instance_box $name]
+    foreach point [list $top(0) $top([expr {$segments - 1}])] {
+        via [lindex $point 0] [lindex $point 1] 1 2
+    }
+    return [list $top(0) $top([expr {$segments - 1}])]
+}
+
+# Place a kit cap_cmim and bring both plates down to Metal3
+#
+# The bottom plate (Metal5) leaves through a tab to the given Metal3 point,
+# the top plate through TopMetal1 and a TopVia1 to its own Metal5 pad. Both
+# points must lie at least 1.1 um beyond the plate's upper edge.
+proc lay::cap {name x y w l top_point bottom_point} {
+    variable device
+    magic::box values 0 0 0 0
+    if {[catch {magic::gencell sg13g2::cap_cmim $name w $w l $l} message]} {
+        fail "generator sg13g2::cap_cmim failed for $name: $message"
+    }
+    if {[magic::instance list celldef $name] eq ""} {
+        fail "generator sg13g2::cap_cmim drew no cell for $name"
+    }
+    set bbox [instance_box $name]
+    magic::select clear
+    magic::select cell $name
+    magic::move [expr {$x - [lindex $bbox 0]}]um [expr {$y - [lindex $bbox 1]}]um
+    magic::select clear
+    set box [instance_box $name]
+    set device($name,box) $box
+    lassign $box x1 y1 x2 y2
+
+    # bottom plate tab
+    lassign $bottom_point bx by
+    rect m5 [expr {$bx - 0.5}] [expr {min($by - 0.5, $y2 - 1.0)}] [expr {$bx + 0.5}] [expr {max($by + 0.5, $y2 - 1.0)}]
+    via $bx $by 3 5
+
+    # top plate through TopMetal1 to a separate Metal5 pad
+    lassign $top_point tx ty
+    rect m6 [expr {$tx - 1.0}] [expr {$y2 - 2.0}] [expr {$tx + 1.0}] [expr {$ty + 1.7}]
+    rect m5 [expr {$tx - 0.5}] [expr {$ty - 0.5}] [expr {$tx + 0.5}] [expr {$ty + 1.3}]
+    via $tx $ty 3 5
+    rect via5 [expr {$tx - 0.31}] [expr {$ty + 0.49}] [expr {$tx + 0.31}] [expr {$ty + 1.11}]
 }
 
 # Paint a horizontal Metal3 track
@@ -241,4 +344,11 @@ proc lay::write_gds {cell path} {
     if {![file exists $path] || [file size $path] == 0} {
         fail "no GDS written for $cell"
     }
+
+    # Magic leaves EXTBlock out, and without it an rppd is no device
+    set python python3
+    if {[info exists ::env(PYTHON_EXE)]} {
+        set python $::env(PYTHON_EXE)
+    }
+    puts [exec $python $lay::directory/extblock.py $path]
 }
