@@ -203,15 +203,12 @@ proc lay::tie_gate {name index} {
     rect m1 [expr {$x - 0.1}] [lindex $gate 1] [expr {$x + 0.1}] $device($name,y)
 }
 
-# Place a kit rppd as series segments in a row with their ends on top
+# Place a kit rppd as series segments in a row, joined on Metal1
 #
-# Segments are joined on Metal1, so the resistor has an even number of
-# segments. Returns the two end points.
+# Returns the two end points. The first end is on top, and so is the last
+# when the number of segments is even.
 proc lay::resistor {name x y w l segments} {
     variable device
-    if {$segments % 2 != 0} {
-        fail "resistor $name needs an even number of segments"
-    }
     magic::box values 0 0 0 0
     if {[catch {magic::gencell sg13g2::rppd $name w $w l $l nx $segments m 1 \
             bar 0 guard 1 snake 0 vias 0} message]} {
@@ -226,8 +223,9 @@ proc lay::resistor {name x y w l segments} {
     magic::move [expr {$x - [lindex $bbox 0]}]um [expr {$y - [lindex $bbox 1]}]um
     magic::select clear
     for {set index 0} {$index < $segments} {incr index} {
-        set top($index) [label_at $name R1_$index]
-        set bottom($index) [label_at $name R2_$index]
+        set suffix [expr {$segments == 1 ? "" : "_$index"}]
+        set top($index) [label_at $name R1$suffix]
+        set bottom($index) [label_at $name R2$suffix]
         if {$top($index) eq {} || $bottom($index) eq {}} {
             fail "resistor $name has no terminal labels for segment $index"
         }
@@ -243,10 +241,16 @@ proc lay::resistor {name x y w l segments} {
         rect m1 [lindex $a 0] [expr {[lindex $a 1] - 0.13}] [lindex $b 0] [expr {[lindex $a 1] + 0.13}]
     }
     set device($name,box) [instance_box $name]
-    foreach point [list $top(0) $top([expr {$segments - 1}])] {
+    set last [expr {$segments - 1}]
+    if {$segments % 2 == 0} {
+        set ends [list $top(0) $top($last)]
+    } else {
+        set ends [list $top(0) $bottom($last)]
+    }
+    foreach point $ends {
         via [lindex $point 0] [lindex $point 1] 1 2
     }
-    return [list $top(0) $top([expr {$segments - 1}])]
+    return $ends
 }
 
 # Place a kit cap_cmim and bring both plates down to Metal3
@@ -290,6 +294,15 @@ proc lay::track {y x1 x2} {
     variable track_width
     set half [expr {$track_width / 2.0}]
     rect m3 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+# Paint a Manhattan Metal2 path through a list of points
+proc lay::path {points} {
+    for {set index 0} {$index + 3 < [llength $points]} {incr index 2} {
+        lassign [lrange $points $index [expr {$index + 3}]] x1 y1 x2 y2
+        rect m2 [expr {min($x1, $x2) - 0.1}] [expr {min($y1, $y2) - 0.1}] \
+            [expr {max($x1, $x2) + 0.1}] [expr {max($y1, $y2) + 0.1}]
+    }
 }
 
 # Paint a vertical Metal2 link between two tracks

@@ -105,12 +105,12 @@ proc draw_ota {} {
 
     # resistors right of the transistors, mirrored about their centre
     set resistors {
-        RZ1 1 1.5 2 OUTP Z1
+        RZ1 1 3 1 OUTP Z1
         RS1 0.5 20 6 OUTP VCMS
         RC1 0.5 20 10 X1 CMX
         RC2 0.5 20 10 CMX X2
         RS2 0.5 20 6 VCMS OUTN
-        RZ2 1 1.5 2 Z2 OUTN
+        RZ2 1 3 1 Z2 OUTN
     }
     set x [expr {max($nmos_right, $pair_right) + 2.5}]
     set resistor_left $x
@@ -158,11 +158,21 @@ proc draw_ota {} {
     }
     set width [expr {max($x - 2.5, $resistor_right) + 1.5}]
 
-    # resistor ends onto their tracks
+    # resistor ends onto their tracks; a lower end leaves round the outer side
     foreach {name w l segments first last} $resistors {
         foreach point $ends($name) net [list $first $last] {
-            lay::riser [lindex $point 0] [lindex $point 1] $pmos_drain_y($net)
-            lappend reach($net,$pmos_drain_y($net)) [lindex $point 0]
+            lassign $point x y
+            set track $pmos_drain_y($net)
+            if {$segments % 2 == 0 || $point eq [lindex $ends($name) 0]} {
+                lay::riser $x $y $track
+            } else {
+                lassign [lay::bbox $name] x1 y1 x2 y2
+                set side [expr {$name eq "RZ1" ? $x1 - 0.6 : $x2 + 0.6}]
+                lay::path [list $x $y $x [expr {$y1 - 0.6}] $side [expr {$y1 - 0.6}] $side $track]
+                lay::via $side $track 2 3
+                set x $side
+            }
+            lappend reach($net,$track) $x
         }
     }
 
