@@ -589,3 +589,73 @@ sample (0.389 V nominal, 0.504 and 0.413 V in samples 1 and 2), as the model's
 A bound of 0.45 V on V1 therefore fails at ff_hot, while V1 stays well inside
 the range over which Gm2 is verified at that corner. A corrected DAC1 reference lowers the ff_hot 3-sigma
 peak to 0.540 V.
+
+Drawn cells of the stage-1 core
+-------------------------------
+
+The OTA, DAC1 and the pass-gate latch are drawn by Magic Tcl scripts from the
+kit's device generators, and ``make layout`` writes their GDS. Each cell has
+its supply rails on Metal3 along its top and bottom edges and its other ports
+as Metal3 pads on its left and right edges, and it leaves Metal4 free except
+for the via stacks to the OTA's capacitors. The figures below come from the
+extracted layouts, checked one cell at a time in a configuration of kind
+analog (``signoff run`` with ``--only drc,lvs,pex``).
+
+=========  ===============  ==========  =====  ========================
+Cell       Size (um)        KLayout     LVS    Wiring capacitance (fF)
+                            DRC errors
+=========  ===============  ==========  =====  ========================
+latch_pg   46.12 x 19.90    0           match  124
+ota        124.23 x 47.77   0           match  476
+dac1       74.92 x 69.27    0           match  350
+=========  ===============  ==========  =====  ========================
+
+The DAC1 units (MREF, MU0 to MU2 and MR2) are split into single fingers in
+two rows of seven, placed so that every unit has one finger in each row at
+mirrored columns, and each row ends in a dummy. A dummy row of 1 um fingers
+runs above and below the array. Every dummy has all its terminals on VDD and
+appears in the schematic as a layout dummy. The two sides' switches and the
+common-mode sinks are mirrored about the array's centre. In the OTA the input
+pair, the second-stage sources and sinks are interdigitated in common-centroid
+order, and the compensation and sense resistors and capacitors sit beside the
+transistors, mirrored about their centre. The wiring of the two halves is not
+mirrored, because the channels run from one side. Both tracks of X1 and X2, and
+of OUTP and OUTN, span the same length, and the extracted wiring reads 70.3 and
+67.6 fF on X1 and X2, and 70.3 and 66.7 fF on OUTP and OUTN.
+
+Gate contacts of narrow fingers
+-------------------------------
+
+The first latch failed KLayout DRC at its 0.3 um and 0.5 um fingers (M1.b,
+M2.b, M1.d). The generator puts the gate contact 0.22 um from the gate, and
+with the gate contacted on one side only its Metal1 and Metal2 came within
+0.16 um and 0.10 um of the drain and source strips, whose Metal1 held only
+0.063 um2 on a 0.3 um finger. The gate contact now sits 0.34 um from the gate,
+and the strips of fingers under 0.45 um get 0.45 um more Metal1 on the side
+away from the gate.
+
+Drain risers of the DAC1 unit rows
+----------------------------------
+
+Both unit rows bring their drains into the channel between them on Metal2.
+With the upper row shifted by 1 um, a source strip of one row came within
+0.32 um of a drain strip of the next column in the other row (M2.b, V2.b).
+The shift is now the column pitch less the strip pitch plus 0.7 um. It is
+common to every unit, so all the centroids still coincide.
+
+rppd in Magic's GDS
+-------------------
+
+Magic writes no EXTBlock (111/0) over rppd, and without it the OTA's resistors
+were no devices to LVS (six in the schematic, none in the layout). Every GDS
+written by the layout scripts now gets one EXTBlock rectangle over each
+resistor array, 0.18 um beyond its bodies. The generator also put Via1 and a
+0.06 um2 Metal2 pad on every segment end (M2.d), so the segments are drawn
+without them and Via1 goes only on the two ends that leave the resistor. The
+generator's snake geometry extracted as one resistor with both ends on the
+same net and a negative width, so long resistors are straight 20 um segments
+joined on Metal1. Each joint adds two contact ends. An operating-point run of
+the kit's rppd model at tt reads 101.70 kOhm for one 200 um sense resistor and
+102.96 kOhm for ten 20 um segments (1.2 % more), and 841 Ohm for the Miller
+zero resistor against 911 Ohm in two halves, so the Miller zero resistors stay
+one segment each.

@@ -8,7 +8,7 @@ proc draw_ota {} {
     set nmos_gate {NB VCMO CMX X1 X2 VCMS}
     set nmos_drain {VSS NB CMP CMT X1 OUTP OUTN X2 CMD}
     set pmos_gate {INP CMP INN CMD IBIAS}
-    set pmos_drain {TAIL NB IBIAS CMP CMD X1 X2 OUTP CMX OUTN VCMS MODE Z1 Z2}
+    set pmos_drain {TAIL NB IBIAS CMD X1 CMX X2 CMP OUTP VCMS OUTN Z1 MODE Z2}
     set links {VSS NB CMX X1 X2 VCMS CMP CMD OUTP OUTN IBIAS VDD}
     set x 1.6
     foreach net $links {
@@ -241,6 +241,18 @@ proc draw_ota {} {
     }
     lay::port VSS 1 0 0 $width 2.0
     lay::port VDD 0 0 $rail_y $width $height
+
+    # both tracks of a differential pair span the same length, for equal loads
+    foreach table {nmos_gate_y nmos_drain_y pmos_drain_y} {
+        foreach {plus minus} {X1 X2 OUTP OUTN} {
+            if {![info exists ${table}($plus)] || ![info exists ${table}($minus)]} continue
+            set plus_key $plus,[set ${table}($plus)]
+            set minus_key $minus,[set ${table}($minus)]
+            set xs [concat $reach($plus_key) $reach($minus_key)]
+            set reach($plus_key) $xs
+            set reach($minus_key) $xs
+        }
+    }
 
     # tracks span their connections
     foreach key [array names reach] {
