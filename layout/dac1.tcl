@@ -1,6 +1,6 @@
 # DAC1 current-steering array
 
-# Place devices left to right from x; each entry is name w l ng
+# Place devices left to right from x, each entry as name w l ng
 proc dac1_row {entries type x y flip gap} {
     set top $y
     foreach {name w l ng} $entries {
@@ -27,7 +27,6 @@ proc draw_dac1 {} {
     set left 5.6
 
     # common-centroid unit array, two rows with a dummy at each end
-    set unit {30 7.5 2}
     set row_b {DUMB1 MR2_B MU2_B MREF_B MU1_B MU0_B DUMB2}
     set row_a {DUMA1 MU0_A MU1_A MREF_A MU2_A MR2_A DUMA2}
     set entries {}
@@ -216,7 +215,6 @@ proc draw_dac1 {} {
     }
 
     # ports
-    set input_y(VGP) $low_y(VGP)
     foreach net {VGP D0 D1 D2} {
         lappend reach($net,$low_y($net)) 0.4
         lay::port $net [lsearch $ports $net] 0 [expr {$low_y($net) - 0.4}] 0.8 [expr {$low_y($net) + 0.4}]

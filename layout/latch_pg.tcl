@@ -13,7 +13,7 @@ proc draw_latch_pg {} {
     }
     set row_y [expr {$gate_y(QB) + 0.7}]
 
-    # devices: name type w l ng drain gate source
+    # devices: name w l ng drain gate source
     set nmos {
         MI2 0.5 0.13 1 A D VSS
         MI4 0.5 0.13 1 B A VSS

@@ -40,7 +40,7 @@ proc lay::begin {cell} {
     magic::snap internal
 }
 
-# Find a label inside an instance; the box is left on the label
+# Find a label inside an instance
 proc lay::label_at {instance label} {
     magic::box values -9999 -9999 -9999 -9999
     magic::goto $instance/$label
@@ -170,17 +170,10 @@ proc lay::sources {name y} {
     }
 }
 
-proc lay::gate {name y {x {}}} {
+proc lay::gate {name y} {
     variable device
     set point $device($name,gate)
-    if {$x eq ""} {
-        riser [lindex $point 0] [lindex $point 1] $y
-    } else {
-        # move along the gate contact strip first
-        rect m1 [lindex $point 0] [expr {[lindex $point 1] - 0.1}] $x [expr {[lindex $point 1] + 0.1}]
-        via $x [lindex $point 1] 1 2
-        riser $x [lindex $point 1] $y
-    }
+    riser [lindex $point 0] [lindex $point 1] $y
 }
 
 # Short every strip and the gate of a dummy to a Metal1 row at height y

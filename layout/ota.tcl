@@ -134,7 +134,7 @@ proc draw_ota {} {
     set height [expr {$rail_y + 2.0}]
     set pmos_drain_y(VDD) [expr {$rail_y + 1.0}]
 
-    # capacitors over the resistors; each plate leaves upwards to its track
+    # capacitors over the resistors, each plate up to its own track
     set caps {
         CS1 6.3 OUTP VCMS
         CC1 12 Z1 X1
@@ -158,7 +158,7 @@ proc draw_ota {} {
     }
     set width [expr {max($x - 2.5, $resistor_right) + 1.5}]
 
-    # resistor ends onto their tracks; a lower end leaves round the outer side
+    # resistor ends onto their tracks, a lower end round the outer side
     foreach {name w l segments first last} $resistors {
         foreach point $ends($name) net [list $first $last] {
             lassign $point x y
