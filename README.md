@@ -62,13 +62,15 @@ stands in `signoff/pending`, with its reason, and the sign-off prints that list.
 
 ## Running it
 
-You need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice, xschem, Python 3 and
-`signoff`, the project's sign-off tool. Two commands cover normal use:
+You need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice, xschem, Magic, Python 3
+with the klayout module and `signoff`, the project's sign-off tool. Two commands
+cover normal use, and a third draws the layout:
 
 | Command | What it does |
 |---|---|
 | `make sim` | the whole modulator at tt in the 100 MS/s mode, about 15 CPU-minutes; it streams the bench's log and writes the output spectrum to `doc/spectrum_tt_mode0.png` |
 | `make test` | the unit tests, then the whole sign-off, `signoff run signoff/coarsemash.toml` |
+| `make layout` | the drawn cells (ota, dac1, latch_pg) as GDS in `build/layout`, from their Magic scripts in `layout/` |
 
 `signoff` judges every row of the specification at every corner and sample.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
