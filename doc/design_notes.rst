@@ -614,7 +614,9 @@ The DAC1 units (MREF, MU0 to MU2 and MR2) are split into single fingers in
 two rows of seven, placed so that every unit has one finger in each row at
 mirrored columns, and each row ends in a dummy. A dummy row of 1 um fingers
 runs above and below the array. Every dummy has all its terminals on VDD and
-appears in the schematic as a layout dummy. The two sides' switches and the
+appears in the schematic as a layout dummy. The dummies carry no current, and
+the tt stability bench reads the same phase margins with them as without
+them (schematic, both modes). The two sides' switches and the
 common-mode sinks are mirrored about the array's centre. In the OTA the input
 pair, the second-stage sources and sinks are interdigitated in common-centroid
 order, and the compensation and sense resistors and capacitors sit beside the

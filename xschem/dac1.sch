@@ -100,3 +100,39 @@ C {lab_pin.sym} 1220 570 0 0 {name=lMKNd lab=VGN}
 C {lab_pin.sym} 1220 630 0 0 {name=lMKNs lab=VSS}
 C {lab_pin.sym} 1220 600 0 0 {name=lMKNb lab=VSS}
 T {matched to MKP} 1240 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MDE1 l=7.5u w=15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {layout dummy at a row end of the unit array, every terminal on VDD} 40 880 0 0 0.2 0.2 {}
+C {lab_pin.sym} -20 900 0 0 {name=lMDE1g lab=VDD}
+C {lab_pin.sym} 20 930 0 0 {name=lMDE1d lab=VDD}
+C {lab_pin.sym} 20 870 0 0 {name=lMDE1s lab=VDD}
+C {lab_pin.sym} 20 900 0 0 {name=lMDE1b lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 900 0 0 {name=MDE2 l=7.5u w=15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {layout dummy at a row end} 340 880 0 0 0.2 0.2 {}
+C {lab_pin.sym} 280 900 0 0 {name=lMDE2g lab=VDD}
+C {lab_pin.sym} 320 930 0 0 {name=lMDE2d lab=VDD}
+C {lab_pin.sym} 320 870 0 0 {name=lMDE2s lab=VDD}
+C {lab_pin.sym} 320 900 0 0 {name=lMDE2b lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 900 0 0 {name=MDE3 l=7.5u w=15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {layout dummy at a row end} 640 880 0 0 0.2 0.2 {}
+C {lab_pin.sym} 580 900 0 0 {name=lMDE3g lab=VDD}
+C {lab_pin.sym} 620 930 0 0 {name=lMDE3d lab=VDD}
+C {lab_pin.sym} 620 870 0 0 {name=lMDE3s lab=VDD}
+C {lab_pin.sym} 620 900 0 0 {name=lMDE3b lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 900 0 0 {name=MDE4 l=7.5u w=15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {layout dummy at a row end} 940 880 0 0 0.2 0.2 {}
+C {lab_pin.sym} 880 900 0 0 {name=lMDE4g lab=VDD}
+C {lab_pin.sym} 920 930 0 0 {name=lMDE4d lab=VDD}
+C {lab_pin.sym} 920 870 0 0 {name=lMDE4s lab=VDD}
+C {lab_pin.sym} 920 900 0 0 {name=lMDE4b lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=MDR1 l=7.5u w=7u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {layout dummy row below the unit array, 1 um fingers} 1240 880 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1180 900 0 0 {name=lMDR1g lab=VDD}
+C {lab_pin.sym} 1220 930 0 0 {name=lMDR1d lab=VDD}
+C {lab_pin.sym} 1220 870 0 0 {name=lMDR1s lab=VDD}
+C {lab_pin.sym} 1220 900 0 0 {name=lMDR1b lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 900 0 0 {name=MDR2 l=7.5u w=7u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {layout dummy row above the unit array} 1540 880 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1480 900 0 0 {name=lMDR2g lab=VDD}
+C {lab_pin.sym} 1520 930 0 0 {name=lMDR2d lab=VDD}
+C {lab_pin.sym} 1520 870 0 0 {name=lMDR2s lab=VDD}
+C {lab_pin.sym} 1520 900 0 0 {name=lMDR2b lab=VDD}
