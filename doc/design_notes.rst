@@ -623,7 +623,8 @@ order, and the compensation and sense resistors and capacitors sit beside the
 transistors, mirrored about their centre. The wiring of the two halves is not
 mirrored, because the channels run from one side. Both tracks of X1 and X2, and
 of OUTP and OUTN, span the same length, and the extracted wiring reads 70.3 and
-67.6 fF on X1 and X2, and 70.3 and 66.7 fF on OUTP and OUTN.
+67.6 fF on X1 and X2, and 70.3 and 66.7 fF on OUTP and OUTN. The latch's Q
+and QB tracks get the same treatment and read 28.4 and 29.1 fF.
 
 Gate contacts of narrow fingers
 -------------------------------

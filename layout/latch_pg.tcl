@@ -4,14 +4,14 @@ proc draw_latch_pg {} {
     lay::begin latch_pg
 
     # track heights: gate channel below the devices, drain channel above
-    set gate_tracks {D A CK B CKB Q QB}
-    set drain_tracks {VSS A B DQ Q DQB QB}
+    set gate_tracks {D Q CK QB CKB A B}
+    set drain_tracks {A DQ Q VSS QB DQB B}
     set index 0
     foreach net $gate_tracks {
         set gate_y($net) [expr {2.8 + 0.6 * $index}]
         incr index
     }
-    set row_y [expr {$gate_y(QB) + 0.7}]
+    set row_y [expr {$gate_y([lindex $gate_tracks end]) + 0.7}]
 
     # devices: name w l ng drain gate source
     set nmos {
@@ -70,7 +70,7 @@ proc draw_latch_pg {} {
         set drain_y($net) [expr {$tap_y + 1.3 + 0.6 * $index}]
         incr index
     }
-    set rail_y [expr {$drain_y(QB) + 0.7}]
+    set rail_y [expr {$drain_y([lindex $drain_tracks end]) + 0.7}]
     set height [expr {$rail_y + 2.0}]
     set drain_y(VDD) [expr {$rail_y + 1.0}]
     lay::tap p 0.8 $tap_y $nmos_right [expr {$tap_y + 0.46}]
@@ -103,6 +103,18 @@ proc draw_latch_pg {} {
     foreach net {Q QB} {
         lappend reach($net,$drain_y($net)) [expr {$width - 0.4}]
         lay::port $net [lsearch {VDD VSS D CK CKB Q QB} $net] [expr {$width - 0.8}] [expr {$drain_y($net) - 0.4}] $width [expr {$drain_y($net) + 0.4}]
+    }
+
+    # both tracks of a complementary pair span the same length, for equal loads
+    foreach {plus minus} {Q QB DQ DQB} {
+        foreach table {gate_y drain_y} {
+            if {![info exists ${table}($plus)] || ![info exists ${table}($minus)]} continue
+            set plus_key $plus,[set ${table}($plus)]
+            set minus_key $minus,[set ${table}($minus)]
+            set xs [concat $reach($plus_key) $reach($minus_key)]
+            set reach($plus_key) $xs
+            set reach($minus_key) $xs
+        }
     }
 
     # tracks span their connections
