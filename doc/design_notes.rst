@@ -624,7 +624,10 @@ transistors, mirrored about their centre. The wiring of the two halves is not
 mirrored, because the channels run from one side. Both tracks of X1 and X2, and
 of OUTP and OUTN, span the same length, and the extracted wiring reads 70.3 and
 67.6 fF on X1 and X2, and 70.3 and 66.7 fF on OUTP and OUTN. The latch's Q
-and QB tracks get the same treatment and read 28.4 and 29.1 fF.
+and QB tracks get the same treatment and read 28.4 and 29.1 fF. The
+latch_timing deck at tt, with the extracted latch in place of its schematic,
+reads 78.3 ps from CK to Q and 7.0 ps of Q/QB skew, against 62.3 ps and 6.5 ps
+on the schematic.
 
 Gate contacts of narrow fingers
 -------------------------------
