@@ -606,7 +606,7 @@ Cell       Size (um)        KLayout     LVS    Wiring capacitance (fF)
                             DRC errors
 =========  ===============  ==========  =====  ========================
 latch_pg   46.12 x 19.90    0           match  124
-ota        124.23 x 47.77   0           match  476
+ota        124.23 x 47.77   0           match  475
 dac1       74.92 x 69.27    0           match  350
 =========  ===============  ==========  =====  ========================
 
@@ -622,8 +622,9 @@ pair, the second-stage sources and sinks are interdigitated in common-centroid
 order, and the compensation and sense resistors and capacitors sit beside the
 transistors, mirrored about their centre. The wiring of the two halves is not
 mirrored, because the channels run from one side. Both tracks of X1 and X2, and
-of OUTP and OUTN, span the same length, and the extracted wiring reads 70.3 and
-67.6 fF on X1 and X2, and 70.3 and 66.7 fF on OUTP and OUTN. The latch's Q
+of OUTP and OUTN, span the same length, and X1 and X2 never run side by side.
+The extracted wiring reads 67.3 and 61.7 fF on X1 and X2, and 71.2 and 67.2 fF
+on OUTP and OUTN. The latch's Q
 and QB tracks get the same treatment and read 28.4 and 29.1 fF. The
 latch_timing deck at tt, with the extracted latch in place of its schematic,
 reads 78.3 ps from CK to Q and 7.0 ps of Q/QB skew, against 62.3 ps and 6.5 ps
@@ -665,3 +666,32 @@ the kit's rppd model at tt reads 101.70 kOhm for one 200 um sense resistor and
 102.96 kOhm for ten 20 um segments (1.2 % more), and 841 Ohm for the Miller
 zero resistor against 911 Ohm in two halves, so the Miller zero resistors stay
 one segment each.
+
+Integrator margin with the drawn OTA and DAC1
+---------------------------------------------
+
+The stability bench was run with the extracted ota and dac1 in place of their
+schematics (the rest of the stage-1 core still schematic, with no wiring
+estimate). The wiring on X1, X2 and VG lowers the integrator's unity-gain
+frequency from 165 to 136 MHz at tt in the 100 MS/s mode and costs about 4
+degrees of margin everywhere. An X1 and X2 track side by side in the NMOS gate
+channel, and their links side by side, had coupled 13 fF between the two
+nodes, which a differential signal sees twice. They are now apart, which gained
+0.4 degrees.
+
+=========  ====  ===================  ===================  ===================  ===================
+Corner     Mode  pm_int, schematic    pm_int, drawn        pm_ota_cm,           pm_ota_cm, drawn
+                                                           schematic
+=========  ====  ===================  ===================  ===================  ===================
+tt         0     71.26                67.91                57.83                57.07
+tt         1     67.35                63.49                62.29                60.53
+ss_cold    0     75.27                71.74                58.29                57.01
+ss_cold    1     71.73                67.88                64.98                63.00
+ff_hot     0     67.73                65.34                58.67                58.09
+ff_hot     1     62.80                59.48                60.32                58.79
+=========  ====  ===================  ===================  ===================  ===================
+
+The figures are phase margins in degrees. The integrator loop keeps 4.5
+degrees above its limit of 55 at ff_hot in the 50 MS/s mode before the
+network's wiring is added, so the extracted core must be checked there first.
+

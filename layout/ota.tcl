@@ -5,11 +5,11 @@ proc draw_ota {} {
     set ports {VDD VSS INP INN OUTP OUTN VCMO IBIAS MODE}
 
     # channels from the bottom: NMOS gates, NMOS drains, PMOS gates, PMOS drains
-    set nmos_gate {NB VCMO CMX X1 X2 VCMS}
+    set nmos_gate {X1 NB VCMO CMX VCMS X2}
     set nmos_drain {VSS NB CMP CMT X1 OUTP OUTN X2 CMD}
     set pmos_gate {INP CMP INN CMD IBIAS}
     set pmos_drain {TAIL NB IBIAS CMD X1 CMX X2 CMP OUTP VCMS OUTN Z1 MODE Z2}
-    set links {VSS NB CMX X1 X2 VCMS CMP CMD OUTP OUTN IBIAS VDD}
+    set links {VSS X1 NB CMX OUTP CMP VCMS CMD OUTN IBIAS X2 VDD}
     set x 1.6
     foreach net $links {
         set link($net) $x
@@ -58,7 +58,7 @@ proc draw_ota {} {
         set nmos_gate_y($net) [expr {2.8 + 0.6 * $index}]
         incr index
     }
-    set row_y [expr {$nmos_gate_y(VCMS) + 0.7}]
+    set row_y [expr {$nmos_gate_y([lindex $nmos_gate end]) + 0.7}]
     set x $left
     set top $row_y
     foreach {name w l ng drain gate source} $nmos {
