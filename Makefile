@@ -3,13 +3,14 @@ PDK_ROOT ?= /opt/pdk
 override PDK := ihp-sg13g2
 export PDK_ROOT PDK
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIG := signoff/coarsemash.toml
 
 LEAVES := ota s1_filter dac1 dac2 latch_pg sa_comp ladder1 ladder2 gm2 dac3 cdac3 bias iref vcm clkgen
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists python sim test clean
+.PHONY: all netlists layout python sim test clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -25,6 +26,19 @@ build/xschem/%.spice: xschem/%.sch | $(HOME)/.xschem
 
 $(HOME)/.xschem:
 	mkdir -p $@
+
+# drawn cells, written to GDS by Magic from their Tcl
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := s1_network
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/write_gds.tcl layout/extblock.py
+	@mkdir -p build/layout
+	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/write_gds.tcl > build/layout/$*.log 2>&1 \
+	  || { tail -n 20 build/layout/$*.log; exit 1; }
+	@test -s $@
+	$(PYTHON_EXE) layout/extblock.py $@
 
 # Python packages the model, benches and plots import
 python: build/python.stamp

@@ -111,9 +111,12 @@ def switch_capacitors(text):
         for name in names:
             nodes, model = next((d[1], d[2]) for d in devices if d[0].upper() == name)
             drain = nodes[0]
-            capacitor = next(d[0] for d in devices if d[2] == "cap_cmim" and drain in d[1])
-            pairs.append((f"{instance}.{name}", f"@n.{instance}.x{name.lower()}.n{model}",
-                          f"@c.{instance}.x{capacitor.lower()}.c1[capacitance]"))
+            # the capacitor on the drain may be drawn as parallel units
+            units = [d[0] for d in devices if d[2] == "cap_cmim" and drain in d[1]]
+            if not units:
+                raise RuntimeError(f"no cap_cmim on the drain of {cell} {name}")
+            total = " + ".join(f"@c.{instance}.x{unit.lower()}.c1[capacitance]" for unit in units)
+            pairs.append((f"{instance}.{name}", f"@n.{instance}.x{name.lower()}.n{model}", total))
     return pairs
 
 

@@ -85,3 +85,35 @@ def test_wrong_kit_header_raises(tmp_path):
     path.write_text(".lib /opt/pdk/nokit/models/cornerRES.lib res_typ\n.temp 27\n")
     with pytest.raises(RuntimeError):
         LoopParameters.from_netlist(NETLIST, path, 0, 1.2, workdir=tmp_path / "d")
+
+
+def test_units_add_up(tmp_path):
+    print("R_IN as four series segments and C_a as four parallel units")
+    lines = []
+    for line in NETLIST.read_text().splitlines():
+        if line.startswith("XRINP "):
+            nodes = ["INP", "RINP_1", "RINP_2", "RINP_3", "VGP"]
+            lines += [f"XRINP_{k + 1} {nodes[k]} {nodes[k + 1]} VSS rppd w=1e-6 l=19.25e-6 m=1 b=0"
+                      for k in range(4)]
+        elif line.startswith("XCAP "):
+            lines += [f"XCAP_{k + 1} AXP VGP cap_cmim w=9e-6 l=9e-6 m=1" for k in range(4)]
+        else:
+            lines.append(line)
+    split = tmp_path / "split.spice"
+    split.write_text("\n".join(lines) + "\n")
+    path = header(tmp_path)
+    whole = LoopParameters.from_netlist(NETLIST, path, 1, 1.2, workdir=tmp_path / "whole")
+    units = LoopParameters.from_netlist(split, path, 1, 1.2, workdir=tmp_path / "units")
+
+    # three more heads in R_IN, and the second C_a half kept apart from the first
+    assert units.r_direct == pytest.approx(whole.r_direct, rel=0.02)
+    assert units.r_direct > whole.r_direct
+    assert units.c_cross == pytest.approx(whole.c_cross, rel=0.01)
+
+
+def test_missing_unit_name_raises(tmp_path):
+    print("units under another name must fail")
+    broken = tmp_path / "renamed.spice"
+    broken.write_text(NETLIST.read_text().replace("XRLN ", "XRLNX_1 "))
+    with pytest.raises(KeyError):
+        LoopParameters.from_netlist(broken, header(tmp_path), 0, 1.2, workdir=tmp_path / "d")

@@ -28,10 +28,32 @@ C {lab_pin.sym} 20 170 0 0 {name=lMDN0P2 lab=DRV0P}
 C {lab_pin.sym} 20 230 0 0 {name=lMDN0P3 lab=VSS}
 C {lab_pin.sym} 20 200 0 0 {name=lMDN0P4 lab=VSS}
 T {driver below 1.8 kOhm at ss_cold, 1 % of RDAC2} 40 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=RD0P w=0.5e-6 l=346e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 -30 0 0 {name=lRD0Pa lab=DRV0P}
-C {lab_pin.sym} 300 30 0 0 {name=lRD0Pb lab=VSP}
-T {RDAC2 unit 180 kOhm, three give weight 1/3 of R_LF} 320 -20 0 0 0.2 0.2 {}
+T {RDAC2 unit 180 kOhm, three give weight 1/3 of R_LF} 6920 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 6900 0 0 0 {name=RD0P_1 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6900 -30 0 0 0 {name=lRD0Pa_1 lab=DRV0P}
+C {lab_pin.sym} 6900 30 0 0 0 {name=lRD0Pb_1 lab=RD0P_1}
+C {sg13g2_pr/rppd.sym} 6960 0 0 0 {name=RD0P_2 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6960 -30 0 0 0 {name=lRD0Pa_2 lab=RD0P_1}
+C {lab_pin.sym} 6960 30 0 0 0 {name=lRD0Pb_2 lab=RD0P_2}
+C {sg13g2_pr/rppd.sym} 7020 0 0 0 {name=RD0P_3 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7020 -30 0 0 0 {name=lRD0Pa_3 lab=RD0P_2}
+C {lab_pin.sym} 7020 30 0 0 0 {name=lRD0Pb_3 lab=RD0P_3}
+C {sg13g2_pr/rppd.sym} 7080 0 0 0 {name=RD0P_4 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7080 -30 0 0 0 {name=lRD0Pa_4 lab=RD0P_3}
+C {lab_pin.sym} 7080 30 0 0 0 {name=lRD0Pb_4 lab=RD0P_4}
+C {sg13g2_pr/rppd.sym} 7140 0 0 0 {name=RD0P_5 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7140 -30 0 0 0 {name=lRD0Pa_5 lab=RD0P_4}
+C {lab_pin.sym} 7140 30 0 0 0 {name=lRD0Pb_5 lab=RD0P_5}
+C {sg13g2_pr/rppd.sym} 7200 0 0 0 {name=RD0P_6 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7200 -30 0 0 0 {name=lRD0Pa_6 lab=RD0P_5}
+C {lab_pin.sym} 7200 30 0 0 0 {name=lRD0Pb_6 lab=RD0P_6}
+C {sg13g2_pr/rppd.sym} 7260 0 0 0 {name=RD0P_7 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7260 -30 0 0 0 {name=lRD0Pa_7 lab=RD0P_6}
+C {lab_pin.sym} 7260 30 0 0 0 {name=lRD0Pb_7 lab=RD0P_7}
+C {sg13g2_pr/rppd.sym} 7320 0 0 0 {name=RD0P_8 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7320 -30 0 0 0 {name=lRD0Pa_8 lab=RD0P_7}
+C {lab_pin.sym} 7320 30 0 0 0 {name=lRD0Pb_8 lab=VSP}
+T {eight segments keep the RDAC2 unit at 175.8 kOhm with the heads} 6920 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=CD0P model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 0 {name=lCD0Pa lab=DRV0P}
 C {lab_pin.sym} 500 30 0 0 {name=lCD0Pb lab=VSP}
@@ -73,10 +95,32 @@ C {lab_pin.sym} 820 170 0 0 {name=lMDN0N2 lab=DRV0N}
 C {lab_pin.sym} 820 230 0 0 {name=lMDN0N3 lab=VSS}
 C {lab_pin.sym} 820 200 0 0 {name=lMDN0N4 lab=VSS}
 T {driver below 1.8 kOhm at ss_cold, 1 % of RDAC2} 840 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1100 0 0 0 {name=RD0N w=0.5e-6 l=346e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1100 -30 0 0 {name=lRD0Na lab=DRV0N}
-C {lab_pin.sym} 1100 30 0 0 {name=lRD0Nb lab=VSN}
-T {RDAC2 unit 180 kOhm, three give weight 1/3 of R_LF} 1120 -20 0 0 0.2 0.2 {}
+T {RDAC2 unit 180 kOhm, three give weight 1/3 of R_LF} 9320 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 9300 0 0 0 {name=RD0N_1 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 9300 -30 0 0 0 {name=lRD0Na_1 lab=DRV0N}
+C {lab_pin.sym} 9300 30 0 0 0 {name=lRD0Nb_1 lab=RD0N_1}
+C {sg13g2_pr/rppd.sym} 9360 0 0 0 {name=RD0N_2 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 9360 -30 0 0 0 {name=lRD0Na_2 lab=RD0N_1}
+C {lab_pin.sym} 9360 30 0 0 0 {name=lRD0Nb_2 lab=RD0N_2}
+C {sg13g2_pr/rppd.sym} 9420 0 0 0 {name=RD0N_3 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 9420 -30 0 0 0 {name=lRD0Na_3 lab=RD0N_2}
+C {lab_pin.sym} 9420 30 0 0 0 {name=lRD0Nb_3 lab=RD0N_3}
+C {sg13g2_pr/rppd.sym} 9480 0 0 0 {name=RD0N_4 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 9480 -30 0 0 0 {name=lRD0Na_4 lab=RD0N_3}
+C {lab_pin.sym} 9480 30 0 0 0 {name=lRD0Nb_4 lab=RD0N_4}
+C {sg13g2_pr/rppd.sym} 9540 0 0 0 {name=RD0N_5 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 9540 -30 0 0 0 {name=lRD0Na_5 lab=RD0N_4}
+C {lab_pin.sym} 9540 30 0 0 0 {name=lRD0Nb_5 lab=RD0N_5}
+C {sg13g2_pr/rppd.sym} 9600 0 0 0 {name=RD0N_6 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 9600 -30 0 0 0 {name=lRD0Na_6 lab=RD0N_5}
+C {lab_pin.sym} 9600 30 0 0 0 {name=lRD0Nb_6 lab=RD0N_6}
+C {sg13g2_pr/rppd.sym} 9660 0 0 0 {name=RD0N_7 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 9660 -30 0 0 0 {name=lRD0Na_7 lab=RD0N_6}
+C {lab_pin.sym} 9660 30 0 0 0 {name=lRD0Nb_7 lab=RD0N_7}
+C {sg13g2_pr/rppd.sym} 9720 0 0 0 {name=RD0N_8 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 9720 -30 0 0 0 {name=lRD0Na_8 lab=RD0N_7}
+C {lab_pin.sym} 9720 30 0 0 0 {name=lRD0Nb_8 lab=VSN}
+T {eight segments keep the RDAC2 unit at 175.8 kOhm with the heads} 9320 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=CD0N model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 0 {name=lCD0Na lab=DRV0N}
 C {lab_pin.sym} 1300 30 0 0 {name=lCD0Nb lab=VSN}
@@ -118,10 +162,32 @@ C {lab_pin.sym} 1620 170 0 0 {name=lMDN1P2 lab=DRV1P}
 C {lab_pin.sym} 1620 230 0 0 {name=lMDN1P3 lab=VSS}
 C {lab_pin.sym} 1620 200 0 0 {name=lMDN1P4 lab=VSS}
 T {driver below 1.8 kOhm at ss_cold, 1 % of RDAC2} 1640 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1900 0 0 0 {name=RD1P w=0.5e-6 l=346e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1900 -30 0 0 {name=lRD1Pa lab=DRV1P}
-C {lab_pin.sym} 1900 30 0 0 {name=lRD1Pb lab=VSP}
-T {RDAC2 unit 180 kOhm, three give weight 1/3 of R_LF} 1920 -20 0 0 0.2 0.2 {}
+T {RDAC2 unit 180 kOhm, three give weight 1/3 of R_LF} 11720 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 11700 0 0 0 {name=RD1P_1 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 11700 -30 0 0 0 {name=lRD1Pa_1 lab=DRV1P}
+C {lab_pin.sym} 11700 30 0 0 0 {name=lRD1Pb_1 lab=RD1P_1}
+C {sg13g2_pr/rppd.sym} 11760 0 0 0 {name=RD1P_2 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 11760 -30 0 0 0 {name=lRD1Pa_2 lab=RD1P_1}
+C {lab_pin.sym} 11760 30 0 0 0 {name=lRD1Pb_2 lab=RD1P_2}
+C {sg13g2_pr/rppd.sym} 11820 0 0 0 {name=RD1P_3 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 11820 -30 0 0 0 {name=lRD1Pa_3 lab=RD1P_2}
+C {lab_pin.sym} 11820 30 0 0 0 {name=lRD1Pb_3 lab=RD1P_3}
+C {sg13g2_pr/rppd.sym} 11880 0 0 0 {name=RD1P_4 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 11880 -30 0 0 0 {name=lRD1Pa_4 lab=RD1P_3}
+C {lab_pin.sym} 11880 30 0 0 0 {name=lRD1Pb_4 lab=RD1P_4}
+C {sg13g2_pr/rppd.sym} 11940 0 0 0 {name=RD1P_5 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 11940 -30 0 0 0 {name=lRD1Pa_5 lab=RD1P_4}
+C {lab_pin.sym} 11940 30 0 0 0 {name=lRD1Pb_5 lab=RD1P_5}
+C {sg13g2_pr/rppd.sym} 12000 0 0 0 {name=RD1P_6 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 12000 -30 0 0 0 {name=lRD1Pa_6 lab=RD1P_5}
+C {lab_pin.sym} 12000 30 0 0 0 {name=lRD1Pb_6 lab=RD1P_6}
+C {sg13g2_pr/rppd.sym} 12060 0 0 0 {name=RD1P_7 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 12060 -30 0 0 0 {name=lRD1Pa_7 lab=RD1P_6}
+C {lab_pin.sym} 12060 30 0 0 0 {name=lRD1Pb_7 lab=RD1P_7}
+C {sg13g2_pr/rppd.sym} 12120 0 0 0 {name=RD1P_8 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 12120 -30 0 0 0 {name=lRD1Pa_8 lab=RD1P_7}
+C {lab_pin.sym} 12120 30 0 0 0 {name=lRD1Pb_8 lab=VSP}
+T {eight segments keep the RDAC2 unit at 175.8 kOhm with the heads} 11720 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 0 0 0 {name=CD1P model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 -30 0 0 {name=lCD1Pa lab=DRV1P}
 C {lab_pin.sym} 2100 30 0 0 {name=lCD1Pb lab=VSP}
@@ -163,10 +229,32 @@ C {lab_pin.sym} 2420 170 0 0 {name=lMDN1N2 lab=DRV1N}
 C {lab_pin.sym} 2420 230 0 0 {name=lMDN1N3 lab=VSS}
 C {lab_pin.sym} 2420 200 0 0 {name=lMDN1N4 lab=VSS}
 T {driver below 1.8 kOhm at ss_cold, 1 % of RDAC2} 2440 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2700 0 0 0 {name=RD1N w=0.5e-6 l=346e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2700 -30 0 0 {name=lRD1Na lab=DRV1N}
-C {lab_pin.sym} 2700 30 0 0 {name=lRD1Nb lab=VSN}
-T {RDAC2 unit 180 kOhm, three give weight 1/3 of R_LF} 2720 -20 0 0 0.2 0.2 {}
+T {RDAC2 unit 180 kOhm, three give weight 1/3 of R_LF} 14120 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 14100 0 0 0 {name=RD1N_1 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 14100 -30 0 0 0 {name=lRD1Na_1 lab=DRV1N}
+C {lab_pin.sym} 14100 30 0 0 0 {name=lRD1Nb_1 lab=RD1N_1}
+C {sg13g2_pr/rppd.sym} 14160 0 0 0 {name=RD1N_2 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 14160 -30 0 0 0 {name=lRD1Na_2 lab=RD1N_1}
+C {lab_pin.sym} 14160 30 0 0 0 {name=lRD1Nb_2 lab=RD1N_2}
+C {sg13g2_pr/rppd.sym} 14220 0 0 0 {name=RD1N_3 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 14220 -30 0 0 0 {name=lRD1Na_3 lab=RD1N_2}
+C {lab_pin.sym} 14220 30 0 0 0 {name=lRD1Nb_3 lab=RD1N_3}
+C {sg13g2_pr/rppd.sym} 14280 0 0 0 {name=RD1N_4 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 14280 -30 0 0 0 {name=lRD1Na_4 lab=RD1N_3}
+C {lab_pin.sym} 14280 30 0 0 0 {name=lRD1Nb_4 lab=RD1N_4}
+C {sg13g2_pr/rppd.sym} 14340 0 0 0 {name=RD1N_5 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 14340 -30 0 0 0 {name=lRD1Na_5 lab=RD1N_4}
+C {lab_pin.sym} 14340 30 0 0 0 {name=lRD1Nb_5 lab=RD1N_5}
+C {sg13g2_pr/rppd.sym} 14400 0 0 0 {name=RD1N_6 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 14400 -30 0 0 0 {name=lRD1Na_6 lab=RD1N_5}
+C {lab_pin.sym} 14400 30 0 0 0 {name=lRD1Nb_6 lab=RD1N_6}
+C {sg13g2_pr/rppd.sym} 14460 0 0 0 {name=RD1N_7 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 14460 -30 0 0 0 {name=lRD1Na_7 lab=RD1N_6}
+C {lab_pin.sym} 14460 30 0 0 0 {name=lRD1Nb_7 lab=RD1N_7}
+C {sg13g2_pr/rppd.sym} 14520 0 0 0 {name=RD1N_8 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 14520 -30 0 0 0 {name=lRD1Na_8 lab=RD1N_7}
+C {lab_pin.sym} 14520 30 0 0 0 {name=lRD1Nb_8 lab=VSN}
+T {eight segments keep the RDAC2 unit at 175.8 kOhm with the heads} 14120 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2900 0 0 0 {name=CD1N model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2900 -30 0 0 {name=lCD1Na lab=DRV1N}
 C {lab_pin.sym} 2900 30 0 0 {name=lCD1Nb lab=VSN}
@@ -208,10 +296,32 @@ C {lab_pin.sym} 3220 170 0 0 {name=lMDN2P2 lab=DRV2P}
 C {lab_pin.sym} 3220 230 0 0 {name=lMDN2P3 lab=VSS}
 C {lab_pin.sym} 3220 200 0 0 {name=lMDN2P4 lab=VSS}
 T {driver below 1.8 kOhm at ss_cold, 1 % of RDAC2} 3240 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3500 0 0 0 {name=RD2P w=0.5e-6 l=346e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3500 -30 0 0 {name=lRD2Pa lab=DRV2P}
-C {lab_pin.sym} 3500 30 0 0 {name=lRD2Pb lab=VSP}
-T {RDAC2 unit 180 kOhm, three give weight 1/3 of R_LF} 3520 -20 0 0 0.2 0.2 {}
+T {RDAC2 unit 180 kOhm, three give weight 1/3 of R_LF} 16520 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 16500 0 0 0 {name=RD2P_1 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 16500 -30 0 0 0 {name=lRD2Pa_1 lab=DRV2P}
+C {lab_pin.sym} 16500 30 0 0 0 {name=lRD2Pb_1 lab=RD2P_1}
+C {sg13g2_pr/rppd.sym} 16560 0 0 0 {name=RD2P_2 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 16560 -30 0 0 0 {name=lRD2Pa_2 lab=RD2P_1}
+C {lab_pin.sym} 16560 30 0 0 0 {name=lRD2Pb_2 lab=RD2P_2}
+C {sg13g2_pr/rppd.sym} 16620 0 0 0 {name=RD2P_3 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 16620 -30 0 0 0 {name=lRD2Pa_3 lab=RD2P_2}
+C {lab_pin.sym} 16620 30 0 0 0 {name=lRD2Pb_3 lab=RD2P_3}
+C {sg13g2_pr/rppd.sym} 16680 0 0 0 {name=RD2P_4 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 16680 -30 0 0 0 {name=lRD2Pa_4 lab=RD2P_3}
+C {lab_pin.sym} 16680 30 0 0 0 {name=lRD2Pb_4 lab=RD2P_4}
+C {sg13g2_pr/rppd.sym} 16740 0 0 0 {name=RD2P_5 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 16740 -30 0 0 0 {name=lRD2Pa_5 lab=RD2P_4}
+C {lab_pin.sym} 16740 30 0 0 0 {name=lRD2Pb_5 lab=RD2P_5}
+C {sg13g2_pr/rppd.sym} 16800 0 0 0 {name=RD2P_6 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 16800 -30 0 0 0 {name=lRD2Pa_6 lab=RD2P_5}
+C {lab_pin.sym} 16800 30 0 0 0 {name=lRD2Pb_6 lab=RD2P_6}
+C {sg13g2_pr/rppd.sym} 16860 0 0 0 {name=RD2P_7 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 16860 -30 0 0 0 {name=lRD2Pa_7 lab=RD2P_6}
+C {lab_pin.sym} 16860 30 0 0 0 {name=lRD2Pb_7 lab=RD2P_7}
+C {sg13g2_pr/rppd.sym} 16920 0 0 0 {name=RD2P_8 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 16920 -30 0 0 0 {name=lRD2Pa_8 lab=RD2P_7}
+C {lab_pin.sym} 16920 30 0 0 0 {name=lRD2Pb_8 lab=VSP}
+T {eight segments keep the RDAC2 unit at 175.8 kOhm with the heads} 16520 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3700 0 0 0 {name=CD2P model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3700 -30 0 0 {name=lCD2Pa lab=DRV2P}
 C {lab_pin.sym} 3700 30 0 0 {name=lCD2Pb lab=VSP}
@@ -253,10 +363,32 @@ C {lab_pin.sym} 4020 170 0 0 {name=lMDN2N2 lab=DRV2N}
 C {lab_pin.sym} 4020 230 0 0 {name=lMDN2N3 lab=VSS}
 C {lab_pin.sym} 4020 200 0 0 {name=lMDN2N4 lab=VSS}
 T {driver below 1.8 kOhm at ss_cold, 1 % of RDAC2} 4040 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4300 0 0 0 {name=RD2N w=0.5e-6 l=346e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4300 -30 0 0 {name=lRD2Na lab=DRV2N}
-C {lab_pin.sym} 4300 30 0 0 {name=lRD2Nb lab=VSN}
-T {RDAC2 unit 180 kOhm, three give weight 1/3 of R_LF} 4320 -20 0 0 0.2 0.2 {}
+T {RDAC2 unit 180 kOhm, three give weight 1/3 of R_LF} 18920 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 18900 0 0 0 {name=RD2N_1 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 18900 -30 0 0 0 {name=lRD2Na_1 lab=DRV2N}
+C {lab_pin.sym} 18900 30 0 0 0 {name=lRD2Nb_1 lab=RD2N_1}
+C {sg13g2_pr/rppd.sym} 18960 0 0 0 {name=RD2N_2 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 18960 -30 0 0 0 {name=lRD2Na_2 lab=RD2N_1}
+C {lab_pin.sym} 18960 30 0 0 0 {name=lRD2Nb_2 lab=RD2N_2}
+C {sg13g2_pr/rppd.sym} 19020 0 0 0 {name=RD2N_3 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 19020 -30 0 0 0 {name=lRD2Na_3 lab=RD2N_2}
+C {lab_pin.sym} 19020 30 0 0 0 {name=lRD2Nb_3 lab=RD2N_3}
+C {sg13g2_pr/rppd.sym} 19080 0 0 0 {name=RD2N_4 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 19080 -30 0 0 0 {name=lRD2Na_4 lab=RD2N_3}
+C {lab_pin.sym} 19080 30 0 0 0 {name=lRD2Nb_4 lab=RD2N_4}
+C {sg13g2_pr/rppd.sym} 19140 0 0 0 {name=RD2N_5 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 19140 -30 0 0 0 {name=lRD2Na_5 lab=RD2N_4}
+C {lab_pin.sym} 19140 30 0 0 0 {name=lRD2Nb_5 lab=RD2N_5}
+C {sg13g2_pr/rppd.sym} 19200 0 0 0 {name=RD2N_6 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 19200 -30 0 0 0 {name=lRD2Na_6 lab=RD2N_5}
+C {lab_pin.sym} 19200 30 0 0 0 {name=lRD2Nb_6 lab=RD2N_6}
+C {sg13g2_pr/rppd.sym} 19260 0 0 0 {name=RD2N_7 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 19260 -30 0 0 0 {name=lRD2Na_7 lab=RD2N_6}
+C {lab_pin.sym} 19260 30 0 0 0 {name=lRD2Nb_7 lab=RD2N_7}
+C {sg13g2_pr/rppd.sym} 19320 0 0 0 {name=RD2N_8 w=0.5e-6 l=43.01e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 19320 -30 0 0 0 {name=lRD2Na_8 lab=RD2N_7}
+C {lab_pin.sym} 19320 30 0 0 0 {name=lRD2Nb_8 lab=VSN}
+T {eight segments keep the RDAC2 unit at 175.8 kOhm with the heads} 18920 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4500 0 0 0 {name=CD2N model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4500 -30 0 0 {name=lCD2Na lab=DRV2N}
 C {lab_pin.sym} 4500 30 0 0 {name=lCD2Nb lab=VSN}

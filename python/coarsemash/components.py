@@ -130,11 +130,20 @@ def measure_devices(devices, header_path, workdir=None):
     return values
 
 
+def _total(values, cell, name):
+    # A device drawn as units (NAME_1, NAME_2, ...) is the sum of its units: series
+    # segments for rppd, parallel units for cap_cmim.
+    if (cell, name) in values:
+        return values[(cell, name)]
+    units = [value for (unit_cell, unit), value in values.items()
+             if unit_cell == cell and re.fullmatch(rf"{re.escape(name)}_\d+", unit)]
+    if not units:
+        raise KeyError(f"cell {cell} lacks {name}")
+    return sum(units)
+
+
 def _mean(values, cell, names):
-    missing = [name for name in names if (cell, name) not in values]
-    if missing:
-        raise KeyError(f"cell {cell} lacks {', '.join(missing)}")
-    return sum(values[(cell, name)] for name in names) / len(names)
+    return sum(_total(values, cell, name) for name in names) / len(names)
 
 
 def parameters_from_netlist(cls, netlist_path, header_path, mode, vdd, trim_code=4,

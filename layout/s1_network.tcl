@@ -1,0 +1,662 @@
+# s1_network layout
+
+namespace eval s1net {
+    variable channel 0.0
+    variable pins {}
+    variable lines {}
+    variable terms
+    variable reserved {}
+}
+
+# Paint one rectangle in microns
+proc s1net::rect {layer x1 y1 x2 y2} {
+    set xa [expr {min($x1, $x2)}]
+    set xb [expr {max($x1, $x2)}]
+    set ya [expr {min($y1, $y2)}]
+    set yb [expr {max($y1, $y2)}]
+    box values ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+# Half cells are drawn with u growing away from the channel
+proc s1net::y {row u} {
+    return $u
+}
+
+proc s1net::rrect {row layer x1 u1 x2 u2} {
+    rect $layer $x1 [y $row $u1] $x2 [y $row $u2]
+}
+
+# Make one kit device cell and keep its port labels
+proc s1net::device {type params} {
+    variable terms
+    set p [dict merge [sg13g2::${type}_defaults] $params]
+    set p [sg13g2::${type}_check $p]
+    set name ${type}_[magic::get_gencell_hash $p]
+    if {[info exists terms($name)]} {
+        return $name
+    }
+    set saved [box values]
+    cellname create $name
+    pushstack $name
+    if {[catch {sg13g2::${type}_draw $p} message]} {
+        popstack
+        error "generator $type failed: $message"
+    }
+    property library sg13g2
+    property gencell $type
+    property parameters $p
+    select top cell
+    set bbox [box values]
+    if {[lindex $bbox 0] == [lindex $bbox 2] || [lindex $bbox 1] == [lindex $bbox 3]} {
+        popstack
+        error "generator $type drew an empty cell"
+    }
+    set labels [dict create]
+    set count [port last]
+    for {set i 1} {$i <= $count} {incr i} {
+        set label [port $i name]
+        findlabel $label
+        set b [box values]
+        dict set labels $label [list [lindex $b 0] [lindex $b 1]]
+    }
+    popstack
+    eval "box values $saved"
+    if {[dict size $labels] == 0} {
+        error "generator $type gave no ports"
+    }
+    set terms($name) $labels
+    return $name
+}
+
+# Place a device with its origin at (x, u); the lower row is mirrored
+proc s1net::place {row name x u} {
+    box values 0 0 0 0
+    set inst [getcell $name child 0 0 parent ${x}um ${u}um]
+    if {$inst eq ""} {
+        error "could not place $name"
+    }
+    return $inst
+}
+
+proc s1net::term {name label} {
+    variable terms
+    if {![dict exists $terms($name) $label]} {
+        error "$name has no port $label"
+    }
+    return [dict get $terms($name) $label]
+}
+
+# Vias as small stacks of contact squares
+proc s1net::via1 {x y} {
+    rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc s1net::via2 {x y} {
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect m3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc s1net::via3 {x y} {
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc s1net::via4 {x y} {
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m5 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc s1net::via5 {x y} {
+    rect m5 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+    rect m6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+}
+
+# Record an M2 line from a device down to the channel edge of its row
+proc s1net::pin {row net x u} {
+    variable pins
+    rrect $row m2 [expr {$x - 0.13}] $u [expr {$x + 0.13}] 0
+    lappend pins [list $net $x $row]
+}
+
+# Keep device columns from overlapping
+proc s1net::reserve {row x1 x2 what} {
+    variable reserved
+    foreach r $reserved {
+        lassign $r rrow a b other
+        if {$rrow eq $row && $x1 < $b && $x2 > $a} {
+            error "$what overlaps $other in row $row"
+        }
+    }
+    lappend reserved [list $row $x1 $x2 $what]
+}
+
+# Resistor of n series segments, both ends on the channel side
+proc s1net::resistor {row x w l n from to} {
+    set name [device rppd [list w $w l $l nx $n bar 0 guard 0 vias 0]]
+    set half [expr {$l / 2.0 + 0.43}]
+    set u0 [expr {$half + 2.0}]
+    set pitch [expr {$w + 0.48}]
+    set first $x
+    place $row $name [expr {$x + ($n - 1) * $pitch / 2.0}] $u0
+    reserve $row [expr {$first - 0.6}] [expr {$first + ($n - 1) * $pitch + 0.6}] "resistor $from-$to"
+    set head [expr {$l / 2.0 + 0.28}]
+
+    # Join neighbouring segments at alternate ends
+    for {set i 0} {$i < $n - 1} {incr i} {
+        set xa [expr {$first + $i * $pitch}]
+        set xb [expr {$xa + $pitch}]
+        if {$i % 2 == 0} {
+            set u [expr {$u0 + $head}]
+        } else {
+            set u [expr {$u0 - $head}]
+        }
+        rrect $row m1 $xa [expr {$u - 0.08}] $xb [expr {$u + 0.08}]
+    }
+
+    # Ends drop to the channel
+    set ulow [expr {$u0 - $head}]
+    foreach i [list 0 [expr {$n - 1}]] net [list $from $to] {
+        set xe [expr {$first + $i * $pitch}]
+        rrect $row m1 [expr {$xe - 0.13}] $ulow [expr {$xe + 0.13}] [expr {$ulow - 1.0}]
+        via1 $xe [y $row [expr {$ulow - 0.85}]]
+        pin $row $net $xe [expr {$ulow - 0.85}]
+    }
+    return [expr {$first + ($n - 1) * $pitch + 0.6}]
+}
+
+# MOS with n fingers of width w; gate contacts away from the channel
+proc s1net::mos {row x type w n drain gate source} {
+    set name [device $type [list w $w l 0.13 nf $n conn_gates 1 botc 0 viasrc 0 viadrn 0 viagate 0]]
+    set u0 [expr {$w / 2.0 + 3.0}]
+    set first [expr {$x + 1.0}]
+    set x [expr {$first + $n * 0.255}]
+    place $row $name $x $u0
+    set labels [dict keys [set ::s1net::terms($name)]]
+    set gy [lindex [term $name [lsearch -inline -glob $labels G*]] 1]
+    set dlabel [lsearch -inline -glob $labels D*]
+    set dy [lindex [term $name $dlabel] 1]
+    set last [expr {$x + $n * 0.255}]
+    set ucenter [expr {$u0 + $dy}]
+    set ugate [expr {$u0 + $gy}]
+    set ubottom [expr {$ucenter - $w / 2.0}]
+    reserve $row [expr {$first - 1.0}] [expr {$last + 1.0}] "mos $drain $gate $source"
+
+    # Gate to the left side
+    set xg [expr {$first - 0.6}]
+    rrect $row m1 [expr {$xg - 0.15}] [expr {$ugate - 0.09}] [expr {$last - 0.255}] [expr {$ugate + 0.09}]
+    via1 $xg [y $row $ugate]
+    pin $row $gate $xg $ugate
+
+    if {$n == 1} {
+        # Drain and source strips run out below the diffusion
+        set ud [expr {$ubottom - 0.5}]
+        set us [expr {$ubottom - 1.2}]
+        rrect $row m1 [expr {$first - 0.13}] $ucenter [expr {$first + 0.13}] [expr {$ud - 0.15}]
+        via1 $first [y $row $ud]
+        pin $row $drain $first $ud
+        rrect $row m1 [expr {$last - 0.13}] $ucenter [expr {$last + 0.13}] [expr {$us - 0.15}]
+        via1 $last [y $row $us]
+        pin $row $source $last $us
+        return [expr {$last + 1.0}]
+    }
+
+    # Drain strap above the middle, source strap below
+    set ud [expr {$ucenter + $w / 4.0}]
+    set us [expr {$ucenter - $w / 4.0}]
+    set xd [expr {$last + 0.6}]
+    for {set k 0} {$k <= $n} {incr k} {
+        set xk [expr {$first + $k * 0.51}]
+        if {$k % 2 == 0} {
+            via1 $xk [y $row $ud]
+        } else {
+            via1 $xk [y $row $us]
+        }
+    }
+    rrect $row m2 [expr {$first - 0.15}] [expr {$ud - 0.15}] [expr {$xd + 0.15}] [expr {$ud + 0.15}]
+    pin $row $drain $xd $ud
+    set xs1 [expr {$first + 0.51}]
+    set xs2 [expr {$first + 0.51 * (2 * (($n - 1) / 2) + 1)}]
+    rrect $row m2 [expr {$xs1 - 0.15}] [expr {$us - 0.15}] [expr {$xs2 + 0.15}] [expr {$us + 0.15}]
+    pin $row $source $xs1 $us
+    return [expr {$last + 1.0}]
+}
+
+# Substrate or well tie along a device group, joined to the channel at its left end
+proc s1net::tie {row kind x1 x2 u net} {
+    if {$kind eq "p"} {
+        set contact psc
+        set diffusion psd
+    } else {
+        set contact nsc
+        set diffusion nsd
+    }
+    set xs [expr {$x1 + 1.0}]
+    rrect $row $diffusion [expr {$xs - 0.07}] [expr {$u - 0.15}] [expr {$x2 + 0.07}] [expr {$u + 0.15}]
+    rrect $row $contact $xs [expr {$u - 0.08}] $x2 [expr {$u + 0.08}]
+    rrect $row m1 [expr {$x1 - 0.13}] [expr {$u - 0.13}] [expr {$x2 + 0.05}] [expr {$u + 0.13}]
+    rrect $row m1 [expr {$x1 - 0.13}] [expr {$u - 0.13}] [expr {$x1 + 0.13}] 1.0
+    via1 $x1 1.0
+    pin $row $net $x1 1.0
+}
+
+# Column of unit MIM capacitors; bottom plate leaves near the channel, top plate far
+proc s1net::capacitors {row x count side top bottom} {
+    set w 5.21
+    set name [device cap_cmim [list w $w l $w nx 1 ny $count tconnect 1 bconnect 1]]
+    set pitch [expr {$w + 1.8}]
+    set height [expr {($count - 1) * $pitch + $w + 1.2}]
+    set u0 [expr {$height / 2.0 + 3.0}]
+    place $row $name $x $u0
+    reserve $row [expr {$x - $w / 2.0 - 0.6}] [expr {$x + $w / 2.0 + 0.6}] "capacitor $top-$bottom"
+    set unear [expr {$u0 - $height / 2.0}]
+    set ufar [expr {$u0 + $height / 2.0}]
+    set firstunit [expr {$unear + 0.6 + $w / 2.0}]
+    set lastunit [expr {$ufar - 0.6 - $w / 2.0}]
+
+    # Bottom plate tab and stack down to Metal2
+    set xb [expr {$x - 1.5}]
+    rrect $row m5 [expr {$xb - 0.5}] [expr {$unear + 0.3}] [expr {$xb + 0.5}] [expr {$unear - 1.5}]
+    set ub [expr {$unear - 1.2}]
+    via4 $xb [y $row $ub]
+    via3 $xb [y $row $ub]
+    via2 $xb [y $row $ub]
+    pin $row $bottom $xb $ub
+
+    # Top plate strap past the far end, stack down, Metal2 back under the column
+    set xt [expr {$x + 1.5}]
+    set ut [expr {$ufar + 1.8}]
+    rrect $row m6 [expr {$x - 0.82}] $lastunit [expr {$x + 0.82}] [expr {$ut + 0.82}]
+    via5 $xt [y $row $ut]
+    via4 $xt [y $row $ut]
+    via3 $xt [y $row $ut]
+    via2 $xt [y $row $ut]
+    pin $row $top $xt $ut
+    return [expr {$x + $w / 2.0 + 0.6}]
+}
+
+# CDAC2 units share the VS bottom plate; each top plate leaves on its own stack
+proc s1net::dac_capacitors {row x side tops bottom} {
+    set w 3.6
+    set count [llength $tops]
+    set name [device cap_cmim [list w $w l $w nx 1 ny $count tconnect 0 bconnect 1]]
+    set pitch [expr {$w + 1.8}]
+    set height [expr {($count - 1) * $pitch + $w + 1.2}]
+    set u0 [expr {$height / 2.0 + 3.0}]
+    place $row $name $x $u0
+    set unear [expr {$u0 - $height / 2.0}]
+    set xb [expr {$x - 1.0}]
+    rrect $row m5 [expr {$xb - 0.5}] [expr {$unear + 0.3}] [expr {$xb + 0.5}] [expr {$unear - 1.5}]
+    set ub [expr {$unear - 1.2}]
+    via4 $xb [y $row $ub]
+    via3 $xb [y $row $ub]
+    via2 $xb [y $row $ub]
+    pin $row $bottom $xb $ub
+    set edge [expr {$x + $w / 2.0 + 0.6}]
+    set index 0
+    foreach net $tops {
+        set uc [expr {$unear + 0.6 + $w / 2.0 + $index * $pitch}]
+        set xt [expr {$edge + 1.5 + $index * 0.8}]
+        rrect $row m6 $x [expr {$uc - 0.82}] [expr {$xt + 0.82}] [expr {$uc + 0.82}]
+        via5 $xt [y $row $uc]
+        via4 $xt [y $row $uc]
+        via3 $xt [y $row $uc]
+        via2 $xt [y $row $uc]
+        pin $row $net $xt $uc
+        incr index
+    }
+    set right [expr {$edge + 1.5 + ($count - 1) * 0.8 + 1.0}]
+    reserve $row [expr {$x - $w / 2.0 - 0.6}] $right "dac capacitors"
+    return $right
+}
+
+# Channel tracks on Metal3, one per net
+proc s1net::route {ports_left ports_right} {
+    variable pins
+    variable channel
+    set nets {}
+    foreach p $pins {
+        set net [lindex $p 0]
+        if {[lsearch -exact $nets $net] < 0} {
+            lappend nets $net
+        }
+    }
+    foreach net [concat $ports_left $ports_right] {
+        if {[lsearch -exact $nets $net] < 0} {
+            error "port $net has no pin"
+        }
+    }
+
+    # Every vertical line needs its own x where it crosses the channel
+    set xs [lsort -real -index 1 $pins]
+    for {set i 1} {$i < [llength $xs]} {incr i} {
+        set a [lindex $xs [expr {$i - 1}]]
+        set b [lindex $xs $i]
+        if {[lindex $b 1] - [lindex $a 1] < 0.55 && [lindex $a 0] ne [lindex $b 0]} {
+            error "pins of [lindex $a 0] and [lindex $b 0] too close at x = [lindex $a 1]"
+        }
+    }
+
+    set pitch 0.7
+    set channel [expr {([llength $nets] + 1) * $pitch}]
+    return $nets
+}
+
+proc s1net::tracks {nets left right ports_left ports_right} {
+    variable pins
+    variable channel
+    set pitch 0.7
+    set index 0
+    foreach net $nets {
+        set yt [expr {$pitch * ($index + 1)}]
+        set xmin 1e9
+        set xmax -1e9
+        foreach p $pins {
+            lassign $p pnet x row
+            if {$pnet ne $net} continue
+            set xmin [expr {min($xmin, $x)}]
+            set xmax [expr {max($xmax, $x)}]
+            if {$row eq "up"} {
+                rect m2 [expr {$x - 0.13}] $channel [expr {$x + 0.13}] [expr {$yt - 0.15}]
+            } else {
+                rect m2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] [expr {$yt + 0.15}]
+            }
+            via2 $x $yt
+        }
+        if {[lsearch -exact $ports_left $net] >= 0} {
+            set xmin $left
+        }
+        if {[lsearch -exact $ports_right $net] >= 0} {
+            set xmax $right
+        }
+        rect m3 [expr {$xmin - 0.15}] [expr {$yt - 0.15}] [expr {$xmax + 0.15}] [expr {$yt + 0.15}]
+        dict set ::s1net::track $net $yt
+        incr index
+    }
+}
+
+# One differential half, drawn as its own cell
+proc s1net::half {row s} {
+    if {$s eq "P"} {
+        set in INP
+        set inx INN
+        set vg VGP
+        set v1 V1P
+        set v1x V1N
+        set vs VSP
+        set bits {D0 D1 D2}
+    } else {
+        set in INN
+        set inx INP
+        set vg VGN
+        set v1 V1N
+        set v1x V1P
+        set vs VSN
+        set bits {DB0 DB1 DB2}
+    }
+    set ap AP$s
+    set ff FF$s
+
+    # Capacitor array, symmetric about its middle so C_a, C_int and C_FF share one centroid
+    set order {F2 A2 I2 F2 A I F F2 F2 F I A F2 I2 A2 F2}
+    set counts {6 6 6 6 6 6 6 6 5 5 6 6 5 6 6 5}
+    set x 4.0
+    foreach kind $order count $counts {
+        switch $kind {
+            A  {set nets [list $ap $vg]}
+            A2 {set nets [list $ap CAS$s]}
+            I  {set nets [list $vg $v1x]}
+            I2 {set nets [list $v1x CIS$s]}
+            F  {set nets [list $ff VSS]}
+            F2 {set nets [list $ff CFS$s]}
+        }
+        set x [expr {[capacitors $row [expr {$x + 0.6 + 3.205}] $count $s {*}$nets]}]
+    }
+
+    # CDAC2 units
+    set tops {}
+    foreach k {0 1 2} { lappend tops DRV$k$s }
+    foreach k {0 1 2} { lappend tops DRB$k$s }
+    set x [dac_capacitors $row [expr {$x + 3.0}] $s $tops $vs]
+
+    # Resistors, RDAC2 units between the R_FF and R_LF segments
+    set x [resistor $row [expr {$x + 1.2}] 0.5 49.9 8 T0$s $vs]
+    set x [resistor $row [expr {$x + 1.2}] 0.5 49.9 4 T1$s $vs]
+    set x [resistor $row [expr {$x + 1.2}] 0.5 49.9 2 T2$s $vs]
+    set x [resistor $row [expr {$x + 1.2}] 0.5 43.01 8 DRV0$s $vs]
+    set x [resistor $row [expr {$x + 1.2}] 1 5.16 2 $in $ff]
+    set x [resistor $row [expr {$x + 1.2}] 1 13.65 4 $ff $vs]
+    set x [resistor $row [expr {$x + 1.2}] 0.5 43.01 8 DRV1$s $vs]
+    set x [resistor $row [expr {$x + 1.2}] 1 19.05 4 $v1 $vs]
+    set x [resistor $row [expr {$x + 1.2}] 0.5 43.01 8 DRV2$s $vs]
+    set x [resistor $row [expr {$x + 1.2}] 1 19.05 4 $in $vg]
+    set x [resistor $row [expr {$x + 1.2}] 1 19.05 2 $inx $ap]
+
+    # NMOS group with its substrate tie
+    set x [expr {$x + 3.0}]
+    set start $x
+    set x [mos $row [expr {$x + 0.4}] sg13_lv_nmos 2 3 CAS$s MODE $vg]
+    set x [mos $row [expr {$x + 0.4}] sg13_lv_nmos 2 3 CIS$s MODE $vg]
+    set x [mos $row [expr {$x + 0.4}] sg13_lv_nmos 2 2 CFS$s MODE VSS]
+    set x [mos $row [expr {$x + 0.4}] sg13_lv_nmos 5 1 $ff TRIM0 T0$s]
+    set x [mos $row [expr {$x + 0.4}] sg13_lv_nmos 5 2 $ff TRIM1 T1$s]
+    set x [mos $row [expr {$x + 0.4}] sg13_lv_nmos 5 4 $ff TRIM2 T2$s]
+    foreach k {0 1 2} d $bits {
+        set x [mos $row [expr {$x + 0.4}] sg13_lv_nmos 1 1 DRV$k$s $d VSS]
+        set x [mos $row [expr {$x + 0.4}] sg13_lv_nmos 1 1 DRB$k$s $d GM$k$s]
+        set x [mos $row [expr {$x + 0.4}] sg13_lv_nmos 1 1 GM$k$s MODE VSS]
+    }
+    tie $row p [expr {$start - 1.5}] $x 12.0 VSS
+
+    # PMOS group in one well with its tie
+    set x [expr {$x + 3.0}]
+    set start $x
+    set x [mos $row [expr {$x + 0.4}] sg13_lv_pmos 5 2 T0$s TRIMB0 $ff]
+    set x [mos $row [expr {$x + 0.4}] sg13_lv_pmos 5 4 T1$s TRIMB1 $ff]
+    set x [mos $row [expr {$x + 0.4}] sg13_lv_pmos 5 8 T2$s TRIMB2 $ff]
+    foreach k {0 1 2} d $bits {
+        set x [mos $row [expr {$x + 0.4}] sg13_lv_pmos 2 1 DRV$k$s $d VDD]
+        set x [mos $row [expr {$x + 0.4}] sg13_lv_pmos 1 1 DRB$k$s $d VDD]
+        set x [mos $row [expr {$x + 0.4}] sg13_lv_pmos 1 1 DRB$k$s MODE VDD]
+    }
+    tie $row n [expr {$start - 1.5}] $x 12.0 VDD
+    rrect $row nwell [expr {$start - 1.2}] 2.2 [expr {$x + 0.6}] 12.6
+
+    # Trim inverters, once, past the P half
+    if {$s eq "P"} {
+        set x [expr {$x + 3.0}]
+        set start $x
+        foreach k {0 1 2} {
+            set x [mos $row [expr {$x + 0.4}] sg13_lv_nmos 0.3 1 TRIMB$k TRIM$k VSS]
+        }
+        tie $row p [expr {$start - 1.5}] $x 12.0 VSS
+        set x [expr {$x + 3.0}]
+        set start $x
+        foreach k {0 1 2} {
+            set x [mos $row [expr {$x + 0.4}] sg13_lv_pmos 0.6 1 TRIMB$k TRIM$k VDD]
+        }
+        tie $row n [expr {$start - 1.5}] $x 12.0 VDD
+        rrect $row nwell [expr {$start - 1.2}] 2.2 [expr {$x + 0.6}] 12.6
+    }
+    return $x
+}
+
+# Channel tracks on Metal3: lower-half nets in the bottom part, upper-half nets above them.
+# A net on both halves gets a track in each part, joined past the right end.
+proc s1net::tracks {channel left right ports left_ports right_ports} {
+    variable pins
+
+    # Lines of one half must not share an x
+    foreach row {down up} {
+        set sorted [lsort -real -index 1 [lsearch -all -inline -index 2 $pins $row]]
+        for {set i 1} {$i < [llength $sorted]} {incr i} {
+            lassign [lindex $sorted [expr {$i - 1}]] neta xa
+            lassign [lindex $sorted $i] netb xb
+            if {$xb - $xa < 0.5 && $neta ne $netb} {
+                error "pins of $neta and $netb too close at x = $xa in row $row"
+            }
+        }
+    }
+
+    set keys {}
+    foreach row {down up} {
+        set nets {}
+        foreach p $pins {
+            lassign $p net x prow
+            if {$prow eq $row && [lsearch -exact $nets $net] < 0} {
+                lappend nets $net
+            }
+        }
+        foreach net [lsort $nets] {
+            lappend keys [list $net $row]
+        }
+    }
+    set heights [dict create]
+    set yt 0.0
+    set previous ""
+    foreach key $keys {
+        set net [lindex $key 0]
+        if {[lsearch -exact $ports $net] >= 0 || [lsearch -exact $ports $previous] >= 0} {
+            set yt [expr {$yt + 1.1}]
+        } else {
+            set yt [expr {$yt + 0.7}]
+        }
+        dict set heights $key $yt
+        set previous $net
+    }
+    if {$channel == 0} {
+        return [list [expr {$yt + 1.1}] [llength $keys]]
+    }
+
+    # Tracks and the lines that drop onto them
+    set ::s1net::trackheight [dict create]
+    set ::s1net::trackstart [dict create]
+    set joins {}
+    foreach key $keys {
+        lassign $key net row
+        set yt [dict get $heights $key]
+        set xmin 1e9
+        set xmax -1e9
+        foreach p $pins {
+            lassign $p pnet x prow
+            if {$pnet ne $net || $prow ne $row} continue
+            set xmin [expr {min($xmin, $x)}]
+            set xmax [expr {max($xmax, $x)}]
+            if {$row eq "up"} {
+                rect m2 [expr {$x - 0.13}] $channel [expr {$x + 0.13}] [expr {$yt - 0.15}]
+            } else {
+                rect m2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] [expr {$yt + 0.15}]
+            }
+            via2 $x $yt
+        }
+        set other [expr {$row eq "up" ? "down" : "up"}]
+        set shared [dict exists $heights [list $net $other]]
+        if {$shared && $row eq "down"} {
+            lappend joins $net
+        }
+        set first [expr {!$shared || $row eq "down" || ![dict exists $::s1net::trackheight $net]}]
+        if {$first && ![dict exists $::s1net::trackheight $net]} {
+            dict set ::s1net::trackheight $net $yt
+            if {[lsearch -exact $left_ports $net] >= 0} {
+                set xmin $left
+            }
+            if {[lsearch -exact $right_ports $net] >= 0} {
+                set xmax $right
+            }
+        }
+        dict set ::s1net::trackstart $net [expr {min($xmin, [dict exists $::s1net::trackstart $net] ? [dict get $::s1net::trackstart $net] : 1e9)}]
+        dict set ::s1net::ends $key [list $xmin $xmax $yt]
+    }
+
+    # Joins between the two tracks of a shared net
+    set xj [expr {$right - 1.0 - 0.6 * [llength $joins]}]
+    foreach net $joins {
+        lassign [dict get $::s1net::ends [list $net down]] xmin xmax ylow
+        lassign [dict get $::s1net::ends [list $net up]] xmin2 xmax2 yhigh
+        dict set ::s1net::ends [list $net down] [list $xmin [expr {max($xmax, $xj)}] $ylow]
+        dict set ::s1net::ends [list $net up] [list $xmin2 [expr {max($xmax2, $xj)}] $yhigh]
+        rect m2 [expr {$xj - 0.13}] [expr {$ylow - 0.15}] [expr {$xj + 0.13}] [expr {$yhigh + 0.15}]
+        via2 $xj $ylow
+        via2 $xj $yhigh
+        set xj [expr {$xj + 0.6}]
+    }
+    dict for {key span} $::s1net::ends {
+        lassign $span xmin xmax yt
+        rect m3 [expr {$xmin - 0.15}] [expr {$yt - 0.15}] [expr {$xmax + 0.15}] [expr {$yt + 0.15}]
+    }
+    return [llength $joins]
+}
+
+proc s1net::portpad {name x1 y1 x2 y2} {
+    rect m3 $x1 $y1 $x2 $y2
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c m3
+    port make
+}
+
+proc draw_s1_network {} {
+    set left {INP INN TRIM0 TRIM1 TRIM2 MODE}
+    set right {VGP VGN V1P V1N VSP VSN D0 D1 D2 DB0 DB1 DB2}
+    units microns
+
+    # Halves, P below the channel and N above, mirror images of each other
+    set ::s1net::pins {}
+    foreach cell {s1_network_p s1_network_n} side {P N} row {down up} {
+        cellname create $cell
+        load $cell
+        set ::s1net::reserved {}
+        set end($side) [s1net::half $row $side]
+        select top cell
+        set bbox($side) [box values]
+    }
+    set ports [concat $left $right VDD VSS]
+    lassign [s1net::tracks 0 0 0 $ports $left $right] channel count
+    puts "s1_network: $count tracks on a channel of $channel um"
+
+    cellname create s1_network
+    load s1_network
+    box values 0 0 0 0
+    getcell s1_network_p v child 0 0 parent 0 0
+    box values 0 0 0 0
+    getcell s1_network_n child 0 0 parent 0 ${channel}um
+    set right_edge [expr {max($end(P), $end(N)) + 3.0 + 0.6 * $count}]
+    set left_edge 0.0
+    set left_lines {}
+    set right_lines {}
+    foreach net $left { lappend left_lines $net }
+    foreach net $right { lappend right_lines $net }
+
+    # Left-port tracks reach the left edge, right-port tracks the right edge
+    s1net::tracks $channel $left_edge $right_edge $ports $left $right
+    foreach net $left {
+        set yt [dict get $::s1net::trackheight $net]
+        s1net::portpad $net $left_edge [expr {$yt - 0.4}] [expr {$left_edge + 0.8}] [expr {$yt + 0.4}]
+    }
+    foreach net $right {
+        set yt [dict get $::s1net::trackheight $net]
+        s1net::portpad $net [expr {$right_edge - 0.8}] [expr {$yt - 0.4}] $right_edge [expr {$yt + 0.4}]
+    }
+
+    # Supply rails along the bottom and top edges, joined to their tracks at the left
+    set bottom [expr {-[lindex $bbox(P) 3] - 1.0}]
+    set top [expr {$channel + [lindex $bbox(N) 3] + 1.0}]
+    s1net::portpad VSS $left_edge [expr {$bottom - 2.0}] $right_edge $bottom
+    s1net::portpad VDD $left_edge $top $right_edge [expr {$top + 2.0}]
+    set yss [dict get $::s1net::trackheight VSS]
+    set ydd [dict get $::s1net::trackheight VDD]
+    s1net::rect m2 1.37 [expr {$bottom - 1.0}] 1.63 [expr {$yss + 0.15}]
+    s1net::via2 1.5 $yss
+    s1net::via2 1.5 [expr {$bottom - 1.0}]
+    s1net::rect m3 1.35 [expr {$yss - 0.15}] [dict get $::s1net::trackstart VSS] [expr {$yss + 0.15}]
+    s1net::rect m3 2.35 [expr {$ydd - 0.15}] [dict get $::s1net::trackstart VDD] [expr {$ydd + 0.15}]
+    s1net::rect m2 2.37 [expr {$ydd - 0.15}] 2.63 [expr {$top + 1.0}]
+    s1net::via2 2.5 $ydd
+    s1net::via2 2.5 [expr {$top + 1.0}]
+    puts "s1_network: [expr {$right_edge - $left_edge}] x [expr {$top - $bottom + 4.0}] um"
+}
