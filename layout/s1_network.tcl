@@ -6,6 +6,7 @@ namespace eval s1net {
     variable lines {}
     variable terms
     variable reserved {}
+    variable base 0.0
 }
 
 # Paint one rectangle in microns
@@ -137,6 +138,28 @@ proc s1net::reserve {row x1 x2 what} {
     lappend reserved [list $row $x1 $x2 $what]
 }
 
+# Shift a device right until its lines keep clear of the lines already in its half
+proc s1net::clear {row x offsets} {
+    variable pins
+    set taken [lsearch -all -inline -index 2 $pins $row]
+    while {1} {
+        set ok 1
+        foreach offset $offsets {
+            foreach p $taken {
+                if {abs([lindex $p 1] - ($x + $offset)) < 0.6} {
+                    set ok 0
+                    break
+                }
+            }
+            if {!$ok} break
+        }
+        if {$ok} {
+            return $x
+        }
+        set x [expr {$x + 0.1}]
+    }
+}
+
 # Resistor of n series segments, both ends on the channel side
 proc s1net::resistor {row x w l n from to} {
     set name [device rppd [list w $w l $l nx $n bar 0 guard 0 vias 0]]
@@ -174,7 +197,14 @@ proc s1net::resistor {row x w l n from to} {
 # MOS with n fingers of width w; gate contacts away from the channel
 proc s1net::mos {row x type w n drain gate source} {
     set name [device $type [list w $w l 0.13 nf $n conn_gates 1 botc 0 viasrc 0 viadrn 0 viagate 0]]
-    set u0 [expr {$w / 2.0 + 3.0}]
+    variable base
+    set u0 [expr {$base + $w / 2.0 + 3.0}]
+    if {$n == 1} {
+        set offsets [list 0.4 1.0 1.51]
+    } else {
+        set offsets [list 0.4 [expr {1.0 + 2 * $n * 0.255 + 0.6}] 1.51]
+    }
+    set x [clear $row $x $offsets]
     set first [expr {$x + 1.0}]
     set x [expr {$first + $n * 0.255}]
     place $row $name $x $u0
@@ -237,13 +267,15 @@ proc s1net::tie {row kind x1 x2 u net} {
         set contact nsc
         set diffusion nsd
     }
+    variable base
     set xs [expr {$x1 + 1.0}]
     rrect $row $diffusion [expr {$xs - 0.07}] [expr {$u - 0.15}] [expr {$x2 + 0.07}] [expr {$u + 0.15}]
     rrect $row $contact $xs [expr {$u - 0.08}] $x2 [expr {$u + 0.08}]
     rrect $row m1 [expr {$x1 - 0.13}] [expr {$u - 0.13}] [expr {$x2 + 0.05}] [expr {$u + 0.13}]
-    rrect $row m1 [expr {$x1 - 0.13}] [expr {$u - 0.13}] [expr {$x1 + 0.13}] 1.0
-    via1 $x1 1.0
-    pin $row $net $x1 1.0
+    set ujoin [expr {$base + 1.0}]
+    rrect $row m1 [expr {$x1 - 0.13}] [expr {$u - 0.13}] [expr {$x1 + 0.13}] $ujoin
+    via1 $x1 $ujoin
+    pin $row $net $x1 $ujoin
 }
 
 # Column of unit MIM capacitors; bottom plate leaves near the channel, top plate far
@@ -316,71 +348,6 @@ proc s1net::dac_capacitors {row x side tops bottom} {
     return $right
 }
 
-# Channel tracks on Metal3, one per net
-proc s1net::route {ports_left ports_right} {
-    variable pins
-    variable channel
-    set nets {}
-    foreach p $pins {
-        set net [lindex $p 0]
-        if {[lsearch -exact $nets $net] < 0} {
-            lappend nets $net
-        }
-    }
-    foreach net [concat $ports_left $ports_right] {
-        if {[lsearch -exact $nets $net] < 0} {
-            error "port $net has no pin"
-        }
-    }
-
-    # Every vertical line needs its own x where it crosses the channel
-    set xs [lsort -real -index 1 $pins]
-    for {set i 1} {$i < [llength $xs]} {incr i} {
-        set a [lindex $xs [expr {$i - 1}]]
-        set b [lindex $xs $i]
-        if {[lindex $b 1] - [lindex $a 1] < 0.55 && [lindex $a 0] ne [lindex $b 0]} {
-            error "pins of [lindex $a 0] and [lindex $b 0] too close at x = [lindex $a 1]"
-        }
-    }
-
-    set pitch 0.7
-    set channel [expr {([llength $nets] + 1) * $pitch}]
-    return $nets
-}
-
-proc s1net::tracks {nets left right ports_left ports_right} {
-    variable pins
-    variable channel
-    set pitch 0.7
-    set index 0
-    foreach net $nets {
-        set yt [expr {$pitch * ($index + 1)}]
-        set xmin 1e9
-        set xmax -1e9
-        foreach p $pins {
-            lassign $p pnet x row
-            if {$pnet ne $net} continue
-            set xmin [expr {min($xmin, $x)}]
-            set xmax [expr {max($xmax, $x)}]
-            if {$row eq "up"} {
-                rect m2 [expr {$x - 0.13}] $channel [expr {$x + 0.13}] [expr {$yt - 0.15}]
-            } else {
-                rect m2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] [expr {$yt + 0.15}]
-            }
-            via2 $x $yt
-        }
-        if {[lsearch -exact $ports_left $net] >= 0} {
-            set xmin $left
-        }
-        if {[lsearch -exact $ports_right $net] >= 0} {
-            set xmax $right
-        }
-        rect m3 [expr {$xmin - 0.15}] [expr {$yt - 0.15}] [expr {$xmax + 0.15}] [expr {$yt + 0.15}]
-        dict set ::s1net::track $net $yt
-        incr index
-    }
-}
-
 # One differential half, drawn as its own cell
 proc s1net::half {row s} {
     if {$s eq "P"} {
@@ -438,8 +405,14 @@ proc s1net::half {row s} {
     set x [resistor $row [expr {$x + 1.2}] 1 19.05 4 $in $vg]
     set x [resistor $row [expr {$x + 1.2}] 1 19.05 2 $inx $ap]
 
+    # MOS groups in a band past the resistors and capacitors, their lines running down between them
+    set passive_end $x
+    set ::s1net::base 54.0
+    set ::s1net::reserved {}
+
     # NMOS group with its substrate tie
-    set x [expr {$x + 3.0}]
+    set x [clear $row 4.0 {0 1.0}]
+    set x [expr {$x + 1.5}]
     set start $x
     set x [mos $row [expr {$x + 0.4}] sg13_lv_nmos 2 3 CAS$s MODE $vg]
     set x [mos $row [expr {$x + 0.4}] sg13_lv_nmos 2 3 CIS$s MODE $vg]
@@ -452,10 +425,11 @@ proc s1net::half {row s} {
         set x [mos $row [expr {$x + 0.4}] sg13_lv_nmos 1 1 DRB$k$s $d GM$k$s]
         set x [mos $row [expr {$x + 0.4}] sg13_lv_nmos 1 1 GM$k$s MODE VSS]
     }
-    tie $row p [expr {$start - 1.5}] $x 12.0 VSS
+    tie $row p [expr {$start - 1.5}] $x [expr {$::s1net::base + 12.0}] VSS
 
     # PMOS group in one well with its tie
-    set x [expr {$x + 3.0}]
+    set x [clear $row [expr {$x + 1.5}] {0}]
+    set x [expr {$x + 1.5}]
     set start $x
     set x [mos $row [expr {$x + 0.4}] sg13_lv_pmos 5 2 T0$s TRIMB0 $ff]
     set x [mos $row [expr {$x + 0.4}] sg13_lv_pmos 5 4 T1$s TRIMB1 $ff]
@@ -465,30 +439,34 @@ proc s1net::half {row s} {
         set x [mos $row [expr {$x + 0.4}] sg13_lv_pmos 1 1 DRB$k$s $d VDD]
         set x [mos $row [expr {$x + 0.4}] sg13_lv_pmos 1 1 DRB$k$s MODE VDD]
     }
-    tie $row n [expr {$start - 1.5}] $x 12.0 VDD
-    rrect $row nwell [expr {$start - 1.2}] 2.2 [expr {$x + 0.6}] 12.6
+    tie $row n [expr {$start - 1.5}] $x [expr {$::s1net::base + 12.0}] VDD
+    rrect $row nwell [expr {$start - 1.2}] [expr {$::s1net::base + 2.2}] [expr {$x + 0.6}] [expr {$::s1net::base + 12.6}]
 
     # Trim inverters, once, past the P half
     if {$s eq "P"} {
-        set x [expr {$x + 3.0}]
+        set x [clear $row [expr {$x + 1.5}] {0}]
+        set x [expr {$x + 1.5}]
         set start $x
         foreach k {0 1 2} {
             set x [mos $row [expr {$x + 0.4}] sg13_lv_nmos 0.3 1 TRIMB$k TRIM$k VSS]
         }
-        tie $row p [expr {$start - 1.5}] $x 12.0 VSS
-        set x [expr {$x + 3.0}]
+        tie $row p [expr {$start - 1.5}] $x [expr {$::s1net::base + 12.0}] VSS
+        set x [clear $row [expr {$x + 1.5}] {0}]
+        set x [expr {$x + 1.5}]
         set start $x
         foreach k {0 1 2} {
             set x [mos $row [expr {$x + 0.4}] sg13_lv_pmos 0.6 1 TRIMB$k TRIM$k VDD]
         }
-        tie $row n [expr {$start - 1.5}] $x 12.0 VDD
-        rrect $row nwell [expr {$start - 1.2}] 2.2 [expr {$x + 0.6}] 12.6
+        tie $row n [expr {$start - 1.5}] $x [expr {$::s1net::base + 12.0}] VDD
+        rrect $row nwell [expr {$start - 1.2}] [expr {$::s1net::base + 2.2}] [expr {$x + 0.6}] [expr {$::s1net::base + 12.6}]
     }
-    return $x
+    set ::s1net::base 0.0
+    return [expr {max($x, $passive_end)}]
 }
 
-# Channel tracks on Metal3: lower-half nets in the bottom part, upper-half nets above them.
-# A net on both halves gets a track in each part, joined past the right end.
+# Channel tracks on Metal3: lower-half nets in the bottom part, upper-half nets above them,
+# nets whose spans do not overlap sharing a track. A net on both halves gets a track in each
+# part, joined past the right end.
 proc s1net::tracks {channel left right ports left_ports right_ports} {
     variable pins
 
@@ -504,93 +482,132 @@ proc s1net::tracks {channel left right ports left_ports right_ports} {
         }
     }
 
-    set keys {}
-    foreach row {down up} {
-        set nets {}
-        foreach p $pins {
-            lassign $p net x prow
-            if {$prow eq $row && [lsearch -exact $nets $net] < 0} {
-                lappend nets $net
-            }
-        }
-        foreach net [lsort $nets] {
-            lappend keys [list $net $row]
+    # Span of each net in each part
+    set spans [dict create]
+    foreach p $pins {
+        lassign $p net x row
+        set key [list $net $row]
+        if {[dict exists $spans $key]} {
+            lassign [dict get $spans $key] xmin xmax
+            dict set spans $key [list [expr {min($xmin, $x)}] [expr {max($xmax, $x)}]]
+        } else {
+            dict set spans $key [list $x $x]
         }
     }
+    set joins {}
+    dict for {key span} $spans {
+        lassign $key net row
+        if {$row eq "down" && [dict exists $spans [list $net up]]} {
+            lappend joins $net
+        }
+    }
+    set joins [lsort $joins]
+    set xj [expr {$right - 1.0 - 0.6 * [llength $joins]}]
+    set joinx [dict create]
+    foreach net $joins {
+        dict set joinx $net $xj
+        set xj [expr {$xj + 0.6}]
+    }
+    dict for {key span} $spans {
+        lassign $key net row
+        lassign $span xmin xmax
+        if {[dict exists $joinx $net]} {
+            set xmax [expr {max($xmax, [dict get $joinx $net])}]
+        }
+        set main [expr {$row eq "down" || ![dict exists $spans [list $net down]]}]
+        if {$main && [lsearch -exact $left_ports $net] >= 0} {
+            set xmin $left
+        }
+        if {$main && [lsearch -exact $right_ports $net] >= 0} {
+            set xmax $right
+        }
+        if {$net eq "VSS" || $net eq "VDD"} {
+            set xmin [expr {min($xmin, 1.0)}]
+        }
+        dict set spans $key [list $xmin $xmax]
+    }
+
+    # Left-edge packing, part by part
+    set rows {}
+    foreach row {down up} {
+        set keys [lsort -real -index 1 [lmap {key span} $spans {
+            expr {[lindex $key 1] eq $row ? [list $key [lindex $span 0]] : [continue]}}]]
+        set ends {}
+        set members {}
+        foreach entry $keys {
+            set key [lindex $entry 0]
+            lassign [dict get $spans $key] xmin xmax
+            set placed 0
+            for {set i 0} {$i < [llength $ends]} {incr i} {
+                if {[lindex $ends $i] + 1.0 < $xmin} {
+                    lset ends $i $xmax
+                    lset members $i [concat [lindex $members $i] [list $key]]
+                    set placed 1
+                    break
+                }
+            }
+            if {!$placed} {
+                lappend ends $xmax
+                lappend members [list $key]
+            }
+        }
+        set rows [concat $rows $members]
+    }
+
+    # Heights, with room around the port pads
     set heights [dict create]
     set yt 0.0
-    set previous ""
-    foreach key $keys {
-        set net [lindex $key 0]
-        if {[lsearch -exact $ports $net] >= 0 || [lsearch -exact $ports $previous] >= 0} {
+    set previous 0
+    foreach members $rows {
+        set isport 0
+        foreach key $members {
+            if {[lsearch -exact $ports [lindex $key 0]] >= 0} {
+                set isport 1
+            }
+        }
+        if {$isport || $previous} {
             set yt [expr {$yt + 1.1}]
         } else {
             set yt [expr {$yt + 0.7}]
         }
-        dict set heights $key $yt
-        set previous $net
+        foreach key $members {
+            dict set heights $key $yt
+        }
+        set previous $isport
     }
     if {$channel == 0} {
-        return [list [expr {$yt + 1.1}] [llength $keys]]
+        return [list [expr {$yt + 1.1}] [llength $rows] [llength $joins]]
     }
 
-    # Tracks and the lines that drop onto them
+    # Lines onto the tracks, the tracks, and the joins
     set ::s1net::trackheight [dict create]
-    set ::s1net::trackstart [dict create]
-    set joins {}
-    foreach key $keys {
-        lassign $key net row
-        set yt [dict get $heights $key]
-        set xmin 1e9
-        set xmax -1e9
-        foreach p $pins {
-            lassign $p pnet x prow
-            if {$pnet ne $net || $prow ne $row} continue
-            set xmin [expr {min($xmin, $x)}]
-            set xmax [expr {max($xmax, $x)}]
-            if {$row eq "up"} {
-                rect m2 [expr {$x - 0.13}] $channel [expr {$x + 0.13}] [expr {$yt - 0.15}]
-            } else {
-                rect m2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] [expr {$yt + 0.15}]
-            }
-            via2 $x $yt
+    foreach p $pins {
+        lassign $p net x row
+        set yt [dict get $heights [list $net $row]]
+        if {$row eq "up"} {
+            rect m2 [expr {$x - 0.13}] $channel [expr {$x + 0.13}] [expr {$yt - 0.15}]
+        } else {
+            rect m2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] [expr {$yt + 0.15}]
         }
-        set other [expr {$row eq "up" ? "down" : "up"}]
-        set shared [dict exists $heights [list $net $other]]
-        if {$shared && $row eq "down"} {
-            lappend joins $net
-        }
-        set first [expr {!$shared || $row eq "down" || ![dict exists $::s1net::trackheight $net]}]
-        if {$first && ![dict exists $::s1net::trackheight $net]} {
-            dict set ::s1net::trackheight $net $yt
-            if {[lsearch -exact $left_ports $net] >= 0} {
-                set xmin $left
-            }
-            if {[lsearch -exact $right_ports $net] >= 0} {
-                set xmax $right
-            }
-        }
-        dict set ::s1net::trackstart $net [expr {min($xmin, [dict exists $::s1net::trackstart $net] ? [dict get $::s1net::trackstart $net] : 1e9)}]
-        dict set ::s1net::ends $key [list $xmin $xmax $yt]
+        via2 $x $yt
     }
-
-    # Joins between the two tracks of a shared net
-    set xj [expr {$right - 1.0 - 0.6 * [llength $joins]}]
-    foreach net $joins {
-        lassign [dict get $::s1net::ends [list $net down]] xmin xmax ylow
-        lassign [dict get $::s1net::ends [list $net up]] xmin2 xmax2 yhigh
-        dict set ::s1net::ends [list $net down] [list $xmin [expr {max($xmax, $xj)}] $ylow]
-        dict set ::s1net::ends [list $net up] [list $xmin2 [expr {max($xmax2, $xj)}] $yhigh]
+    dict for {key span} $spans {
+        lassign $span xmin xmax
+        set yt [dict get $heights $key]
+        rect m3 [expr {$xmin - 0.15}] [expr {$yt - 0.15}] [expr {$xmax + 0.15}] [expr {$yt + 0.15}]
+        set net [lindex $key 0]
+        if {[lindex $key 1] eq "down" || ![dict exists $::s1net::trackheight $net]} {
+            dict set ::s1net::trackheight $net $yt
+        }
+    }
+    dict for {net xj} $joinx {
+        set ylow [dict get $heights [list $net down]]
+        set yhigh [dict get $heights [list $net up]]
         rect m2 [expr {$xj - 0.13}] [expr {$ylow - 0.15}] [expr {$xj + 0.13}] [expr {$yhigh + 0.15}]
         via2 $xj $ylow
         via2 $xj $yhigh
-        set xj [expr {$xj + 0.6}]
     }
-    dict for {key span} $::s1net::ends {
-        lassign $span xmin xmax yt
-        rect m3 [expr {$xmin - 0.15}] [expr {$yt - 0.15}] [expr {$xmax + 0.15}] [expr {$yt + 0.15}]
-    }
-    return [llength $joins]
+    return [list $channel [llength $rows] [llength $joins]]
 }
 
 proc s1net::portpad {name x1 y1 x2 y2} {
@@ -616,7 +633,9 @@ proc draw_s1_network {} {
         set bbox($side) [box values]
     }
     set ports [concat $left $right VDD VSS]
-    lassign [s1net::tracks 0 0 0 $ports $left $right] channel count
+    set right_edge [expr {max($end(P), $end(N)) + 3.0}]
+    lassign [s1net::tracks 0 0.0 $right_edge $ports $left $right] channel count joins
+    set right_edge [expr {$right_edge + 0.6 * $joins}]
     puts "s1_network: $count tracks on a channel of $channel um"
 
     cellname create s1_network
@@ -625,7 +644,6 @@ proc draw_s1_network {} {
     getcell s1_network_p v child 0 0 parent 0 0
     box values 0 0 0 0
     getcell s1_network_n child 0 0 parent 0 ${channel}um
-    set right_edge [expr {max($end(P), $end(N)) + 3.0 + 0.6 * $count}]
     set left_edge 0.0
     set left_lines {}
     set right_lines {}
@@ -653,8 +671,6 @@ proc draw_s1_network {} {
     s1net::rect m2 1.37 [expr {$bottom - 1.0}] 1.63 [expr {$yss + 0.15}]
     s1net::via2 1.5 $yss
     s1net::via2 1.5 [expr {$bottom - 1.0}]
-    s1net::rect m3 1.35 [expr {$yss - 0.15}] [dict get $::s1net::trackstart VSS] [expr {$yss + 0.15}]
-    s1net::rect m3 2.35 [expr {$ydd - 0.15}] [dict get $::s1net::trackstart VDD] [expr {$ydd + 0.15}]
     s1net::rect m2 2.37 [expr {$ydd - 0.15}] 2.63 [expr {$top + 1.0}]
     s1net::via2 2.5 $ydd
     s1net::via2 2.5 [expr {$top + 1.0}]
