@@ -502,7 +502,7 @@ proc s1net::tracks {channel left right ports left_ports right_ports} {
         }
     }
     set joins [lsort $joins]
-    set xj [expr {$right - 1.0 - 0.6 * [llength $joins]}]
+    set xj [expr {$right - 2.0 - 0.6 * [llength $joins]}]
     set joinx [dict create]
     foreach net $joins {
         dict set joinx $net $xj
@@ -522,7 +522,7 @@ proc s1net::tracks {channel left right ports left_ports right_ports} {
             set xmax $right
         }
         if {$net eq "VSS" || $net eq "VDD"} {
-            set xmin [expr {min($xmin, 1.0)}]
+            set xmin [expr {min($xmin, 1.5)}]
         }
         dict set spans $key [list $xmin $xmax]
     }
@@ -551,32 +551,75 @@ proc s1net::tracks {channel left right ports left_ports right_ports} {
                 lappend members [list $key]
             }
         }
-        set rows [concat $rows $members]
-    }
 
-    # Heights, with room around the port pads
-    set heights [dict create]
-    set yt 0.0
-    set previous 0
-    foreach members $rows {
-        set isport 0
-        foreach key $members {
-            if {[lsearch -exact $ports [lindex $key 0]] >= 0} {
-                set isport 1
+        # Port pads sit on the edges: tracks with pads on the same edge are kept apart
+        set plain {}
+        set padded {}
+        foreach track $members {
+            set edges {}
+            foreach key $track {
+                set net [lindex $key 0]
+                if {[lsearch -exact $left_ports $net] >= 0 && [lindex [dict get $spans $key] 0] == $left} {
+                    lappend edges L
+                }
+                if {[lsearch -exact $right_ports $net] >= 0 && [lindex [dict get $spans $key] 1] == $right} {
+                    lappend edges R
+                }
+            }
+            if {[llength $edges] == 0} {
+                lappend plain $track
+            } else {
+                lappend padded [list $track $edges]
             }
         }
-        if {$isport || $previous} {
-            set yt [expr {$yt + 1.1}]
-        } else {
-            set yt [expr {$yt + 0.7}]
+        set ordered {}
+        set last {}
+        set padded [concat [lsearch -all -inline -index 1 $padded L] [lsearch -all -inline -index 1 $padded R] \
+            [lsearch -all -inline -not -index 1 [lsearch -all -inline -not -index 1 $padded L] R]]
+        set lefts [lsearch -all -inline -exact -index 1 $padded L]
+        set others [lsearch -all -inline -not -exact -index 1 $padded L]
+        while {[llength $lefts] + [llength $others] > 0} {
+            foreach pool {lefts others} {
+                upvar 0 $pool list
+                if {[llength $list] == 0} continue
+                set item [lindex $list 0]
+                set list [lrange $list 1 end]
+                lassign $item track edges
+                set clash 0
+                foreach edge $edges {
+                    if {[lsearch -exact $last $edge] >= 0} {
+                        set clash 1
+                    }
+                }
+                if {$clash && [llength $plain] > 0} {
+                    lappend ordered [list [lindex $plain 0] {}]
+                    set plain [lrange $plain 1 end]
+                } elseif {$clash} {
+                    lappend ordered [list {} {}]
+                }
+                lappend ordered [list $track $edges]
+                set last $edges
+            }
         }
-        foreach key $members {
+        foreach track $plain {
+            lappend ordered [list $track {}]
+        }
+        lappend ordered [list {} {}]
+        set rows [concat $rows $ordered]
+    }
+
+    # Heights at one pitch
+    set heights [dict create]
+    set yt 0.0
+    foreach entry $rows {
+        set yt [expr {$yt + 0.6}]
+        foreach key [lindex $entry 0] {
             dict set heights $key $yt
         }
-        set previous $isport
     }
+    set rows [lsearch -all -inline -not -exact -index 0 $rows {}]
     if {$channel == 0} {
-        return [list [expr {$yt + 1.1}] [llength $rows] [llength $joins]]
+        return [list [expr {$yt + 0.6}] [llength $rows] [llength $joins]]
     }
 
     # Lines onto the tracks, the tracks, and the joins
