@@ -605,7 +605,18 @@ proc s1net::tracks {channel left right ports left_ports right_ports} {
             lappend ordered [list $track {}]
         }
         lappend ordered [list {} {}]
-        set rows [concat $rows $ordered]
+
+        # Free tracks on both sides of the virtual grounds to keep coupling off them
+        set spaced {}
+        foreach entry $ordered {
+            set quiet [expr {[lsearch -regexp [lmap key [lindex $entry 0] {lindex $key 0}] {^VG[PN]$}] >= 0}]
+            if {$quiet} {
+                lappend spaced [list {} {}] $entry [list {} {}]
+            } else {
+                lappend spaced $entry
+            }
+        }
+        set rows [concat $rows $spaced]
     }
 
     # Heights at one pitch
