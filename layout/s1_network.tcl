@@ -1,9 +1,7 @@
 # s1_network layout
 
 namespace eval s1net {
-    variable channel 0.0
     variable pins {}
-    variable lines {}
     variable terms
     variable reserved {}
     variable base 0.0
@@ -19,13 +17,9 @@ proc s1net::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Half cells are drawn with u growing away from the channel
-proc s1net::y {row u} {
-    return $u
-}
-
+# Half cells are drawn with u growing away from the channel; row names the half
 proc s1net::rrect {row layer x1 u1 x2 u2} {
-    rect $layer $x1 [y $row $u1] $x2 [y $row $u2]
+    rect $layer $x1 $u1 $x2 $u2
 }
 
 # Make one kit device cell and keep its port labels
@@ -188,7 +182,7 @@ proc s1net::resistor {row x w l n from to} {
     foreach i [list 0 [expr {$n - 1}]] net [list $from $to] {
         set xe [expr {$first + $i * $pitch}]
         rrect $row m1 [expr {$xe - 0.13}] $ulow [expr {$xe + 0.13}] [expr {$ulow - 1.0}]
-        via1 $xe [y $row [expr {$ulow - 0.85}]]
+        via1 $xe [expr {$ulow - 0.85}]
         pin $row $net $xe [expr {$ulow - 0.85}]
     }
     return [expr {$first + ($n - 1) * $pitch + 0.6}]
@@ -221,7 +215,7 @@ proc s1net::mos {row x type w n drain gate source} {
     # Gate to the left side
     set xg [expr {$first - 0.6}]
     rrect $row m1 [expr {$xg - 0.15}] [expr {$ugate - 0.09}] [expr {$last - 0.255}] [expr {$ugate + 0.09}]
-    via1 $xg [y $row $ugate]
+    via1 $xg $ugate
     pin $row $gate $xg $ugate
 
     if {$n == 1} {
@@ -229,10 +223,10 @@ proc s1net::mos {row x type w n drain gate source} {
         set ud [expr {$ubottom - 0.5}]
         set us [expr {$ubottom - 1.2}]
         rrect $row m1 [expr {$first - 0.13}] $ucenter [expr {$first + 0.13}] [expr {$ud - 0.15}]
-        via1 $first [y $row $ud]
+        via1 $first $ud
         pin $row $drain $first $ud
         rrect $row m1 [expr {$last - 0.13}] $ucenter [expr {$last + 0.13}] [expr {$us - 0.15}]
-        via1 $last [y $row $us]
+        via1 $last $us
         pin $row $source $last $us
         return [expr {$last + 1.0}]
     }
@@ -244,9 +238,9 @@ proc s1net::mos {row x type w n drain gate source} {
     for {set k 0} {$k <= $n} {incr k} {
         set xk [expr {$first + $k * 0.51}]
         if {$k % 2 == 0} {
-            via1 $xk [y $row $ud]
+            via1 $xk $ud
         } else {
-            via1 $xk [y $row $us]
+            via1 $xk $us
         }
     }
     rrect $row m2 [expr {$first - 0.15}] [expr {$ud - 0.15}] [expr {$xd + 0.15}] [expr {$ud + 0.15}]
@@ -279,7 +273,7 @@ proc s1net::tie {row kind x1 x2 u net} {
 }
 
 # Column of unit MIM capacitors; bottom plate leaves near the channel, top plate far
-proc s1net::capacitors {row x count side top bottom} {
+proc s1net::capacitors {row x count top bottom} {
     set w 5.21
     set name [device cap_cmim [list w $w l $w nx 1 ny $count tconnect 1 bconnect 1]]
     set pitch [expr {$w + 1.8}]
@@ -296,25 +290,25 @@ proc s1net::capacitors {row x count side top bottom} {
     set xb [expr {$x - 1.5}]
     rrect $row m5 [expr {$xb - 0.5}] [expr {$unear + 0.3}] [expr {$xb + 0.5}] [expr {$unear - 1.5}]
     set ub [expr {$unear - 1.2}]
-    via4 $xb [y $row $ub]
-    via3 $xb [y $row $ub]
-    via2 $xb [y $row $ub]
+    via4 $xb $ub
+    via3 $xb $ub
+    via2 $xb $ub
     pin $row $bottom $xb $ub
 
     # Top plate strap past the far end, stack down, Metal2 back under the column
     set xt [expr {$x + 1.5}]
     set ut [expr {$ufar + 1.8}]
     rrect $row m6 [expr {$x - 0.82}] $lastunit [expr {$x + 0.82}] [expr {$ut + 0.82}]
-    via5 $xt [y $row $ut]
-    via4 $xt [y $row $ut]
-    via3 $xt [y $row $ut]
-    via2 $xt [y $row $ut]
+    via5 $xt $ut
+    via4 $xt $ut
+    via3 $xt $ut
+    via2 $xt $ut
     pin $row $top $xt $ut
     return [expr {$x + $w / 2.0 + 0.6}]
 }
 
 # CDAC2 units share the VS bottom plate; each top plate leaves on its own stack
-proc s1net::dac_capacitors {row x side tops bottom} {
+proc s1net::dac_capacitors {row x tops bottom} {
     set w 3.6
     set count [llength $tops]
     set name [device cap_cmim [list w $w l $w nx 1 ny $count tconnect 0 bconnect 1]]
@@ -326,9 +320,9 @@ proc s1net::dac_capacitors {row x side tops bottom} {
     set xb [expr {$x - 1.0}]
     rrect $row m5 [expr {$xb - 0.5}] [expr {$unear + 0.3}] [expr {$xb + 0.5}] [expr {$unear - 1.5}]
     set ub [expr {$unear - 1.2}]
-    via4 $xb [y $row $ub]
-    via3 $xb [y $row $ub]
-    via2 $xb [y $row $ub]
+    via4 $xb $ub
+    via3 $xb $ub
+    via2 $xb $ub
     pin $row $bottom $xb $ub
     set edge [expr {$x + $w / 2.0 + 0.6}]
     set index 0
@@ -336,10 +330,10 @@ proc s1net::dac_capacitors {row x side tops bottom} {
         set uc [expr {$unear + 0.6 + $w / 2.0 + $index * $pitch}]
         set xt [expr {$edge + 1.5 + $index * 0.8}]
         rrect $row m6 $x [expr {$uc - 0.82}] [expr {$xt + 0.82}] [expr {$uc + 0.82}]
-        via5 $xt [y $row $uc]
-        via4 $xt [y $row $uc]
-        via3 $xt [y $row $uc]
-        via2 $xt [y $row $uc]
+        via5 $xt $uc
+        via4 $xt $uc
+        via3 $xt $uc
+        via2 $xt $uc
         pin $row $net $xt $uc
         incr index
     }
@@ -383,14 +377,14 @@ proc s1net::half {row s} {
             F  {set nets [list $ff VSS]}
             F2 {set nets [list $ff CFS$s]}
         }
-        set x [expr {[capacitors $row [expr {$x + 0.6 + 3.205}] $count $s {*}$nets]}]
+        set x [expr {[capacitors $row [expr {$x + 0.6 + 3.205}] $count {*}$nets]}]
     }
 
     # CDAC2 units
     set tops {}
     foreach k {0 1 2} { lappend tops DRV$k$s }
     foreach k {0 1 2} { lappend tops DRB$k$s }
-    set x [dac_capacitors $row [expr {$x + 3.0}] $s $tops $vs]
+    set x [dac_capacitors $row [expr {$x + 3.0}] $tops $vs]
 
     # Resistors, RDAC2 units between the R_FF and R_LF segments
     set x [resistor $row [expr {$x + 1.2}] 0.5 49.9 8 T0$s $vs]
@@ -574,8 +568,6 @@ proc s1net::tracks {channel left right ports left_ports right_ports} {
         }
         set ordered {}
         set last {}
-        set padded [concat [lsearch -all -inline -index 1 $padded L] [lsearch -all -inline -index 1 $padded R] \
-            [lsearch -all -inline -not -index 1 [lsearch -all -inline -not -index 1 $padded L] R]]
         set lefts [lsearch -all -inline -exact -index 1 $padded L]
         set others [lsearch -all -inline -not -exact -index 1 $padded L]
         while {[llength $lefts] + [llength $others] > 0} {
