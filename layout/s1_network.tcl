@@ -378,6 +378,9 @@ proc s1net::half {row s} {
             F2 {set nets [list $ff CFS$s]}
         }
         set x [expr {[capacitors $row [expr {$x + 0.6 + 3.205}] $count {*}$nets]}]
+        if {$kind eq "A"} {
+            set dac_start $x
+        }
     }
 
     # CDAC2 units
@@ -404,7 +407,8 @@ proc s1net::half {row s} {
     set ::s1net::base 54.0
     set ::s1net::reserved {}
 
-    # NMOS group with its substrate tie
+    # Static switches first, over the capacitors; the DAC2 drivers switch every cycle and
+    # sit past the last column that holds a virtual-ground plate
     set x [clear $row 4.0 {0 1.0}]
     set x [expr {$x + 1.5}]
     set start $x
@@ -414,6 +418,22 @@ proc s1net::half {row s} {
     set x [mos $row [expr {$x + 0.4}] sg13_lv_nmos 5 1 $ff TRIM0 T0$s]
     set x [mos $row [expr {$x + 0.4}] sg13_lv_nmos 5 2 $ff TRIM1 T1$s]
     set x [mos $row [expr {$x + 0.4}] sg13_lv_nmos 5 4 $ff TRIM2 T2$s]
+    tie $row p [expr {$start - 1.5}] $x [expr {$::s1net::base + 12.0}] VSS
+
+    set x [clear $row [expr {$x + 1.5}] {0}]
+    set x [expr {$x + 1.5}]
+    set start $x
+    set x [mos $row [expr {$x + 0.4}] sg13_lv_pmos 5 2 T0$s TRIMB0 $ff]
+    set x [mos $row [expr {$x + 0.4}] sg13_lv_pmos 5 4 T1$s TRIMB1 $ff]
+    set x [mos $row [expr {$x + 0.4}] sg13_lv_pmos 5 8 T2$s TRIMB2 $ff]
+    tie $row n [expr {$start - 1.5}] $x [expr {$::s1net::base + 12.0}] VDD
+    rrect $row nwell [expr {$start - 1.2}] [expr {$::s1net::base + 2.2}] [expr {$x + 0.6}] [expr {$::s1net::base + 12.6}]
+    puts "s1_network $s: static switches end at x = $x, passives at $passive_end"
+
+    # DAC2 drivers and mode gates
+    set x [clear $row [expr {max($x, $dac_start) + 1.5}] {0}]
+    set x [expr {$x + 1.5}]
+    set start $x
     foreach k {0 1 2} d $bits {
         set x [mos $row [expr {$x + 0.4}] sg13_lv_nmos 1 1 DRV$k$s $d VSS]
         set x [mos $row [expr {$x + 0.4}] sg13_lv_nmos 1 1 DRB$k$s $d GM$k$s]
@@ -421,13 +441,9 @@ proc s1net::half {row s} {
     }
     tie $row p [expr {$start - 1.5}] $x [expr {$::s1net::base + 12.0}] VSS
 
-    # PMOS group in one well with its tie
     set x [clear $row [expr {$x + 1.5}] {0}]
     set x [expr {$x + 1.5}]
     set start $x
-    set x [mos $row [expr {$x + 0.4}] sg13_lv_pmos 5 2 T0$s TRIMB0 $ff]
-    set x [mos $row [expr {$x + 0.4}] sg13_lv_pmos 5 4 T1$s TRIMB1 $ff]
-    set x [mos $row [expr {$x + 0.4}] sg13_lv_pmos 5 8 T2$s TRIMB2 $ff]
     foreach k {0 1 2} d $bits {
         set x [mos $row [expr {$x + 0.4}] sg13_lv_pmos 2 1 DRV$k$s $d VDD]
         set x [mos $row [expr {$x + 0.4}] sg13_lv_pmos 1 1 DRB$k$s $d VDD]
