@@ -614,10 +614,10 @@ proc s1net::tracks {channel left right ports left_ports right_ports} {
         }
         lappend ordered [list {} {}]
 
-        # Free tracks on both sides of the virtual grounds to keep coupling off them
+        # Free tracks on both sides of the virtual grounds, V1 and the T-network node to keep coupling off them
         set spaced {}
         foreach entry $ordered {
-            set quiet [expr {[lsearch -regexp [lmap key [lindex $entry 0] {lindex $key 0}] {^VG[PN]$}] >= 0}]
+            set quiet [expr {[lsearch -regexp [lmap key [lindex $entry 0] {lindex $key 0}] {^(VG|V1|FF)[PN]$}] >= 0}]
             if {$quiet} {
                 lappend spaced [list {} {}] $entry [list {} {}]
             } else {
