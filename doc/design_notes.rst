@@ -589,3 +589,142 @@ sample (0.389 V nominal, 0.504 and 0.413 V in samples 1 and 2), as the model's
 A bound of 0.45 V on V1 therefore fails at ff_hot, while V1 stays well inside
 the range over which Gm2 is verified at that corner. A corrected DAC1 reference lowers the ff_hot 3-sigma
 peak to 0.540 V.
+
+Stage-1 network layout
+----------------------
+
+The stage-1 filter (s1_filter) and DAC2 are drawn together as one Magic cell,
+s1_network, because the RDAC2 units and the R_FF segments set the cancellation
+ratio together. You build it with ``make layout``, which runs
+``layout/s1_network.tcl`` through ``layout/write_gds.tcl`` and writes
+``build/layout/s1_network.gds``. Every device comes from the kit's Magic
+generators, and the script stops with an error when a generator fails or draws
+an empty cell.
+
+The P half lies below a horizontal routing channel and the N half above it, as
+its mirror image. Each half holds, from left to right, a row of 16 capacitor
+columns, the CDAC2 column and the resistors, with the MOS switches and DAC2
+drivers in a band past the passives. Every terminal leaves its device on a
+vertical Metal2 line towards the channel, where each net runs on a Metal3
+track. Nets that appear in both halves get a track in each half of the
+channel, joined past the right end. Ports are Metal3 pads on the left edge
+(INP, INN, TRIM0 to TRIM2, MODE) and on the right edge (VGP, VGN, V1P, V1N,
+VSP, VSN, D0 to D2, DB0 to DB2). VSS and VDD are 2 um rails on the bottom and
+top edges.
+
+Matching is arranged as follows.
+
+- C_a, C_int, C_FF and their 50 MS/s halves are columns of one 5.21 um unit.
+  The 16 columns of a half are symmetric about the middle of the row, so that
+  the C_a (columns 5 and 12), C_int (6 and 11) and C_FF (7 and 10) pairs
+  share one centroid. Columns hold six units, or five where a count is odd.
+- Each RDAC2 unit sits between R_FF and R_LF resistors in the order RD0, R_FF1,
+  R_FF2, RD1, R_LF, RD2. The segments of one resistor stay side by side, so
+  the interleave is by resistor, not by segment.
+- The DAC2 drivers switch every cycle and sit past the last column that holds
+  a C_a or C_int plate. The static mode and trim switches sit over the
+  capacitors.
+
+The schematics were changed to the units that the layout draws, each its own
+instance. Series rppd segments add an end resistance of 70 Ohm (w = 1 um) or
+140 Ohm (w = 0.5 um) each, so the segment lengths were chosen to keep each
+total. The values below are at tt and 27 C from the kit's rppd model. The
+extracted layout has exactly the schematic's widths and lengths, so its
+values equal the new column.
+
+==========  ====================  ===============================  =========  =========
+Device      Before                Units                            Before     Units
+==========  ====================  ===============================  =========  =========
+R_IN        1 x 77 um, w 1        4 x 19.05 um                     19.85 k    19.86 k
+R_X         1 x 38.5 um, w 1      2 x 19.05 um                     9.96 k     9.93 k
+R_FF1       1 x 10.6 um, w 1      2 x 5.16 um                      2.79 k     2.79 k
+R_FF2       1 x 55.42 um, w 1     4 x 13.65 um                     14.31 k    14.31 k
+R_LF        1 x 77 um, w 1        4 x 19.05 um                     19.85 k    19.86 k
+Trim legs   400.8, 200.4, 100.2   8, 4 and 2 x 49.9 um             203.7 k    203.8 k
+RDAC2 unit  1 x 346 um, w 0.5     8 x 43.01 um                     175.84 k   175.85 k
+C_a, C_int  18.2 um square        12 x 5.21 um                     499.8 f    498.6 f
+C_FF        17.4 um square        11 x 5.21 um                     456.9 f    457.0 f
+C_FF, 2nd   30.2 um square        33 x 5.21 um                     1372.9 f   1371.2 f
+==========  ====================  ===============================  =========  =========
+
+R_X is now exactly half of R_IN, as the all-pass branch intends, and the trim
+legs are exact binary multiples of one segment. The trim legs' row gives the
+one-step leg.
+
+The cell checks as follows with a scratch analog configuration on the cell
+alone (``signoff run ... --only drc,lvs`` and ``signoff extract``).
+
+===========================  ==========================================
+Item                         Result
+===========================  ==========================================
+Size                         223.1 x 181.8 um (40,607 um2)
+DRC, kit's KLayout deck      0 errors
+LVS                          match, 126 devices and 57 nets after merging
+Extraction                   build/extracted/s1_network.spice
+===========================  ==========================================
+
+Wiring capacitance from the extracted layout, per net and summed over every
+coupling, is 102 to 111 fF on VGP and VGN, 106 to 108 fF on V1P and V1N, 44 to
+58 fF on VSP and VSN, and 194 to 207 fF on the T-network nodes FFP and FFN. The
+first cut's wire-load estimates were 20 fF on VG and 30 fF on V1 and VS. Most
+of the T-network node's load comes from its capacitor stacks and from the lines
+of the trim switches, and goes to VSS or to static nodes (TRIM, MODE), so it
+acts as extra C_FF. The cancellation must be checked on the extracted layout
+before C_FF is final.
+
+The suppression and stability benches were run at tt on the schematic before
+and after the change to units (``signoff sim signoff/coarsemash.toml
+suppression --corner tt --samples 0``, ``stability --corner tt``).
+
+===========================  =========  =========
+Figure                       Before     Units
+===========================  =========  =========
+Suppression untrimmed        28.04 dB   28.73 dB
+Suppression trimmed          37.16 dB   40.46 dB
+Trim code                    5          5
+Trim step                    2.64 %     2.65 %
+V1 peak                      0.224 V    0.225 V
+Integrator margin, 100 MS/s  71.26 deg  71.37 deg
+Integrator margin, 50 MS/s   67.35 deg  67.47 deg
+Mode-switch zero, 50 MS/s    701.8 MHz  702.7 MHz
+===========================  =========  =========
+
+The suppression rows come from the schematic that still holds the VS, VG and
+V1 wire-load estimates, because the suppression bench cannot run without the
+VS estimate (see below).
+
+Resistors not extracted without EXTBlock
+----------------------------------------
+
+The first extraction of s1_network held no rppd at all, and Magic ran for more
+than 15 minutes on the rest. Magic writes rppd without the EXTBlock layer, and
+when it reads the GDS back a poly resistor without EXTBlock is plain poly. The
+GDS is now completed by ``layout/extblock.py``, which draws EXTBlock 0.18 um
+around every rppd body and its heads. With it, all 108 segments are extracted
+and the match takes 2 s.
+
+Mode-switch zero read from one unit
+-----------------------------------
+
+With C_a, C_int and C_FF drawn as units, the stability bench read the
+capacitance of one unit on each mode switch's drain and reported a zero of
+2020 MHz instead of about 700 MHz. The bench now adds every cap_cmim on the
+drain node.
+
+Coupling onto the virtual grounds
+---------------------------------
+
+The first drawn s1_network coupled 27.6 fF from INN to VGP through neighbouring
+channel tracks, and 6 fF from the DAC2 bit D1 to VGP through driver lines that
+ran under the C_a and C_int columns. A free track now lies on each side of the
+VG, V1 and T-network tracks, and the DAC2 drivers sit past the last column
+with a VG plate. The extracted couplings are now 9.4 fF (INN to VGP) and at
+most 0.3 fF from any DAC2 bit or driver node to VG.
+
+Suppression bench without the VS wire-load estimate
+---------------------------------------------------
+
+Once the wire-load estimates left the s1_filter schematic, the suppression
+bench stops with "wire load CWVP not found", because the loop model adds that
+capacitor to the flash load on VS. The VS load must come from the drawn cell
+instead (44 to 58 fF in the extracted s1_network). This is not fixed yet.
