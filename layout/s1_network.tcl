@@ -154,15 +154,15 @@ proc s1net::clear {row x offsets} {
     }
 }
 
-# Resistor of n series segments, both ends on the channel side
+# Resistor of n series segments from the body edge x, both ends on the channel side
 proc s1net::resistor {row x w l n from to} {
     set name [device rppd [list w $w l $l nx $n bar 0 guard 0 vias 0]]
     set half [expr {$l / 2.0 + 0.43}]
     set u0 [expr {$half + 2.0}]
     set pitch [expr {$w + 0.48}]
-    set first $x
-    place $row $name [expr {$x + ($n - 1) * $pitch / 2.0}] $u0
-    reserve $row [expr {$first - 0.6}] [expr {$first + ($n - 1) * $pitch + 0.6}] "resistor $from-$to"
+    set first [expr {$x + $w / 2.0}]
+    place $row $name [expr {$first + ($n - 1) * $pitch / 2.0}] $u0
+    reserve $row $x [expr {$first + ($n - 1) * $pitch + $w / 2.0}] "resistor $from-$to"
     set head [expr {$l / 2.0 + 0.28}]
 
     # Join neighbouring segments at alternate ends
@@ -185,7 +185,7 @@ proc s1net::resistor {row x w l n from to} {
         via1 $xe [expr {$ulow - 0.85}]
         pin $row $net $xe [expr {$ulow - 0.85}]
     }
-    return [expr {$first + ($n - 1) * $pitch + 0.6}]
+    return [expr {$first + ($n - 1) * $pitch + $w / 2.0}]
 }
 
 # MOS with n fingers of width w; gate contacts away from the channel
@@ -389,18 +389,18 @@ proc s1net::half {row s} {
     foreach k {0 1 2} { lappend tops DRB$k$s }
     set x [dac_capacitors $row [expr {$x + 3.0}] $tops $vs]
 
-    # Resistors, RDAC2 units between the R_FF and R_LF segments
-    set x [resistor $row [expr {$x + 1.2}] 0.5 49.9 8 T0$s $vs]
-    set x [resistor $row [expr {$x + 1.2}] 0.5 49.9 4 T1$s $vs]
-    set x [resistor $row [expr {$x + 1.2}] 0.5 49.9 2 T2$s $vs]
-    set x [resistor $row [expr {$x + 1.2}] 0.5 43.01 8 DRV0$s $vs]
-    set x [resistor $row [expr {$x + 1.2}] 1 5.16 2 $in $ff]
-    set x [resistor $row [expr {$x + 1.2}] 1 13.65 4 $ff $vs]
-    set x [resistor $row [expr {$x + 1.2}] 0.5 43.01 8 DRV1$s $vs]
-    set x [resistor $row [expr {$x + 1.2}] 1 19.05 4 $v1 $vs]
-    set x [resistor $row [expr {$x + 1.2}] 0.5 43.01 8 DRV2$s $vs]
-    set x [resistor $row [expr {$x + 1.2}] 1 19.05 4 $in $vg]
-    set x [resistor $row [expr {$x + 1.2}] 1 19.05 2 $inx $ap]
+    # Resistors at the segment spacing, RDAC2 units between the R_FF and R_LF segments
+    set x [resistor $row [expr {$x + 1.8}] 0.5 49.9 8 T0$s $vs]
+    set x [resistor $row [expr {$x + 0.48}] 0.5 49.9 4 T1$s $vs]
+    set x [resistor $row [expr {$x + 0.48}] 0.5 49.9 2 T2$s $vs]
+    set x [resistor $row [expr {$x + 0.48}] 0.5 43.01 8 DRV0$s $vs]
+    set x [resistor $row [expr {$x + 0.48}] 1 5.16 2 $in $ff]
+    set x [resistor $row [expr {$x + 0.48}] 1 13.65 4 $ff $vs]
+    set x [resistor $row [expr {$x + 0.48}] 0.5 43.01 8 DRV1$s $vs]
+    set x [resistor $row [expr {$x + 0.48}] 1 19.05 4 $v1 $vs]
+    set x [resistor $row [expr {$x + 0.48}] 0.5 43.01 8 DRV2$s $vs]
+    set x [resistor $row [expr {$x + 0.48}] 1 19.05 4 $in $vg]
+    set x [resistor $row [expr {$x + 0.48}] 1 19.05 2 $inx $ap]
 
     # MOS groups in a band past the resistors and capacitors, their lines running down between them
     set passive_end $x
