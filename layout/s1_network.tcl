@@ -428,6 +428,24 @@ proc s1net::half {row s} {
     set x [mos $row [expr {$x + 0.4}] sg13_lv_pmos 5 8 T2$s TRIMB2 $ff]
     tie $row n [expr {$start - 1.5}] $x [expr {$::s1net::base + 12.0}] VDD
     rrect $row nwell [expr {$start - 1.2}] [expr {$::s1net::base + 2.2}] [expr {$x + 0.6}] [expr {$::s1net::base + 12.6}]
+    # Trim inverters, once, in the P half; their inputs are static too
+    if {$s eq "P"} {
+        set x [clear $row [expr {$x + 1.5}] {0}]
+        set x [expr {$x + 1.5}]
+        set start $x
+        foreach k {0 1 2} {
+            set x [mos $row [expr {$x + 0.4}] sg13_lv_nmos 0.3 1 TRIMB$k TRIM$k VSS]
+        }
+        tie $row p [expr {$start - 1.5}] $x [expr {$::s1net::base + 12.0}] VSS
+        set x [clear $row [expr {$x + 1.5}] {0}]
+        set x [expr {$x + 1.5}]
+        set start $x
+        foreach k {0 1 2} {
+            set x [mos $row [expr {$x + 0.4}] sg13_lv_pmos 0.6 1 TRIMB$k TRIM$k VDD]
+        }
+        tie $row n [expr {$start - 1.5}] $x [expr {$::s1net::base + 12.0}] VDD
+        rrect $row nwell [expr {$start - 1.2}] [expr {$::s1net::base + 2.2}] [expr {$x + 0.6}] [expr {$::s1net::base + 12.6}]
+    }
     puts "s1_network $s: static switches end at x = $x, passives at $passive_end"
 
     # DAC2 drivers and mode gates
@@ -452,24 +470,6 @@ proc s1net::half {row s} {
     tie $row n [expr {$start - 1.5}] $x [expr {$::s1net::base + 12.0}] VDD
     rrect $row nwell [expr {$start - 1.2}] [expr {$::s1net::base + 2.2}] [expr {$x + 0.6}] [expr {$::s1net::base + 12.6}]
 
-    # Trim inverters, once, past the P half
-    if {$s eq "P"} {
-        set x [clear $row [expr {$x + 1.5}] {0}]
-        set x [expr {$x + 1.5}]
-        set start $x
-        foreach k {0 1 2} {
-            set x [mos $row [expr {$x + 0.4}] sg13_lv_nmos 0.3 1 TRIMB$k TRIM$k VSS]
-        }
-        tie $row p [expr {$start - 1.5}] $x [expr {$::s1net::base + 12.0}] VSS
-        set x [clear $row [expr {$x + 1.5}] {0}]
-        set x [expr {$x + 1.5}]
-        set start $x
-        foreach k {0 1 2} {
-            set x [mos $row [expr {$x + 0.4}] sg13_lv_pmos 0.6 1 TRIMB$k TRIM$k VDD]
-        }
-        tie $row n [expr {$start - 1.5}] $x [expr {$::s1net::base + 12.0}] VDD
-        rrect $row nwell [expr {$start - 1.2}] [expr {$::s1net::base + 2.2}] [expr {$x + 0.6}] [expr {$::s1net::base + 12.6}]
-    }
     set ::s1net::base 0.0
     return [expr {max($x, $passive_end)}]
 }
