@@ -603,10 +603,10 @@ an empty cell.
 
 The P half lies below a horizontal routing channel and the N half above it, as
 its mirror image. Each half holds, from left to right, a row of 16 capacitor
-columns, the CDAC2 column and the resistors, with the MOS switches and DAC2
-drivers in a band past the passives. Every terminal leaves its device on a
-vertical Metal2 line towards the channel, where each net runs on a Metal3
-track. Nets that appear in both halves get a track in each half of the
+columns, the CDAC2 column and the resistors, with the MOS switches, the trim
+inverters and the DAC2 drivers in a band past the passives. Every terminal
+leaves its device on a vertical Metal2 line towards the channel, where each
+net runs on a Metal3 track. Nets that appear in both halves get a track in each half of the
 channel, joined past the right end. Ports are Metal3 pads on the left edge
 (INP, INN, TRIM0 to TRIM2, MODE) and on the right edge (VGP, VGN, V1P, V1N,
 VSP, VSN, D0 to D2, DB0 to DB2). VSS and VDD are 2 um rails on the bottom and
@@ -657,15 +657,15 @@ alone (``signoff run ... --only drc,lvs`` and ``signoff extract``).
 ===========================  ==========================================
 Item                         Result
 ===========================  ==========================================
-Size                         223.1 x 181.8 um (40,607 um2)
+Size                         201.1 x 181.8 um (36,615 um2)
 DRC, kit's KLayout deck      0 errors
 LVS                          match, 126 devices and 57 nets after merging
 Extraction                   build/extracted/s1_network.spice
 ===========================  ==========================================
 
 Wiring capacitance from the extracted layout, per net and summed over every
-coupling, is 102 to 111 fF on VGP and VGN, 106 to 108 fF on V1P and V1N, 44 to
-58 fF on VSP and VSN, and 194 to 207 fF on the T-network nodes FFP and FFN. The
+coupling, is 105 to 109 fF on VGP and VGN, 102 to 105 fF on V1P and V1N, 41 to
+51 fF on VSP and VSN, and 207 to 208 fF on the T-network nodes FFP and FFN. The
 first cut's wire-load estimates were 20 fF on VG and 30 fF on V1 and VS. Most
 of the T-network node's load comes from its capacitor stacks and from the lines
 of the trim switches, and goes to VSS or to static nodes (TRIM, MODE), so it
@@ -718,7 +718,7 @@ The first drawn s1_network coupled 27.6 fF from INN to VGP through neighbouring
 channel tracks, and 6 fF from the DAC2 bit D1 to VGP through driver lines that
 ran under the C_a and C_int columns. A free track now lies on each side of the
 VG, V1 and T-network tracks, and the DAC2 drivers sit past the last column
-with a VG plate. The extracted couplings are now 9.4 fF (INN to VGP) and at
+with a VG plate. The extracted couplings are now 8.4 fF (INN to VGP) and at
 most 0.3 fF from any DAC2 bit or driver node to VG.
 
 Suppression bench without the VS wire-load estimate
@@ -727,4 +727,4 @@ Suppression bench without the VS wire-load estimate
 Once the wire-load estimates left the s1_filter schematic, the suppression
 bench stops with "wire load CWVP not found", because the loop model adds that
 capacitor to the flash load on VS. The VS load must come from the drawn cell
-instead (44 to 58 fF in the extracted s1_network). This is not fixed yet.
+instead (41 to 51 fF in the extracted s1_network). This is not fixed yet.
