@@ -44,6 +44,9 @@ LOOPS = {
     "pm_ref_deg": ("ref", None),
 }
 
+# the stage-1 core's instance, drawn or schematic
+CORE = "xcore"
+
 # cells whose saturated devices get a headroom print, by deck instance
 HEADROOM_CELLS = {"xcore.xota": "ota", "xgm": "gm2", "xcore.xdac1": "dac1", "xdac3": "dac3",
                   "xbias": "bias", "xiref": "iref"}
@@ -95,32 +98,83 @@ def length(parameters):
     return float(value.rstrip("un")) * scale
 
 
+def drawn(text):
+    return re.search(r"^\.subckt\s+s1_core\s", text, re.MULTILINE | re.IGNORECASE) is not None
+
+
+def core_mapping(text, instance, cell):
+    """Leaf port to drawn-core net for one instance of the core's SPICE level."""
+    level = (transistor.ROOT / "spice" / "s1_core.spice").read_text()
+    line = next((line.split() for line in cell_lines(level, "s1_core")[1:-1]
+                 if line.split() and line.split()[0].lower() == instance), None)
+    if line is None or line[-1] != cell:
+        raise RuntimeError(f"s1_core has no instance {instance} of {cell}")
+    ports = cell_lines(text, cell)[0].split()[2:]
+    return {port.upper(): net for port, net in zip(ports, line[1:-1])}
+
+
+def core_net(mapping, instance, net):
+    return mapping.get(net.upper(), f"{instance}_{net}").lower()
+
+
+def drawn_devices(text, path, cell, name):
+    """Devices of the drawn core's extraction that stand for one schematic device."""
+    instance = path.split(".", 1)[1]
+    mapping = core_mapping(text, instance, cell)
+    _, nodes, model, parameters = next(d for d in instances(text, cell) if d[0].upper() == name.upper())
+    wanted = [core_net(mapping, instance, net) for net in nodes]
+    matches = []
+    for device, drawn_nodes, drawn_model, drawn_parameters in instances(text, "s1_core"):
+        got = [net.lower() for net in drawn_nodes]
+        if (drawn_model == model and len(got) == len(wanted) and got[1] == wanted[1]
+                and {got[0], got[2]} == {wanted[0], wanted[2]}
+                and abs(length(drawn_parameters) - length(parameters)) < 1e-9):
+            matches.append(device)
+    if not matches:
+        raise RuntimeError(f"no device of the drawn core stands for {path}.{name}")
+    return matches
+
+
+def device_vectors(text, path, cell, name, model):
+    """ngspice vectors of one schematic device: itself, or its fingers in the drawn core."""
+    if path.startswith(f"{CORE}.") and drawn(text):
+        return [f"@n.{CORE}.x{device.lower()}.n{model}" for device in drawn_devices(text, path, cell, name)]
+    return [f"@n.{path}.x{name.lower()}.n{model}"]
+
+
 def headroom_devices(text):
-    """(instance path, model) of every MOSFET that is meant to run saturated."""
+    """(instance path, vector) of every MOSFET, or finger, that is meant to run saturated."""
     devices = []
     for instance, cell in HEADROOM_CELLS.items():
         for name, nodes, model, parameters in instances(text, cell):
             path = f"{instance}.{name}"
             if (model in MOS_MODELS and length(parameters) > SWITCH_LENGTH * 1.01
                     and path not in START_UP):
-                devices.append((path, f"@n.{instance}.x{name.lower()}.n{model}"))
+                devices += [(path, vector) for vector in device_vectors(text, instance, cell, name, model)]
     return devices
 
 
 def switch_capacitors(text):
-    """(instance path, switch vector, capacitor vector) for each mode switch."""
+    """(instance path, switch vectors, capacitance expression) for each mode switch."""
     pairs = []
     for instance, (cell, names) in SWITCHES.items():
         devices = instances(text, cell)
         for name in names:
             nodes, model = next((d[1], d[2]) for d in devices if d[0].upper() == name)
             drain = nodes[0]
+            switch = device_vectors(text, instance, cell, name, model)
             # the capacitor on the drain may be drawn as parallel units
-            units = [d[0] for d in devices if d[2] == "cap_cmim" and drain in d[1]]
+            if instance.startswith(f"{CORE}.") and drawn(text):
+                leaf = instance.split(".", 1)[1]
+                net = core_net(core_mapping(text, leaf, cell), leaf, drain)
+                units = [f"@c.{CORE}.x{d[0].lower()}.c1[capacitance]" for d in instances(text, "s1_core")
+                         if d[2] == "cap_cmim" and net in (n.lower() for n in d[1])]
+            else:
+                units = [f"@c.{instance}.x{d[0].lower()}.c1[capacitance]" for d in devices
+                         if d[2] == "cap_cmim" and drain in d[1]]
             if not units:
                 raise RuntimeError(f"no cap_cmim on the drain of {cell} {name}")
-            total = " + ".join(f"@c.{instance}.x{unit.lower()}.c1[capacitance]" for unit in units)
-            pairs.append((f"{instance}.{name}", f"@n.{instance}.x{name.lower()}.n{model}", total))
+            pairs.append((f"{instance}.{name}", switch, " + ".join(units)))
     return pairs
 
 
@@ -138,8 +192,9 @@ def device_prints(text):
         lines.append(f"let margin = {vector}[vsat]")
         lines.append(f"let current = abs({vector}[ids])")
         lines.append(f'echo "headroom {name} $&margin $&current"')
-    for name, vector, capacitor in switch_capacitors(text):
-        lines.append(f"let ron = 1/{vector}[gds]")
+    for name, vectors, capacitor in switch_capacitors(text):
+        conductance = " + ".join(f"{vector}[gds]" for vector in vectors)
+        lines.append(f"let ron = 1/({conductance})")
         lines.append(f"let farad = {capacitor}")
         lines.append(f'echo "switch {name} $&ron $&farad"')
     return "\n".join(lines)

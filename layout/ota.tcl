@@ -2,14 +2,14 @@
 
 proc draw_ota {} {
     lay::begin ota
-    set ports {VDD VSS INP INN OUTP OUTN VCMO IBIAS MODE}
+    set ports {VDD VSS INP INN OUTP OUTN SENP SENN VCMO IBIAS MODE}
 
     # channels from the bottom: NMOS gates, NMOS drains, PMOS gates, PMOS drains
     set nmos_gate {X1 NB VCMO CMX VCMS X2}
-    set nmos_drain {VSS NB CMP CMT X1 OUTP OUTN X2 CMD}
+    set nmos_drain {VSS NB CMP CMTA X1 OUTP OUTN X2 CMTB CMD}
     set pmos_gate {INP CMP INN CMD IBIAS}
-    set pmos_drain {TAIL NB IBIAS CMD X1 CMX X2 CMP OUTP VCMS OUTN Z1 MODE Z2}
-    set links {VSS X1 NB CMX OUTP CMP VCMS CMD OUTN IBIAS X2 VDD}
+    set pmos_drain {TAIL NB IBIAS CMD X1 CMX X2 CMP OUTP VCMS OUTN CMTA SENP Z1 SENN CMTB MODE Z2}
+    set links {VSS X1 NB CMX OUTP CMP VCMS CMTA CMTB CMD OUTN IBIAS X2 VDD}
     set x 1.6
     foreach net $links {
         set link($net) $x
@@ -20,19 +20,20 @@ proc draw_ota {} {
     # devices: name w l ng drain gate source
     set nmos {
         M15 2 1 1 NB NB VSS
-        M9 2 0.5 1 CMP VCMO CMT
+        M9 2 0.5 1 CMP VCMO CMTA
         M3 4 1 1 X1 CMX VSS
         M5_1 6 1 2 OUTP X1 VSS
         M6_1 6 1 2 OUTN X2 VSS
         M6_2 6 1 2 OUTN X2 VSS
         M5_2 6 1 2 OUTP X1 VSS
         M4 4 1 1 X2 CMX VSS
-        M10 2 0.5 1 CMD VCMS CMT
-        M13 3 1 1 CMT NB VSS
+        M10 2 0.5 1 CMD VCMS CMTB
+        M13A 1.5 1 1 CMTA NB VSS
+        M13B 1.5 1 1 CMTB NB VSS
     }
     set pmos {
-        M14 4 1 1 NB IBIAS VDD
-        MB 4 1 1 IBIAS IBIAS VDD
+        M14 8 1 2 NB IBIAS VDD
+        MB 8 1 2 IBIAS IBIAS VDD
         M11 4 1 1 CMP CMP VDD
         M7_1 10 1 2 OUTP CMP VDD
         M8_1 10 1 2 OUTN CMP VDD
@@ -43,7 +44,7 @@ proc draw_ota {} {
         M8_4 10 1 2 OUTN CMP VDD
         M7_4 10 1 2 OUTP CMP VDD
         M12 4 1 1 CMD CMD VDD
-        MT 20 1 2 TAIL IBIAS VDD
+        MT 40 1 4 TAIL IBIAS VDD
     }
     set pair {
         M1_1 8 0.5 2 X1 INP TAIL
@@ -106,10 +107,11 @@ proc draw_ota {} {
     # resistors right of the transistors, mirrored about their centre
     set resistors {
         RZ1 1 3 1 OUTP Z1
-        RS1 0.5 20 6 OUTP VCMS
+        RS1 0.5 20 6 SENP VCMS
         RC1 0.5 20 10 X1 CMX
+        RD 0.5 19.25 2 CMTA CMTB
         RC2 0.5 20 10 CMX X2
-        RS2 0.5 20 6 VCMS OUTN
+        RS2 0.5 20 6 VCMS SENN
         RZ2 1 3 1 Z2 OUTN
     }
     set x [expr {max($nmos_right, $pair_right) + 2.5}]
@@ -136,10 +138,10 @@ proc draw_ota {} {
 
     # capacitors over the resistors, each plate up to its own track
     set caps {
-        CS1 6.3 OUTP VCMS
+        CS1 6.3 SENP VCMS
         CC1 12 Z1 X1
         CC2 12 Z2 X2
-        CS2 6.3 OUTN VCMS
+        CS2 6.3 SENN VCMS
     }
     set cap_top [expr {$pmos_drain_y(TAIL) - 1.3}]
     set span 0
@@ -197,7 +199,7 @@ proc draw_ota {} {
     }
 
     # links between channels on the left
-    foreach net {NB CMX X1 X2 VCMS CMP CMD OUTP OUTN IBIAS} {
+    foreach net {NB CMX X1 X2 VCMS CMTA CMTB CMP CMD OUTP OUTN IBIAS} {
         set ys {}
         foreach table {nmos_gate_y nmos_drain_y pmos_gate_y pmos_drain_y} {
             if {[info exists ${table}($net)]} {
@@ -233,6 +235,7 @@ proc draw_ota {} {
     # ports on the left edge
     foreach {net y} [list VCMO $nmos_gate_y(VCMO) INP $pmos_gate_y(INP) INN $pmos_gate_y(INN) \
             IBIAS $pmos_gate_y(IBIAS) OUTP $pmos_drain_y(OUTP) OUTN $pmos_drain_y(OUTN) \
+            SENP $pmos_drain_y(SENP) SENN $pmos_drain_y(SENN) \
             MODE $pmos_drain_y(MODE)] {
         if {$net ne "MODE"} {
             lappend reach($net,$y) 0.4
@@ -244,7 +247,7 @@ proc draw_ota {} {
 
     # both tracks of a differential pair span the same length, for equal loads
     foreach table {nmos_gate_y nmos_drain_y pmos_drain_y} {
-        foreach {plus minus} {X1 X2 OUTP OUTN} {
+        foreach {plus minus} {X1 X2 OUTP OUTN SENP SENN CMTA CMTB} {
             if {![info exists ${table}($plus)] || ![info exists ${table}($minus)]} continue
             set plus_key $plus,[set ${table}($plus)]
             set minus_key $minus,[set ${table}($minus)]

@@ -38,18 +38,16 @@ def test_one_body_gets_a_block_with_its_margin(tmp_path):
     path = tmp_path / "one.gds"
     write_resistor_gds(path, [(0, 0, 0.5, 20)])
     assert extblock.add_extblock(str(path)) == 1
-    boxes = extblock_boxes(path, "rppd_unit")
-    assert len(boxes) == 1
-    assert boxes[0] == db.DBox(-0.18, -0.18, 0.68, 20.18)
-    assert extblock_boxes(path, "top") == []
+    assert extblock_boxes(path, "top") == [db.DBox(9.82, -0.18, 10.68, 20.18)]
+    assert extblock_boxes(path, "rppd_unit") == []
 
 
 def test_segments_share_one_block_across_their_gaps(tmp_path):
     print("covering two segments 0.98 um apart with one block")
     path = tmp_path / "two.gds"
     write_resistor_gds(path, [(0, 0, 0.5, 20), (0.98, 0, 1.48, 20)])
-    assert extblock.add_extblock(str(path)) == 1
-    assert extblock_boxes(path, "rppd_unit") == [db.DBox(-0.18, -0.18, 1.66, 20.18)]
+    assert extblock.add_extblock(str(path)) == 2
+    assert extblock_boxes(path, "top") == [db.DBox(9.82, -0.18, 11.66, 20.18)]
 
 
 def test_layout_without_rppd_is_left_alone(tmp_path):
@@ -67,3 +65,12 @@ def test_missing_or_garbled_gds_fails(tmp_path):
     garbled.write_bytes(b"not a stream file")
     with pytest.raises(RuntimeError):
         extblock.add_extblock(str(garbled))
+
+
+def test_segments_far_apart_keep_their_own_blocks(tmp_path):
+    print("keeping two segments 3 um apart in two blocks")
+    path = tmp_path / "far.gds"
+    write_resistor_gds(path, [(0, 0, 0.5, 20), (3.5, 0, 4.0, 20)])
+    assert extblock.add_extblock(str(path)) == 2
+    assert sorted(extblock_boxes(path, "top"), key=lambda box: box.left) == [
+        db.DBox(9.82, -0.18, 10.68, 20.18), db.DBox(13.32, -0.18, 14.18, 20.18)]
