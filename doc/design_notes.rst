@@ -606,7 +606,7 @@ Cell       Size (um)        KLayout     LVS    Wiring capacitance (fF)
                             DRC errors
 =========  ===============  ==========  =====  ========================
 latch_pg   46.12 x 19.90    0           match  124
-ota        124.23 x 47.77   0           match  475
+ota        127.83 x 54.57   0           match  400
 dac1       74.92 x 69.27    0           match  350
 =========  ===============  ==========  =====  ========================
 
@@ -623,7 +623,7 @@ order, and the compensation and sense resistors and capacitors sit beside the
 transistors, mirrored about their centre. The wiring of the two halves is not
 mirrored, because the channels run from one side. Both tracks of X1 and X2, and
 of OUTP and OUTN, span the same length, and X1 and X2 never run side by side.
-The extracted wiring reads 67.3 and 61.7 fF on X1 and X2, and 71.2 and 67.2 fF
+The extracted wiring reads 49.3 and 45.2 fF on X1 and X2, and 55.1 and 53.0 fF
 on OUTP and OUTN. The latch's Q
 and QB tracks get the same treatment and read 28.4 and 29.1 fF. The
 latch_timing deck at tt, with the extracted latch in place of its schematic,
@@ -672,26 +672,29 @@ Integrator margin with the drawn OTA and DAC1
 
 The stability bench was run with the extracted ota and dac1 in place of their
 schematics (the rest of the stage-1 core still schematic, with no wiring
-estimate). The wiring on X1, X2 and VG lowers the integrator's unity-gain
-frequency from 165 to 136 MHz at tt in the 100 MS/s mode and costs about 4
-degrees of margin everywhere. An X1 and X2 track side by side in the NMOS gate
-channel, and their links side by side, had coupled 13 fF between the two
-nodes, which a differential signal sees twice. They are now apart, which gained
-0.4 degrees.
+estimate). The wiring on X1, X2, OUTP, OUTN and the OTA's common-mode nodes
+lowered the integrator's unity-gain frequency from 165 to 136 MHz at tt in the
+100 MS/s mode and cost about 4 degrees of margin everywhere, with the OTA's
+tracks at a 0.6 um pitch. No single net set it: without the wiring of X1 and X2
+the 50 MS/s margin at ff_hot came back by 1.3 degrees, and without that of OUTP
+and OUTN by 2.1 degrees. An X1 and X2 track side by side had also coupled 13 fF
+between the two nodes, which a differential signal sees twice. X1 and X2 are
+now apart, and the OTA's tracks and links sit at a 0.9 um pitch, which cut the
+wiring by a sixth, grew the cell by 1,040 um2 and gained about 0.7 degrees.
+The table gives the margins with the cells as committed.
 
 =========  ====  ===================  ===================  ===================  ===================
 Corner     Mode  pm_int, schematic    pm_int, drawn        pm_ota_cm,           pm_ota_cm, drawn
                                                            schematic
 =========  ====  ===================  ===================  ===================  ===================
-tt         0     71.26                67.91                57.83                57.07
-tt         1     67.35                63.49                62.29                60.53
-ss_cold    0     75.27                71.74                58.29                57.01
-ss_cold    1     71.73                67.88                64.98                63.00
-ff_hot     0     67.73                65.34                58.67                58.09
-ff_hot     1     62.80                59.48                60.32                58.79
+tt         0     71.26                68.68                57.83                55.28
+tt         1     67.35                64.22                62.29                59.89
+ss_cold    0     75.27                72.50                58.29                55.54
+ss_cold    1     71.73                68.60                64.98                62.67
+ff_hot     0     67.73                65.98                58.67                56.09
+ff_hot     1     62.80                60.13                60.32                57.77
 =========  ====  ===================  ===================  ===================  ===================
 
-The figures are phase margins in degrees. The integrator loop keeps 4.5
+The figures are phase margins in degrees. The integrator loop keeps 5.1
 degrees above its limit of 55 at ff_hot in the 50 MS/s mode before the
 network's wiring is added, so the extracted core must be checked there first.
-

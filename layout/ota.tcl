@@ -10,10 +10,13 @@ proc draw_ota {} {
     set pmos_gate {INP CMP INN CMD IBIAS}
     set pmos_drain {TAIL NB IBIAS CMD X1 CMX X2 CMP OUTP VCMS OUTN Z1 MODE Z2}
     set links {VSS X1 NB CMX OUTP CMP VCMS CMD OUTN IBIAS X2 VDD}
+
+    # tracks and links at a wide pitch, because coupling between them costs integrator margin
+    set pitch 0.9
     set x 1.6
     foreach net $links {
         set link($net) $x
-        set x [expr {$x + 0.6}]
+        set x [expr {$x + $pitch}]
     }
     set left [expr {$x + 0.6}]
 
@@ -55,7 +58,7 @@ proc draw_ota {} {
     # NMOS row over its gate channel
     set index 0
     foreach net $nmos_gate {
-        set nmos_gate_y($net) [expr {2.8 + 0.6 * $index}]
+        set nmos_gate_y($net) [expr {2.8 + $pitch * $index}]
         incr index
     }
     set row_y [expr {$nmos_gate_y([lindex $nmos_gate end]) + 0.7}]
@@ -74,11 +77,11 @@ proc draw_ota {} {
     set y [expr {$ptap_y + 1.3}]
     foreach net $nmos_drain {
         set nmos_drain_y($net) $y
-        set y [expr {$y + 0.6}]
+        set y [expr {$y + $pitch}]
     }
     foreach net $pmos_gate {
         set pmos_gate_y($net) $y
-        set y [expr {$y + 0.6}]
+        set y [expr {$y + $pitch}]
     }
 
     # PMOS row: supply well, then the input pair in a well of its own
@@ -128,7 +131,7 @@ proc draw_ota {} {
     set y [expr {max($ntap_y + 1.3, $resistor_top + 1.5)}]
     foreach net $pmos_drain {
         set pmos_drain_y($net) $y
-        set y [expr {$y + 0.6}]
+        set y [expr {$y + $pitch}]
     }
     set rail_y [expr {$y + 0.4}]
     set height [expr {$rail_y + 2.0}]
