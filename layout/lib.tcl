@@ -268,6 +268,9 @@ proc lay::cap {name x y w l top_point bottom_point} {
     set box [instance_box $name]
     set device($name,box) $box
     lassign $box x1 y1 x2 y2
+    if {[label_at $name C1] eq {} || [label_at $name C2] eq {}} {
+        fail "capacitor $name came out without its plates"
+    }
 
     # bottom plate tab
     lassign $bottom_point bx by
