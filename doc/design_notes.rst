@@ -693,6 +693,15 @@ The suppression rows come from the schematic that still holds the VS, VG and
 V1 wire-load estimates, because the suppression bench cannot run without the
 VS estimate (see below).
 
+The same bench was then run at tt with the extracted s1_network in place of
+the s1_filter and dac2 schematics (the OTA, DAC1 and the latches are still
+schematics). It reads 28.19 dB at code 4 and 32.64 dB at code 5 (V1 peak
+0.277 V, trim step 2.75 %), against 28.73 dB and 40.46 dB on the schematic.
+The trimmed figure stays above the 20 dB bound, but the null is shallower. The
+largest change in the extracted cell is the wiring load on the T-network node,
+and the bench tries only the two codes that the model predicts, so C_FF and
+the trim centre should be revisited on the extracted core.
+
 Resistors not extracted without EXTBlock
 ----------------------------------------
 
