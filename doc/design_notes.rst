@@ -657,7 +657,7 @@ alone (``signoff run ... --only drc,lvs`` and ``signoff extract``).
 ===========================  ==========================================
 Item                         Result
 ===========================  ==========================================
-Size                         201.1 x 181.8 um (36,615 um2)
+Size                         201.1 x 181.8 um (36,560 um2)
 DRC, kit's KLayout deck      0 errors
 LVS                          match, 126 devices and 57 nets after merging
 Extraction                   build/extracted/s1_network.spice

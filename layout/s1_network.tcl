@@ -526,10 +526,10 @@ proc s1net::tracks {channel left right ports left_ports right_ports} {
         }
         set main [expr {$row eq "down" || ![dict exists $spans [list $net down]]}]
         if {$main && [lsearch -exact $left_ports $net] >= 0} {
-            set xmin $left
+            set xmin [expr {$left + 0.15}]
         }
         if {$main && [lsearch -exact $right_ports $net] >= 0} {
-            set xmax $right
+            set xmax [expr {$right - 0.15}]
         }
         if {$net eq "VSS" || $net eq "VDD"} {
             set xmin [expr {min($xmin, 1.5)}]
@@ -569,10 +569,10 @@ proc s1net::tracks {channel left right ports left_ports right_ports} {
             set edges {}
             foreach key $track {
                 set net [lindex $key 0]
-                if {[lsearch -exact $left_ports $net] >= 0 && [lindex [dict get $spans $key] 0] == $left} {
+                if {[lsearch -exact $left_ports $net] >= 0 && [lindex [dict get $spans $key] 0] < $left + 1.0} {
                     lappend edges L
                 }
-                if {[lsearch -exact $right_ports $net] >= 0 && [lindex [dict get $spans $key] 1] == $right} {
+                if {[lsearch -exact $right_ports $net] >= 0 && [lindex [dict get $spans $key] 1] > $right - 1.0} {
                     lappend edges R
                 }
             }
