@@ -5,6 +5,7 @@ export PDK_ROOT PDK
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIG := signoff/coarsemash.toml
+CONFIGS := $(CONFIG) signoff/s1_core.toml
 
 LEAVES := ota s1_filter dac1 dac2 latch_pg sa_comp ladder1 ladder2 gm2 dac3 cdac3 bias iref vcm clkgen
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
@@ -26,16 +27,25 @@ build/xschem/%.spice: xschem/%.sch | $(HOME)/.xschem
 $(HOME)/.xschem:
 	mkdir -p $@
 
-# drawn cells as GDS from their Magic scripts
-DRAWN := latch_pg ota dac1
+# the stage-1 core as GDS from its Magic scripts, with the schematic LVS compares
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
-layout: $(DRAWN:%=build/layout/%.gds)
+CORE_LEAVES := ota s1_filter dac1 dac2 latch_pg
+layout: build/layout/s1_core.gds build/layout/s1_core.spice
 
-build/layout/%.gds: layout/%.tcl layout/lib.tcl layout/build.tcl
+build/layout/%.gds: layout/%.tcl $(wildcard layout/*.tcl) layout/extblock.py
 	@mkdir -p build/layout
 	LAYOUT_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl < /dev/null > build/layout/$*.log 2>&1 \
 	  || { cat build/layout/$*.log; exit 1; }
 	@grep '^layout:\|um$$' build/layout/$*.log
+
+build/layout/s1_core.spice: $(CORE_LEAVES:%=build/xschem/%.spice) spice/s1_core.spice
+	@mkdir -p build/layout
+	cat $^ > $@
+
+# layout snapshot for the datasheet
+doc/s1_core_layout.png: build/layout/s1_core.gds layout/snapshot.py
+	klayout -b -r layout/snapshot.py -rd gds=$< -rd png=$@ \
+	  -rd lyp=$(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sg13g2.lyp
 
 # Python packages the model, benches and plots import
 python: build/python.stamp
@@ -58,9 +68,9 @@ sim: netlists python
 	  --title "Schematic, tt, 100 MS/s, -6 dBFS at 1.95 MHz, 256 samples"
 
 # unit tests, then the whole sign-off
-test: netlists python
+test: netlists layout python
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 * input branch current of the stage-1 core
 .param mode=0
-.csparam mode={mode}
+.csparam halfrate={mode}
 .csparam vsupply={vdd}
 .options method=gear reltol=1e-4
 
@@ -46,13 +46,8 @@ let phase = cph(y)
 let deviation = abs(db(abs(y) / abs(y[0])))
 meas ac r_low find r_kohm at=100e3
 meas ac phase_1m find phase at=1e6
-if mode
-  let band = 2.5e6
-  let fs = 50e6
-else
-  let band = 5e6
-  let fs = 100e6
-end
+let band = 5e6 / (1 + halfrate)
+let fs = 100e6 / (1 + halfrate)
 meas ac flat max deviation from=10e3 to=$&band
 let tau = tan(-phase_1m / 2) / (2 * pi * 1e6)
 let delay = 2 * tau * fs
