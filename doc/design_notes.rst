@@ -889,3 +889,17 @@ bench stops with "wire load CWVP not found", because the loop model adds that
 capacitor to the flash load on VS. The VS load must come from the drawn cell
 instead (41 to 51 fF in the extracted s1_network). This is not fixed yet.
 =======
+
+Integrator margin with the whole core drawn
+-------------------------------------------
+
+With the whole stage-1 core extracted (capacitance only) in the stability
+bench, the integrator's margin fell to 54.65 degrees at ff_hot in the 50 MS/s
+mode, below the specification's 55 degrees, and to 58.05 degrees at tt in the
+same mode (67.35 degrees on the schematic). The drawn network adds about
+105 fF on each of VG and V1 besides the OTA's own wiring, which lowers the
+second pole of the OTA. The Miller zero resistors were raised from 3 um to
+7 um of rppd (about 2 kOhm, well above 1/gm of M5), so the zero moves from
+several GHz to near 0.5 GHz and adds lead at the crossover. With the extracted
+core the margin reads 68.7 and 64.0 degrees at tt and 66.0 and 60.2 degrees at
+ff_hot, in the 100 and 50 MS/s modes.

@@ -109,13 +109,13 @@ proc draw_ota {} {
 
     # resistors right of the transistors, mirrored about their centre
     set resistors {
-        RZ1 1 3 1 OUTP Z1
+        RZ1 1 7 1 OUTP Z1
         RS1 0.5 20 6 SENP VCMS
         RC1 0.5 20 10 X1 CMX
         RD 0.5 19.25 2 CMTA CMTB
         RC2 0.5 20 10 CMX X2
         RS2 0.5 20 6 VCMS SENN
-        RZ2 1 3 1 Z2 OUTN
+        RZ2 1 7 1 Z2 OUTN
     }
     set x [expr {max($nmos_right, $pair_right) + 2.5}]
     set resistor_left $x

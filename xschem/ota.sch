@@ -97,15 +97,15 @@ C {lab_pin.sym} 320 300 0 0 {name=l44 lab=VDD}
 T {matched to M7} 340 280 0 0 0.2 0.2 {}
 
 T {Miller compensation with nulling resistor} 700 -20 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 700 100 0 0 {name=RZ1 w=1e-6 l=3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 100 0 0 {name=RZ1 w=1e-6 l=7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 70 0 0 {name=l45 lab=OUTP}
 C {lab_pin.sym} 700 130 0 0 {name=l46 lab=Z1}
-T {near 1/gm of M5, moves the zero to the left half plane} 720 80 0 0 0.2 0.2 {}
+T {about 2 kOhm, above 1/gm of M5, so the zero sits in the left half plane near 0.5 GHz and adds lead at the integrator crossover} 720 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 100 0 0 {name=CC1 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 70 0 0 {name=l47 lab=Z1}
 C {lab_pin.sym} 900 130 0 0 {name=l48 lab=X1}
 T {0.22 pF sets the OTA unity gain near 400 MHz} 920 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 300 0 0 {name=RZ2 w=1e-6 l=3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 300 0 0 {name=RZ2 w=1e-6 l=7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 270 0 0 {name=l49 lab=OUTN}
 C {lab_pin.sym} 700 330 0 0 {name=l50 lab=Z2}
 T {matched to RZ1} 720 280 0 0 0.2 0.2 {}
