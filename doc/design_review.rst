@@ -24,8 +24,10 @@ yet, and the item stands in ``signoff/pending``.
      - serious
      - Current-mode R-RC branch into VG: 2R_a direct, R_a with C_a from the
        opposite input.
-     - The suppression bench on transistors. The AC check of s1_filter's input
-       current in the model's block simulations is open.
+     - The suppression bench on transistors, and the drawn core's own
+       configuration, whose ``input_branch`` deck checks the input current's
+       resistance (17 to 23 kOhm), all-pass flatness (0.5 dB over the band) and
+       delay (0.75 to 1.25 clock periods) at every corner in both modes.
    * - DR-2
      - With a full period of loop delay every DAC edge lands on the next
        sampling edge, V1 carries two errors of the same sign and stage 2
@@ -212,5 +214,11 @@ run that covers it now.
      - A flat extraction of the core would join the OTA outputs to V1 and hide
        the stability deck's injection point.
      - serious
-     - Not built. The stage-1 core is not drawn yet.
-     - Open: ``s1_core_layout`` in the pending list.
+     - The core has its own OTA-output pins (OP, ON), and the OTA senses its
+       common mode through its own pins on V1. Both are joined to V1 in the
+       level above. The stability deck instantiates the core and opens the
+       integrator and the OTA common-mode loop there, differentially and in
+       common mode. Opening the whole common-mode loop showed 35 degrees, and
+       the CMFB pair was degenerated for it. The leaves stay listed as
+       schematics for the block simulations.
+     - ``pm_integrator`` and ``pm_ota_cmfb`` on the extracted core.
