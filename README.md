@@ -62,15 +62,15 @@ stands in `signoff/pending`, with its reason, and the sign-off prints that list.
 
 ## Running it
 
-You need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice, xschem, Magic, Python 3
-with the klayout module and `signoff`, the project's sign-off tool. Two commands
+You need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice, xschem, Magic, KLayout,
+Python 3 with the klayout module and `signoff`, the project's sign-off tool. Two commands
 cover normal use, and a third draws the layout:
 
 | Command | What it does |
 |---|---|
 | `make sim` | the whole modulator at tt in the 100 MS/s mode, about 15 CPU-minutes; it streams the bench's log and writes the output spectrum to `doc/spectrum_tt_mode0.png` |
-| `make test` | the unit tests, then the whole sign-off, `signoff run signoff/coarsemash.toml` |
-| `make layout` | the drawn cells (ota, dac1, latch_pg) as GDS in `build/layout`, from their Magic scripts in `layout/` |
+| `make test` | the unit tests, then the whole sign-off of both configurations, `signoff/coarsemash.toml` and `signoff/s1_core.toml` |
+| `make layout` | the stage-1 core as GDS in `build/layout/s1_core.gds`, drawn by the Magic scripts in `layout/`, and the schematic that LVS compares it with |
 
 `signoff` judges every row of the specification at every corner and sample.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
@@ -79,6 +79,31 @@ this tree. `.ci/run` installs what it needs and runs `make test`.
 
 While you work on one block, run one bench at one corner, for example
 `signoff sim signoff/coarsemash.toml stability --corner ss_cold`.
+
+## Layout
+
+The stage-1 core (s1_core) is drawn in Magic by `layout/s1_core.tcl`, which
+draws its cells from the kit's device generators with its own placement and
+wires and then places them around one routing channel. The filter network
+(s1_filter with DAC2, `layout/s1_network.tcl`) sits on the left with its two
+halves mirrored about a routing channel, the OTA, DAC1 and the three L1
+latches on the right. The DAC1 units are common-centroid with dummies, the
+RDAC2 units sit interleaved with the R_FF segments, and C_int, C_a, C_FF and
+CDAC2 are arrays of unit cap_cmim. The core has its own OTA-output pins (OP,
+ON), joined to V1 in the level above, so that the stability bench can open the
+integrator and the OTA's common-mode loop there.
+
+Every bench that holds s1_core simulates its capacitance-only extraction,
+through the `s1_core` cell of the models configuration. The leaves stay listed
+as schematics for the model's block simulations. The core also has its own
+configuration of kind analog, `signoff/s1_core.toml`, with the kit's KLayout
+DRC, LVS, the extraction and three rows on the input branch current alone
+(resistance, all-pass flatness and delay), and a planted layout fault (a
+missing via on DAC1's return wires) that LVS must catch.
+
+![stage-1 core](doc/s1_core_layout.png)
+
+The snapshot is made by `make doc/s1_core_layout.png`.
 
 ## CPU time
 
