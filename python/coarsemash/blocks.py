@@ -76,26 +76,6 @@ def node_capacitances(header, netlist, vdd, mode, folder):
     return float(found["node_vs_f"]), float(found["node_v2_f"])
 
 
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+\d.eE]+)([a-zA-Z]*)", text)
-    if not match:
-        raise ValueError(f"not a number: {text}")
-    suffix = match.group(2).lower()[:1]
-    return float(match.group(1)) * SUFFIXES.get(suffix, 1.0)
-
-
-def wire_load(netlist, name):
-    """Value of a wire-load estimate capacitor, by instance name."""
-    found = re.findall(rf"^{name}\s+\S+\s+\S+\s+(\S+)", Path(netlist).read_text(),
-                       re.MULTILINE | re.IGNORECASE)
-    if len(found) != 1:
-        raise KeyError(f"wire load {name} not found once in {netlist}")
-    return spice_number(found[0])
-
-
 AC_SWEEP = "dec 10 10k 2g"
 SERVO_SIEMENS = 1e-3
 
@@ -347,7 +327,7 @@ def stage2_block(header, netlist, vdd, mode, folder):
 def measured_parameters(params, header, netlist, vdd, mode, folder):
     """Loop parameters with the comparator and Gm2 loads of this corner."""
     flash1, v2_node = node_capacitances(header, netlist, vdd, mode, folder)
-    return params.with_values(c_vs=flash1 + wire_load(netlist, "CWVP"), c_v2=v2_node - params.c2)
+    return params.with_values(c_vs=flash1, c_v2=v2_node - params.c2)
 
 
 def loop_parameters(params, header, netlist, vdd, mode, folder, report=None):
