@@ -14,7 +14,7 @@ C {iopin.sym} -400 -160 0 0 {name=p7 lab=CK}
 C {iopin.sym} -400 -120 0 0 {name=p8 lab=IBIAS}
 C {iopin.sym} -400 -80 0 0 {name=p9 lab=Q}
 C {iopin.sym} -400 -40 0 0 {name=p10 lab=QB}
-T {Preamplifier subtracts the threshold, StrongARM evaluates while CK is high, a ratioed set-reset latch behind equal buffers holds the decision} -400 -480 0 0 0.2 0.2 {}
+T {Preamplifier subtracts the threshold, StrongARM evaluates while CK is high, PMOS set devices on its outputs flip a keeper latch that holds the decision} -400 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MT1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l1 lab=TA}
 C {lab_pin.sym} -20 400 0 0 {name=l2 lab=IBIAS}
@@ -125,61 +125,37 @@ C {lab_pin.sym} 780 100 0 0 {name=l126 lab=VDD}
 C {lab_pin.sym} 820 130 0 0 {name=l127 lab=CP}
 C {lab_pin.sym} 820 100 0 0 {name=l128 lab=VSS}
 T {Matches MC1} 850 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -150 0 0 {name=MU1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 -180 0 0 {name=l129 lab=VDD}
-C {lab_pin.sym} 1780 -150 0 0 {name=l130 lab=ON}
-C {lab_pin.sym} 1820 -120 0 0 {name=l131 lab=SN}
-C {lab_pin.sym} 1820 -150 0 0 {name=l132 lab=VDD}
-T {Buffer, low switching point ignores the common dip of both outputs} 1850 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 50 0 0 {name=MU2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 20 0 0 {name=l157 lab=SN}
-C {lab_pin.sym} 1780 50 0 0 {name=l158 lab=ON}
-C {lab_pin.sym} 1820 80 0 0 {name=l159 lab=VSS}
-C {lab_pin.sym} 1820 50 0 0 {name=l160 lab=VSS}
-T {Buffer pull-down, both buffer outputs sit low in reset whatever Q holds} 1850 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -150 0 0 {name=MU3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 -180 0 0 {name=l133 lab=VDD}
-C {lab_pin.sym} 2080 -150 0 0 {name=l134 lab=OP}
-C {lab_pin.sym} 2120 -120 0 0 {name=l135 lab=SP}
-C {lab_pin.sym} 2120 -150 0 0 {name=l136 lab=VDD}
-T {Matches MU1} 2150 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 50 0 0 {name=MU4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 20 0 0 {name=l161 lab=SP}
-C {lab_pin.sym} 2080 50 0 0 {name=l162 lab=OP}
-C {lab_pin.sym} 2120 80 0 0 {name=l163 lab=VSS}
-C {lab_pin.sym} 2120 50 0 0 {name=l164 lab=VSS}
-T {Matches MU2} 2150 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 250 0 0 {name=MQ1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 220 0 0 {name=l165 lab=QB}
-C {lab_pin.sym} 1780 250 0 0 {name=l166 lab=SN}
-C {lab_pin.sym} 1820 280 0 0 {name=l167 lab=VSS}
-C {lab_pin.sym} 1820 250 0 0 {name=l168 lab=VSS}
-T {Clears QB on a positive decision, four times the keeper pull-up at ff_hot} 1850 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 250 0 0 {name=MQ2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 220 0 0 {name=l169 lab=Q}
-C {lab_pin.sym} 2080 250 0 0 {name=l170 lab=SP}
-C {lab_pin.sym} 2120 280 0 0 {name=l171 lab=VSS}
-C {lab_pin.sym} 2120 250 0 0 {name=l172 lab=VSS}
-T {Clears Q on a negative decision} 2150 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -150 0 0 {name=MK1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 250 0 0 {name=MQ1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 220 0 0 {name=l165 lab=VDD}
+C {lab_pin.sym} 1780 250 0 0 {name=l166 lab=ON}
+C {lab_pin.sym} 1820 280 0 0 {name=l167 lab=Q}
+C {lab_pin.sym} 1820 250 0 0 {name=l168 lab=VDD}
+T {Sets Q on a positive decision. Off through reset, so both outputs carry the same load whatever Q holds} 1850 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 250 0 0 {name=MQ2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 220 0 0 {name=l169 lab=VDD}
+C {lab_pin.sym} 2080 250 0 0 {name=l170 lab=OP}
+C {lab_pin.sym} 2120 280 0 0 {name=l171 lab=QB}
+C {lab_pin.sym} 2120 250 0 0 {name=l172 lab=VDD}
+T {Sets QB on a negative decision} 2150 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -150 0 0 {name=MK1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 -180 0 0 {name=l137 lab=VDD}
 C {lab_pin.sym} 2480 -150 0 0 {name=l138 lab=QB}
 C {lab_pin.sym} 2520 -120 0 0 {name=l139 lab=Q}
 C {lab_pin.sym} 2520 -150 0 0 {name=l140 lab=VDD}
-T {Keeper, raises Q into the latch input once QB falls} 2550 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 50 0 0 {name=MK2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Keeper pull-up, holds Q high through reset} 2550 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 50 0 0 {name=MK2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 20 0 0 {name=l141 lab=Q}
 C {lab_pin.sym} 2480 50 0 0 {name=l142 lab=QB}
 C {lab_pin.sym} 2520 80 0 0 {name=l143 lab=VSS}
 C {lab_pin.sym} 2520 50 0 0 {name=l144 lab=VSS}
-T {Keeper pull-down, holds Q low through reset} 2550 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -150 0 0 {name=MK3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Keeper pull-down, minimum width so that the set device wins by about three to one at every corner} 2550 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -150 0 0 {name=MK3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 -180 0 0 {name=l145 lab=VDD}
 C {lab_pin.sym} 2780 -150 0 0 {name=l146 lab=Q}
 C {lab_pin.sym} 2820 -120 0 0 {name=l147 lab=QB}
 C {lab_pin.sym} 2820 -150 0 0 {name=l148 lab=VDD}
 T {Matches MK1} 2850 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 50 0 0 {name=MK4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 50 0 0 {name=MK4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 20 0 0 {name=l149 lab=QB}
 C {lab_pin.sym} 2780 50 0 0 {name=l150 lab=Q}
 C {lab_pin.sym} 2820 80 0 0 {name=l151 lab=VSS}
