@@ -24,6 +24,12 @@ C {iopin.sym} -600 -220 0 0 {name=p16 lab=DB4}
 C {iopin.sym} -600 -180 0 0 {name=p17 lab=DB5}
 C {iopin.sym} -600 -140 0 0 {name=p18 lab=DB6}
 C {iopin.sym} -600 -100 0 0 {name=p19 lab=MODE}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 1100 0 0 {name=MGD l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -420 1100 0 0 {name=l900 lab=MODE}
+C {lab_pin.sym} -380 1070 0 0 {name=l901 lab=NG}
+C {lab_pin.sym} -380 1130 0 0 {name=l902 lab=VSS}
+C {lab_pin.sym} -380 1100 0 0 {name=l903 lab=VSS}
+T {MODE footer shared by the 14 NAND pull-downs, wide enough for every unit falling at once} -360 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MIP0P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=D0}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=VDD}
@@ -55,15 +61,9 @@ T {holds the second half at VDD in mode 0} 40 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=MGC0P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 900 0 0 {name=l19 lab=D0}
 C {lab_pin.sym} 20 870 0 0 {name=l20 lab=DG0P}
-C {lab_pin.sym} 20 930 0 0 {name=l21 lab=NG0P}
+C {lab_pin.sym} 20 930 0 0 {name=l21 lab=NG}
 C {lab_pin.sym} 20 900 0 0 {name=l22 lab=VSS}
 T {NAND2 series pull-down} 40 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MGD0P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 1100 0 0 {name=l23 lab=MODE}
-C {lab_pin.sym} 20 1070 0 0 {name=l24 lab=NG0P}
-C {lab_pin.sym} 20 1130 0 0 {name=l25 lab=VSS}
-C {lab_pin.sym} 20 1100 0 0 {name=l26 lab=VSS}
-T {NAND2 series pull-down, MODE side} 40 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=C0PB model=cap_cmim w=3.95e-6 l=3.95e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 570 0 0 {name=l27 lab=DG0P}
 C {lab_pin.sym} 300 630 0 0 {name=l28 lab=V2P}
@@ -99,15 +99,9 @@ T {holds the second half at VDD in mode 0} 840 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 900 0 0 {name=MGC0N l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 900 0 0 {name=l47 lab=DB0}
 C {lab_pin.sym} 820 870 0 0 {name=l48 lab=DG0N}
-C {lab_pin.sym} 820 930 0 0 {name=l49 lab=NG0N}
+C {lab_pin.sym} 820 930 0 0 {name=l49 lab=NG}
 C {lab_pin.sym} 820 900 0 0 {name=l50 lab=VSS}
 T {NAND2 series pull-down} 840 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1100 0 0 {name=MGD0N l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 1100 0 0 {name=l51 lab=MODE}
-C {lab_pin.sym} 820 1070 0 0 {name=l52 lab=NG0N}
-C {lab_pin.sym} 820 1130 0 0 {name=l53 lab=VSS}
-C {lab_pin.sym} 820 1100 0 0 {name=l54 lab=VSS}
-T {NAND2 series pull-down, MODE side} 840 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 600 0 0 {name=C0NB model=cap_cmim w=3.95e-6 l=3.95e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 570 0 0 {name=l55 lab=DG0N}
 C {lab_pin.sym} 1100 630 0 0 {name=l56 lab=V2N}
@@ -143,15 +137,9 @@ T {holds the second half at VDD in mode 0} 1640 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 900 0 0 {name=MGC1P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 900 0 0 {name=l75 lab=D1}
 C {lab_pin.sym} 1620 870 0 0 {name=l76 lab=DG1P}
-C {lab_pin.sym} 1620 930 0 0 {name=l77 lab=NG1P}
+C {lab_pin.sym} 1620 930 0 0 {name=l77 lab=NG}
 C {lab_pin.sym} 1620 900 0 0 {name=l78 lab=VSS}
 T {NAND2 series pull-down} 1640 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1100 0 0 {name=MGD1P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1100 0 0 {name=l79 lab=MODE}
-C {lab_pin.sym} 1620 1070 0 0 {name=l80 lab=NG1P}
-C {lab_pin.sym} 1620 1130 0 0 {name=l81 lab=VSS}
-C {lab_pin.sym} 1620 1100 0 0 {name=l82 lab=VSS}
-T {NAND2 series pull-down, MODE side} 1640 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1900 600 0 0 {name=C1PB model=cap_cmim w=3.95e-6 l=3.95e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 570 0 0 {name=l83 lab=DG1P}
 C {lab_pin.sym} 1900 630 0 0 {name=l84 lab=V2P}
@@ -187,15 +175,9 @@ T {holds the second half at VDD in mode 0} 2440 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 900 0 0 {name=MGC1N l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2380 900 0 0 {name=l103 lab=DB1}
 C {lab_pin.sym} 2420 870 0 0 {name=l104 lab=DG1N}
-C {lab_pin.sym} 2420 930 0 0 {name=l105 lab=NG1N}
+C {lab_pin.sym} 2420 930 0 0 {name=l105 lab=NG}
 C {lab_pin.sym} 2420 900 0 0 {name=l106 lab=VSS}
 T {NAND2 series pull-down} 2440 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1100 0 0 {name=MGD1N l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2380 1100 0 0 {name=l107 lab=MODE}
-C {lab_pin.sym} 2420 1070 0 0 {name=l108 lab=NG1N}
-C {lab_pin.sym} 2420 1130 0 0 {name=l109 lab=VSS}
-C {lab_pin.sym} 2420 1100 0 0 {name=l110 lab=VSS}
-T {NAND2 series pull-down, MODE side} 2440 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2700 600 0 0 {name=C1NB model=cap_cmim w=3.95e-6 l=3.95e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2700 570 0 0 {name=l111 lab=DG1N}
 C {lab_pin.sym} 2700 630 0 0 {name=l112 lab=V2N}
@@ -231,15 +213,9 @@ T {holds the second half at VDD in mode 0} 3240 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3200 900 0 0 {name=MGC2P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3180 900 0 0 {name=l131 lab=D2}
 C {lab_pin.sym} 3220 870 0 0 {name=l132 lab=DG2P}
-C {lab_pin.sym} 3220 930 0 0 {name=l133 lab=NG2P}
+C {lab_pin.sym} 3220 930 0 0 {name=l133 lab=NG}
 C {lab_pin.sym} 3220 900 0 0 {name=l134 lab=VSS}
 T {NAND2 series pull-down} 3240 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1100 0 0 {name=MGD2P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3180 1100 0 0 {name=l135 lab=MODE}
-C {lab_pin.sym} 3220 1070 0 0 {name=l136 lab=NG2P}
-C {lab_pin.sym} 3220 1130 0 0 {name=l137 lab=VSS}
-C {lab_pin.sym} 3220 1100 0 0 {name=l138 lab=VSS}
-T {NAND2 series pull-down, MODE side} 3240 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3500 600 0 0 {name=C2PB model=cap_cmim w=3.95e-6 l=3.95e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3500 570 0 0 {name=l139 lab=DG2P}
 C {lab_pin.sym} 3500 630 0 0 {name=l140 lab=V2P}
@@ -275,15 +251,9 @@ T {holds the second half at VDD in mode 0} 4040 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4000 900 0 0 {name=MGC2N l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3980 900 0 0 {name=l159 lab=DB2}
 C {lab_pin.sym} 4020 870 0 0 {name=l160 lab=DG2N}
-C {lab_pin.sym} 4020 930 0 0 {name=l161 lab=NG2N}
+C {lab_pin.sym} 4020 930 0 0 {name=l161 lab=NG}
 C {lab_pin.sym} 4020 900 0 0 {name=l162 lab=VSS}
 T {NAND2 series pull-down} 4040 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 1100 0 0 {name=MGD2N l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3980 1100 0 0 {name=l163 lab=MODE}
-C {lab_pin.sym} 4020 1070 0 0 {name=l164 lab=NG2N}
-C {lab_pin.sym} 4020 1130 0 0 {name=l165 lab=VSS}
-C {lab_pin.sym} 4020 1100 0 0 {name=l166 lab=VSS}
-T {NAND2 series pull-down, MODE side} 4040 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4300 600 0 0 {name=C2NB model=cap_cmim w=3.95e-6 l=3.95e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4300 570 0 0 {name=l167 lab=DG2N}
 C {lab_pin.sym} 4300 630 0 0 {name=l168 lab=V2N}
@@ -319,15 +289,9 @@ T {holds the second half at VDD in mode 0} 4840 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4800 900 0 0 {name=MGC3P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4780 900 0 0 {name=l187 lab=D3}
 C {lab_pin.sym} 4820 870 0 0 {name=l188 lab=DG3P}
-C {lab_pin.sym} 4820 930 0 0 {name=l189 lab=NG3P}
+C {lab_pin.sym} 4820 930 0 0 {name=l189 lab=NG}
 C {lab_pin.sym} 4820 900 0 0 {name=l190 lab=VSS}
 T {NAND2 series pull-down} 4840 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4800 1100 0 0 {name=MGD3P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4780 1100 0 0 {name=l191 lab=MODE}
-C {lab_pin.sym} 4820 1070 0 0 {name=l192 lab=NG3P}
-C {lab_pin.sym} 4820 1130 0 0 {name=l193 lab=VSS}
-C {lab_pin.sym} 4820 1100 0 0 {name=l194 lab=VSS}
-T {NAND2 series pull-down, MODE side} 4840 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 5100 600 0 0 {name=C3PB model=cap_cmim w=3.95e-6 l=3.95e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 5100 570 0 0 {name=l195 lab=DG3P}
 C {lab_pin.sym} 5100 630 0 0 {name=l196 lab=V2P}
@@ -363,15 +327,9 @@ T {holds the second half at VDD in mode 0} 5640 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5600 900 0 0 {name=MGC3N l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5580 900 0 0 {name=l215 lab=DB3}
 C {lab_pin.sym} 5620 870 0 0 {name=l216 lab=DG3N}
-C {lab_pin.sym} 5620 930 0 0 {name=l217 lab=NG3N}
+C {lab_pin.sym} 5620 930 0 0 {name=l217 lab=NG}
 C {lab_pin.sym} 5620 900 0 0 {name=l218 lab=VSS}
 T {NAND2 series pull-down} 5640 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5600 1100 0 0 {name=MGD3N l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5580 1100 0 0 {name=l219 lab=MODE}
-C {lab_pin.sym} 5620 1070 0 0 {name=l220 lab=NG3N}
-C {lab_pin.sym} 5620 1130 0 0 {name=l221 lab=VSS}
-C {lab_pin.sym} 5620 1100 0 0 {name=l222 lab=VSS}
-T {NAND2 series pull-down, MODE side} 5640 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 5900 600 0 0 {name=C3NB model=cap_cmim w=3.95e-6 l=3.95e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 5900 570 0 0 {name=l223 lab=DG3N}
 C {lab_pin.sym} 5900 630 0 0 {name=l224 lab=V2N}
@@ -407,15 +365,9 @@ T {holds the second half at VDD in mode 0} 6440 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6400 900 0 0 {name=MGC4P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6380 900 0 0 {name=l243 lab=D4}
 C {lab_pin.sym} 6420 870 0 0 {name=l244 lab=DG4P}
-C {lab_pin.sym} 6420 930 0 0 {name=l245 lab=NG4P}
+C {lab_pin.sym} 6420 930 0 0 {name=l245 lab=NG}
 C {lab_pin.sym} 6420 900 0 0 {name=l246 lab=VSS}
 T {NAND2 series pull-down} 6440 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6400 1100 0 0 {name=MGD4P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6380 1100 0 0 {name=l247 lab=MODE}
-C {lab_pin.sym} 6420 1070 0 0 {name=l248 lab=NG4P}
-C {lab_pin.sym} 6420 1130 0 0 {name=l249 lab=VSS}
-C {lab_pin.sym} 6420 1100 0 0 {name=l250 lab=VSS}
-T {NAND2 series pull-down, MODE side} 6440 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 6700 600 0 0 {name=C4PB model=cap_cmim w=3.95e-6 l=3.95e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 6700 570 0 0 {name=l251 lab=DG4P}
 C {lab_pin.sym} 6700 630 0 0 {name=l252 lab=V2P}
@@ -451,15 +403,9 @@ T {holds the second half at VDD in mode 0} 7240 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7200 900 0 0 {name=MGC4N l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7180 900 0 0 {name=l271 lab=DB4}
 C {lab_pin.sym} 7220 870 0 0 {name=l272 lab=DG4N}
-C {lab_pin.sym} 7220 930 0 0 {name=l273 lab=NG4N}
+C {lab_pin.sym} 7220 930 0 0 {name=l273 lab=NG}
 C {lab_pin.sym} 7220 900 0 0 {name=l274 lab=VSS}
 T {NAND2 series pull-down} 7240 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7200 1100 0 0 {name=MGD4N l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 7180 1100 0 0 {name=l275 lab=MODE}
-C {lab_pin.sym} 7220 1070 0 0 {name=l276 lab=NG4N}
-C {lab_pin.sym} 7220 1130 0 0 {name=l277 lab=VSS}
-C {lab_pin.sym} 7220 1100 0 0 {name=l278 lab=VSS}
-T {NAND2 series pull-down, MODE side} 7240 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 7500 600 0 0 {name=C4NB model=cap_cmim w=3.95e-6 l=3.95e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 7500 570 0 0 {name=l279 lab=DG4N}
 C {lab_pin.sym} 7500 630 0 0 {name=l280 lab=V2N}
@@ -495,15 +441,9 @@ T {holds the second half at VDD in mode 0} 8040 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 8000 900 0 0 {name=MGC5P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7980 900 0 0 {name=l299 lab=D5}
 C {lab_pin.sym} 8020 870 0 0 {name=l300 lab=DG5P}
-C {lab_pin.sym} 8020 930 0 0 {name=l301 lab=NG5P}
+C {lab_pin.sym} 8020 930 0 0 {name=l301 lab=NG}
 C {lab_pin.sym} 8020 900 0 0 {name=l302 lab=VSS}
 T {NAND2 series pull-down} 8040 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 8000 1100 0 0 {name=MGD5P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 7980 1100 0 0 {name=l303 lab=MODE}
-C {lab_pin.sym} 8020 1070 0 0 {name=l304 lab=NG5P}
-C {lab_pin.sym} 8020 1130 0 0 {name=l305 lab=VSS}
-C {lab_pin.sym} 8020 1100 0 0 {name=l306 lab=VSS}
-T {NAND2 series pull-down, MODE side} 8040 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 8300 600 0 0 {name=C5PB model=cap_cmim w=3.95e-6 l=3.95e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 8300 570 0 0 {name=l307 lab=DG5P}
 C {lab_pin.sym} 8300 630 0 0 {name=l308 lab=V2P}
@@ -539,15 +479,9 @@ T {holds the second half at VDD in mode 0} 8840 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 8800 900 0 0 {name=MGC5N l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 8780 900 0 0 {name=l327 lab=DB5}
 C {lab_pin.sym} 8820 870 0 0 {name=l328 lab=DG5N}
-C {lab_pin.sym} 8820 930 0 0 {name=l329 lab=NG5N}
+C {lab_pin.sym} 8820 930 0 0 {name=l329 lab=NG}
 C {lab_pin.sym} 8820 900 0 0 {name=l330 lab=VSS}
 T {NAND2 series pull-down} 8840 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 8800 1100 0 0 {name=MGD5N l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 8780 1100 0 0 {name=l331 lab=MODE}
-C {lab_pin.sym} 8820 1070 0 0 {name=l332 lab=NG5N}
-C {lab_pin.sym} 8820 1130 0 0 {name=l333 lab=VSS}
-C {lab_pin.sym} 8820 1100 0 0 {name=l334 lab=VSS}
-T {NAND2 series pull-down, MODE side} 8840 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 9100 600 0 0 {name=C5NB model=cap_cmim w=3.95e-6 l=3.95e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 9100 570 0 0 {name=l335 lab=DG5N}
 C {lab_pin.sym} 9100 630 0 0 {name=l336 lab=V2N}
@@ -583,15 +517,9 @@ T {holds the second half at VDD in mode 0} 9640 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 9600 900 0 0 {name=MGC6P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 9580 900 0 0 {name=l355 lab=D6}
 C {lab_pin.sym} 9620 870 0 0 {name=l356 lab=DG6P}
-C {lab_pin.sym} 9620 930 0 0 {name=l357 lab=NG6P}
+C {lab_pin.sym} 9620 930 0 0 {name=l357 lab=NG}
 C {lab_pin.sym} 9620 900 0 0 {name=l358 lab=VSS}
 T {NAND2 series pull-down} 9640 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9600 1100 0 0 {name=MGD6P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 9580 1100 0 0 {name=l359 lab=MODE}
-C {lab_pin.sym} 9620 1070 0 0 {name=l360 lab=NG6P}
-C {lab_pin.sym} 9620 1130 0 0 {name=l361 lab=VSS}
-C {lab_pin.sym} 9620 1100 0 0 {name=l362 lab=VSS}
-T {NAND2 series pull-down, MODE side} 9640 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 9900 600 0 0 {name=C6PB model=cap_cmim w=3.95e-6 l=3.95e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 9900 570 0 0 {name=l363 lab=DG6P}
 C {lab_pin.sym} 9900 630 0 0 {name=l364 lab=V2P}
@@ -627,15 +555,9 @@ T {holds the second half at VDD in mode 0} 10440 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 10400 900 0 0 {name=MGC6N l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 10380 900 0 0 {name=l383 lab=DB6}
 C {lab_pin.sym} 10420 870 0 0 {name=l384 lab=DG6N}
-C {lab_pin.sym} 10420 930 0 0 {name=l385 lab=NG6N}
+C {lab_pin.sym} 10420 930 0 0 {name=l385 lab=NG}
 C {lab_pin.sym} 10420 900 0 0 {name=l386 lab=VSS}
 T {NAND2 series pull-down} 10440 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 10400 1100 0 0 {name=MGD6N l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 10380 1100 0 0 {name=l387 lab=MODE}
-C {lab_pin.sym} 10420 1070 0 0 {name=l388 lab=NG6N}
-C {lab_pin.sym} 10420 1130 0 0 {name=l389 lab=VSS}
-C {lab_pin.sym} 10420 1100 0 0 {name=l390 lab=VSS}
-T {NAND2 series pull-down, MODE side} 10440 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 10700 600 0 0 {name=C6NB model=cap_cmim w=3.95e-6 l=3.95e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 10700 570 0 0 {name=l391 lab=DG6N}
 C {lab_pin.sym} 10700 630 0 0 {name=l392 lab=V2N}
