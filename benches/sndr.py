@@ -49,6 +49,7 @@ def main():
     say(f"transistor run: {cycles} cycles at {1e-6 / period:.0f} MS/s, tone {frequency / 1e6:.3f} MHz")
     run = transistor.run_ngspice(deck, folder)
     say(f"ngspice CPU {run['cpu_s']:.1f} s")
+    say(transistor.solver_summary(run["log"], cycles))
 
     # decisions read after each rising edge
     time_axis, columns = transistor.read_record(folder / "modulator.txt")

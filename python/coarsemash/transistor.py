@@ -91,6 +91,29 @@ def run_ngspice(deck, folder):
     return {"log": log, "wall_s": time.time() - started, "cpu_s": cpu}
 
 
+SOLVER_COUNTS = {"iterations": "Transient iterations", "accepted": "Accepted timepoints",
+                 "rejected": "Rejected timepoints"}
+
+
+def solver_counts(log_text):
+    """Newton iterations and accepted and rejected time points from an rusage print."""
+    counts = {}
+    for key, label in SOLVER_COUNTS.items():
+        found = re.findall(rf"^{label} = (\d+)\s*$", log_text, re.MULTILINE)
+        if len(found) != 1:
+            raise ValueError(f"'{label}' printed {len(found)} times, not once")
+        counts[key] = int(found[0])
+    return counts
+
+
+def solver_summary(log_path, cycles):
+    """Progress line on the time steps of one transient run."""
+    counts = solver_counts(Path(log_path).read_text())
+    points = counts["accepted"] + counts["rejected"]
+    return (f"time steps: {counts['accepted'] / cycles:.1f} accepted and {counts['rejected'] / cycles:.1f} "
+            f"rejected a cycle, {counts['iterations'] / points:.2f} Newton iterations a point")
+
+
 def stimulus(vdd, period, amplitude, frequency):
     """Input driver with its own mid-supply reference, and the clock, each through 50 Ohm."""
     return f"""* Input driver. Its output common mode comes from its own mid-supply
@@ -160,6 +183,7 @@ xdut vdd 0 inp inn vcm clk mode trim0 trim1 trim2 {d1} {d2} coarsemash
 .save v(clk) {d1} {d2} i(vdd) v(xdut.v1p) v(xdut.v1n) v(xdut.xstage1.vsp) v(xdut.xstage1.vsn) v(inp) v(inn)
 .control
 tran {step} {stop}
+rusage traniter accept rejected
 wrdata {output} v(clk) {d1} {d2} i(vdd) v(xdut.v1p) v(xdut.v1n) v(xdut.xstage1.vsp) v(xdut.xstage1.vsn) v(inp) v(inn)
 .endc
 .end
@@ -221,6 +245,7 @@ xdac3 vdd xp xn {HELD_DAC3_PINS} iref3 dac3
 .save v(clk) v(d0) v(d1) v(d2) v(v1p) v(v1n) v(xstage1.vsp) v(xstage1.vsn) v(inp) v(inn)
 .control
 tran {period / 10} {stop}
+rusage traniter accept rejected
 wrdata {output} v(clk) v(d0) v(d1) v(d2) v(v1p) v(v1n) v(xstage1.vsp) v(xstage1.vsn) v(inp) v(inn)
 .endc
 .end
