@@ -94,6 +94,143 @@ the clock, comparator and latch edges need about 60 time points per cycle.
 Looser current and voltage tolerances and a larger truncation tolerance gained
 less than 20 % more. The plan's 5 CPU-minute target is not met.
 
+A 30-cycle profile of the bench's own whole-modulator deck at tt in the
+100 MS/s mode (``rusage all`` after the transient, schematic) reads 86.3
+accepted and 20.9 rejected time points a cycle and 3.83 Newton iterations a
+point, with 82 % of the CPU time in loading the matrix. Newton never fails at a
+time point: with the iteration limit of a point raised from 10 to 40 every
+count stayed the same, so the rejections come from the truncation-error check.
+On this machine a deck of 300 lone MOSFETs costs 7 us a device and iteration,
+and one of 300 rppd resistors 0.9 us, so the CPU time of a run follows the
+MOSFET count times the Newton iterations. Two identical runs of the profile
+deck took 96 and 65 CPU-s while other jobs shared the machine, so the table
+compares the iteration counts, which repeat exactly, and CPU times are only
+compared between runs made side by side.
+
+.. list-table:: 30-cycle profile, tt, 100 MS/s, schematic
+   :header-rows: 1
+
+   * - Attempt
+     - MOSFETs
+     - Points a cycle (accepted, rejected)
+     - Newton iterations
+     - Iterations times MOSFETs
+     - Kept
+   * - Before
+     - 729
+     - 86.3, 20.9
+     - 12306
+     - 8.97 M
+     -
+   * - Comparator latch set from the StrongARM outputs
+     - 689
+     - 84.6, 19.1
+     - 11812
+     - 8.14 M
+     - yes
+   * - Also one MODE footer in CDAC3
+     - 676
+     - 84.5, 19.2
+     - 11810
+     - 7.98 M
+     - yes
+   * - Clock source with no breakpoints
+     - 676
+     - 68, 30 until it stopped
+     - stopped
+     -
+     - no
+   * - Clock source edges of 300 ps
+     - 676
+     - 80.9, 24.9
+     - 12332
+     - 8.34 M
+     - no
+   * - Largest time step of 5 ns
+     - 676
+     - 81.7, 19.5
+     - 11690
+     - 7.90 M
+     - no
+
+The comparator's set-reset latch was the largest block that a simpler circuit
+can replace. Two buffers drove NMOS pull-downs into a keeper latch, 10
+MOSFETs. Now two PMOS set devices (2 um) hang straight on the StrongARM
+outputs and pull Q or QB up into a keeper of 1 um PMOS and 0.3 um NMOS, which
+they overpower about three to one, 6 MOSFETs. The buffers had been added
+because a NAND latch loaded the two StrongARM outputs unequally depending on
+its state (entry above). A set device is off through the reset whatever the
+latch holds and sees it only through its drain overlap, so the outputs stay
+equally loaded. The flash timing deck reads no wrong decision at 1 mV in
+either mode at tt, ss_cold and ff_hot, and a spare time of 3.83 ns at
+ss_cold in the 100 MS/s mode (3.93 ns before). At 0.3 mV, in a copy
+of that deck at the three corners in the 100 MS/s mode, the old latch let
+both outer comparators repeat their previous decision, while the new one
+decides correctly down to 0.1 mV. The kickback print at ff_hot rose from 0.38
+to 0.44 mV (100 MS/s) and from 0.14 to 0.22 mV (50 MS/s), and resolving takes
+up to 0.1 ns longer, because the 0.3 um keeper NMOS now pulls the output
+down.
+
+Side by side, the 30-cycle deck took 64.9 CPU-s before the two circuit
+changes and 57.7 CPU-s after them.
+
+CDAC3's fourteen MODE-gated NAND drivers each had their own MODE transistor
+in the pull-down. One footer of 4 um now serves all of them, which leaves 71
+MOSFETs instead of 84. It only conducts in the 50 MS/s mode, where at most a
+few units fall in the same edge.
+
+Two bench-side attempts on the rejected time points were dropped. A clock
+source with no breakpoints (a tanh of a sine with 80 ps edges) cut the
+accepted points to 68 a cycle but rejected 30, and the run stopped with
+'timestep too small' at 184.7 ns on the VCM pin. Edges of 300 ps at the
+clock source made more rejected points than they saved, because the edge is
+sharpened again inside clkgen. A largest time step of 5 ns instead of a tenth
+of the period saved 1 % of the iterations, too little to change an analysis
+setting for.
+
+The table gives whole sndr runs at tt (``signoff sim`` of the sndr bench,
+nominal sample, schematic). The runs before and after were made side by side
+on the same tree, in which the wire-load estimates had just left the cells to
+be drawn, so their SNDR differs from the sign-off run's 56.46 and 54.81 dB.
+The run before the change in the 50 MS/s mode stopped with 'timestep too
+small' on INP at 4.36 us, after about 750 CPU-s (the stop of R-5, now in a
+nominal run).
+
+.. list-table:: Whole modulator at tt, 288 cycles, schematic
+   :header-rows: 1
+
+   * - Run
+     - ngspice CPU-s
+     - SNDR (dB)
+     - Tap gain error (%)
+     - Model SNDR (dB)
+     - Power (mW)
+   * - 100 MS/s, before
+     - 973
+     - 53.42
+     - -1.72
+     - 53.09
+     - 1.629
+   * - 100 MS/s, after
+     - 862
+     - 52.04
+     - -2.63
+     - 53.09
+     - 1.620
+   * - 50 MS/s, after
+     - 873
+     - 57.80
+     - -1.83
+     - 60.26
+     - 1.163
+
+Both tap gain errors after the change lie about one sigma of the fit's
+scatter from zero at tt, and the SNDR figures lie within the scatter of a 256-sample
+record. A whole run still takes about 2.4 times the plan's 6 CPU-minutes.
+What is left is spread over the latches (160 MOSFETs), the comparators (250),
+CDAC3 (71) and DAC2 (36), at about 85 accepted and 19 rejected time points a
+cycle that the clock, comparator and latch edges need.
+
 Latch that was not a pass-gate latch
 ------------------------------------
 
@@ -589,3 +726,14 @@ sample (0.389 V nominal, 0.504 and 0.413 V in samples 1 and 2), as the model's
 A bound of 0.45 V on V1 therefore fails at ff_hot, while V1 stays well inside
 the range over which Gm2 is verified at that corner. A corrected DAC1 reference lowers the ff_hot 3-sigma
 peak to 0.540 V.
+
+VS load after the wire estimates left the cells
+-----------------------------------------------
+
+Once the wire-load estimates left s1_filter for the cells to be drawn, the
+sndr bench stopped before its transistor run, because the model still added
+the capacitor CWVP to the VS load. The model now takes the VS load from the
+block simulation of the flash-1 inputs alone (53 fF at tt, schematic, against
+83 fF with the 30 fF estimate). The wire capacitance at VS of the drawn core
+is not in that simulation, so it must be added to the VS load once the core
+is extracted.

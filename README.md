@@ -97,11 +97,13 @@ check took 41 minutes of wall time on eight cores. Command benches give their
 ngspice CPU time. Deck runs give wall time, which is close to CPU time with one
 thread a run.
 
-The whole-modulator run misses the plan's 6 CPU-minutes. A 30-cycle profile
-at ff_hot in the 50 MS/s mode shows 88 accepted and 22 rejected time points a
-cycle, 3.7 Newton iterations a point, and device evaluation taking 86 % of the
-time, so only fewer devices will bring it down. The comparators (290
-MOSFETs) and the pass-gate latches (160) are most of them.
+The whole-modulator run misses the plan's 6 CPU-minutes. Its CPU time follows
+the MOSFET count times the Newton iterations, at about 85 accepted and 19
+rejected time points a cycle and 3.8 iterations a point. A comparator latch set
+straight from the StrongARM outputs and one MODE footer in CDAC3 took the
+modulator from 729 to 676 MOSFETs. Side by side at tt, the 100 MS/s run then
+took 862 instead of 973 CPU-s, and the 50 MS/s run took 873 CPU-s. The sndr
+bench prints its time steps a cycle, and the design notes list what was tried.
 
 Figure [doc/spectrum_tt_mode0.png](doc/spectrum_tt_mode0.png) is the
 noise-cancelled output spectrum of the tt, 100 MS/s sndr run.
