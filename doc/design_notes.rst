@@ -98,8 +98,8 @@ A 30-cycle profile of the bench's own whole-modulator deck at tt in the
 100 MS/s mode (``rusage all`` after the transient, schematic) reads 86.3
 accepted and 20.9 rejected time points a cycle and 3.83 Newton iterations a
 point, with 82 % of the CPU time in loading the matrix. Newton never fails at a
-time point: with the iteration limit of a point raised from 10 to 40 every
-count stayed the same, so the rejections come from the truncation-error check.
+time point, because raising the iteration limit of a point from 10 to 40 left
+every count the same, so the rejections come from the truncation-error check.
 On this machine a deck of 300 lone MOSFETs costs 7 us a device and iteration,
 and one of 300 rppd resistors 0.9 us, so the CPU time of a run follows the
 MOSFET count times the Newton iterations. Two identical runs of the profile
@@ -223,6 +223,13 @@ nominal run).
      - -1.83
      - 60.26
      - 1.163
+
+The stage-1 suppression runs hold 3 of the 10 comparators, 318 MOSFETs instead
+of 330. Side by side at tt (``signoff sim`` of the suppression bench, nominal
+sample, schematic), the runs at codes 4 and 5 took 254 and 286 CPU-s after the
+change and 292 and 320 CPU-s before, against the plan's 180 a run. Both trees
+picked code 5, with 28.25 and 28.31 dB untrimmed and 39.63 and 39.17 dB
+trimmed (after and before).
 
 Both tap gain errors after the change lie about one sigma of the fit's
 scatter from zero at tt, and the SNDR figures lie within the scatter of a 256-sample
