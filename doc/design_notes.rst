@@ -166,7 +166,10 @@ either mode at tt, ss_cold and ff_hot, and a spare time of 3.83 ns at
 ss_cold in the 100 MS/s mode (3.93 ns before). At 0.3 mV, in a copy
 of that deck at the three corners in the 100 MS/s mode, the old latch let
 both outer comparators repeat their previous decision, while the new one
-decides correctly down to 0.1 mV. The kickback print at ff_hot rose from 0.38
+decides correctly down to 0.1 mV. The set devices fight the keeper NMOS
+hardest with fast NMOS and slow PMOS, and at 1.08 V with that corner (fs) at
+-20 and 85 C, and with sf at -20 C, the same deck reads no wrong decision at
+1 mV (0.3 mV at fs and -20 C) and at least 4.06 ns of spare time. The kickback print at ff_hot rose from 0.38
 to 0.44 mV (100 MS/s) and from 0.14 to 0.22 mV (50 MS/s), and resolving takes
 up to 0.1 ns longer, because the 0.3 um keeper NMOS now pulls the output
 down.
