@@ -169,20 +169,20 @@ both outer comparators repeat their previous decision, while the new one
 decides correctly down to 0.1 mV. The set devices fight the keeper NMOS
 hardest with fast NMOS and slow PMOS, and at 1.08 V with that corner (fs) at
 -20 and 85 C, and with sf at -20 C, the same deck reads no wrong decision at
-1 mV (0.3 mV at fs and -20 C) and at least 4.06 ns of spare time. The kickback print at ff_hot rose from 0.38
-to 0.44 mV (100 MS/s) and from 0.14 to 0.22 mV (50 MS/s), and resolving takes
-up to 0.1 ns longer, because the 0.3 um keeper NMOS now pulls the output
-down.
-
-Side by side, the 30-cycle deck took 64.9 CPU-s before the two circuit
-changes and 57.7 CPU-s after them.
+1 mV (0.3 mV at fs and -20 C) and at least 4.06 ns of spare time. The
+kickback print at ff_hot rose from 0.38 to 0.44 mV (100 MS/s) and from 0.14
+to 0.22 mV (50 MS/s), and resolving takes up to 0.1 ns longer, because the
+0.3 um keeper NMOS now pulls the output down.
 
 CDAC3's fourteen MODE-gated NAND drivers each had their own MODE transistor
 in the pull-down. One footer of 4 um now serves all of them, which leaves 71
 MOSFETs instead of 84. It only conducts in the 50 MS/s mode, where at most a
 few units fall in the same edge.
 
-Two bench-side attempts on the rejected time points were dropped. A clock
+Side by side, the 30-cycle deck took 64.9 CPU-s before the two circuit
+changes and 57.7 CPU-s after them.
+
+Three bench-side attempts on the time points were dropped. A clock
 source with no breakpoints (a tanh of a sine with 80 ps edges) cut the
 accepted points to 68 a cycle but rejected 30, and the run stopped with
 'timestep too small' at 184.7 ns on the VCM pin. Edges of 300 ps at the
