@@ -94,6 +94,153 @@ the clock, comparator and latch edges need about 60 time points per cycle.
 Looser current and voltage tolerances and a larger truncation tolerance gained
 less than 20 % more. The plan's 5 CPU-minute target is not met.
 
+A 30-cycle profile of the bench's own whole-modulator deck at tt in the
+100 MS/s mode (``rusage all`` after the transient, schematic) reads 86.3
+accepted and 20.9 rejected time points a cycle and 3.83 Newton iterations a
+point, with 82 % of the CPU time in loading the matrix. Newton never fails at a
+time point, because raising the iteration limit of a point from 10 to 40 left
+every count the same, so the rejections come from the truncation-error check.
+On this machine a deck of 300 lone MOSFETs costs 7 us a device and iteration,
+and one of 300 rppd resistors 0.9 us, so the CPU time of a run follows the
+MOSFET count times the Newton iterations. Two identical runs of the profile
+deck took 96 and 65 CPU-s while other jobs shared the machine, so the table
+compares the iteration counts, which repeat exactly, and CPU times are only
+compared between runs made side by side.
+
+.. list-table:: 30-cycle profile, tt, 100 MS/s, schematic
+   :header-rows: 1
+
+   * - Attempt
+     - MOSFETs
+     - Points a cycle (accepted, rejected)
+     - Newton iterations
+     - Iterations times MOSFETs
+     - Kept
+   * - Before
+     - 729
+     - 86.3, 20.9
+     - 12306
+     - 8.97 M
+     -
+   * - Comparator latch set from the StrongARM outputs
+     - 689
+     - 84.6, 19.1
+     - 11812
+     - 8.14 M
+     - yes
+   * - Also one MODE footer in CDAC3
+     - 676
+     - 84.5, 19.2
+     - 11810
+     - 7.98 M
+     - yes
+   * - Clock source with no breakpoints
+     - 676
+     - 68, 30 until it stopped
+     - stopped
+     -
+     - no
+   * - Clock source edges of 300 ps
+     - 676
+     - 80.9, 24.9
+     - 12332
+     - 8.34 M
+     - no
+   * - Largest time step of 5 ns
+     - 676
+     - 81.7, 19.5
+     - 11690
+     - 7.90 M
+     - no
+
+The comparator's set-reset latch was the largest block that a simpler circuit
+can replace. Two buffers drove NMOS pull-downs into a keeper latch, 10
+MOSFETs. Now two PMOS set devices (2 um) hang straight on the StrongARM
+outputs and pull Q or QB up into a keeper of 1 um PMOS and 0.3 um NMOS, which
+they overpower about three to one, 6 MOSFETs. The buffers had been added
+because a NAND latch loaded the two StrongARM outputs unequally depending on
+its state (entry above). A set device is off through the reset whatever the
+latch holds and sees it only through its drain overlap, so the outputs stay
+equally loaded. The flash timing deck reads no wrong decision at 1 mV in
+either mode at tt, ss_cold and ff_hot, and a spare time of 3.83 ns at
+ss_cold in the 100 MS/s mode (3.93 ns before). At 0.3 mV, in a copy
+of that deck at the three corners in the 100 MS/s mode, the old latch let
+both outer comparators repeat their previous decision, while the new one
+decides correctly down to 0.1 mV. The set devices fight the keeper NMOS
+hardest with fast NMOS and slow PMOS, and at 1.08 V with that corner (fs) at
+-20 and 85 C, and with sf at -20 C, the same deck reads no wrong decision at
+1 mV (0.3 mV at fs and -20 C) and at least 4.06 ns of spare time. The
+kickback print at ff_hot rose from 0.38 to 0.44 mV (100 MS/s) and from 0.14
+to 0.22 mV (50 MS/s), and resolving takes up to 0.1 ns longer, because the
+0.3 um keeper NMOS now pulls the output down.
+
+CDAC3's fourteen MODE-gated NAND drivers each had their own MODE transistor
+in the pull-down. One footer of 4 um now serves all of them, which leaves 71
+MOSFETs instead of 84. It only conducts in the 50 MS/s mode, where at most a
+few units fall in the same edge.
+
+Side by side, the 30-cycle deck took 64.9 CPU-s before the two circuit
+changes and 57.7 CPU-s after them.
+
+Three bench-side attempts on the time points were dropped. A clock
+source with no breakpoints (a tanh of a sine with 80 ps edges) cut the
+accepted points to 68 a cycle but rejected 30, and the run stopped with
+'timestep too small' at 184.7 ns on the VCM pin. Edges of 300 ps at the
+clock source made more rejected points than they saved, because the edge is
+sharpened again inside clkgen. A largest time step of 5 ns instead of a tenth
+of the period saved 1 % of the iterations, too little to change an analysis
+setting for.
+
+The table gives whole sndr runs at tt (``signoff sim`` of the sndr bench,
+nominal sample, schematic). The runs before and after were made side by side
+on the same tree, in which the wire-load estimates had just left the cells to
+be drawn, so their SNDR differs from the sign-off run's 56.46 and 54.81 dB.
+The run before the change in the 50 MS/s mode stopped with 'timestep too
+small' on INP at 4.36 us, after about 750 CPU-s (the stop of R-5, now in a
+nominal run).
+
+.. list-table:: Whole modulator at tt, 288 cycles, schematic
+   :header-rows: 1
+
+   * - Run
+     - ngspice CPU-s
+     - SNDR (dB)
+     - Tap gain error (%)
+     - Model SNDR (dB)
+     - Power (mW)
+   * - 100 MS/s, before
+     - 973
+     - 53.42
+     - -1.72
+     - 53.09
+     - 1.629
+   * - 100 MS/s, after
+     - 862
+     - 52.04
+     - -2.63
+     - 53.09
+     - 1.620
+   * - 50 MS/s, after
+     - 873
+     - 57.80
+     - -1.83
+     - 60.26
+     - 1.163
+
+The stage-1 suppression runs hold 3 of the 10 comparators, 318 MOSFETs instead
+of 330. Side by side at tt (``signoff sim`` of the suppression bench, nominal
+sample, schematic), the runs at codes 4 and 5 took 254 and 286 CPU-s after the
+change and 292 and 320 CPU-s before, against the plan's 180 a run. Both trees
+picked code 5, with 28.25 and 28.31 dB untrimmed and 39.63 and 39.17 dB
+trimmed (after and before).
+
+Both tap gain errors after the change lie about one sigma of the fit's
+scatter from zero at tt, and the SNDR figures lie within the scatter of a 256-sample
+record. A whole run still takes about 2.4 times the plan's 6 CPU-minutes.
+What is left is spread over the latches (160 MOSFETs), the comparators (250),
+CDAC3 (71) and DAC2 (36), at about 85 accepted and 19 rejected time points a
+cycle that the clock, comparator and latch edges need.
+
 Latch that was not a pass-gate latch
 ------------------------------------
 
@@ -643,7 +790,7 @@ for the via stacks to the OTA's capacitors. The figures below come from the
 extracted layouts, checked one cell at a time in a configuration of kind
 analog (``signoff run`` with ``--only drc,lvs,pex``).
 
-=========  ===============  ==========  =====  =================
+=========  ===============  ==========  =====  ==========
 Cell       Size (um)        KLayout     LVS    Wiring capacitance (fF)
                             DRC errors
 =========  ===============  ==========  =====  ========================
@@ -881,14 +1028,6 @@ VG, V1 and T-network tracks, and the DAC2 drivers sit past the last column
 with a VG plate. The extracted couplings are now 8.4 fF (INN to VGP) and at
 most 0.3 fF from any DAC2 bit or driver node to VG.
 
-Suppression bench without the VS wire-load estimate
----------------------------------------------------
-
-Once the wire-load estimates left the s1_filter schematic, the suppression
-bench stops with "wire load CWVP not found", because the loop model adds that
-capacitor to the flash load on VS. The VS load must come from the drawn cell
-instead (41 to 51 fF in the extracted s1_network). This is not fixed yet.
-=======
 
 Integrator margin with the whole core drawn
 -------------------------------------------
@@ -903,3 +1042,14 @@ second pole of the OTA. The Miller zero resistors were raised from 3 um to
 several GHz to near 0.5 GHz and adds lead at the crossover. With the extracted
 core the margin reads 68.7 and 64.0 degrees at tt and 66.0 and 60.2 degrees at
 ff_hot, in the 100 and 50 MS/s modes.
+
+VS load after the wire estimates left the cells
+-----------------------------------------------
+
+Once the wire-load estimates left s1_filter for the cells to be drawn, the sndr
+and suppression benches stopped before their transistor runs, because the loop
+model still added the capacitor CWVP to the VS load. The model now takes the
+VS load from the block simulation of the flash-1 inputs (53 fF at tt,
+schematic) plus every capacitor on VSP in the drawn core's extraction (41 to
+51 fF in the extracted network). With the schematic core the second term is
+zero.

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from coarsemash.blocks import OtaFit, echoed, read_ac
+from coarsemash.blocks import OtaFit, echoed, read_ac, wiring_capacitance
 from coarsemash.modulator import V1, V2, VS, loop_response, noise_transfer
 from coarsemash.parameters import LoopParameters
 
@@ -111,3 +111,28 @@ def test_second_order_ota_matches_its_transfer():
     s = 2j * np.pi * frequency[0]
     response = np.linalg.solve(s * np.eye(2) - a[np.ix_(states, states)], a[states, VG])[0]
     assert response == pytest.approx(expected[0], rel=1e-9)
+
+
+def test_wiring_capacitance_sums_the_extracted_net(tmp_path):
+    print("VSP wiring of a drawn core: 12 fF to ground and 3 fF to a neighbour")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt s1_core VDD VSS VSP VSN\n"
+                       "X0 VSP VSS rppd l=10u w=1u\n"
+                       "C0 VSP VSS 12f\nC1 VSN VSP 3.0e-15\nC2 VSN VSS 40f\n.ends\n")
+    assert wiring_capacitance(netlist, "s1_core", "VSP") == pytest.approx(15e-15)
+    assert wiring_capacitance(netlist, "s1_core", "VSN") == pytest.approx(43e-15)
+
+
+def test_wiring_capacitance_of_the_schematic_core_is_zero(tmp_path):
+    print("schematic core: the level file holds no wiring capacitor")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ota VDD VSS\n.ends\n")
+    assert wiring_capacitance(netlist, "s1_core", "VSP") == 0.0
+
+
+def test_wiring_capacitance_refuses_a_garbled_value(tmp_path):
+    print("a capacitor value that is no number must fail")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt s1_core VSP VSS\nC0 VSP VSS twelve\n.ends\n")
+    with pytest.raises(ValueError):
+        wiring_capacitance(netlist, "s1_core", "VSP")
