@@ -228,11 +228,7 @@ proc draw_dac1 {} {
     lay::port VDD 0 0 $rail_y $width $height
 
     # tracks span their connections
-    foreach key [array names reach] {
-        lassign [split $key ,] net y
-        set xs [lsort -real $reach($key)]
-        lay::track $y [expr {[lindex $xs 0] - 0.15}] [expr {[lindex $xs end] + 0.15}]
-    }
+    lay::spans reach
 
     puts "dac1: [format %.2f $width] x [format %.2f $height] um"
 }

@@ -106,24 +106,10 @@ proc draw_latch_pg {} {
     }
 
     # both tracks of a complementary pair span the same length, for equal loads
-    foreach {plus minus} {Q QB DQ DQB} {
-        foreach table {gate_y drain_y} {
-            if {![info exists ${table}($plus)] || ![info exists ${table}($minus)]} continue
-            set plus_key $plus,[set ${table}($plus)]
-            set minus_key $minus,[set ${table}($minus)]
-            set xs [concat $reach($plus_key) $reach($minus_key)]
-            set reach($plus_key) $xs
-            set reach($minus_key) $xs
-        }
-    }
+    lay::pair_spans reach {Q QB DQ DQB} {gate_y drain_y}
 
     # tracks span their connections
-    foreach key [array names reach] {
-        lassign [split $key ,] net y
-        if {$net eq "VDD"} continue
-        set xs [lsort -real $reach($key)]
-        lay::track $y [expr {[lindex $xs 0] - 0.15}] [expr {[lindex $xs end] + 0.15}]
-    }
+    lay::spans reach VDD
 
     # supply rails, the VSS track and the tap rows
     lay::port VSS 1 0 0 $width 2.0

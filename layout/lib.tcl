@@ -361,3 +361,31 @@ proc lay::write_gds {cell path} {
     }
     puts [exec $python $lay::directory/extblock.py $path]
 }
+
+# Give both tracks of each pair the span of the two, for equal loads
+proc lay::pair_spans {reach_name pairs tables} {
+    upvar 1 $reach_name reach
+    foreach table $tables {
+        upvar 1 $table rows
+        foreach {plus minus} $pairs {
+            if {![info exists rows($plus)] || ![info exists rows($minus)]} continue
+            set plus_key $plus,$rows($plus)
+            set minus_key $minus,$rows($minus)
+            set xs [concat $reach($plus_key) $reach($minus_key)]
+            set reach($plus_key) $xs
+            set reach($minus_key) $xs
+        }
+    }
+}
+
+# Draw every track over the span of its connections, those of skipped nets aside
+proc lay::spans {reach_name {skip {}}} {
+    upvar 1 $reach_name reach
+    foreach key [array names reach] {
+        lassign [split $key ,] net y
+        if {$net in $skip} continue
+        set xs [lsort -real $reach($key)]
+        track $y [expr {[lindex $xs 0] - 0.15}] [expr {[lindex $xs end] + 0.15}]
+    }
+}
+

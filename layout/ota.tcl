@@ -249,24 +249,10 @@ proc draw_ota {} {
     lay::port VDD 0 0 $rail_y $width $height
 
     # both tracks of a differential pair span the same length, for equal loads
-    foreach table {nmos_gate_y nmos_drain_y pmos_drain_y} {
-        foreach {plus minus} {X1 X2 OUTP OUTN SENP SENN CMTA CMTB} {
-            if {![info exists ${table}($plus)] || ![info exists ${table}($minus)]} continue
-            set plus_key $plus,[set ${table}($plus)]
-            set minus_key $minus,[set ${table}($minus)]
-            set xs [concat $reach($plus_key) $reach($minus_key)]
-            set reach($plus_key) $xs
-            set reach($minus_key) $xs
-        }
-    }
+    lay::pair_spans reach {X1 X2 OUTP OUTN SENP SENN CMTA CMTB} {nmos_gate_y nmos_drain_y pmos_drain_y}
 
     # tracks span their connections
-    foreach key [array names reach] {
-        lassign [split $key ,] net y
-        if {$net eq "VDD"} continue
-        set xs [lsort -real $reach($key)]
-        lay::track $y [expr {[lindex $xs 0] - 0.15}] [expr {[lindex $xs end] + 0.15}]
-    }
+    lay::spans reach VDD
 
     puts "ota: [format %.2f $width] x [format %.2f $height] um"
 }
