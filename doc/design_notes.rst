@@ -234,8 +234,16 @@ change and 292 and 320 CPU-s before, against the plan's 180 a run. Both trees
 picked code 5, with 28.25 and 28.31 dB untrimmed and 39.63 and 39.17 dB
 trimmed (after and before).
 
-Both tap gain errors after the change lie about one sigma of the fit's
-scatter from zero at tt, and the SNDR figures lie within the scatter of a 256-sample
+At ss_cold in the 100 MS/s mode the bench read 44.16 dB after the change
+(tap gain error -2.15 %, 927 CPU-s) and 51.68 dB before (-1.99 %, 1107 CPU-s,
+not side by side). The same two decks with the tone moved by 90 degrees,
+run side by side as a check of the scatter, read 49.88 dB (+4.29 %, 821 CPU-s)
+after and 47.09 dB (-5.04 %, 911 CPU-s) before, so the gap at the bench's
+phase is the scatter of a 256-sample record. In the 50 MS/s mode at ss_cold
+the bench read 51.15 dB after the change (-2.11 %, 967 CPU-s).
+
+Both tap gain errors at tt after the change lie about one sigma of the fit's
+scatter from zero, and the SNDR figures lie within the scatter of a 256-sample
 record. A whole run still takes about 2.4 times the plan's 6 CPU-minutes.
 What is left is spread over the latches (160 MOSFETs), the comparators (250),
 CDAC3 (71) and DAC2 (36), at about 85 accepted and 19 rejected time points a
