@@ -574,6 +574,13 @@ falling clock edge, at a node that a bench source drives through 50 Ohm, and
 all but one are in the 50 MS/s mode. The row stays open with the figures of
 the runs that completed.
 
+With the extracted stage-1 core in the whole modulator, the clean-clone
+sign-off run stopped three of the fourteen sndr runs, all in the 50 MS/s mode:
+mismatch samples 1 and 2 at tt ('timestep too small' at 3.44 us on VCM and
+at 2.9 us on INP), and sample 1 at ss_cold, whose operating point failed with
+NaN at VCM before the transient began. The nodes are again the ones that a
+bench source drives through 50 Ohm. The remaining eleven runs completed.
+
 Start-up with the real loads
 ----------------------------
 
@@ -1061,3 +1068,20 @@ VS load from the block simulation of the flash-1 inputs (53 fF at tt,
 schematic) plus every capacitor on VSP in the drawn core's extraction (41 to
 51 fF in the extracted network). With the schematic core the second term is
 zero.
+
+CPU time with the drawn core
+----------------------------
+
+The capacitance-only extraction of the stage-1 core brings 277 MOSFETs
+(147 in the core's schematic), because Magic extracts every finger as its own
+device, 144 rppd segments, 200 unit cap_cmim (each with its own 55 mOhm series
+resistor and node) and about 2870 wiring capacitors. In the clean-clone
+sign-off run, the whole-modulator runs took 1021 to 1226 CPU-s (862 to
+973 CPU-s with the schematic core, side by side at tt), the stage-1
+suppression runs 607 to 700 CPU-s each (254 to 320 before), and the stability
+runs 50 to 71 CPU-s. The accepted and rejected time points a cycle did not
+change (86.8 and 19.8 at tt in mode 0), so the extra cost is the larger
+matrix and device count at every point. The plan's budgets were missed before
+the core was drawn, and the drawn core moves the whole sign-off from about
+275 to about 380 CPU-minutes.
+
