@@ -579,7 +579,7 @@ sign-off run stopped three of the fourteen sndr runs, all in the 50 MS/s mode:
 mismatch samples 1 and 2 at tt ('timestep too small' at 3.44 us on VCM and
 at 2.9 us on INP), and sample 1 at ss_cold, whose operating point failed with
 NaN at VCM before the transient began. The nodes are again the ones that a
-bench source drives through 50 Ohm. The remaining eleven runs completed.
+bench source drives through 50 Ohm. The other eleven runs completed.
 
 Start-up with the real loads
 ----------------------------

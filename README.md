@@ -39,7 +39,7 @@ HOME, on eight cores. The mismatch rows run two seeded samples at each corner.
 | Row (limit) | Corners, mode | Figure | Run | Source |
 |---|---|---|---|---|
 | In-band SNDR at -6 dBFS, 256 cycles (at least 40 dB at tt) | tt, 100 / 50 MS/s | 52.7 / 54.7 dB | sign-off | extracted core |
-| Same, with mismatch (at least 36 dB) | tt, ss_cold, ff_hot, both modes, two samples | 44.6 to 53.5 dB in 11 of 12 runs; three 50 MS/s runs stop in ngspice | sign-off | extracted core |
+| Same, with mismatch (at least 36 dB) | tt, ss_cold, ff_hot, both modes, two samples | 44.6 to 53.5 dB in 9 of 12 runs; three 50 MS/s runs stop in ngspice | sign-off | extracted core |
 | Power (at most 6 mW; stretch at most 2 mW at 50 MS/s) | tt, 100 / 50 MS/s | 1.66 / 1.18 mW | sign-off | extracted core |
 | Suppression at V1 after trim (at least 20 dB) | every corner, two samples, 100 MS/s | 26.8 to 39.9 dB, codes 4 and 5 | sign-off | extracted core |
 | Suppression before trim (stretch, at least 30 dB) | every corner, two samples | 25.9 to 32.3 dB | sign-off | extracted core |
@@ -48,7 +48,7 @@ HOME, on eight cores. The mismatch rows run two seeded samples at each corner.
 | Gm2 common-mode loop (at least 45 deg) | every corner, both modes | 53.8 to 67.9 deg | sign-off | extracted core |
 | 1/R reference loop (at least 45 deg) | every corner, both modes | 69.4 to 76.0 deg | sign-off | extracted core |
 | Bias start-up after the ramp (at most 1 us) | every corner, 0.1 and 10 us ramps, both modes | 0.72 us (0.90 us at 50 MS/s), worst at ss_cold | sign-off | schematic |
-| Tap gain error of the model's taps (within 10 % at tt, 15 % everywhere) | tt / every corner and sample | -0.02 to +1.98 % / -0.3 to +10.6 % in 11 of 14 runs | sign-off | extracted core against model |
+| Tap gain error of the model's taps (within 10 % at tt, 15 % everywhere) | tt / every corner and sample | -0.02 to +1.98 % / -0.3 to +10.6 % in 9 of 12 runs | sign-off | extracted core against model |
 | R_FF trim code (1 to 6, and 3 to 5 at tt) | every corner, two samples | 4 to 5 | sign-off | extracted core |
 | V1 peak at the trimmed code (at most 0.6 V) | every corner, two samples | 0.22 to 0.40 V | sign-off | extracted core |
 | Gm2 range within 2 % of its Gm (at least 0.6 V) | every corner | 0.69 to 0.795 V | sign-off | schematic |
