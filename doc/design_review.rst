@@ -175,14 +175,19 @@ run that covers it now.
      - The input driver has its own mid-supply reference and 0.5 pF at INP
        and INN, instead of an ideal copy of the VCM pin. Later stops at clock
        edges on INP went away only with a 1 TOhm shunt on every node, which
-       every transient run now uses. The cause inside ngspice is not found.
+       every transient run now uses. The cause inside ngspice is not found,
+       and with the drawn core three 50 MS/s mismatch runs still stop.
      - ``sndr_corners`` and ``suppression_trimmed`` at every corner and
-       sample. Every stopped deck was rerun by hand and completed.
+       sample. Every suppression run completes, and ``sndr_corners`` stands
+       in the pending list with the figures of the runs that complete.
    * - R-6
      - A whole-modulator run cost 690 to 840 CPU-s against a plan of 300.
      - serious
-     - Not fixed. A 30-cycle profile shows that device evaluation takes 86 %
-       of the time, so the device count must come down.
+     - Not met. A 30-cycle profile shows that the CPU time follows the
+       MOSFET count times the Newton iterations. A simpler comparator latch
+       and one CDAC3 footer cut 53 MOSFETs and 11 %, and two time-step
+       attempts were dropped. The extracted core then added its fingers and
+       wiring, so a run takes 1021 to 1226 CPU-s.
      - The README's CPU table from one whole sign-off run. The miss stands in
        the pending list.
    * - R-7
