@@ -96,7 +96,9 @@ latches on the right. The DAC1 units are common-centroid with dummies, the
 RDAC2 units sit interleaved with the R_FF segments, and C_int, C_a, C_FF and
 CDAC2 are arrays of unit cap_cmim. The core has its own OTA-output pins (OP,
 ON), joined to V1 in the level above, so that the stability bench can open the
-integrator and the OTA's common-mode loop there.
+integrator and the OTA's common-mode loop there. The core is 377 by 211 um
+(0.080 mm2), twice the plan's 0.04 mm2; the filter network alone takes
+201 by 182 um, most of it the unit capacitor arrays.
 
 Every bench that holds s1_core simulates its capacitance-only extraction,
 through the `s1_core` cell of the models configuration. The leaves stay listed
