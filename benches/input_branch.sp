@@ -1,7 +1,6 @@
 * input branch current of the stage-1 core
 .param mode=0
 .csparam halfrate={mode}
-.csparam vsupply={vdd}
 .options method=gear reltol=1e-4
 
 vdd vdd 0 {vdd}
