@@ -98,10 +98,6 @@ def length(parameters):
     return float(value.rstrip("un")) * scale
 
 
-def drawn(text):
-    return re.search(r"^\.subckt\s+s1_core\s", text, re.MULTILINE | re.IGNORECASE) is not None
-
-
 def core_mapping(text, instance, cell):
     """Leaf port to drawn-core net for one instance of the core's SPICE level."""
     level = (transistor.ROOT / "spice" / "s1_core.spice").read_text()
@@ -137,7 +133,7 @@ def drawn_devices(text, path, cell, name):
 
 def device_vectors(text, path, cell, name, model):
     """ngspice vectors of one schematic device: itself, or its fingers in the drawn core."""
-    if path.startswith(f"{CORE}.") and drawn(text):
+    if path.startswith(f"{CORE}.") and transistor.defines(text, "s1_core"):
         return [f"@n.{CORE}.x{device.lower()}.n{model}" for device in drawn_devices(text, path, cell, name)]
     return [f"@n.{path}.x{name.lower()}.n{model}"]
 
@@ -164,7 +160,7 @@ def switch_capacitors(text):
             drain = nodes[0]
             switch = device_vectors(text, instance, cell, name, model)
             # the capacitor on the drain may be drawn as parallel units
-            if instance.startswith(f"{CORE}.") and drawn(text):
+            if instance.startswith(f"{CORE}.") and transistor.defines(text, "s1_core"):
                 leaf = instance.split(".", 1)[1]
                 net = core_net(core_mapping(text, leaf, cell), leaf, drain)
                 units = [f"@c.{CORE}.x{d[0].lower()}.c1[capacitance]" for d in instances(text, "s1_core")

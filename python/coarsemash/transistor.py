@@ -152,15 +152,20 @@ def held_dac3_sources(vdd):
                       for i in range(D2_BITS))
 
 
-def drawn(netlist, name):
-    """True when the netlist brings the level itself, as an extracted layout."""
+def defines(text, name):
+    """True when netlist text holds the subcircuit itself, as an extracted layout."""
     pattern = rf"^\.subckt\s+{name}\s"
-    return re.search(pattern, Path(netlist).read_text(), re.MULTILINE | re.IGNORECASE) is not None
+    return re.search(pattern, text, re.MULTILINE | re.IGNORECASE) is not None
+
+
+def drawn(netlist, name):
+    return defines(Path(netlist).read_text(), name)
 
 
 def level_includes(names=LEVELS, netlist=None):
     """Include lines of the SPICE levels that the netlist does not bring drawn."""
-    kept = [name for name in names if netlist is None or not drawn(netlist, name)]
+    text = "" if netlist is None else Path(netlist).read_text()
+    kept = [name for name in names if not defines(text, name)]
     return "\n".join(f".include {ROOT / 'spice' / (name + '.spice')}" for name in kept)
 
 
