@@ -308,14 +308,14 @@ proc lay::link {x y1 y2} {
     via $x $y2 2 3
 }
 
-# Make a labelled Metal3 port
-proc lay::port {name index x1 y1 x2 y2} {
+# Make a labelled port, on Metal3 unless another metal is named
+proc lay::port {name index x1 y1 x2 y2 {layer m3}} {
     if {abs($x2 - $x1) < 0.799 || abs($y2 - $y1) < 0.799} {
         fail "port $name is smaller than 0.8 um"
     }
-    rect m3 $x1 $y1 $x2 $y2
+    rect $layer $x1 $y1 $x2 $y2
     area $x1 $y1 $x2 $y2
-    magic::label $name FreeSans 0.4 0 0 0 c m3
+    magic::label $name FreeSans 0.4 0 0 0 c $layer
     magic::port make $index
     magic::port $name class bidirectional
 }

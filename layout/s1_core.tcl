@@ -9,6 +9,7 @@ namespace eval core {
     variable pitch 1.2
     variable wire 0.4
     variable supply 2.0
+    variable pad 0.5
     variable gap 3.0
     variable ports {VDD VSS INP INN VGP VGN OP ON V1P V1N VSP VSN Q0 Q1 Q2 CK CKB
         D0 D1 D2 DB0 DB1 DB2 TRIM0 TRIM1 TRIM2 MODE IBIAS IREF VCMO}
@@ -54,28 +55,14 @@ proc core::hwire {layer y x1 x2 {width {}}} {
         [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
 }
 
-# Via stack between any two of Metal3 to Metal5
-proc core::via {x y from to} {
-    for {set level $from} {$level <= $to} {incr level} {
-        lay::rect m$level [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    }
-    for {set level $from} {$level < $to} {incr level} {
-        lay::rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    }
-}
-
-# Labelled top-level port on a metal
+# Labelled top-level port on a metal, centred on a point
 proc core::port {name layer x y} {
     variable ports
     set index [lsearch $ports $name]
     if {$index < 0} {
         lay::fail "$name is no port of s1_core"
     }
-    lay::rect $layer [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
-    lay::area [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
-    magic::label $name FreeSans 0.4 0 0 0 c $layer
-    magic::port make $index
-    magic::port $name class bidirectional
+    lay::port $name $index [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}] $layer
 }
 
 proc draw_s1_core {} {
@@ -138,11 +125,11 @@ proc draw_s1_core {} {
         set tx $track($net)
         if {$layer == 3} {
             core::hwire m3 $py $px $tx
-            core::via $tx $py 3 4
+            lay::via $tx $py 3 4 $core::pad
         } else {
-            core::via $px $py 3 5
+            lay::via $px $py 3 5 $core::pad
             core::hwire m5 $py $px $tx
-            core::via $tx $py 4 5
+            lay::via $tx $py 4 5 $core::pad
         }
         lappend span($net) $py
     }
@@ -153,11 +140,11 @@ proc draw_s1_core {} {
     foreach net {VGN DB0 DB1 DB2} {
         lassign [core::pin xdac1 $net] px py
         core::hwire m3 $py $px $right
-        core::via $right $py 3 4
+        lay::via $right $py 3 4 $core::pad
         core::vwire m4 $right $py $level
-        core::via $right $level 3 4
+        lay::via $right $level 3 4 $core::pad
         core::hwire m3 $level $right $track($net)
-        core::via $track($net) $level 3 4
+        lay::via $track($net) $level 3 4 $core::pad
         lappend span($net) $level
         set right [expr {$right + $pitch}]
         set level [expr {$level + $pitch}]
@@ -168,11 +155,11 @@ proc draw_s1_core {} {
     set left [expr {$nx1 - $core::gap}]
     set under [expr {$ny1 - $core::gap}]
     core::hwire m3 $py $px $left
-    core::via $left $py 3 4
+    lay::via $left $py 3 4 $core::pad
     core::vwire m4 $left $py $under
-    core::via $left $under 3 4
+    lay::via $left $under 3 4 $core::pad
     core::hwire m3 $under $left $track(MODE)
-    core::via $track(MODE) $under 3 4
+    lay::via $track(MODE) $under 3 4 $core::pad
     lappend span(MODE) $under
 
     # channel tracks, one port label each
@@ -197,7 +184,7 @@ proc draw_s1_core {} {
         set high -1e9
         foreach {ry rx} $rails {
             core::hwire m3 $ry $rx $track($net) $core::supply
-            core::via $track($net) $ry 3 4
+            lay::via $track($net) $ry 3 4 $core::pad
             set low [expr {min($low, $ry)}]
             set high [expr {max($high, $ry)}]
         }
@@ -212,7 +199,7 @@ proc draw_s1_core {} {
         foreach index {0 1 2} {
             lassign [core::pin xlatch$index $net] px py
             core::hwire m3 $py $px $far
-            core::via $far $py 3 4
+            lay::via $far $py 3 4 $core::pad
             lappend ys $py
         }
         core::vwire m4 $far [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]

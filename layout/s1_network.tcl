@@ -7,15 +7,8 @@ namespace eval s1net {
     variable base 0.0
 }
 
-# Paint one rectangle in microns
-proc s1net::rect {layer x1 y1 x2 y2} {
-    set xa [expr {min($x1, $x2)}]
-    set xb [expr {max($x1, $x2)}]
-    set ya [expr {min($y1, $y2)}]
-    set yb [expr {max($y1, $y2)}]
-    box values ${xa}um ${ya}um ${xb}um ${yb}um
-    paint $layer
-}
+# Paint one rectangle in microns, with the common drawing procs
+interp alias {} s1net::rect {} lay::rect
 
 # Half cells are drawn with u growing away from the channel; row names the half
 proc s1net::rrect {row layer x1 u1 x2 u2} {
@@ -82,19 +75,17 @@ proc s1net::term {name label} {
     return [dict get $terms($name) $label]
 }
 
-# Vias as small stacks of contact squares
-proc s1net::cut {level x y pad half} {
-    set upper [expr {$level + 1}]
-    rect m$level [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-    rect m$upper [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-    rect via$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
+# Vias as small stacks of contact squares; TopVia1 takes its own larger cut
+proc s1net::via1 {x y} {lay::via $x $y 1 2 0.3}
+proc s1net::via2 {x y} {lay::via $x $y 2 3 0.3}
+proc s1net::via3 {x y} {lay::via $x $y 3 4 0.4}
+proc s1net::via4 {x y} {lay::via $x $y 4 5 0.4}
 
-proc s1net::via1 {x y} {cut 1 $x $y 0.15 0.1}
-proc s1net::via2 {x y} {cut 2 $x $y 0.15 0.1}
-proc s1net::via3 {x y} {cut 3 $x $y 0.2 0.1}
-proc s1net::via4 {x y} {cut 4 $x $y 0.2 0.1}
-proc s1net::via5 {x y} {cut 5 $x $y 0.82 0.31}
+proc s1net::via5 {x y} {
+    rect m5 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+    rect m6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+}
 
 # Record an M2 line from a device down to the channel edge of its row
 proc s1net::pin {row net x u} {
@@ -655,12 +646,6 @@ proc s1net::tracks {channel left right ports left_ports right_ports} {
     return [list $channel [llength $rows] [llength $joins]]
 }
 
-proc s1net::portpad {name x1 y1 x2 y2} {
-    rect m3 $x1 $y1 $x2 $y2
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c m3
-    port make
-}
 
 proc draw_s1_network {} {
     set left {INP INN TRIM0 TRIM1 TRIM2 MODE}
@@ -699,18 +684,18 @@ proc draw_s1_network {} {
     s1net::tracks $channel $left_edge $right_edge $ports $left $right
     foreach net $left {
         set yt [dict get $::s1net::trackheight $net]
-        s1net::portpad $net $left_edge [expr {$yt - 0.4}] [expr {$left_edge + 0.8}] [expr {$yt + 0.4}]
+        lay::port $net [lsearch $ports $net] $left_edge [expr {$yt - 0.4}] [expr {$left_edge + 0.8}] [expr {$yt + 0.4}]
     }
     foreach net $right {
         set yt [dict get $::s1net::trackheight $net]
-        s1net::portpad $net [expr {$right_edge - 0.8}] [expr {$yt - 0.4}] $right_edge [expr {$yt + 0.4}]
+        lay::port $net [lsearch $ports $net] [expr {$right_edge - 0.8}] [expr {$yt - 0.4}] $right_edge [expr {$yt + 0.4}]
     }
 
     # Supply rails along the bottom and top edges, joined to their tracks at the left
     set bottom [expr {-[lindex $bbox(P) 3] - 1.0}]
     set top [expr {$channel + [lindex $bbox(N) 3] + 1.0}]
-    s1net::portpad VSS $left_edge [expr {$bottom - 2.0}] $right_edge $bottom
-    s1net::portpad VDD $left_edge $top $right_edge [expr {$top + 2.0}]
+    lay::port VSS [lsearch $ports VSS] $left_edge [expr {$bottom - 2.0}] $right_edge $bottom
+    lay::port VDD [lsearch $ports VDD] $left_edge $top $right_edge [expr {$top + 2.0}]
     set yss [dict get $::s1net::trackheight VSS]
     set ydd [dict get $::s1net::trackheight VDD]
     s1net::rect m2 1.37 [expr {$bottom - 1.0}] 1.63 [expr {$yss + 0.15}]
