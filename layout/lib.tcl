@@ -60,20 +60,13 @@ proc lay::instance_box {instance} {
     return $values
 }
 
-# Place a kit MOSFET with its lower-left corner at x y
+# Generate a kit device and move its lower-left corner to x y
 #
-# Sizes follow the schematic (w is the total width over ng fingers). The
-# gates are joined and contacted at the bottom only, so drain and source
-# strips can leave upwards on Metal2. The gate contact sits further out than
-# the generator's default, because its Metal1 and Metal2 come too close to
-# the strips of narrow fingers. Flip "v" turns the device upside down.
-proc lay::mos {name type x y flip w l ng} {
-    variable device
-    set finger [expr {double($w) / $ng}]
+# magic::gencell only prints a generator's error, so the cell is checked too.
+# Flip "v" turns the device upside down first.
+proc lay::place {type name x y flip args} {
     magic::box values 0 0 0 0
-    if {[catch {magic::gencell sg13g2::$type $name w $finger l $l nf $ng m 1 \
-            guard 0 topc 0 botc 1 conn_gates 1 full_metal 1 \
-            gate_to_polycont 0.34} message]} {
+    if {[catch {magic::gencell sg13g2::$type $name {*}$args} message]} {
         fail "generator sg13g2::$type failed for $name: $message"
     }
     if {[magic::instance list celldef $name] eq ""} {
@@ -94,6 +87,20 @@ proc lay::mos {name type x y flip w l ng} {
     magic::select cell $name
     magic::move [expr {$x - [lindex $bbox 0]}]um [expr {$y - [lindex $bbox 1]}]um
     magic::select clear
+}
+
+# Place a kit MOSFET with its lower-left corner at x y
+#
+# Sizes follow the schematic (w is the total width over ng fingers). The
+# gates are joined and contacted at the bottom only, so drain and source
+# strips can leave upwards on Metal2. The gate contact sits further out than
+# the generator's default, because its Metal1 and Metal2 come too close to
+# the strips of narrow fingers. Flip "v" turns the device upside down.
+proc lay::mos {name type x y flip w l ng} {
+    variable device
+    set finger [expr {double($w) / $ng}]
+    place $type $name $x $y $flip w $finger l $l nf $ng m 1 guard 0 topc 0 botc 1 \
+        conn_gates 1 full_metal 1 gate_to_polycont 0.34
 
     # locate the strips from the first drain and source labels
     if {$ng == 1} {
@@ -202,19 +209,7 @@ proc lay::tie_gate {name index} {
 # when the number of segments is even.
 proc lay::resistor {name x y w l segments} {
     variable device
-    magic::box values 0 0 0 0
-    if {[catch {magic::gencell sg13g2::rppd $name w $w l $l nx $segments m 1 \
-            bar 0 guard 1 snake 0 vias 0} message]} {
-        fail "generator sg13g2::rppd failed for $name: $message"
-    }
-    if {[magic::instance list celldef $name] eq ""} {
-        fail "generator sg13g2::rppd drew no cell for $name"
-    }
-    set bbox [instance_box $name]
-    magic::select clear
-    magic::select cell $name
-    magic::move [expr {$x - [lindex $bbox 0]}]um [expr {$y - [lindex $bbox 1]}]um
-    magic::select clear
+    place rppd $name $x $y "" w $w l $l nx $segments m 1 bar 0 guard 1 snake 0 vias 0
     for {set index 0} {$index < $segments} {incr index} {
         set suffix [expr {$segments == 1 ? "" : "_$index"}]
         set top($index) [label_at $name R1$suffix]
@@ -253,18 +248,7 @@ proc lay::resistor {name x y w l segments} {
 # points must lie at least 1.1 um beyond the plate's upper edge.
 proc lay::cap {name x y w l top_point bottom_point} {
     variable device
-    magic::box values 0 0 0 0
-    if {[catch {magic::gencell sg13g2::cap_cmim $name w $w l $l} message]} {
-        fail "generator sg13g2::cap_cmim failed for $name: $message"
-    }
-    if {[magic::instance list celldef $name] eq ""} {
-        fail "generator sg13g2::cap_cmim drew no cell for $name"
-    }
-    set bbox [instance_box $name]
-    magic::select clear
-    magic::select cell $name
-    magic::move [expr {$x - [lindex $bbox 0]}]um [expr {$y - [lindex $bbox 1]}]um
-    magic::select clear
+    place cap_cmim $name $x $y "" w $w l $l
     set box [instance_box $name]
     set device($name,box) $box
     lassign $box x1 y1 x2 y2
