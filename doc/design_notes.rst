@@ -1085,3 +1085,26 @@ matrix and device count at every point. The plan's budgets were missed before
 the core was drawn, and the drawn core moves the whole sign-off from about
 275 to about 380 CPU-minutes.
 
+
+Composing the stage-1 core
+--------------------------
+
+Three failures came up when the cells were first put together in s1_core, and
+each was found by the core's own configuration (``signoff run
+signoff/s1_core.toml``).
+
+KLayout's DRC found 20 EXTBlock spacing errors (EXTB.b, 0.31 um) between the
+network's resistors, because the EXTBlock step covered each resistor cell with
+a block of its own and neighbouring blocks came closer than the rule allows.
+The step now covers every rppd body and its poly heads in the flattened top
+cell, closes gaps under the rule and writes the blocks into the top cell.
+
+LVS found OP shorted to V1P and ON to V1N. The OTA's new sense pins sat on
+the tracks next to its output pins, 0.6 um apart, so their 0.8 um port pads
+overlapped. Every pair of port tracks of the OTA now has another track between
+them.
+
+The input-branch deck read a delay of two periods in the 50 MS/s mode,
+because its control block picked the clock rate from a vector named ``mode``,
+which in the AC plot is the voltage of the MODE node (zero) and not the mode
+parameter. The parameter now reaches the control block under its own name.
