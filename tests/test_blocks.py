@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from coarsemash.blocks import OtaFit, echoed, read_ac, wiring_capacitance
+from coarsemash.blocks import OtaFit, read_ac, unit_currents, wiring_capacitance
 from coarsemash.modulator import V1, V2, VS, loop_response, noise_transfer
 from coarsemash.parameters import LoopParameters
 
@@ -44,14 +44,15 @@ def test_block_outputs_are_read_or_refused(tmp_path):
         read_ac(tmp_path / "short.txt")
 
     log = tmp_path / "deck.log"
-    log.write_text("unit3_first = -2.98e-06\nunit3_second = 2.98e-06\n")
-    assert echoed(log, "unit3") == [-2.98e-6, 2.98e-6]
-    log.write_text("unit3_first = -2.98e-06\n")
+    log.write_text("unit3_held = 1.0e-06\nunit3_0 = -4.0e-06\nunit3_1 = 7.0e-06\n")
+    assert np.allclose(unit_currents(log, "unit3", 2, 1.0), [5e-6, 6e-6])
+    assert np.allclose(unit_currents(log, "unit3", 2, 2.0), [10e-6, 12e-6])
+    log.write_text("unit3_held = 1.0e-06\nunit3_0 = -4.0e-06\n")
     with pytest.raises(RuntimeError):
-        echoed(log, "unit3")
-    log.write_text("unit3_first = nan\nunit3_second = 1\n")
+        unit_currents(log, "unit3", 2, 1.0)
+    log.write_text("unit3_held = nan\nunit3_0 = 1\nunit3_1 = 1\n")
     with pytest.raises(RuntimeError):
-        echoed(log, "unit3")
+        unit_currents(log, "unit3", 2, 1.0)
 
 
 def test_large_ota_gain_gives_the_ideal_loop():

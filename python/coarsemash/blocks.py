@@ -112,12 +112,19 @@ def code_pins(prefix, bits):
     return " ".join(f"{prefix}{i}" for i in range(bits)) + " " + " ".join(f"{prefix}b{i}" for i in range(bits))
 
 
-def unit_step_control(servo, name, prefix, bit, vdd):
-    """Servo reading at the held code and with one held bit turned off, then restored."""
+def unit_steps_control(servo, name, prefix, bits, count, vdd):
+    """Servo reading at the held count, then with each held bit flipped alone."""
     def read(tag):
         return f"op\nlet servo = {servo}\necho \"{name}_{tag} = $&servo\""
-    return (f"{read('first')}\nalter v{prefix}{bit} dc=0\nalter v{prefix}b{bit} dc={vdd}\n"
-            f"{read('second')}\nalter v{prefix}{bit} dc={vdd}\nalter v{prefix}b{bit} dc=0")
+
+    def drive(bit, on):
+        return f"alter v{prefix}{bit} dc={vdd if on else 0}\nalter v{prefix}b{bit} dc={0 if on else vdd}"
+
+    lines = [read("held")]
+    for bit in range(bits):
+        held = bit < count
+        lines += [drive(bit, not held), read(bit), drive(bit, held)]
+    return "\n".join(lines)
 
 
 def bias_lines(vdd, mode):
@@ -129,12 +136,28 @@ xiref vdd 0 ib_cmp iref1 iref3 iref
 xvcm vdd 0 vcm vcmo1 vcmo2 vcm"""
 
 
-def stage1_deck(header, netlist, vdd, mode, trim_code):
+def stage1_control(vdd):
+    return f"""{unit_steps_control('v(slow)', 'unit1', 'd', 3, 2, vdd)}
+ac {AC_SWEEP}
+wrdata stage1_vg.txt v(vgp)-v(vgn)
+wrdata stage1_v1.txt v(v1p)-v(v1n)"""
+
+
+# KLU breaks .noise, so the noise deck asks for the Sparse solver.
+NOISE_SWEEP = "dec 20 100k 100meg"
+NOISE_CONTROL = f"""op
+noise v(v1p,v1n) iinjp {NOISE_SWEEP}
+setplot noise1
+wrdata stage1_noise.txt onoise_spectrum"""
+
+
+def stage1_deck(header, netlist, vdd, mode, trim_code, control=None, options=""):
     """Stage 1 held at a DAC code, V1 centred by a DC servo, current injected at VG."""
-    return f"""* stage-1 block: OTA gain with the real load, DAC1 unit current
+    return f"""* stage-1 block: OTA gain with the real load, DAC1 unit currents, noise
 .include {Path(header).resolve()}
 .include {Path(netlist).resolve()}
 {transistor.level_includes(['flash1'])}
+{options}
 
 {bias_lines(vdd, mode)}
 {transistor.trim_sources(vdd, trim_code)}
@@ -170,13 +193,14 @@ iinjp 0 vgp dc 0 ac 0.5
 iinjn 0 vgn dc 0 ac -0.5
 
 .control
-{unit_step_control('v(slow)', 'unit1', 'd', 1, vdd)}
-ac {AC_SWEEP}
-wrdata stage1_vg.txt v(vgp)-v(vgn)
-wrdata stage1_v1.txt v(v1p)-v(v1n)
+{control or stage1_control(vdd)}
 .endc
 .end
 """
+
+
+GM2_SWEEP_V = 0.6
+GM2_SWEEP_STEP = 0.005
 
 
 def stage2_deck(header, netlist, vdd, mode):
@@ -188,8 +212,9 @@ def stage2_deck(header, netlist, vdd, mode):
 
 {bias_lines(vdd, mode)}
 
-v1p v1p vcmo1 dc 0 ac 0.5
-v1n v1n vcmo1 dc 0 ac -0.5
+vdiff vdiff 0 dc 0 ac 1
+e1p v1p vcmo1 vdiff 0 0.5
+e1n v1n vcmo1 vdiff 0 -0.5
 {held_code_sources('h', 7, 4, vdd)}
 xgm vdd 0 v1p v1n v2p v2n xp xn vcmo2 ib_gm mode gm2
 xdac3 vdd xp xn {code_pins('h', 7)} iref3 dac3
@@ -203,15 +228,16 @@ i2p 0 v2p dc 0 ac 0
 i2n 0 v2n dc 0 ac 0
 
 .control
-{unit_step_control('i(vservo)', 'unit3', 'h', 3, vdd)}
+{unit_steps_control('i(vservo)', 'unit3', 'h', 7, 4, vdd)}
 ac {AC_SWEEP}
 wrdata stage2_drive.txt v(v2p)-v(v2n)
-alter @v1p[acmag]=0
-alter @v1n[acmag]=0
+alter @vdiff[acmag]=0
 alter @i2p[acmag]=0.5
 alter @i2n[acmag]=-0.5
 ac {AC_SWEEP}
 wrdata stage2_inject.txt v(v2p)-v(v2n)
+dc vdiff {-GM2_SWEEP_V} {GM2_SWEEP_V} {GM2_SWEEP_STEP}
+wrdata stage2_sweep.txt i(vservo)
 .endc
 .end
 """
@@ -225,19 +251,19 @@ def read_ac(path):
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 
-def echoed(log, name):
-    """The first and second value that a deck echoed as NAME_first and NAME_second."""
+def unit_currents(log, name, bits, scale):
+    """Current of each unit: its step from the held reading, times scale."""
     text = Path(log).read_text()
-    values = []
-    for part in ("first", "second"):
-        match = re.search(rf"^{name}_{part} = (\S+)$", text, re.MULTILINE)
+    values = {}
+    for tag in ["held"] + [str(bit) for bit in range(bits)]:
+        match = re.search(rf"^{name}_{tag} = (\S+)$", text, re.MULTILINE)
         if not match:
-            raise RuntimeError(f"no {name}_{part} in {log}")
+            raise RuntimeError(f"no {name}_{tag} in {log}")
         value = float(match.group(1))
         if not np.isfinite(value):
-            raise RuntimeError(f"{name}_{part} is not finite in {log}")
-        values.append(value)
-    return values
+            raise RuntimeError(f"{name}_{tag} is not finite in {log}")
+        values[tag] = value
+    return np.array([abs(values[str(bit)] - values["held"]) * scale for bit in range(bits)])
 
 
 @dataclass(frozen=True)
@@ -319,14 +345,13 @@ def stage1_block(params, header, netlist, vdd, mode, folder):
     folder = Path(folder)
     run = run_block(folder, "stage1", stage1_deck(header, netlist, vdd, mode, params.trim_code),
                     true_operating_point=True)
-    two, one = echoed(run["log"], "unit1")
-    unit1 = abs(two - one) * SERVO_SIEMENS
+    units1 = unit_currents(run["log"], "unit1", 3, SERVO_SIEMENS)
     frequency, vg = read_ac(folder / "stage1_vg.txt")
     _, v1 = read_ac(folder / "stage1_v1.txt")
     ota = OtaFit(frequency, v1 / vg)
     index = int(np.argmin(np.abs(frequency - VG_READ_HZ)))
     conductance, capacitance = vg_admittance(frequency[index], vg[index], v1[index], params)
-    return ota, unit1, conductance, capacitance
+    return ota, units1, conductance, capacitance
 
 
 def stage2_block(header, netlist, vdd, mode, folder):
@@ -334,7 +359,7 @@ def stage2_block(header, netlist, vdd, mode, folder):
     folder = Path(folder)
     run = run_block(folder, "stage2", stage2_deck(header, netlist, vdd, mode),
                     true_operating_point=True)
-    four, three = echoed(run["log"], "unit3")
+    units3 = unit_currents(run["log"], "unit3", 7, 1.0)
     frequency, drive = read_ac(folder / "stage2_drive.txt")
     _, inject = read_ac(folder / "stage2_inject.txt")
     admittance = 1.0 / inject
@@ -342,7 +367,7 @@ def stage2_block(header, netlist, vdd, mode, folder):
     index = int(np.argmin(np.abs(frequency - VG_READ_HZ / 10)))
     return {"gm2": float(gm[index].real), "g_v2": float(admittance[index].real),
             "c_v2_total": float(admittance[index].imag / (2 * np.pi * frequency[index])),
-            "i_unit3": abs(four - three), "gm2_frequency": frequency, "gm2_response": gm}
+            "dac3_units": units3, "gm2_frequency": frequency, "gm2_response": gm}
 
 
 def measured_parameters(params, header, netlist, vdd, mode, folder):
@@ -359,18 +384,206 @@ def loop_parameters(params, header, netlist, vdd, mode, folder, report=None):
 
     # stage 2
     stage2 = stage2_block(header, netlist, vdd, mode, folder)
+    units3 = stage2["dac3_units"]
     say(f"stage 2: Gm2 {stage2['gm2'] * 1e6:.2f} uS, V2 output conductance "
-        f"{stage2['g_v2'] * 1e6:.3f} uS, DAC3 unit {stage2['i_unit3'] * 1e6:.3f} uA")
+        f"{stage2['g_v2'] * 1e6:.3f} uS, DAC3 units {np.round(units3 * 1e6, 3).tolist()} uA")
 
     # stage 1
-    ota, unit1, g_vg, c_vg = stage1_block(params, header, netlist, vdd, mode, folder)
+    ota, units1, g_vg, c_vg = stage1_block(params, header, netlist, vdd, mode, folder)
     gain, c1, b1, b2 = ota.second_order(OTA_FIT_TOP_HZ)
     poles = np.abs(np.roots([b2, b1, 1.0])) / (2 * np.pi)
     say(f"stage 1: OTA {20 * np.log10(ota.dc_gain):.1f} dB, unity {ota.unity_hz / 1e6:.0f} MHz, "
         f"fit {20 * np.log10(gain):.1f} dB with poles at {poles.min() / 1e6:.2f} and "
         f"{poles.max() / 1e6:.0f} MHz and a zero at {-gain / c1 / (2 * np.pi) / 1e6:.0f} MHz")
-    say(f"stage 1: VG load {c_vg * 1e15:.0f} fF and {g_vg * 1e6:.2f} uS, DAC1 unit {unit1 * 1e6:.3f} uA")
-    params = params.with_values(gm2=stage2["gm2"], g_v2=stage2["g_v2"], i_unit3=stage2["i_unit3"],
-                                i_unit1=unit1, ota_gain=gain, ota_second_order=(c1, b1, b2),
+    say(f"stage 1: VG load {c_vg * 1e15:.0f} fF and {g_vg * 1e6:.2f} uS, "
+        f"DAC1 units {np.round(units1 * 1e6, 3).tolist()} uA")
+    params = params.with_values(gm2=stage2["gm2"], g_v2=stage2["g_v2"],
+                                i_unit3=float(units3.mean()),
+                                dac3_mismatch=tuple(units3 / units3.mean() - 1),
+                                i_unit1=float(units1.mean()),
+                                dac1_mismatch=tuple(units1 / units1.mean() - 1),
+                                ota_gain=gain, ota_second_order=(c1, b1, b2),
                                 c_vg=max(c_vg, 0.0), g_vg=max(g_vg, 0.0))
     return params, ota
+
+
+def gm2_excess(sweep_path, gm2, degree=5, span=GM2_SWEEP_V):
+    """Gm2's excess current over gm2 V1 and its linear range, from the stage-2 DC sweep.
+
+    The sweep holds the current in the V2 short, half the differential
+    output current. Returns the excess polynomial (highest power first,
+    zero linear and constant terms), the small-signal slope and the widest
+    V1 (both signs) with the chord within 2 % of that slope.
+    """
+    data = np.loadtxt(sweep_path)
+    if data.ndim != 2 or data.shape[1] < 2 or data.shape[0] < 21:
+        raise ValueError(f"{sweep_path} holds no DC sweep")
+    v1, current = data[:, 0], 2 * data[:, 1]
+    if not np.all(np.isfinite(current)):
+        raise ValueError(f"{sweep_path} holds non-finite currents")
+
+    # orient the current so that its slope has gm2's sign
+    centre = int(np.argmin(np.abs(v1)))
+    slope = (current[centre + 1] - current[centre - 1]) / (v1[centre + 1] - v1[centre - 1])
+    if slope * gm2 < 0:
+        current, slope = -current, -slope
+    if not 0.8 < slope / gm2 < 1.25:
+        raise ValueError(f"DC slope {slope * 1e6:.1f} uS disagrees with Gm2 {gm2 * 1e6:.1f} uS")
+
+    # chord against the small-signal slope
+    offset = v1 - v1[centre]
+    error = np.zeros_like(v1)
+    away = offset != 0
+    error[away] = np.abs((current[away] - current[centre]) / offset[away] / slope - 1)
+    outside = np.abs(v1 - v1[centre])[error > 0.02]
+    linear_range = float(outside.min()) if outside.size else float(np.abs(v1).max())
+
+    # excess current over the swept range
+    keep = np.abs(v1) <= span
+    coefficients = np.polyfit(v1[keep], current[keep] - current[centre] - slope * v1[keep], degree)
+    coefficients[-2:] = 0.0
+    return tuple(coefficients), slope, linear_range
+
+
+def flash_deck(header, netlist, vdd, mode):
+    """Both flashes with the clock held in reset, each input swept across its thresholds."""
+    taps1 = " ".join(f"v(xflash1.xcomp{k}.pp)-v(xflash1.xcomp{k}.pn)" for k in range(3))
+    taps2 = " ".join(f"v(xflash2.xcomp{k}.pp)-v(xflash2.xcomp{k}.pn)" for k in range(7))
+    return f"""* flash thresholds with the sample's comparators
+.include {Path(header).resolve()}
+.include {Path(netlist).resolve()}
+{transistor.level_includes(['flash1', 'flash2'])}
+
+{bias_lines(vdd, mode)}
+
+* flash 1 at the VS level, flash 2 at the V2 level
+vcs cs 0 {0.55 * vdd}
+vd1 vd1 0 dc 0
+e1p vsp cs vd1 0 0.5
+e1n vsn cs vd1 0 -0.5
+xflash1 vdd 0 vsp vsn ckb ib_cmp q0 q1 q2 qb0 qb1 qb2 flash1
+vd2 vd2 0 dc 0
+e2p v2p vcmo2 vd2 0 0.5
+e2n v2n vcmo2 vd2 0 -0.5
+xflash2 vdd 0 v2p v2n ckb ib_cmp {' '.join(f'a{i}' for i in range(7))} {' '.join(f'b{i}' for i in range(7))} flash2
+
+.control
+dc vd1 {-FLASH1_SPAN * vdd:.4f} {FLASH1_SPAN * vdd:.4f} {FLASH_STEP}
+wrdata flash1_sweep.txt {taps1}
+dc vd2 {-FLASH2_SPAN * vdd:.4f} {FLASH2_SPAN * vdd:.4f} {FLASH_STEP}
+wrdata flash2_sweep.txt {taps2}
+.endc
+.end
+"""
+
+
+FLASH1_SPAN = 0.22
+FLASH2_SPAN = 0.33
+FLASH_STEP = 1e-3
+
+
+def trip_points(sweep_path, comparators):
+    """Input where each preamplifier's output difference crosses zero, in ascending order."""
+    data = np.loadtxt(sweep_path)
+    if data.ndim != 2 or data.shape[1] != 2 * comparators or data.shape[0] < 21:
+        raise ValueError(f"{sweep_path} does not hold {comparators} swept outputs")
+    trips = []
+    for k in range(comparators):
+        x, y = data[:, 2 * k], data[:, 2 * k + 1]
+        if not np.all(np.isfinite(y)):
+            raise ValueError(f"{sweep_path} holds non-finite values for comparator {k}")
+        above = y > 0
+        crossing = np.nonzero(above[1:] != above[:-1])[0]
+        if crossing.size != 1:
+            raise ValueError(f"comparator {k} crosses zero {crossing.size} times in {sweep_path}")
+        i = crossing[0]
+        trips.append(float(x[i] - y[i] * (x[i + 1] - x[i]) / (y[i + 1] - y[i])))
+    return np.sort(np.array(trips))
+
+
+def flash_offsets(params, header, netlist, vdd, mode, folder):
+    """Threshold errors of both flashes against the model's nominal thresholds.
+
+    The preamplifier and its threshold pair set the trip point at DC. The
+    StrongARM's own offset, divided by the preamplifier's gain, is not in it.
+    """
+    folder = Path(folder)
+    run_block(folder, "flash", flash_deck(header, netlist, vdd, mode), true_operating_point=True)
+    trips1 = trip_points(folder / "flash1_sweep.txt", 3)
+    trips2 = trip_points(folder / "flash2_sweep.txt", 7)
+    nominal1 = np.array([-1, 0, 1]) * params.th1
+    nominal2 = np.arange(-3, 4) * params.th2
+    return trips1 - nominal1, trips2 - nominal2
+
+
+BOLTZMANN = 1.380649e-23
+
+
+def resistor_noise_deck(header):
+    """One rppd resistor fed a DC current, its noise read at 1 to 3 MHz."""
+    return f"""* rppd noise check
+.include {Path(header).resolve()}
+.options sparse
+iin 0 a dc 1u ac 1
+xr a 0 0 rppd w=0.5e-6 l=20e-6 m=1 b=0
+.control
+op
+let ohms = v(a)/1e-6
+echo "resistor_ohms = $&ohms"
+noise v(a) iin lin 3 1meg 3meg
+setplot noise1
+let density = mean(onoise_spectrum)
+echo "resistor_density = $&density"
+.endc
+.end
+"""
+
+
+def header_temperature(header):
+    match = re.search(r"^\.temp\s+(\S+)", Path(header).read_text(), re.MULTILINE)
+    if not match:
+        raise ValueError(f"{header} sets no .temp")
+    return float(match.group(1))
+
+
+def resistor_noise_ratio(header, folder):
+    """Noise power of one rppd over 4kTR: 1 when the kit's resistor makes thermal noise."""
+    run = run_block(folder, "resistor_noise", resistor_noise_deck(header))
+    found = dict(re.findall(r"^(resistor_\w+) = (\S+)$", run["log"].read_text(), re.MULTILINE))
+    if set(found) != {"resistor_ohms", "resistor_density"}:
+        raise RuntimeError(f"no resistor noise figures in {run['log']}")
+    ohms, density = float(found["resistor_ohms"]), float(found["resistor_density"])
+    kelvin = header_temperature(header) + 273.15
+    return density ** 2 / (4 * BOLTZMANN * kelvin * ohms)
+
+
+def band_noise_density(frequency, output_noise, transfer_frequency, transfer, band_hz):
+    """Mean equivalent VG current density (A^2/Hz) over bins 2 to 12 of the band.
+
+    output_noise is V1's noise in V/sqrt(Hz), transfer V1 per differential
+    ampere injected at VG.
+    """
+    magnitude = np.exp(np.interp(np.log(frequency), np.log(transfer_frequency),
+                                 np.log(np.abs(transfer))))
+    density = (output_noise / magnitude) ** 2
+    grid = np.linspace(band_hz * 2 / 12, band_hz, 64)
+    if grid[0] < frequency[0] or grid[-1] > frequency[-1]:
+        raise ValueError("the noise sweep does not cover the band")
+    return float(np.mean(np.exp(np.interp(np.log(grid), np.log(frequency), np.log(density)))))
+
+
+def stage1_noise(params, header, netlist, vdd, mode, folder, band_hz):
+    """Equivalent differential noise current at VG from .noise of the stage-1 block.
+
+    The stage-1 block deck must have run in the same folder, for V1's
+    response to a current at VG.
+    """
+    folder = Path(folder)
+    deck = stage1_deck(header, netlist, vdd, mode, params.trim_code, control=NOISE_CONTROL,
+                       options=".options sparse")
+    run_block(folder, "stage1_noise", deck, true_operating_point=True)
+    data = np.loadtxt(folder / "stage1_noise.txt")
+    if data.ndim != 2 or data.shape[0] < 10:
+        raise ValueError(f"{folder / 'stage1_noise.txt'} holds no noise sweep")
+    transfer_frequency, v1 = read_ac(folder / "stage1_v1.txt")
+    return band_noise_density(data[:, 0], data[:, 1], transfer_frequency, v1, band_hz)

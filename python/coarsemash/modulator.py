@@ -141,14 +141,19 @@ class Modulator:
         self.second = params.period / 2 - params.t_latch
         self._cache = {}
 
-        # DAC drive and charge kick of every code
+        # DAC drive of every code, unit by unit as the thermometer turns them on
         p = params
+        units1, units3 = np.array(p.dac1_units), np.array(p.dac3_units)
         self.drive = np.zeros((4, 8, 3))
         for c1 in range(4):
+            on1 = np.arange(3) < c1
             for c2 in range(8):
-                self.drive[c1, c2] = (p.i_unit1 * (3 - 2 * c1),
+                on3 = np.arange(7) < c2
+                self.drive[c1, c2] = (np.sum(np.where(on1, -units1, units1)),
                                       p.vdd * (3 - 2 * c1) / p.r_dac2_unit,
-                                      -p.i_unit3 * (2 * c2 - 7))
+                                      -np.sum(np.where(on3, units3, -units3)))
+
+        # charge kick of every code
         self.kick1 = p.c_dac2_unit * p.vdd / p.c_vs_node * (3 - 2 * np.arange(4))
         self.kick2 = p.c_dac3_unit * p.vdd / p.c_v2_node * (7 - 2 * np.arange(8))
         self.thresholds1 = np.array(p.thresholds1)
@@ -160,20 +165,41 @@ class Modulator:
             a, b = state_matrices(self.params, 2 * np.pi * frequency)
             phi_a, gamma_a = discretize(a, b, self.first)
             phi_b, gamma_b = discretize(a, b, self.second)
-            self._cache[key] = (phi_a, gamma_a @ self.drive[..., None],
-                                phi_b, gamma_b @ self.drive[..., None])
+            self._cache[key] = (phi_a, gamma_a, gamma_a @ self.drive[..., None],
+                                phi_b, gamma_b, gamma_b @ self.drive[..., None])
         return self._cache[key]
 
+    def noise_currents(self, total, seed):
+        """Seeded VG noise current held over each half of every period.
+
+        Held white noise of variance S / (2 D) over a time D has the one-sided
+        density S at low frequency.
+        """
+        density = self.params.noise_density
+        if density <= 0 or seed is None:
+            return None
+        generator = np.random.default_rng(seed)
+        first = generator.standard_normal(total) * np.sqrt(density / (2 * self.first))
+        second = generator.standard_normal(total) * np.sqrt(density / (2 * self.second))
+        return first, second
+
     def simulate(self, amplitude, frequency, cycles, warmup=32, phase=0.0,
-                 initial_codes=(2, 4)):
-        """Run the loops for warmup + cycles periods and keep the last cycles samples."""
+                 initial_codes=(2, 4), noise_seed=None):
+        """Run the loops for warmup + cycles periods and keep the last cycles samples.
+
+        Gm2's excess current and the VG noise current are held over each half
+        period at their values at its start. The noise needs a seed.
+        """
         if cycles < 1 or warmup < 0:
             raise ValueError("cycles must be positive and warmup not negative")
         p = self.params
-        phi_a, input_a, phi_b, input_b = self.transitions(frequency)
+        phi_a, gamma_a, input_a, phi_b, gamma_b, input_b = self.transitions(frequency)
         input_a = input_a[..., 0]
         input_b = input_b[..., 0]
         omega = 2 * np.pi * frequency
+        excess = np.array(p.gm2_excess, dtype=float)
+        total = warmup + cycles
+        noise = self.noise_currents(total, noise_seed)
 
         # start the tone so that its phase is exact at the first kept sample
         start = phase - omega * warmup * p.period
@@ -181,7 +207,6 @@ class Modulator:
         state[SINE] = amplitude * np.sin(start)
         state[COSINE] = amplitude * np.cos(start)
 
-        total = warmup + cycles
         samples = np.zeros((total, 4))
         codes = np.zeros((total, 2), dtype=int)
         c1_old, c2_old = initial_codes
@@ -196,12 +221,22 @@ class Modulator:
             codes[n] = c1, c2
 
             # hold the old decisions until the DAC edge
-            state = phi_a @ state + input_a[c1_old, c2_old]
+            step = input_a[c1_old, c2_old]
+            if excess.size:
+                step = step + gamma_a[:, 2] * np.polyval(excess, state[V1])
+            if noise is not None:
+                step = step + gamma_a[:, 0] * noise[0][n]
+            state = phi_a @ state + step
 
             # DAC edge with charge sharing through CDAC2 and CDAC3
             state[VS] += kick1[c1] - kick1[c1_old]
             state[V2] += kick2[c2] - kick2[c2_old]
-            state = phi_b @ state + input_b[c1, c2]
+            step = input_b[c1, c2]
+            if excess.size:
+                step = step + gamma_b[:, 2] * np.polyval(excess, state[V1])
+            if noise is not None:
+                step = step + gamma_b[:, 0] * noise[1][n]
+            state = phi_b @ state + step
             c1_old, c2_old = c1, c2
 
         kept = slice(warmup, total)

@@ -22,8 +22,9 @@ class LoopParameters:
     r_cross: float = 10e3
     c_cross: float = 0.5e-12
 
-    # stage-1 integrator and DAC1
+    # stage-1 integrator and DAC1; unit k carries i_unit1 (1 + dac1_mismatch[k])
     i_unit1: float = 1.2 / 90e3
+    dac1_mismatch: tuple = (0.0,) * 3
     c_int: float = 0.5e-12
 
     # OTA with V1's real load, ideal when ota_gain is None: A0 / (1 + s / ota_pole), or
@@ -50,6 +51,14 @@ class LoopParameters:
     gm2: float = 100e-6
     g_v2: float = 0.0
     i_unit3: float = 40e-6 / 7
+    dac3_mismatch: tuple = (0.0,) * 7
+
+    # Gm2's excess current over gm2 V1 (differential A), polynomial in V1 with
+    # the highest power first and zero linear and constant terms
+    gm2_excess: tuple = ()
+
+    # equivalent differential noise current at VG, one-sided A^2/Hz
+    noise_density: float = 0.0
     c2: float = 1.0e-12 - 14 * 24e-15 - 50e-15
     c_dac3_unit: float = 24e-15
     c_dac3_idle: float = 7 * 24e-15
@@ -147,6 +156,14 @@ class LoopParameters:
     @property
     def c_v2_node(self):
         return self.c2 + 7 * self.c_dac3_unit + self.c_dac3_idle + self.c_v2
+
+    @property
+    def dac1_units(self):
+        return tuple(self.i_unit1 * (1 + error) for error in self.dac1_mismatch)
+
+    @property
+    def dac3_units(self):
+        return tuple(self.i_unit3 * (1 + error) for error in self.dac3_mismatch)
 
     @property
     def thresholds1(self):
