@@ -10,7 +10,7 @@ CONFIGS := $(CONFIG) signoff/s1_core.toml
 LEAVES := ota s1_filter dac1 dac2 latch_pg sa_comp ladder1 ladder2 gm2 dac3 cdac3 bias iref vcm clkgen
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout python sim test clean
+.PHONY: all netlists layout logic python sim test clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -47,6 +47,13 @@ doc/s1_core_layout.png: build/layout/s1_core.gds layout/snapshot.py
 	klayout -b -r layout/snapshot.py -rd gds=$< -rd png=$@ \
 	  -rd lyp=$(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sg13g2.lyp
 
+# noise-cancellation logic with its testbenches, compiled for Icarus
+logic: build/logic/ncf.vvp build/logic/ncf_reset.vvp
+
+build/logic/%.vvp: tb/%_tb.sv rtl/ncf.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
+
 # Python packages the model, benches and plots import
 python: build/python.stamp
 
@@ -68,7 +75,7 @@ sim: netlists python
 	  --title "Schematic, tt, 100 MS/s, -6 dBFS at 1.95 MHz, 256 samples"
 
 # unit tests, then the whole sign-off
-test: netlists layout python
+test: netlists layout logic python
 	$(PYTHON) -m pytest -q tests
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 

@@ -1108,3 +1108,37 @@ The input-branch deck read a delay of two periods in the 50 MS/s mode,
 because its control block picked the clock rate from a vector named ``mode``,
 which in the AC plot is the voltage of the MODE node (zero) and not the mode
 parameter. The parameter now reaches the control block under its own name.
+
+
+Noise-cancellation logic in Icarus
+----------------------------------
+
+The logic matched the Python NCF bit for bit in its first Icarus run, so the
+RTL needed no fix (``signoff sim signoff/coarsemash.toml ncf_bench``, RTL in
+Icarus 13: 6210 cycles, ``failures = 0``). Four points needed care.
+
+After reset the delay lines hold zero levels, as ``ncf_apply``'s history does,
+but the retime registers hold code 0. That code enters the lines as one extra
+sample (levels -3 and -7) ahead of the first code driven after the release, so
+the eight outputs whose taps or D1 delay reach back to it differ from
+``ncf_apply`` on the driven codes alone. The bench puts that sample in front of
+the codes it gives ``ncf_apply`` and compares every output, with none skipped.
+A coefficient write lands on the next rising edge and reaches the output two
+cycles later, so the bench takes the coefficients of each output from the
+register contents two cycles before it.
+
+Icarus prints "sorry: constant selects in always_* processes are not fully
+supported" for the thermometer count. It only makes that process sensitive to
+every bit of the retime register, which the process reads in full anyway, so
+the message is harmless and the RTL keeps its form. The RTL has no timescale
+and the testbenches have one, so the Makefile compiles with
+``-Wno-timescale``.
+
+Icarus 13 does not parse ``$`` inside a queue index (``levels[$ - 8]``), so the
+reset testbench keeps the D1 levels in a fixed array.
+
+A compiled testbench older than its sources would judge stale logic. Both
+benches therefore fail unless ``build/logic`` is newer than ``rtl/ncf.sv`` and
+the testbench, and ``make test`` builds it through the ``logic`` target. The
+planted fault (coefficient registers without ``signed``) gives 6097 failures of
+6210 outputs in the same bench.
