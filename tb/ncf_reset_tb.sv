@@ -66,10 +66,10 @@ module ncf_reset_tb;
         if (counting) unknown_outputs += bad;
         else power_up_unknown += bad;
         if (counting && bad > 0)
-            $display("unknown output bits in %s at %0t ns: %b", phase, $realtime, out);
+            $display("unknown output bits in %s at %0.1f ns: %b", phase, $realtime, out);
         if (check && (bad > 0 || $signed(out) != expected)) begin
             reset_mismatches++;
-            $display("reset mismatch in %s at %0t ns: expected %0d, got %b", phase, $realtime,
+            $display("reset mismatch in %s at %0.1f ns: expected %0d, got %b", phase, $realtime,
                      expected, out);
         end
     endtask

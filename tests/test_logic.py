@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 
 from coarsemash.logic import (Stimulus, check_built, coefficient_registers, expected_outputs,
-                              mismatches, read_outputs, run_vvp, thermometer, write_stimulus)
+                              mismatches, read_outputs, run_vvp, split_figures, thermometer,
+                              write_stimulus)
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -144,6 +145,26 @@ def test_mismatches_in_both_orders():
     assert mismatches(expected, expected, [False, False, True, False]).tolist() == [2]
     with pytest.raises(ValueError):
         mismatches(expected, got[:3])
+
+
+def test_split_figures():
+    print("figures of the reset testbench")
+    output = "ncf_reset_tb: done\nunknown_outputs = 3\nreset_mismatches = 0\nother = 5\n"
+    figures, lines = split_figures(output, ("unknown_outputs", "reset_mismatches"))
+    assert figures == {"unknown_outputs": 3, "reset_mismatches": 0}
+    assert lines == ["ncf_reset_tb: done", "other = 5"]
+
+
+@pytest.mark.parametrize("output", [
+    "unknown_outputs = 0\n",
+    "unknown_outputs = 0\nreset_mismatches = 0\nunknown_outputs = 0\n",
+    "unknown_outputs = x\nreset_mismatches = 0\n",
+    "",
+])
+def test_split_figures_rejects_missing_or_garbled(output):
+    print("a missing, repeated or garbled figure must raise")
+    with pytest.raises(ValueError):
+        split_figures(output, ("unknown_outputs", "reset_mismatches"))
 
 
 def test_check_built(tmp_path):

@@ -168,6 +168,30 @@ def mismatches(expected, got, unknown=None):
     return np.flatnonzero(bad)
 
 
+def split_figures(output, names):
+    """Figures printed as 'name = count' and the other lines of a run's output.
+
+    Each named figure must appear exactly once, or ValueError is raised.
+    """
+    figures = {}
+    lines = []
+    for line in output.splitlines():
+        fields = line.split(" = ")
+        if len(fields) == 2 and fields[0].strip() in names:
+            name = fields[0].strip()
+            if name in figures:
+                raise ValueError(f"{name} printed twice")
+            if not fields[1].strip().isdigit():
+                raise ValueError(f"{name} is not a count: {line!r}")
+            figures[name] = int(fields[1])
+        else:
+            lines.append(line)
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise ValueError(f"no {', '.join(missing)} printed")
+    return figures, lines
+
+
 def check_built(target, sources):
     """Fail unless the compiled simulation exists and is newer than its sources."""
     target = Path(target)
