@@ -7,6 +7,7 @@ import os
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 os.environ.setdefault("OMP_NUM_THREADS", "1")
 
+import json  # noqa: E402
 import sys  # noqa: E402
 import time  # noqa: E402
 from pathlib import Path  # noqa: E402
@@ -66,6 +67,10 @@ def main():
                                 gm2_excess=excess, noise_density=density)
     say(f"DAC1 unit errors {np.round(np.array(params.dac1_mismatch) * 100, 3).tolist()} %, "
         f"DAC3 unit errors {np.round(np.array(params.dac3_mismatch) * 100, 3).tolist()} %")
+
+    # keep the parameters beside the run
+    values = {name: getattr(params, name) for name in params.__dataclass_fields__ if name != "devices"}
+    (folder / "parameters.json").write_text(json.dumps(values, indent=1, default=float) + "\n")
 
     # model record, calibration and breakdown
     started = time.process_time()
