@@ -74,6 +74,12 @@ sim: netlists python
 	PYTHONPATH=python $(PYTHON) -m coarsemash.plots $(SIM_RUN)/ncf_output.txt doc/spectrum_tt_mode0.png \
 	  --title "Schematic, tt, 100 MS/s, -6 dBFS at 1.95 MHz, 256 samples"
 
+# datasheet curves and results table from the last sign-off run
+RUN_LABEL ?= sign-off run (make test) on commit $(shell git rev-parse --short HEAD 2>/dev/null)
+datasheet: python doc/s1_core_layout.png
+	PYTHONPATH=python $(PYTHON) -m coarsemash.datasheet --run build/signoff/coarsemash \
+	  --analog-run build/signoff/s1_core --out doc --label "$(RUN_LABEL)"
+
 # unit tests, then the whole sign-off
 test: netlists layout logic python
 	$(PYTHON) -m pytest -q tests

@@ -28,6 +28,7 @@ def main():
                                          workdir=folder / "devices")
     params, _ = blocks.loop_parameters(params, header, netlist, vdd, mode, folder / "blocks",
                                        report=say)
+    params.save(folder / "parameters.json")
     model_db, model_residue, model_peak = model_run(params)
     say(f"model: suppression {model_db:.2f} dB, residue {abs(model_residue):.4f} at "
         f"{model_residue.real:+.4f}{model_residue.imag:+.4f}j, V1 peak {model_peak:.3f} V")

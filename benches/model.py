@@ -7,7 +7,6 @@ import os
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 os.environ.setdefault("OMP_NUM_THREADS", "1")
 
-import json  # noqa: E402
 import sys  # noqa: E402
 import time  # noqa: E402
 from pathlib import Path  # noqa: E402
@@ -49,7 +48,8 @@ def main():
         f"flash 2 offsets {np.round(offsets2 * 1e3, 2).tolist()} mV")
 
     # Gm2 over V1's swing
-    excess, slope, linear_range = blocks.gm2_excess(blocks_folder / "stage2_sweep.txt", params.gm2)
+    sweep = blocks.gm2_sweep(header, netlist, vdd, mode, blocks_folder)
+    excess, slope, linear_range = blocks.gm2_excess(sweep, params.gm2)
     say(f"Gm2 DC slope {slope * 1e6:.2f} uS, within 2 % over +-{linear_range:.3f} V")
 
     # noise densities, with the kit's resistor checked for thermal noise
@@ -69,8 +69,7 @@ def main():
         f"DAC3 unit errors {np.round(np.array(params.dac3_mismatch) * 100, 3).tolist()} %")
 
     # keep the parameters beside the run
-    values = {name: getattr(params, name) for name in params.__dataclass_fields__ if name != "devices"}
-    (folder / "parameters.json").write_text(json.dumps(values, indent=1, default=float) + "\n")
+    params.save(folder / "parameters.json")
 
     # model record, calibration and breakdown
     started = time.process_time()

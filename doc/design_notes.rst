@@ -1142,3 +1142,60 @@ benches therefore fail unless ``build/logic`` is newer than ``rtl/ncf.sv`` and
 the testbench, and ``make test`` builds it through the ``logic`` target. The
 planted fault (coefficient registers without ``signed``) gives 6097 failures of
 6210 outputs in the same bench.
+
+
+Model error and noise terms
+---------------------------
+
+The model bench (``benches/model.py``) takes every error term from block
+simulations at its corner and sample. Six points needed a fix or stand as
+findings (``signoff sim signoff/coarsemash.toml model`` at every corner, both
+modes, two samples, model from schematic block simulations).
+
+``.noise`` returned no data at all under KLU, with no error. Every noise deck
+now asks for the Sparse solver, and the bench first checks one rppd resistor
+against 4kTR (ratio 1.000 at tt and ss_cold), so a kit model that made no
+noise would stop the run.
+
+The thermal noise referred to the input reads 91 to 103 nV/rtHz (estimate from
+``.noise``, bins 2 to 12 of the band), against the plan's 63 nV/rtHz. A
+per-device breakdown at ss_cold, 100 MS/s, sample 1 puts 36 % of the noise
+power in DAC1's two common-mode sinks, 28 % in the three DAC1 units and 23 %
+in the 1/R reference that feeds them. The sinks carry about 32 uA each with
+VG at 0.3 VDD, so their overdrive cannot grow. The noise costs about 1 dB of
+SNDR at the worst corner and is not mended.
+
+The DAC3 units, each flipped alone from count 4, read about 0.06 % more for
+the units that were on than for those that were off, even without mismatch.
+The step depends on the code through the fold nodes. Because the thermometer
+code turns units on in order, a set of unit currents reproduces such a
+code-dependent step exactly, so the model takes the flipped steps as they are
+and the breakdown calls the term "DAC unit errors".
+
+Gm2's DC sweep first read a linear range of only 0.35 V at ss_cold, against
+0.69 V or more in the gm2_linearity deck. The V2 short carried all of Gm2's
+output current, which the loop's DAC3 returns into the fold nodes, so the
+cascodes left their steady current. The sweep deck now returns the short's
+current into the fold nodes through a bench-side null, as the gm2_linearity
+deck does, and reads 0.62 V or more at every corner and sample.
+
+The worst model figure is 52.09 dB at ss_cold, 100 MS/s, sample 2, against the
+specification's 52 dB. At ss_cold the quantization floor alone reads -54.5 to
+-56.2 dBFS. Putting that run's RC values back to nominal in the model lowers
+the floor by 2.2 to 2.9 dB, because the loop coefficients move with the RC
+product and the trim corrects only the feedforward gain. Offsets, the OTA and
+Gm2 each move it by about 1 dB, which is the scatter of one 16384-cycle
+record. The row is met with little margin, and a capacitor trim of C_int
+would be the fix if it had to grow.
+
+A trim of R_FF from the part's own output codes was tried in the model: the
+tone that D2 carries at the test frequency, relative to D1's, should be
+smallest at the best code. It was not (the best code was missed at a DAC1 gain
+error of +5 %), because stage 1's quantization error carries a component at
+the input frequency that does not depend on the trim. The trim code is
+therefore a pin setting, and the datasheet says how it was chosen.
+
+A static power deck with CLK held low left every StrongARM evaluating at DC.
+A comparator whose inputs sat at its threshold stayed balanced and drew 50 to
+55 uA through its tail and output latch, 1.4 mW in all, which the running
+circuit never draws. CLK is now held high, so the StrongARMs sit in reset.

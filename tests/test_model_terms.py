@@ -42,7 +42,7 @@ def test_gm2_excess_of_a_cubic(tmp_path):
     expected = np.sqrt(0.02 * gm / cubic)
     for sign in (1, -1):
         path = tmp_path / f"sweep{sign}.txt"
-        np.savetxt(path, np.column_stack([v1, sign * current / 2]))
+        np.savetxt(path, np.column_stack([v1, sign * current / 2002]))
         excess, slope, linear_range = gm2_excess(path, gm)
         assert slope == pytest.approx(gm, rel=1e-3)
         assert abs(linear_range - expected) <= 0.006
@@ -114,3 +114,14 @@ def test_model_suppression_matches_the_linear_figure():
     measured, residue, peak = model_run(params)
     assert measured == pytest.approx(input_suppression_linear(params, 2e6), abs=1.5)
     assert 0 < peak < params.full_scale
+
+
+def test_parameters_round_trip(tmp_path):
+    print("parameters saved and loaded again")
+    params = LoopParameters.nominal(1).with_values(dac1_mismatch=(0.001, -0.002, 0.001),
+                                                   gm2_excess=(1e-6, 0.0, -3e-5, 0.0, 0.0, 0.0))
+    params.save(tmp_path / "p.json")
+    assert LoopParameters.load(tmp_path / "p.json") == params
+    (tmp_path / "bad.json").write_text('{"mode": 0, "colour": 3}')
+    with pytest.raises(ValueError):
+        LoopParameters.load(tmp_path / "bad.json")

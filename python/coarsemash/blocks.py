@@ -199,7 +199,8 @@ iinjn 0 vgn dc 0 ac -0.5
 """
 
 
-GM2_SWEEP_V = 0.6
+GM2_SWEEP_V = 0.8
+GM2_FIT_V = 0.6
 GM2_SWEEP_STEP = 0.005
 
 
@@ -236,8 +237,6 @@ alter @i2p[acmag]=0.5
 alter @i2n[acmag]=-0.5
 ac {AC_SWEEP}
 wrdata stage2_inject.txt v(v2p)-v(v2n)
-dc vdiff {-GM2_SWEEP_V} {GM2_SWEEP_V} {GM2_SWEEP_STEP}
-wrdata stage2_sweep.txt i(vservo)
 .endc
 .end
 """
@@ -407,18 +406,62 @@ def loop_parameters(params, header, netlist, vdd, mode, folder, report=None):
     return params, ota
 
 
-def gm2_excess(sweep_path, gm2, degree=5, span=GM2_SWEEP_V):
-    """Gm2's excess current over gm2 V1 and its linear range, from the stage-2 DC sweep.
+NULL_GAIN = 1000
 
-    The sweep holds the current in the V2 short, half the differential
-    output current. Returns the excess polynomial (highest power first,
+
+def gm2_sweep_deck(header, netlist, vdd, mode):
+    """Gm2 with DAC3, CDAC3 and flash 2, V1 swept, V2 shorted with its current returned."""
+    return f"""* Gm2 over V1's swing
+.include {Path(header).resolve()}
+.include {Path(netlist).resolve()}
+{transistor.level_includes(['flash2'])}
+
+{bias_lines(vdd, mode)}
+
+vdiff vdiff 0 dc 0
+e1p v1p vcmo1 vdiff 0 0.5
+e1n v1n vcmo1 vdiff 0 -0.5
+{held_code_sources('h', 7, 4, vdd)}
+xgm vdd 0 v1p v1n v2p v2n xp xn vcmo2 ib_gm mode gm2
+xdac3 vdd xp xn {code_pins('h', 7)} iref3 dac3
+xcdac3 vdd 0 v2p v2n {code_pins('h', 7)} mode cdac3
+xflash2 vdd 0 v2p v2n ckb ib_cmp {' '.join(f'a{i}' for i in range(7))} {' '.join(f'b{i}' for i in range(7))} flash2
+
+* V2 shorted; the short's current goes back into the fold nodes, as DAC3
+* returns it in the loop, so the cascodes keep their steady current
+vshort v2p v2n dc 0
+vnull vnull 0 dc {vdd}
+fnullp vnull xp vshort {-NULL_GAIN}
+fnulln vnull xn vshort {NULL_GAIN}
+
+.control
+dc vdiff {-GM2_SWEEP_V} {GM2_SWEEP_V} {GM2_SWEEP_STEP}
+wrdata gm2_sweep.txt i(vshort)
+.endc
+.end
+"""
+
+
+def gm2_sweep(header, netlist, vdd, mode, folder):
+    folder = Path(folder)
+    run_block(folder, "gm2_sweep", gm2_sweep_deck(header, netlist, vdd, mode),
+              true_operating_point=True)
+    return folder / "gm2_sweep.txt"
+
+
+def gm2_excess(sweep_path, gm2, degree=5, span=GM2_FIT_V, scale=2 * (1 + NULL_GAIN)):
+    """Gm2's excess current over gm2 V1 and its linear range, from a DC sweep of V1.
+
+    The sweep holds the current in the V2 short, the differential output
+    current over scale. Returns the excess polynomial (highest power first,
     zero linear and constant terms), the small-signal slope and the widest
-    V1 (both signs) with the chord within 2 % of that slope.
+    V1 (both signs) with the chord within 2 % of that slope, or the sweep's
+    end if the chord never leaves 2 %.
     """
     data = np.loadtxt(sweep_path)
     if data.ndim != 2 or data.shape[1] < 2 or data.shape[0] < 21:
         raise ValueError(f"{sweep_path} holds no DC sweep")
-    v1, current = data[:, 0], 2 * data[:, 1]
+    v1, current = data[:, 0], scale * data[:, 1]
     if not np.all(np.isfinite(current)):
         raise ValueError(f"{sweep_path} holds non-finite currents")
 

@@ -1,6 +1,8 @@
 # Loop parameters
 
-from dataclasses import dataclass, field, replace
+import json
+from dataclasses import dataclass, field, fields, replace
+from pathlib import Path
 
 PERIODS = {0: 10e-9, 1: 20e-9}
 FULL_SCALE_RATIO = 2.0 / 3.0
@@ -128,6 +130,21 @@ class LoopParameters:
 
     def with_values(self, **changes):
         return replace(self, **changes)
+
+    def save(self, path):
+        """Write every value but the device table as JSON."""
+        values = {item.name: getattr(self, item.name) for item in fields(self) if item.name != "devices"}
+        Path(path).write_text(json.dumps(values, indent=1, default=float) + "\n")
+
+    @classmethod
+    def load(cls, path):
+        values = json.loads(Path(path).read_text())
+        known = {item.name for item in fields(cls)}
+        unknown = set(values) - known
+        if unknown:
+            raise ValueError(f"{path} holds unknown parameters {sorted(unknown)}")
+        return cls(**{name: tuple(value) if isinstance(value, list) else value
+                      for name, value in values.items()})
 
     @property
     def r_ff2_total(self):
