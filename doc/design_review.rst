@@ -71,8 +71,10 @@ yet, and the item stands in ``signoff/pending``.
        -61 dBFS.
      - serious
      - Gm2 within 2 % over +-0.45 V differential.
-     - ``benches/gm2_linearity.sp`` (schematic, run by hand at three corners).
-       Gm2 linearity in the model's block simulations is open.
+     - ``benches/gm2_linearity.sp`` (row gm2_linear_range at every corner),
+       and the model bench's own DC sweep of Gm2 with the sample's devices,
+       whose excess current enters the model (row gm2_linear_range_model at
+       every corner, sample and mode).
    * - DR-7
      - The SNDR budget summed to 53.6 dB, and a rectangular window over 256
        samples reads about 10 dB low on shaped noise.
@@ -80,7 +82,9 @@ yet, and the item stands in ``signoff/pending``.
      - DAC1 sigma 0.1 %, leakage -70 dBFS, Hann window with signal in bins 4
        to 6 and noise in bins 2, 3 and 7 to 12.
      - ``test_measure`` compares the 256-sample figure of an ideal 1-1 MASH
-       stream with a long record. The model's error breakdown is open.
+       stream with a long record. The model bench prints the breakdown
+       (quantization, thermal noise, DAC unit errors, calibration leakage,
+       Gm2 distortion) for every model_sndr run.
    * - DR-8
      - The locked rows cost 263 to 281 CPU-minutes, and the stability deck had
        no operating point because neither integrator has DC feedback.
@@ -99,7 +103,11 @@ yet, and the item stands in ``signoff/pending``.
      - The noise-cancellation logic must capture D1 and D2 on the falling edge
        of CLK, while L1 and L3 hold them, with minimum and maximum input delays
        taken from the simulated CLK-to-D times.
-     - Open: the logic is not built. The rule stands in the pending list.
+     - ``rtl/ncf.sv`` takes D1 and D2 on the falling edge and retimes them
+       at once. The flow times it with the CLK pin's 45 % duty and input
+       delays bounded by the sndr bench's simulated CLK-to-D times (rows
+       ncf_setup_slack, ncf_hold_slack and the CLK-to-D rows), and the sndr
+       bench runs the logic inside the transistor run.
    * - C-2
      - A start-up check against the final value passes a bias reference that
        never starts, because the final value is then the leakage level.

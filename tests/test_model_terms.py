@@ -125,3 +125,16 @@ def test_parameters_round_trip(tmp_path):
     (tmp_path / "bad.json").write_text('{"mode": 0, "colour": 3}')
     with pytest.raises(ValueError):
         LoopParameters.load(tmp_path / "bad.json")
+
+
+def test_cross_node_capacitance_acts_as_a_larger_cross_resistor():
+    print("shunt at the cross node against the equivalent branch without it")
+    from coarsemash.modulator import v1_input_transfer
+    base = LoopParameters.nominal(0)
+    shunt = 0.1e-12
+    with_node = base.with_values(c_cross_node=shunt)
+    equivalent = base.with_values(r_cross=base.r_cross * (1 + shunt / base.c_cross))
+    for frequency in (0.5e6, 2e6, 4e6):
+        assert v1_input_transfer(with_node, frequency) == pytest.approx(
+            v1_input_transfer(equivalent, frequency), rel=1e-9, abs=1e-12)
+    assert abs(v1_input_transfer(with_node, 2e6) - v1_input_transfer(base, 2e6)) > 1e-3

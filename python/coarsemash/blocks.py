@@ -369,11 +369,22 @@ def stage2_block(header, netlist, vdd, mode, folder):
             "dac3_units": units3, "gm2_frequency": frequency, "gm2_response": gm}
 
 
+def core_wiring(netlist, nets):
+    """Mean extracted wiring capacitance of the drawn core's nets, zero for its schematic."""
+    return sum(wiring_capacitance(netlist, "s1_core", net) for net in nets) / len(nets)
+
+
 def measured_parameters(params, header, netlist, vdd, mode, folder):
-    """Loop parameters with the comparator and Gm2 loads of this corner."""
+    """Loop parameters with the comparator and Gm2 loads of this corner and the core's wiring.
+
+    Every capacitor that touches a net counts as a load to ground, coupling
+    to other signal nets included.
+    """
     flash1, v2_node = node_capacitances(header, netlist, vdd, mode, folder)
-    wiring = wiring_capacitance(netlist, "s1_core", "VSP")
-    return params.with_values(c_vs=flash1 + wiring, c_v2=v2_node - params.c2)
+    return params.with_values(c_vs=flash1 + core_wiring(netlist, ["VSP"]),
+                              c_v2=v2_node - params.c2,
+                              c_ff=params.c_ff + core_wiring(netlist, ["xfilter_ffp", "xfilter_ffn"]),
+                              c_cross_node=core_wiring(netlist, ["xfilter_app", "xfilter_apn"]))
 
 
 def loop_parameters(params, header, netlist, vdd, mode, folder, report=None):
@@ -402,7 +413,8 @@ def loop_parameters(params, header, netlist, vdd, mode, folder, report=None):
                                 i_unit1=float(units1.mean()),
                                 dac1_mismatch=tuple(units1 / units1.mean() - 1),
                                 ota_gain=gain, ota_second_order=(c1, b1, b2),
-                                c_vg=max(c_vg, 0.0), g_vg=max(g_vg, 0.0))
+                                c_vg=max(c_vg, 0.0) + core_wiring(netlist, ["VGP", "VGN"]),
+                                g_vg=max(g_vg, 0.0))
     return params, ota
 
 
@@ -630,3 +642,4 @@ def stage1_noise(params, header, netlist, vdd, mode, folder, band_hz):
         raise ValueError(f"{folder / 'stage1_noise.txt'} holds no noise sweep")
     transfer_frequency, v1 = read_ac(folder / "stage1_v1.txt")
     return band_noise_density(data[:, 0], data[:, 1], transfer_frequency, v1, band_hz)
+

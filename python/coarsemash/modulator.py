@@ -53,7 +53,11 @@ def state_matrices(p, omega=0.0):
     """Continuous-time A and B for the state order above; B takes the DAC drive."""
     a = np.zeros((STATES, STATES))
     b = np.zeros((STATES, 3))
-    tau_cross = p.r_cross * p.c_cross
+    # A shunt capacitance at the node between R_a and C_a slows the cross
+    # branch and passes only the share c_cross / (c_cross + c_cross_node) of
+    # its current to VG.
+    tau_cross = p.r_cross * (p.c_cross + p.c_cross_node)
+    g_cross = p.c_cross / (p.c_cross + p.c_cross_node) / p.r_cross
     r1, r2 = p.r_ff1, p.r_ff2_total
     c_s, c_v2 = p.c_vs_node, p.c_v2_node
 
@@ -63,17 +67,17 @@ def state_matrices(p, omega=0.0):
 
     if p.ota_gain is None:
         # ideal integrator on the input current and DAC1, VG stays at zero
-        a[V1, SINE] = (1.0 / p.r_direct - 1.0 / p.r_cross) / p.c_int
-        a[V1, CROSS] = -1.0 / (p.r_cross * p.c_int)
+        a[V1, SINE] = (1.0 / p.r_direct - g_cross) / p.c_int
+        a[V1, CROSS] = -g_cross / p.c_int
         b[V1, 0] = 1.0 / p.c_int
     else:
         # OTA from VG to V1, then VG charged by the input, DAC1 and C_int
         ota_rows(a, p)
         c_total = p.c_int + p.c_vg
         a[VG] -= p.c_int * a[V1] / c_total
-        a[VG, SINE] += (1.0 / p.r_direct - 1.0 / p.r_cross) / c_total
-        a[VG, CROSS] += -1.0 / (p.r_cross * c_total)
-        a[VG, VG] += -(1.0 / p.r_direct + 1.0 / p.r_cross + p.g_vg) / c_total
+        a[VG, SINE] += (1.0 / p.r_direct - g_cross) / c_total
+        a[VG, CROSS] += -g_cross / c_total
+        a[VG, VG] += -(1.0 / p.r_direct + g_cross + p.g_vg) / c_total
         b[VG, 0] = 1.0 / c_total
         a[CROSS, VG] = -1.0 / tau_cross
 

@@ -23,6 +23,7 @@ class LoopParameters:
     r_direct: float = 20e3
     r_cross: float = 10e3
     c_cross: float = 0.5e-12
+    c_cross_node: float = 0.0
 
     # stage-1 integrator and DAC1; unit k carries i_unit1 (1 + dac1_mismatch[k])
     i_unit1: float = 1.2 / 90e3
