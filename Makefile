@@ -10,7 +10,7 @@ CONFIGS := $(CONFIG) signoff/s1_core.toml
 LEAVES := ota s1_filter dac1 dac2 latch_pg sa_comp ladder1 ladder2 gm2 dac3 cdac3 bias iref vcm clkgen
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout python sim test clean
+.PHONY: all netlists layout python sim flow test clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -46,6 +46,20 @@ build/layout/s1_core.spice: $(CORE_LEAVES:%=build/xschem/%.spice) spice/s1_core.
 doc/s1_core_layout.png: build/layout/s1_core.gds layout/snapshot.py
 	klayout -b -r layout/snapshot.py -rd gds=$< -rd png=$@ \
 	  -rd lyp=$(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sg13g2.lyp
+
+# noise-cancellation logic through the stock flow, and its routed snapshot
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
+FLOW_RESULTS := build/flow/results/$(PDK)/ncf/base
+flow:
+	$(PYTHON) benches/ncf_flow.py
+
+$(FLOW_RESULTS)/6_final.gds: rtl/ncf.sv $(wildcard flow/ncf/*)
+	$(PYTHON) benches/ncf_flow.py
+
+doc/ncf_layout.png: $(FLOW_RESULTS)/6_final.gds layout/snapshot.py
+	klayout -b -r layout/snapshot.py -rd gds=$< -rd png=$@ -rd pixels=600 \
+	  -rd lyp=$(FLOW_HOME)/platforms/$(PDK)/sg13g2.lyp
 
 # Python packages the model, benches and plots import
 python: build/python.stamp

@@ -1108,3 +1108,41 @@ The input-branch deck read a delay of two periods in the 50 MS/s mode,
 because its control block picked the clock rate from a vector named ``mode``,
 which in the AC plot is the voltage of the MODE node (zero) and not the mode
 parameter. The parameter now reaches the control block under its own name.
+
+
+Noise-cancellation logic in the stock flow
+------------------------------------------
+
+The logic captures D1 and D2 on the falling edge of CLK and retimes them on
+the next rising edge, and the CLK pin's duty cycle can lie anywhere from 45 to
+55 %. An SDC clock has one waveform, so one timing run sees only one of the two
+short phases. At 45 % the capture of D1 and D2 gets the 4.5 ns high phase, and
+at 55 % the retime from the falling to the rising edge gets the 4.5 ns low
+phase. The flow repairs the block with the 45 % clock. The flow script then
+reads the routed block and its extracted parasitics again and sources the same
+constraint file with the duty cycle set to 45 and then 55 % (the variable
+``NCF_CLK_DUTY``), at the slow and fast corners each time. The ncf_flow bench
+(routed layout, RC from the flow's extraction) reads 3.94 ns of setup slack on
+the retime path at 55 % and 3.85 ns on the capture of D1 and D2 at 45 %, both
+at the slow corner.
+
+The worst setup slack (1.67 ns at slow, 45 %) is the recovery check of the
+reset against the falling-edge registers, because rst_n arrives 2 ns after
+the rising edge and must be released before the falling edge that follows. The worst hold slack
+is 0.057 ns at the fast corner between two registers of the D1 delay line. The
+flow repairs hold to 0.05 ns (``HOLD_SLACK_MARGIN``) at both corners at once.
+
+The platform's fill list holds the decap cells, and the filler step runs after
+detailed routing. The decap cells carry wide Metal1 in their body that meets
+routed wires there, so the fill list holds only sg13g2_fill_1 and
+sg13g2_fill_2.
+
+An empty detailed-routing report is also what a router that stopped early
+leaves behind. The flow script therefore reads the router's last violation
+count from its log as well and fails when the two disagree, and it fails on
+a missing report.
+
+Each of D1 and D2 drives one sg13g2_buf_1 that the flow puts at the input.
+Its Liberty pin capacitance is 2.15 fF at the slow corner and 2.47 fF at the
+fast corner, and with the routed wire each net carries at most 4.7 fF
+(d2[5], ncf_flow bench, routed layout).

@@ -1,5 +1,5 @@
 # Layout snapshot for the datasheet
-# Run as: klayout -b -r layout/snapshot.py -rd gds=GDS -rd png=PNG -rd lyp=LYP
+# Run as: klayout -b -r layout/snapshot.py -rd gds=GDS -rd png=PNG -rd lyp=LYP [-rd pixels=N]
 
 import pya
 
@@ -12,5 +12,6 @@ view.set_config("grid-visible", "false")
 view.zoom_fit()
 
 # write a small image; the file name says which layout it shows
-view.save_image(png, 900, 900)
+pixels = int(globals().get("pixels", 900))
+view.save_image(png, pixels, pixels)
 print(f"snapshot: wrote {png}")
