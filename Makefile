@@ -58,7 +58,7 @@ $(FLOW_RESULTS)/6_final.gds: rtl/ncf.sv $(wildcard flow/ncf/*)
 	$(PYTHON) benches/ncf_flow.py
 
 doc/ncf_layout.png: $(FLOW_RESULTS)/6_final.gds layout/snapshot.py
-	klayout -b -r layout/snapshot.py -rd gds=$< -rd png=$@ -rd pixels=600 \
+	klayout -b -r layout/snapshot.py -rd gds=$< -rd png=$@ -rd pixels=560 \
 	  -rd lyp=$(FLOW_HOME)/platforms/$(PDK)/sg13g2.lyp
 
 # Python packages the model, benches and plots import

@@ -1122,15 +1122,18 @@ phase. The flow repairs the block with the 45 % clock. The flow script then
 reads the routed block and its extracted parasitics again and sources the same
 constraint file with the duty cycle set to 45 and then 55 % (the variable
 ``NCF_CLK_DUTY``), at the slow and fast corners each time. The ncf_flow bench
-(routed layout, RC from the flow's extraction) reads 3.94 ns of setup slack on
-the retime path at 55 % and 3.85 ns on the capture of D1 and D2 at 45 %, both
-at the slow corner.
+(routed layout, RC from the flow's extraction) reads 3.95 ns of setup slack on
+the retime path at 55 % (slow corner) and 3.64 ns on the capture of D1 and D2
+at 45 % (fast corner).
 
 The worst setup slack (1.67 ns at slow, 45 %) is the recovery check of the
 reset against the falling-edge registers, because rst_n arrives 2 ns after
-the rising edge and must be released before the falling edge that follows. The worst hold slack
-is 0.057 ns at the fast corner between two registers of the D1 delay line. The
-flow repairs hold to 0.05 ns (``HOLD_SLACK_MARGIN``) at both corners at once.
+the rising edge and must be released before the falling edge that follows.
+The worst hold slack is 0.107 ns at the fast corner between two registers of
+the D1 delay line. Hold is repaired at both corners at once before detailed
+routing, with estimated parasitics. With a 50 ps margin
+(``HOLD_SLACK_MARGIN``) one routed run kept only 32 ps, so the margin is now
+100 ps.
 
 The platform's fill list holds the decap cells, and the filler step runs after
 detailed routing. The decap cells carry wide Metal1 in their body that meets
@@ -1144,5 +1147,5 @@ a missing report.
 
 Each of D1 and D2 drives one sg13g2_buf_1 that the flow puts at the input.
 Its Liberty pin capacitance is 2.15 fF at the slow corner and 2.47 fF at the
-fast corner, and with the routed wire each net carries at most 4.7 fF
-(d2[5], ncf_flow bench, routed layout).
+fast corner, and with the routed wire each net carries at most 5.6 fF
+(d1[0], ncf_flow bench, routed layout).

@@ -14,11 +14,13 @@ export SYNTH_HDL_FRONTEND = slang
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
-export HOLD_SLACK_MARGIN = 0.05
+# Hold is repaired before detailed routing, whose parasitics took 18 ps of it back
+# in a run with a 50 ps margin.
+export HOLD_SLACK_MARGIN = 0.10
 export SETUP_SLACK_MARGIN = 0.05
 
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.60
+export CORE_UTILIZATION = 55
+export PLACE_DENSITY = 0.70
 
 # The Liberty fanout limit of 8 holds on the clock tree too.
 export CTS_CLUSTER_SIZE = 8

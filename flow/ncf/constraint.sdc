@@ -5,6 +5,9 @@ current_design ncf
 set clk_to_d_min 0.20
 set clk_to_d_max 1.00
 
+# Edges on every input port, an assumed figure until the latch outputs' own is simulated
+set input_edge 0.20
+
 set clk_period 10.0
 
 # The CLK pin's duty cycle runs from 45 to 55 %. At 45 % the falling-edge capture of d1 and d2
@@ -18,13 +21,13 @@ if {[info exists ::env(NCF_CLK_DUTY)]} {
 # clock
 create_clock -name clk -period $clk_period \
   -waveform [list 0 [expr {$clk_period * $clk_duty}]] [get_ports clk]
-set_input_transition 0.20 [get_ports clk]
+set_input_transition $input_edge [get_ports clk]
 
 # D1 and D2 from the analog latches
 set stage_outputs [get_ports {d1[*] d2[*]}]
 set_input_delay -clock clk -max $clk_to_d_max $stage_outputs
 set_input_delay -clock clk -min $clk_to_d_min $stage_outputs
-set_input_transition 0.20 $stage_outputs
+set_input_transition $input_edge $stage_outputs
 
 # Reset and coefficient port
 # They come from the host's logic on the rising edge: 2 ns (20 % of the period) at most,
@@ -32,7 +35,7 @@ set_input_transition 0.20 $stage_outputs
 set host_inputs [get_ports {rst_n coefficient_write coefficient_address[*] coefficient_data[*]}]
 set_input_delay -clock clk -max 2.0 $host_inputs
 set_input_delay -clock clk -min 0.0 $host_inputs
-set_input_transition 0.20 $host_inputs
+set_input_transition $input_edge $host_inputs
 
 # Output to the host
 # The host takes out on the next rising edge: 2 ns of its setup and wiring at most,

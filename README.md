@@ -112,6 +112,31 @@ missing via on DAC1's return wires) that LVS must catch.
 
 The snapshot is made by `make doc/s1_core_layout.png`.
 
+## Noise-cancellation logic
+
+The logic (`rtl/ncf.sv`) goes through the stock OpenROAD flow of the
+ihp-sg13g2 platform (OpenROAD-flow-scripts under `FLOW_HOME`) with the design
+configuration in `flow/ncf/`. `make flow` runs it as the ncf_flow bench, with
+its work and results under `build/flow/`, on as many cores as `nproc` gives
+(or `NUM_CORES`). The constraint file clocks clk at 100 MHz with a 45 % duty
+cycle and gives D1 and D2 the CLK-to-D times of the analog latches as input
+delays, set at its top. Every cell and net delay is derated by 5 %. The flow
+repairs timing at the slow and fast corners together. After routing, the
+bench times the block again with its extracted parasitics at 45 and 55 % duty,
+at both corners, and prints the three figures below.
+
+| Figure | Routed block (ncf_flow bench) |
+|---|---|
+| violations (detailed routing and antenna) | 0 |
+| setup_slack_ns | 1.670 (slow corner, 45 %, recovery of rst_n at the falling-edge registers) |
+| hold_slack_ns | 0.107 (fast corner) |
+| load on each of D1 and D2 | one sg13g2_buf_1, 2.15 fF (slow) to 2.47 fF (fast), at most 5.6 fF with the routed wire |
+| die | 347 by 347 um (0.120 mm2), 4036 cells of which 304 registers |
+
+![routed noise-cancellation logic](doc/ncf_layout.png)
+
+The snapshot is made by `make doc/ncf_layout.png` from the flow's GDS.
+
 ## CPU time
 
 One ngspice thread a run. The figures come from the sign-off run named above,
@@ -126,6 +151,7 @@ read from the benches' own CPU prints, with eight runs sharing eight cores.
 | flash_timing, latch_timing, gm2_linearity | 12 | about 2 minutes in all |
 | fault (start-up row with the planted bias fault) | 6 | 71 s of wall time |
 | s1_core configuration (DRC, LVS, extraction, input branch, planted via) | 1 | under a minute |
+| ncf_flow (stock flow of the logic on 2 cores, then its routed timing) | 1 | 488 s of wall time on 2 cores in a run of its own, not the sign-off above, 337 s of it in detailed routing, and about 13 CPU-minutes |
 
 The total is about 380 CPU-minutes (the `user` time of the whole `make test`),
 against the plan's 240, and the spec check took 59 minutes of wall time on
