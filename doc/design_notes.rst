@@ -1199,3 +1199,44 @@ A static power deck with CLK held low left every StrongARM evaluating at DC.
 A comparator whose inputs sat at its threshold stayed balanced and drew 50 to
 55 uA through its tail and output latch, 1.4 mW in all, which the running
 circuit never draws. CLK is now held high, so the StrongARMs sit in reset.
+
+
+Noise-cancellation logic in the stock flow
+------------------------------------------
+
+The logic captures D1 and D2 on the falling edge of CLK and retimes them on
+the next rising edge, and the CLK pin's duty cycle can lie anywhere from 45 to
+55 %. An SDC clock has one waveform, so one timing run sees only one of the two
+short phases. At 45 % the capture of D1 and D2 gets the 4.5 ns high phase, and
+at 55 % the retime from the falling to the rising edge gets the 4.5 ns low
+phase. The flow repairs the block with the 45 % clock. The flow script then
+reads the routed block and its extracted parasitics again and sources the same
+constraint file with the duty cycle set to 45 and then 55 % (the variable
+``NCF_CLK_DUTY``), at the slow and fast corners each time. The ncf_flow bench
+(routed layout, RC from the flow's extraction) reads 3.95 ns of setup slack on
+the retime path at 55 % (slow corner) and 3.64 ns on the capture of D1 and D2
+at 45 % (fast corner).
+
+The worst setup slack (1.67 ns at slow, 45 %) is the recovery check of the
+reset against the falling-edge registers, because rst_n arrives 2 ns after
+the rising edge and must be released before the falling edge that follows.
+The worst hold slack is 0.107 ns at the fast corner between two registers of
+the D1 delay line. Hold is repaired at both corners at once before detailed
+routing, with estimated parasitics. With a 50 ps margin
+(``HOLD_SLACK_MARGIN``) one routed run kept only 32 ps, so the margin is now
+100 ps.
+
+The platform's fill list holds the decap cells, and the filler step runs after
+detailed routing. The decap cells carry wide Metal1 in their body that meets
+routed wires there, so the fill list holds only sg13g2_fill_1 and
+sg13g2_fill_2.
+
+An empty detailed-routing report is also what a router that stopped early
+leaves behind. The flow script therefore reads the router's last violation
+count from its log as well and fails when the two disagree, and it fails on
+a missing report.
+
+Each of D1 and D2 drives one sg13g2_buf_1 that the flow puts at the input.
+Its Liberty pin capacitance is 2.15 fF at the slow corner and 2.47 fF at the
+fast corner, and with the routed wire each net carries at most 5.6 fF
+(d1[0], ncf_flow bench, routed layout).
