@@ -1179,14 +1179,21 @@ cascodes left their steady current. The sweep deck now returns the short's
 current into the fold nodes through a bench-side null, as the gm2_linearity
 deck does, and reads 0.62 V or more at every corner and sample.
 
-The worst model figure is 52.09 dB at ss_cold, 100 MS/s, sample 2, against the
-specification's 52 dB. At ss_cold the quantization floor alone reads -54.5 to
--56.2 dBFS. Putting that run's RC values back to nominal in the model lowers
-the floor by 2.2 to 2.9 dB, because the loop coefficients move with the RC
-product and the trim corrects only the feedforward gain. Offsets, the OTA and
-Gm2 each move it by about 1 dB, which is the scatter of one 16384-cycle
-record. The row is met with little margin, and a capacitor trim of C_int
-would be the fix if it had to grow.
+The model row first read 52.09 dB at ss_cold, 100 MS/s, sample 2, and 51.91 dB
+once the drawn core's wiring entered the model, against the specification's
+52 dB. At ss_cold the quantization floor alone read -54.5 to -56.2 dBFS.
+Putting that run's RC values back to nominal in the model lowered the floor by
+2.2 to 2.9 dB, because the loop coefficients move with the RC product and the
+trim corrects only the feed-forward gain. Offsets, the OTA and Gm2 each moved
+it by about 1 dB, which is also the scatter of one 16384-cycle record. C_int
+was then cut from twelve units to eleven (0.46 pF, 0.92 pF in the 50 MS/s
+mode), so the loop gain sits about 9 % above its ideal value at tt and comes
+closer to it at ss_cold. The model row then reads 52.41 to 59.44 dB over
+every corner, sample and mode (``signoff sim`` of the model bench, drawn core
+in the netlist), and tt gains about 1 dB. At ff_hot stage 2 reaches its end
+codes more often (745 of 16384 samples at code 0 against 337, model), with no
+loss of SNDR. The margin at ss_cold stays small; a trim of C_int would be the
+next step.
 
 A trim of R_FF from the part's own output codes was tried in the model: the
 tone that D2 carries at the test frequency, relative to D1's, should be

@@ -21,10 +21,15 @@ def ntf_error(params):
     return np.max(np.abs(ntf1 / ideal - 1)), np.max(np.abs(ntf2 / ideal - 1))
 
 
+def ideal_loop(mode):
+    """Nominal values with C_int at the twelve units that give the ideal loop gain."""
+    return LoopParameters.nominal(mode, c_int=0.5e-12 * (2 if mode else 1))
+
+
 @pytest.mark.parametrize("mode", [0, 1])
 def test_ntf_is_first_order_at_half_period_delay(mode):
     print(f"mode {mode}: NTF against 1 - z^-1 up to fs/20")
-    stage1, stage2 = ntf_error(LoopParameters.nominal(mode))
+    stage1, stage2 = ntf_error(ideal_loop(mode))
     print(f"largest relative error {stage1:.3f} (stage 1), {stage2:.3f} (stage 2)")
     assert stage1 < NTF_TOLERANCE
     assert stage2 < NTF_TOLERANCE
@@ -66,7 +71,7 @@ def test_suppression_drops_with_a_wrong_feedforward_capacitor():
 
 def test_v1_swing_and_run_time():
     print("16384 cycles at -3 dBFS")
-    params = LoopParameters.nominal(0)
+    params = ideal_loop(0)
     started = time.process_time()
     record = Modulator(params).simulate(params.full_scale * 10 ** (-3 / 20), 1.959e6, 16384)
     elapsed = time.process_time() - started

@@ -28,7 +28,7 @@ class LoopParameters:
     # stage-1 integrator and DAC1; unit k carries i_unit1 (1 + dac1_mismatch[k])
     i_unit1: float = 1.2 / 90e3
     dac1_mismatch: tuple = (0.0,) * 3
-    c_int: float = 0.5e-12
+    c_int: float = 0.5e-12 * 11 / 12
 
     # OTA with V1's real load, ideal when ota_gain is None: A0 / (1 + s / ota_pole), or
     # (A0 + c1 s) / (1 + b1 s + b2 s^2) when ota_second_order holds (c1, b1, b2)
@@ -95,6 +95,9 @@ class LoopParameters:
         # than twice the mode-0 value.
         c_ff = {0: 0.70e-12, 1: 2.11e-12}[mode]
 
+        # C_int is eleven of the twelve units that give the ideal loop gain,
+        # so the larger RC product at ss_cold costs less of the noise shaping.
+
         # C2 is what is left of the V2 node total of 1 pF (2 pF) once CDAC3
         # and the comparator load are counted, so DAC3 moves V2 by one flash
         # full scale per period.
@@ -104,7 +107,7 @@ class LoopParameters:
             vdd=vdd,
             period=PERIODS[mode],
             c_cross=0.5e-12 * scale,
-            c_int=0.5e-12 * scale,
+            c_int=0.5e-12 * 11 / 12 * scale,
             i_unit1=vdd / 90e3,
             r_ff1=0.2 * r_ff,
             r_ff2=1 / (1 / (0.8 * r_ff) - 4 * trim_step),
