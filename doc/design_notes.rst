@@ -1247,3 +1247,29 @@ Each of D1 and D2 drives one sg13g2_buf_1 that the flow puts at the input.
 Its Liberty pin capacitance is 2.15 fF at the slow corner and 2.47 fF at the
 fast corner, and with the routed wire each net carries at most 5.6 fF
 (d1[0], ncf_flow bench, routed layout).
+
+
+Model against the drawn core on suppression
+-------------------------------------------
+
+The agreement bench compares input suppression at code 4 on the extracted
+core with the model's figure from the same measurement on a model record. The
+first runs read 0.99 dB apart at tt, 2.28 dB at ss_cold and 5.79 dB at ff_hot
+(``signoff sim signoff/coarsemash.toml agreement``, extracted core against the
+model). The model's V1 residue had the transistors' in-phase part within
+0.005 at every corner, but about 0.03 less in quadrature. On the schematic at
+tt the two read 0.36 dB apart with 0.018 of that quadrature error already
+there, so half of it comes from the drawn wiring and half from something the
+model's lumped network does not hold.
+
+Three changes were tried. The extraction puts about 207 fF on each
+feed-forward node, 165 fF on VG and 124 fF on the node between R_a and C_a
+(every capacitor on the net counted to ground). Adding them to C_FF, to VG's
+load and as a shunt at the cross-branch node moved the ff_hot figure from 5.8
+to 4.1 dB and is kept. Lumped values of the input branch and C_FF fitted to
+the core's AC currents into VG and VS moved the schematic figure at tt from
+28.5 to 35.0 dB against 28.8 dB on transistors, so that fit was dropped. A
+first-order lag of flash 1's preamplifier (0.5 to 2 ns) changed the model's
+residue by less than 0.0001, because the measurement fits stage 1's
+quantization error out of V1, and it was dropped too. The row stands in the
+pending list with its figures.
