@@ -13,13 +13,14 @@ from coarsemash.measure import BENCH_RECORD, sndr_db, tap_gain_error_pct  # noqa
 from coarsemash.model_sndr import model_sndr  # noqa: E402
 from coarsemash.ncf import ncf_apply  # noqa: E402
 from coarsemash.parameters import PERIODS, LoopParameters  # noqa: E402
-from coarsemash import blocks, transistor  # noqa: E402
+from coarsemash import blocks, cosim, transistor  # noqa: E402
 from coarsemash.transistor import say  # noqa: E402
 
 WARMUP_CYCLES = 32
 SIGNAL_BIN = 5
 AMPLITUDE_DBFS = -6.0
 CALIBRATION_CYCLES = 16384
+TRIM_CODE = 4
 
 
 def main():
@@ -39,17 +40,21 @@ def main():
     taps = model["coefficients"]
     say(f"model: {model['sndr_db']:.1f} dB at {AMPLITUDE_DBFS} dBFS, taps {taps.tolist()}")
 
-    # transistor run, 32 + 256 cycles
+    # transistor run, 32 + 256 cycles, with the logic acting in it
     cycles = WARMUP_CYCLES + BENCH_RECORD
     frequency = SIGNAL_BIN / (BENCH_RECORD * period)
     amplitude = params.full_scale * 10 ** (AMPLITUDE_DBFS / 20)
+    logic = cosim.compile_logic(folder)
+    (folder / "registers.txt").write_text(cosim.register_table(taps, period))
+    stop = cosim.logic_stop(cycles, period)
     deck = folder / "modulator.cir"
-    deck.write_text(transistor.modulator_deck(header, netlist, vdd, mode, period, amplitude,
-                                              frequency, cycles))
-    say(f"transistor run: {cycles} cycles at {1e-6 / period:.0f} MS/s, tone {frequency / 1e6:.3f} MHz")
+    deck.write_text(cosim.modulator_deck(header, netlist, vdd, mode, period, amplitude, frequency, stop,
+                                         TRIM_CODE, "registers.txt", logic))
+    say(f"transistor run: {cycles} cycles at {1e-6 / period:.0f} MS/s, tone {frequency / 1e6:.3f} MHz, "
+        f"{stop / period:.1f} cycles simulated for the logic's latency")
     run = transistor.run_ngspice(deck, folder)
     say(f"ngspice CPU {run['cpu_s']:.1f} s")
-    say(transistor.solver_summary(run["log"], cycles))
+    say(transistor.solver_summary(run["log"], stop / period))
 
     # decisions read after each rising edge
     time_axis, columns = transistor.read_record(folder / "modulator.txt")
@@ -65,15 +70,19 @@ def main():
                header=f"D1 and D2 counts, {cycles} cycles, tone in bin {SIGNAL_BIN} of the last "
                       f"{BENCH_RECORD}, mode {mode}, {vdd} V")
 
-    # noise cancellation with the model's taps
-    out = ncf_apply(c1, c2, taps)[-BENCH_RECORD:]
-    sndr = sndr_db(out, SIGNAL_BIN)
+    # the logic's output, and the Python NCF on the same codes
+    logic_out = cosim.logic_output(folder / "logic.vcd", period, cycles, end=time_axis[-1])[-BENCH_RECORD:]
+    model_out = ncf_apply(c1, c2, taps)[-BENCH_RECORD:]
+    mismatches = int(np.count_nonzero(logic_out != model_out))
+    say(f"logic output read at (n + {cosim.LATENCY_CYCLES + 1}) T for sample n, "
+        f"{mismatches} of {BENCH_RECORD} samples differ from the Python NCF")
+    sndr = sndr_db(logic_out, SIGNAL_BIN)
     gain_error = tap_gain_error_pct(c1, c2, taps, SIGNAL_BIN)
-    np.savetxt(folder / "ncf_output.txt", out, fmt="%d",
-               header=f"NCF output, {BENCH_RECORD} samples, tone in bin {SIGNAL_BIN}, mode {mode}")
+    np.savetxt(folder / "ncf_output.txt", logic_out, fmt="%d",
+               header=f"logic output, {BENCH_RECORD} samples, tone in bin {SIGNAL_BIN}, mode {mode}")
 
     # supply power over the measured record
-    window = time_axis >= WARMUP_CYCLES * period
+    window = (time_axis >= WARMUP_CYCLES * period) & (time_axis <= cycles * period)
     power = -np.trapezoid(supply[window], time_axis[window]) / (time_axis[window][-1] - time_axis[window][0]) * vdd
 
     # time from each DAC edge to the next sampling edge
@@ -84,10 +93,16 @@ def main():
     valid = following < len(falling)
     margin = float(np.min(falling[following[valid]] - dac_edges[valid]))
 
+    # rising CLK to every D bit change, the logic's input delays
+    clk_to_d_min, clk_to_d_max = cosim.clock_to_output(time_axis, clock, np.hstack([bits1, bits2]), vdd)
+
     say(f"bench CPU {time.process_time() - started:.1f} s")
     print(f"sndr_db = {sndr:.2f}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"dac_edge_to_sample_ns = {margin * 1e9:.3f}")
+    print(f"ncf_mismatches = {mismatches}")
+    print(f"clk_to_d_min_ns = {clk_to_d_min * 1e9:.3f}")
+    print(f"clk_to_d_max_ns = {clk_to_d_max * 1e9:.3f}")
     print(f"model_sndr_6dbfs_db = {model['sndr_db']:.2f}")
     print(f"tap_gain_error_pct = {gain_error:.2f}")
     print(f"ota_dc_gain_db = {20 * np.log10(ota.dc_gain):.2f}")

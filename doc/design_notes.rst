@@ -1108,3 +1108,26 @@ The input-branch deck read a delay of two periods in the 50 MS/s mode,
 because its control block picked the clock rate from a vector named ``mode``,
 which in the AC plot is the voltage of the MODE node (zero) and not the mode
 parameter. The parameter now reaches the control block under its own name.
+
+Noise-cancellation logic inside the transistor run
+--------------------------------------------------
+
+The sndr bench runs the ncf module in Icarus inside the whole-modulator
+transient, through ngspice's d_cosim model. Three traps came up while the deck
+was built.
+
+The logic's output stayed at zero for a whole run, with no error or warning.
+The ncf module has no timescale directive, so Icarus counts its time in
+seconds, and the ngspice shim advances the logic only by whole units of that
+time, so a 10 ns clock never moved it. The bench now compiles the module with a
+1 ps default timescale (``+timescale+1ps/1ps`` in an iverilog command file).
+
+The output record that ngspice writes for the logic (``eprvcd``) holds value
+changes and no end time. A read after the run had stopped would return the
+last value without complaint. The run now goes on 5.5 periods past the last
+sample, which covers the logic's latency of 4.5 periods and a read half a
+period later, and the bench fails when the run ended before the last read.
+
+ngspice's expressions have no modulo operator. A trim bit written with ``%``
+came out as a fractional voltage (1.8 V for a 1.2 V supply) without an error,
+so the deck takes the bits of the trim code with ``floor``.

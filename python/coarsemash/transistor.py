@@ -176,40 +176,6 @@ def level_text(netlist, name):
     return (ROOT / "spice" / f"{name}.spice").read_text()
 
 
-def modulator_deck(header, netlist, vdd, mode, period, amplitude, frequency, cycles,
-                   trim_code=4, output="modulator.txt"):
-    """Whole modulator driven from a 50 Ohm source and a real clock edge."""
-    d1 = " ".join(f"d1_{bit}" for bit in range(D1_BITS))
-    d2 = " ".join(f"d2_{bit}" for bit in range(D2_BITS))
-    loads = "\n".join(f"cload_{name} {name} 0 20f" for name in (d1 + " " + d2).split())
-    stop = cycles * period
-    step = period / 10
-    return f"""* whole modulator
-.include {Path(header).resolve()}
-.include {Path(netlist).resolve()}
-{level_includes(netlist=netlist)}
-{TRANSIENT_OPTIONS}
-
-* supply, mode and trim
-vdd vdd 0 {vdd}
-vmode mode 0 {vdd if mode else 0}
-{trim_sources(vdd, trim_code)}
-
-{stimulus(vdd, period, amplitude, frequency)}
-
-xdut vdd 0 inp inn vcm clk mode trim0 trim1 trim2 {d1} {d2} coarsemash
-{loads}
-
-.save v(clk) {d1} {d2} i(vdd) v(xdut.v1p) v(xdut.v1n) v(xdut.xstage1.vsp) v(xdut.xstage1.vsn) v(inp) v(inn)
-.control
-tran {step} {stop}
-rusage traniter accept rejected
-wrdata {output} v(clk) {d1} {d2} i(vdd) v(xdut.v1p) v(xdut.v1n) v(xdut.xstage1.vsp) v(xdut.xstage1.vsn) v(inp) v(inn)
-.endc
-.end
-"""
-
-
 def read_record(path):
     """Columns of a wrdata file: time and value pairs, one pair per vector."""
     data = np.loadtxt(path)

@@ -67,7 +67,8 @@ sign-off prints that list.
 
 ## Running it
 
-You need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice, xschem, Magic, KLayout,
+You need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice with its d_cosim bridge to
+Icarus Verilog (`iverilog` and ngspice's `ivlng`), xschem, Magic, KLayout,
 Python 3 with the klayout module and `signoff`, the project's sign-off tool. Two commands
 cover normal use, and a third draws the layout:
 
