@@ -1113,7 +1113,7 @@ Noise-cancellation logic inside the transistor run
 --------------------------------------------------
 
 The sndr bench runs the ncf module in Icarus inside the whole-modulator
-transient, through ngspice's d_cosim model. Three traps came up while the deck
+transient, through ngspice's d_cosim model. Four traps came up while the deck
 was built.
 
 The logic's output stayed at zero for a whole run, with no error or warning.
@@ -1127,6 +1127,15 @@ changes and no end time. A read after the run had stopped would return the
 last value without complaint. The run now goes on 5.5 periods past the last
 sample, which covers the logic's latency of 4.5 periods and a read half a
 period later, and the bench fails when the run ended before the last read.
+
+With any XSPICE device in a circuit, ngspice cuts the transient's trtol from 7
+to 1 for the whole run and says so in one log line. The first whole run with
+the logic (tt, 100 MS/s, extracted core, ``signoff sim`` of the sndr bench)
+took 1872 CPU-s of ngspice, with 162 accepted and 53 rejected time points a
+cycle, against 1049 CPU-s and 86 and 20 for the same run without the logic.
+The bridges, the register source and the logic hold no analog state, so the
+deck sets ``xtrtol`` to 7, the default of every other bench, before the run.
+The run then takes 86 accepted and 21 rejected time points a cycle again.
 
 ngspice's expressions have no modulo operator. A trim bit written with ``%``
 came out as a fractional voltage (1.8 V for a 1.2 V supply) without an error,

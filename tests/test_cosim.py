@@ -82,6 +82,7 @@ def test_modulator_deck_filled_with_the_stimulus_of_the_stage1_deck(tmp_path):
     assert ".param supply=1.2 mode_pin=1 period=1e-08 amplitude=0.4" in deck
     assert f"tstop={293.5 * PERIOD}" in deck
     assert transistor.TRANSIENT_OPTIONS in deck
+    assert "set xtrtol=7\nrun\n" in deck
     for name in ("rsp", "rsn", "rclk"):
         assert re.search(rf"^{name} \S+ \S+ {transistor.SOURCE_OHMS}$", deck, re.MULTILINE)
     for name in ("cpinp", "cpinn"):
