@@ -1113,8 +1113,18 @@ Noise-cancellation logic inside the transistor run
 --------------------------------------------------
 
 The sndr bench runs the ncf module in Icarus inside the whole-modulator
-transient, through ngspice's d_cosim model. Four traps came up while the deck
-was built.
+transient, through ngspice's d_cosim model, and loads each D output with the
+logic's input (11 fF) in place of the earlier 20 fF estimate. With 20 fF the
+run with the logic (tt, 100 MS/s, extracted core, ``signoff sim`` of the sndr
+bench) gives exactly the figures of the run without it (52.68 dB, 1.6581 mW,
+4.774 ns from a DAC edge to the next sample), so the deck and the logic leave
+the analog result where it was. With 11 fF a few decisions change, and the tt
+runs read 50.16 dB at 100 MS/s and 52.42 dB at 50 MS/s, against 52.68 and
+54.71 dB before, within the scatter of a 256-sample figure. In every run with
+the logic, the one below included, its output equals the Python NCF's in every
+sample.
+
+Four traps came up while the deck was built.
 
 The logic's output stayed at zero for a whole run, with no error or warning.
 The ncf module has no timescale directive, so Icarus counts its time in
