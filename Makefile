@@ -76,7 +76,7 @@ build/python.stamp:
 	$(PYTHON) -m pip install -q numpy scipy pytest matplotlib
 	touch $@
 
-# whole modulator at typical, mode 0, with its spectrum
+# whole modulator at typical, mode 0, with a quick look at its spectrum
 SIM_RUN := build/signoff/coarsemash.sim.sndr/spec/sndr/tt_mode_0.0
 sim: netlists python
 	@echo "sim: whole modulator at tt, 100 MS/s, about 15 CPU-minutes; the bench's log follows"
@@ -85,12 +85,12 @@ sim: netlists python
 	  until [ -f $(SIM_RUN)/command.log ] || ! kill -0 $$run 2>/dev/null; do sleep 2; done; \
 	  tail -n +1 -f --pid=$$run $(SIM_RUN)/command.log 2>/dev/null; \
 	  wait $$run; status=$$?; cat build/sim.log; exit $$status
-	PYTHONPATH=python $(PYTHON) -m coarsemash.plots $(SIM_RUN)/ncf_output.txt doc/spectrum_tt_mode0.png \
-	  --title "Schematic, tt, 100 MS/s, -6 dBFS at 1.95 MHz, 256 samples"
+	PYTHONPATH=python $(PYTHON) -m coarsemash.plots $(SIM_RUN)/ncf_output.txt build/sim_spectrum.png \
+	  --title "Extracted core, tt, 100 MS/s, -6 dBFS at 1.95 MHz, 256 samples"
 
 # datasheet curves and results table from the last sign-off run
 RUN_LABEL ?= sign-off run (make test) on commit $(shell git rev-parse --short HEAD 2>/dev/null)
-datasheet: python doc/s1_core_layout.png
+datasheet: python doc/s1_core_layout.png doc/ncf_layout.png
 	PYTHONPATH=python $(PYTHON) -m coarsemash.datasheet --run build/signoff/coarsemash \
 	  --analog-run build/signoff/s1_core --out doc --label "$(RUN_LABEL)"
 

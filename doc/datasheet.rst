@@ -164,8 +164,7 @@ Calibration
 The D2 coefficients depend on the part's own analog gains, so you calibrate
 each part once, at its operating conditions:
 
-1. Write all-zero coefficients and apply a single tone at about -3 dBFS inside
-   the band.
+1. Apply a single tone at about -3 dBFS inside the band.
 2. Capture D1 and D2 for at least 1040 cycles (16400 cycles give the best
    result) as a text file, one cycle a line, with the counts of ones in D1
    (0 to 3) and D2 (0 to 7).

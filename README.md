@@ -3,7 +3,10 @@
 coarsemash is a continuous-time 1-1 filtering MASH delta-sigma modulator for the
 IF receive path, built on IHP SG13G2 with sg13_lv devices for 1.08 to 1.32 V and
 -20 to 85 C. It converts a 5 MHz band at 100 MS/s or a 2.5 MHz band at 50 MS/s,
-selected by the MODE pin, and targets 52 dB SNDR in the model.
+selected by the MODE pin, and targets 52 dB SNDR in the model. The
+noise-cancellation logic `ncf` (SystemVerilog) combines its two code streams
+into one 16-bit word. The datasheet, `doc/datasheet.rst`, tells you how to use,
+trim and calibrate it, and holds the full results table.
 
 Stage 1 is an active-RC integrator with a 2-bit flash. Its input reaches the
 integrator through a cross-coupled R-RC all-pass branch, and a passive T-network
@@ -27,56 +30,25 @@ INP/INN ─┬─ R-RC all-pass ──► VG ─[OTA, C_int]─► V1 ─┬─ 
 
 ## Results
 
-Every figure below comes from ngspice or from the Python model, as the last
-column says. The stage-1 core is drawn (see Layout), and every bench that
-holds it (sndr, suppression, stability) simulates its capacitance-only
-extraction, with the rest of the circuit from its schematics ("extracted
-core" below). Schematic cells carry junction areas, and wires outside the
-drawn core carry estimated loads. The run named "sign-off" is one whole
-`make test` (both configurations) on a clean clone of this tree, with an empty
-HOME, on eight cores. The mismatch rows run two seeded samples at each corner.
-
-| Row (limit) | Corners, mode | Figure | Run | Source |
-|---|---|---|---|---|
-| In-band SNDR at -6 dBFS, 256 cycles (at least 40 dB at tt) | tt, 100 / 50 MS/s | 52.7 / 54.7 dB | sign-off | extracted core |
-| Same, with mismatch (at least 36 dB) | tt, ss_cold, ff_hot, both modes, two samples | 44.6 to 53.5 dB in 9 of 12 runs; three 50 MS/s runs stop in ngspice | sign-off | extracted core |
-| Power (at most 6 mW; stretch at most 2 mW at 50 MS/s) | tt, 100 / 50 MS/s | 1.66 / 1.18 mW | sign-off | extracted core |
-| Suppression at V1 after trim (at least 20 dB) | every corner, two samples, 100 MS/s | 26.8 to 39.9 dB, codes 4 and 5 | sign-off | extracted core |
-| Suppression before trim (stretch, at least 30 dB) | every corner, two samples | 25.9 to 32.3 dB | sign-off | extracted core |
-| Integrator loop phase margin (at least 55 deg) | every corner, both modes | 60.2 to 72.0 deg | sign-off | extracted core |
-| OTA common-mode loop (at least 45 deg) | every corner, both modes | 72.1 to 81.5 deg | sign-off | extracted core |
-| Gm2 common-mode loop (at least 45 deg) | every corner, both modes | 53.8 to 67.9 deg | sign-off | extracted core |
-| 1/R reference loop (at least 45 deg) | every corner, both modes | 69.4 to 76.0 deg | sign-off | extracted core |
-| Bias start-up after the ramp (at most 1 us) | every corner, 0.1 and 10 us ramps, both modes | 0.72 us (0.90 us at 50 MS/s), worst at ss_cold | sign-off | schematic |
-| Tap gain error of the model's taps (within 10 % at tt, 15 % everywhere) | tt / every corner and sample | -0.02 to +1.98 % / -0.3 to +10.6 % in 9 of 12 runs | sign-off | extracted core against model |
-| R_FF trim code (1 to 6, and 3 to 5 at tt) | every corner, two samples | 4 to 5 | sign-off | extracted core |
-| V1 peak at the trimmed code (at most 0.6 V) | every corner, two samples | 0.22 to 0.40 V | sign-off | extracted core |
-| Gm2 range within 2 % of its Gm (at least 0.6 V) | every corner | 0.69 to 0.795 V | sign-off | schematic |
-| Mode-switch zero at 50 MS/s (at least 500 MHz) | every corner | 533 to 773 MHz | sign-off | extracted core |
-| Flash 1 spare time and decisions, latch delay and skew | every corner | 3.83 ns, 0 errors, 99.8 ps, 11.2 ps at worst | sign-off | schematic |
-| Input branch resistance, all-pass flatness and delay (17 to 23 kOhm, at most 0.5 dB, 0.75 to 1.25 T) | every corner, both modes | 18.1 to 21.7 kOhm, 0.19 dB, 0.83 to 1.21 T | sign-off, `signoff/s1_core.toml` | extracted core alone |
-| Stage-1 core DRC, LVS and planted missing via | layout | no DRC error, LVS match, fault caught | sign-off, `signoff/s1_core.toml` | layout |
-| Model SNDR at -3 dBFS, 16384 cycles (at least 52 dB) | nominal values, 100 / 50 MS/s | 56.7 / 57.9 dB | `python3 -m coarsemash.model_sndr` | model |
-
-The model row uses the model with component values measured from the tt
-netlist; its error and noise terms from block simulations are not built yet.
-`signoff` labels the rows of benches with the extracted core as schematic,
-because the other cells in those runs are schematics. Every row or part that
-is not met or not built stands in `signoff/pending`, with its reason, and the
-sign-off prints that list.
+@@RESULTS@@
 
 ## Running it
 
 You need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice with its d_cosim bridge to
-Icarus Verilog (`iverilog` and ngspice's `ivlng`), xschem, Magic, KLayout,
-Python 3 with the klayout module and `signoff`, the project's sign-off tool. Two commands
-cover normal use, and a third draws the layout:
+Icarus Verilog (`iverilog`, `vvp` and ngspice's `ivlng`), xschem, Magic, KLayout,
+Yosys and OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with
+the klayout module, and `signoff`, the project's sign-off tool. These commands
+cover normal use:
 
 | Command | What it does |
 |---|---|
-| `make sim` | the whole modulator at tt in the 100 MS/s mode, about 15 CPU-minutes; it streams the bench's log and writes the output spectrum to `doc/spectrum_tt_mode0.png` |
+| `make sim` | the whole modulator at tt in the 100 MS/s mode, about 15 CPU-minutes; it streams the bench's log and writes a quick spectrum to `build/sim_spectrum.png` |
 | `make test` | the unit tests, then the whole sign-off of both configurations, `signoff/coarsemash.toml` and `signoff/s1_core.toml` |
 | `make layout` | the stage-1 core as GDS in `build/layout/s1_core.gds`, drawn by the Magic scripts in `layout/`, and the schematic that LVS compares it with |
+| `make logic` | the noise-cancellation logic and its two testbenches compiled for Icarus |
+| `make flow` | the logic through the stock OpenROAD flow (the ncf_flow bench) |
+| `make datasheet` | the datasheet's curves and results table from the last `make test` |
+| `PYTHONPATH=python python3 -m coarsemash.calibrate_record capture.txt ncf.reg` | the NCF coefficients from a captured D1 and D2 record |
 
 `signoff` judges every row of the specification at every corner and sample.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
@@ -85,6 +57,30 @@ this tree. `.ci/run` installs what it needs and runs `make test`.
 
 While you work on one block, run one bench at one corner, for example
 `signoff sim signoff/coarsemash.toml stability --corner ss_cold`.
+
+## Model
+
+The Python model (`python/coarsemash/`) solves both continuous-time loops
+exactly between clock edges, with the DAC timing of the circuit, and runs the
+frequency-domain least-squares calibration of the NCF taps. Every parameter
+of a model run comes from block simulations at the bench's corner and
+mismatch sample: the rppd and cap_cmim values, the VS and V2 loads, the OTA's
+gain and bandwidth with its real load, every DAC1 and DAC3 unit current, both
+flashes' trip points from a DC sweep of their preamplifiers, Gm2's
+transconductance and its excess current over a DC sweep of V1, and the
+drawn core's wiring at VS, VG and the feed-forward node. Noise enters as a
+seeded current at VG whose density is the stage-1 block's `.noise` output
+referred to VG (an estimate, since ngspice has no periodic noise analysis),
+after the bench has checked that the kit's rppd makes 4kTR noise.
+
+The model bench (`benches/model.py`) runs 16384 cycles at -3 dBFS, calibrates
+on the same record and prints its SNDR with the in-band error of each term
+alone: quantization, thermal noise, DAC unit errors, Gm2 distortion and the
+leakage of the 12-bit taps against 16 unquantized ones. The agreement bench
+compares the model's input suppression at code 4 with the extracted core's.
+The calibration is also a production command, `coarsemash.calibrate_record`,
+which reads a captured record and writes the register words; a truncated,
+garbled or missing record stops it without writing anything.
 
 ## Layout
 
@@ -115,7 +111,19 @@ The snapshot is made by `make doc/s1_core_layout.png`.
 
 ## Noise-cancellation logic
 
-The logic (`rtl/ncf.sv`) goes through the stock OpenROAD flow of the
+The logic (`rtl/ncf.sv`) takes D1 and D2 on the falling edge of CLK, while the
+macro's latches hold them, retimes them into its rising-edge domain at once,
+delays D1 by four samples and filters D2 (as 2 count - 7) with an 8-tap FIR
+whose 12-bit coefficients are written through a register port. Its arithmetic
+is exactly the Python NCF's. The ncf_bench bench checks it in Icarus against
+the Python NCF on fixed-seed random codes and coefficients, bit for bit, and
+ncf_reset checks that reset clears every register and leaves no unknown
+output. The sndr bench runs the logic inside the whole-modulator transient
+through ngspice's d_cosim, fed from the D outputs through bridges and loaded
+with its pin capacitance, takes its SNDR from the logic's output and counts
+the samples where the Python NCF on the same codes disagrees.
+
+The logic goes through the stock OpenROAD flow of the
 ihp-sg13g2 platform (OpenROAD-flow-scripts under `FLOW_HOME`) with the design
 configuration in `flow/ncf/`. `make flow` runs it as the ncf_flow bench, with
 its work and results under `build/flow/`, on as many cores as `nproc` gives
