@@ -204,6 +204,15 @@ GM2_FIT_V = 0.6
 GM2_SWEEP_STEP = 0.005
 
 
+def stage2_cells():
+    """Gm2 with DAC3 held at count 4, CDAC3 and flash 2, from V1 to V2."""
+    flash_outputs = " ".join(f"a{i}" for i in range(7)) + " " + " ".join(f"b{i}" for i in range(7))
+    return (f"xgm vdd 0 v1p v1n v2p v2n xp xn vcmo2 ib_gm mode gm2\n"
+            f"xdac3 vdd xp xn {code_pins('h', 7)} iref3 dac3\n"
+            f"xcdac3 vdd 0 v2p v2n {code_pins('h', 7)} mode cdac3\n"
+            f"xflash2 vdd 0 v2p v2n ckb ib_cmp {flash_outputs} flash2")
+
+
 def stage2_deck(header, netlist, vdd, mode):
     """Gm2, DAC3, CDAC3 and flash 2 with V1 at its level and V2 held at DC by an inductor."""
     return f"""* stage-2 block: Gm2, V2 output conductance, DAC3 unit current
@@ -217,10 +226,7 @@ vdiff vdiff 0 dc 0 ac 1
 e1p v1p vcmo1 vdiff 0 0.5
 e1n v1n vcmo1 vdiff 0 -0.5
 {held_code_sources('h', 7, 4, vdd)}
-xgm vdd 0 v1p v1n v2p v2n xp xn vcmo2 ib_gm mode gm2
-xdac3 vdd xp xn {code_pins('h', 7)} iref3 dac3
-xcdac3 vdd 0 v2p v2n {code_pins('h', 7)} mode cdac3
-xflash2 vdd 0 v2p v2n ckb ib_cmp {' '.join(f'a{i}' for i in range(7))} {' '.join(f'b{i}' for i in range(7))} flash2
+{stage2_cells()}
 
 * V2 shorted differentially at DC, open in every AC analysis
 lservo v2p servo 1e12
@@ -434,10 +440,7 @@ vdiff vdiff 0 dc 0
 e1p v1p vcmo1 vdiff 0 0.5
 e1n v1n vcmo1 vdiff 0 -0.5
 {held_code_sources('h', 7, 4, vdd)}
-xgm vdd 0 v1p v1n v2p v2n xp xn vcmo2 ib_gm mode gm2
-xdac3 vdd xp xn {code_pins('h', 7)} iref3 dac3
-xcdac3 vdd 0 v2p v2n {code_pins('h', 7)} mode cdac3
-xflash2 vdd 0 v2p v2n ckb ib_cmp {' '.join(f'a{i}' for i in range(7))} {' '.join(f'b{i}' for i in range(7))} flash2
+{stage2_cells()}
 
 * V2 shorted; the short's current goes back into the fold nodes, as DAC3
 * returns it in the loop, so the cascodes keep their steady current

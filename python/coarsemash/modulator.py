@@ -205,6 +205,14 @@ class Modulator:
         total = warmup + cycles
         noise = self.noise_currents(total, noise_seed)
 
+        def advance(state, phi, gamma, drive, noise_current):
+            # Gm2's excess current and the noise current held over the interval
+            if excess.size:
+                drive = drive + gamma[:, 2] * np.polyval(excess, state[V1])
+            if noise_current is not None:
+                drive = drive + gamma[:, 0] * noise_current
+            return phi @ state + drive
+
         # start the tone so that its phase is exact at the first kept sample
         start = phase - omega * warmup * p.period
         state = np.zeros(STATES)
@@ -225,22 +233,14 @@ class Modulator:
             codes[n] = c1, c2
 
             # hold the old decisions until the DAC edge
-            step = input_a[c1_old, c2_old]
-            if excess.size:
-                step = step + gamma_a[:, 2] * np.polyval(excess, state[V1])
-            if noise is not None:
-                step = step + gamma_a[:, 0] * noise[0][n]
-            state = phi_a @ state + step
+            state = advance(state, phi_a, gamma_a, input_a[c1_old, c2_old],
+                            None if noise is None else noise[0][n])
 
             # DAC edge with charge sharing through CDAC2 and CDAC3
             state[VS] += kick1[c1] - kick1[c1_old]
             state[V2] += kick2[c2] - kick2[c2_old]
-            step = input_b[c1, c2]
-            if excess.size:
-                step = step + gamma_b[:, 2] * np.polyval(excess, state[V1])
-            if noise is not None:
-                step = step + gamma_b[:, 0] * noise[1][n]
-            state = phi_b @ state + step
+            state = advance(state, phi_b, gamma_b, input_b[c1, c2],
+                            None if noise is None else noise[1][n])
             c1_old, c2_old = c1, c2
 
         kept = slice(warmup, total)
