@@ -197,6 +197,17 @@ silent in a transient.
 
 RESULTS_TEXT
 
+Power by block
+~~~~~~~~~~~~~~
+
+Each block's static supply current comes from the power_blocks deck, where
+every block has its own supply and the StrongARMs sit in reset. The switching
+line is the whole-modulator run's mean supply power less that static sum, so
+it holds the comparators' regeneration, the latches, the DAC drivers and the
+clock buffers.
+
+.. include:: power.rst
+
 
 Curves
 ------

@@ -45,3 +45,24 @@ def test_results_table_marks_met_and_missed(tmp_path):
 def test_values_table_must_exist(tmp_path):
     with pytest.raises(FileNotFoundError):
         read_values(tmp_path)
+
+
+def test_power_table_sums_the_blocks(tmp_path):
+    print("power table from two static runs and two whole-modulator runs")
+    from coarsemash.datasheet import POWER_BLOCKS, power_table
+    for mode, total in ((0, 1.66), (1, 1.18)):
+        static = tmp_path / "spec" / "power_blocks" / f"tt_mode_{mode}"
+        static.mkdir(parents=True)
+        values = {key: 0.1 * (index + 1) for index, (key, _) in enumerate(POWER_BLOCKS)}
+        values["static_mw"] = sum(values.values())
+        (static / "run.log").write_text("".join(f"{k} = {v}\n" for k, v in values.items()))
+        sndr = tmp_path / "spec" / "sndr" / f"tt_mode_{mode}"
+        sndr.mkdir(parents=True)
+        (sndr / "command.log").write_text(f"power_mw = {total}\n")
+    power_table(tmp_path, tmp_path / "power.rst", "test run")
+    text = (tmp_path / "power.rst").read_text()
+    # static sum 2.1 mW, so the switching line reads 1.66 - 2.1
+    assert "- -0.440" in text and "- 1.660" in text and "- 0.600" in text
+    (tmp_path / "spec" / "sndr" / "tt_mode_1" / "command.log").write_text("nothing\n")
+    with pytest.raises(ValueError):
+        power_table(tmp_path, tmp_path / "power.rst", "test run")
