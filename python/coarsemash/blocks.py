@@ -55,15 +55,22 @@ echo "node_v2_f = $&c2"
 
 
 def run_block(folder, name, text, true_operating_point=False):
-    """Write a block deck into its folder and run it; optionally refuse a transient operating point."""
+    """Write a block deck into its folder and run it; optionally refuse a transient operating point.
+
+    Plain Newton followed by gmin stepping has failed on the stage-1 block
+    with a strong DAC1 unit at ss_cold, where gmin stepping alone converged,
+    so a deck that needs a true operating point gets that second try.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.cir"
-    deck.write_text(text)
-    run = transistor.run_ngspice(deck, folder)
-    if true_operating_point and fell_back(run["log"].read_text()):
-        raise RuntimeError(f"no DC operating point in {run['log']}")
-    return run
+    title, rest = text.split("\n", 1)
+    for options in ("", ".options noopiter\n"):
+        deck.write_text(f"{title}\n{options}{rest}")
+        run = transistor.run_ngspice(deck, folder)
+        if not true_operating_point or not fell_back(run["log"].read_text()):
+            return run
+    raise RuntimeError(f"no DC operating point in {run['log']}")
 
 
 def node_capacitances(header, netlist, vdd, mode, folder):
