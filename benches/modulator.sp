@@ -85,7 +85,7 @@ alogic [logic_clk logic_rst_n
 
 .save v(clk) d1_0 d1_1 d1_2 d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 d2_6 i(vdd)
 + v(xdut.v1p) v(xdut.v1n) v(xdut.xstage1.vsp) v(xdut.xstage1.vsn) v(inp) v(inn)
-.tran {period / 10} {tstop}
+.tran {period / 10} {tstop} ${start}
 .control
 * With any XSPICE device in the circuit ngspice cuts trtol from 7 to 1 for the
 * whole transient, which nearly doubled the time points. The bridges, the

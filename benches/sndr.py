@@ -14,6 +14,7 @@ from coarsemash.model_sndr import model_sndr  # noqa: E402
 from coarsemash.ncf import ncf_apply  # noqa: E402
 from coarsemash.parameters import PERIODS, LoopParameters  # noqa: E402
 from coarsemash import blocks, cosim, transistor  # noqa: E402
+from coarsemash.probe import fell_back  # noqa: E402
 from coarsemash.transistor import say  # noqa: E402
 
 WARMUP_CYCLES = 32
@@ -21,6 +22,9 @@ SIGNAL_BIN = 5
 AMPLITUDE_DBFS = -6.0
 CALIBRATION_CYCLES = 16384
 TRIM_CODE = 4
+
+# the slowest start-up of the bias reference is 0.9 us after the supply ramp
+POWER_UP_SECONDS = 1.2e-6
 
 
 def main():
@@ -40,18 +44,36 @@ def main():
     taps = model["coefficients"]
     say(f"model: {model['sndr_db']:.1f} dB at {AMPLITUDE_DBFS} dBFS, taps {taps.tolist()}")
 
-    # transistor run, 32 + 256 cycles, with the logic acting in it
+    # operating point of the whole circuit
     cycles = WARMUP_CYCLES + BENCH_RECORD
     frequency = SIGNAL_BIN / (BENCH_RECORD * period)
     amplitude = params.full_scale * 10 ** (AMPLITUDE_DBFS / 20)
     logic = cosim.compile_logic(folder)
     (folder / "registers.txt").write_text(cosim.register_table(taps, period))
-    stop = cosim.logic_stop(cycles, period)
+
+    def deck_text(stop, power_up):
+        return cosim.modulator_deck(header, netlist, vdd, mode, period, amplitude, frequency, stop,
+                                    TRIM_CODE, "registers.txt", logic, power_up=power_up)
+
+    probe = folder / "operating_point.cir"
+    probe.write_text(cosim.operating_point_deck(deck_text(cosim.logic_stop(cycles, period), False)))
+    power_up = fell_back(transistor.run_ngspice(probe, folder)["log"].read_text())
+
+    # When Newton, gmin and source stepping all fail, ngspice runs a 10 us transient
+    # for the operating point, and d_cosim's clock is then 10 us ahead of the run, so
+    # the logic ignores every input. Such a run starts from zero node voltages
+    # instead and gets its power-up time ahead of the warm-up.
+    skipped = int(np.ceil(POWER_UP_SECONDS / period)) if power_up else 0
+    if power_up:
+        say(f"the operating point needs ngspice's transient fallback; the run starts from zero "
+            f"with {skipped} cycles of power-up")
+
+    # transistor run, 32 + 256 cycles, with the logic acting in it
+    stop = cosim.logic_stop(skipped + cycles, period)
     deck = folder / "modulator.cir"
-    deck.write_text(cosim.modulator_deck(header, netlist, vdd, mode, period, amplitude, frequency, stop,
-                                         TRIM_CODE, "registers.txt", logic))
+    deck.write_text(deck_text(stop, power_up))
     say(f"transistor run: {cycles} cycles at {1e-6 / period:.0f} MS/s, tone {frequency / 1e6:.3f} MHz, "
-        f"{stop / period:.1f} cycles simulated for the logic's latency")
+        f"{stop / period:.1f} cycles simulated for the power-up and the logic's latency")
     run = transistor.run_ngspice(deck, folder)
     say(f"ngspice CPU {run['cpu_s']:.1f} s")
     say(transistor.solver_summary(run["log"], stop / period))
@@ -62,7 +84,7 @@ def main():
     bits1 = columns[:, 1:1 + transistor.D1_BITS]
     bits2 = columns[:, 1 + transistor.D1_BITS:1 + transistor.D1_BITS + transistor.D2_BITS]
     supply = columns[:, 1 + transistor.D1_BITS + transistor.D2_BITS]
-    reads = (np.arange(cycles) + 0.85) * period
+    reads = (skipped + np.arange(cycles) + 0.85) * period
     c1 = transistor.codes_at(time_axis, bits1, reads, vdd)
     c2 = transistor.codes_at(time_axis, bits2, reads, vdd)
     say(f"D1 counts {np.bincount(c1, minlength=4).tolist()}, D2 counts {np.bincount(c2, minlength=8).tolist()}")
@@ -71,7 +93,8 @@ def main():
                       f"{BENCH_RECORD}, mode {mode}, {vdd} V")
 
     # the logic's output, and the Python NCF on the same codes
-    logic_out = cosim.logic_output(folder / "logic.vcd", period, cycles, end=time_axis[-1])[-BENCH_RECORD:]
+    logic_out = cosim.logic_output(folder / "logic.vcd", period, skipped + cycles,
+                                   end=time_axis[-1])[-BENCH_RECORD:]
     model_out = ncf_apply(c1, c2, taps)[-BENCH_RECORD:]
     mismatches = int(np.count_nonzero(logic_out != model_out))
     say(f"logic output read at (n + {cosim.LATENCY_CYCLES + 1}) T for sample n, "
@@ -82,19 +105,22 @@ def main():
                header=f"logic output, {BENCH_RECORD} samples, tone in bin {SIGNAL_BIN}, mode {mode}")
 
     # supply power over the measured record
-    window = (time_axis >= WARMUP_CYCLES * period) & (time_axis <= cycles * period)
+    window = (time_axis >= (skipped + WARMUP_CYCLES) * period) & (time_axis <= (skipped + cycles) * period)
     power = -np.trapezoid(supply[window], time_axis[window]) / (time_axis[window][-1] - time_axis[window][0]) * vdd
 
     # time from each DAC edge to the next sampling edge
     falling = transistor.edges(time_axis, clock, vdd / 2, rising=False)
+    falling = falling[falling > skipped * period]
     dac_edges = np.concatenate([transistor.edges(time_axis, bit, vdd / 2, rising=r)
                                 for bit in np.hstack([bits1, bits2]).T for r in (True, False)])
+    dac_edges = dac_edges[dac_edges > skipped * period]
     following = np.searchsorted(falling, dac_edges)
     valid = following < len(falling)
     margin = float(np.min(falling[following[valid]] - dac_edges[valid]))
 
     # rising CLK to every D bit change, the logic's input delays
-    clk_to_d_min, clk_to_d_max = cosim.clock_to_output(time_axis, clock, np.hstack([bits1, bits2]), vdd)
+    clk_to_d_min, clk_to_d_max = cosim.clock_to_output(time_axis, clock, np.hstack([bits1, bits2]), vdd,
+                                                       after=skipped * period)
 
     say(f"bench CPU {time.process_time() - started:.1f} s")
     print(f"sndr_db = {sndr:.2f}")

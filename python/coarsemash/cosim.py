@@ -87,15 +87,28 @@ def fill_deck(template, values):
 
 
 def modulator_deck(header, netlist, vdd, mode, period, amplitude, frequency, stop, trim_code,
-                   registers, logic, record="modulator.txt", logic_record="logic.vcd"):
-    """The whole-modulator deck filled in for one corner and mode."""
+                   registers, logic, record="modulator.txt", logic_record="logic.vcd",
+                   power_up=False):
+    """The whole-modulator deck filled in for one corner and mode.
+
+    With power_up the transient starts from zero node voltages instead of an
+    operating point.
+    """
     values = dict(header=Path(header).resolve(), netlist=Path(netlist).resolve(),
                   levels=level_includes(netlist=netlist), options=TRANSIENT_OPTIONS,
                   vdd=vdd, mode=int(mode), period=period, amplitude=amplitude,
                   frequency=frequency, stop=stop, trim_code=int(trim_code),
                   registers=registers, logic=Path(logic).resolve(),
-                  record=record, logic_record=logic_record)
+                  record=record, logic_record=logic_record, start="uic" if power_up else "")
     return fill_deck(DECK.read_text(), values)
+
+
+def operating_point_deck(deck_text):
+    """The same circuit with an operating point as its only analysis."""
+    marker = "\n.tran "
+    if deck_text.count(marker) != 1:
+        raise ValueError("the deck holds no single .tran line")
+    return deck_text[:deck_text.index(marker)] + "\n.control\nop\n.endc\n.end\n"
 
 
 TIME_UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
@@ -195,9 +208,13 @@ def logic_output(path, period, samples, end):
     return bus_at(read_vcd(path), OUTPUT_NAMES, read_times, guard)
 
 
-def clock_to_output(time_axis, clock, bits, vdd):
-    """Shortest and longest time from a rising clock crossing to a bit crossing, at VDD/2."""
+def clock_to_output(time_axis, clock, bits, vdd, after=0.0):
+    """Shortest and longest time from a rising clock crossing to a bit crossing, at VDD/2.
+
+    Only clock edges after the time after count.
+    """
     rising = edges(time_axis, clock, vdd / 2, rising=True)
+    rising = rising[rising > after]
     if rising.size == 0:
         raise ValueError("the clock never rises")
     transitions = np.concatenate([edges(time_axis, bit, vdd / 2, rising=direction)
