@@ -168,6 +168,35 @@ def test_clock_to_output_from_rising_edges():
     assert longest == pytest.approx(0.8e-9, abs=20e-12)
 
 
+def test_clock_to_output_after_a_power_up():
+    print("a bit change before the given time does not count")
+    time_axis = np.arange(0, 40e-9, 10e-12)
+    clock = np.where((time_axis % PERIOD) < PERIOD / 2, 0.0, 1.2)
+    early = np.where(time_axis > 5.9e-9, 1.2, 0.0)
+    late = np.where(time_axis > 25.3e-9, 1.2, 0.0)
+    bits = np.column_stack([early, late])
+    assert cosim.clock_to_output(time_axis, clock, bits, 1.2)[1] == pytest.approx(0.9e-9, abs=20e-12)
+    shortest, longest = cosim.clock_to_output(time_axis, clock, bits, 1.2, after=20e-9)
+    assert shortest == pytest.approx(0.3e-9, abs=20e-12) and longest == pytest.approx(0.3e-9, abs=20e-12)
+
+
+def test_power_up_deck_and_operating_point_deck(tmp_path):
+    print("the power-up deck skips the operating point, the probe deck holds only one")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    arguments = (tmp_path / "header.spice", netlist, 1.2, 0, PERIOD, 0.4, 1.95e6,
+                 cosim.logic_stop(288, PERIOD), 4, "registers.txt", tmp_path / "ncf.vvp")
+    normal = cosim.modulator_deck(*arguments)
+    power_up = cosim.modulator_deck(*arguments, power_up=True)
+    assert re.search(r"^\.tran .*\{tstop\} uic$", power_up, re.MULTILINE)
+    assert not re.search(r"uic", normal)
+    probe = cosim.operating_point_deck(normal)
+    assert ".tran" not in probe and probe.endswith(".control\nop\n.endc\n.end\n")
+    assert "d_cosim" in probe
+    with pytest.raises(ValueError):
+        cosim.operating_point_deck(probe)
+
+
 def test_clock_to_output_without_changes_fails():
     print("outputs that never change fail")
     time_axis = np.arange(0, 40e-9, 10e-12)
