@@ -51,9 +51,10 @@ def main():
     logic = cosim.compile_logic(folder)
     (folder / "registers.txt").write_text(cosim.register_table(taps, period))
 
-    def deck_text(stop, power_up):
+    def deck_text(stop, power_up, options=transistor.TRANSIENT_OPTIONS):
         return cosim.modulator_deck(header, netlist, vdd, mode, period, amplitude, frequency, stop,
-                                    TRIM_CODE, "registers.txt", logic, power_up=power_up)
+                                    TRIM_CODE, "registers.txt", logic, power_up=power_up,
+                                    options=options)
 
     probe = folder / "operating_point.cir"
     probe.write_text(cosim.operating_point_deck(deck_text(cosim.logic_stop(cycles, period), False)))
@@ -74,7 +75,15 @@ def main():
     deck.write_text(deck_text(stop, power_up))
     say(f"transistor run: {cycles} cycles at {1e-6 / period:.0f} MS/s, tone {frequency / 1e6:.3f} MHz, "
         f"{stop / period:.1f} cycles simulated for the power-up and the logic's latency")
-    run = transistor.run_ngspice(deck, folder)
+    try:
+        run = transistor.run_ngspice(deck, folder)
+    except RuntimeError:
+        if "timestep too small" not in (folder / "modulator.log").read_text().lower():
+            raise
+        say(f"ngspice stopped with 'timestep too small'; the run is repeated with "
+            f"'{transistor.TIGHT_TRANSIENT_OPTIONS}'")
+        deck.write_text(deck_text(stop, power_up, transistor.TIGHT_TRANSIENT_OPTIONS))
+        run = transistor.run_ngspice(deck, folder)
     say(f"ngspice CPU {run['cpu_s']:.1f} s")
     say(transistor.solver_summary(run["log"], stop / period))
 

@@ -88,14 +88,14 @@ def fill_deck(template, values):
 
 def modulator_deck(header, netlist, vdd, mode, period, amplitude, frequency, stop, trim_code,
                    registers, logic, record="modulator.txt", logic_record="logic.vcd",
-                   power_up=False):
+                   power_up=False, options=TRANSIENT_OPTIONS):
     """The whole-modulator deck filled in for one corner and mode.
 
     With power_up the transient starts from zero node voltages instead of an
     operating point.
     """
     values = dict(header=Path(header).resolve(), netlist=Path(netlist).resolve(),
-                  levels=level_includes(netlist=netlist), options=TRANSIENT_OPTIONS,
+                  levels=level_includes(netlist=netlist), options=options,
                   vdd=vdd, mode=int(mode), period=period, amplitude=amplitude,
                   frequency=frequency, stop=stop, trim_code=int(trim_code),
                   registers=registers, logic=Path(logic).resolve(),

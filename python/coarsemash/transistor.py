@@ -25,6 +25,10 @@ PROGRESS_SECONDS = 60
 # 1 pA a volt from each node.
 TRANSIENT_OPTIONS = ".options method=gear reltol=1e-3 rshunt=1e12"
 
+# A whole-modulator run that still stops with 'timestep too small' at a clock
+# edge is repeated once at this tolerance, which costs about twice the time points.
+TIGHT_TRANSIENT_OPTIONS = ".options method=gear reltol=1e-4 rshunt=1e12"
+
 
 @dataclass
 class Corner:
