@@ -1316,3 +1316,27 @@ The run then takes 86 accepted and 21 rejected time points a cycle again.
 ngspice's expressions have no modulo operator. A trim bit written with ``%``
 came out as a fractional voltage (1.8 V for a 1.2 V supply) without an error,
 so the deck takes the bits of the trim code with ``floor``.
+
+
+Stops and dead logic in the whole-modulator run
+-----------------------------------------------
+
+With the logic inside the run and C_int at eleven units, the first sign-off
+run (clean clone, empty HOME) lost three whole-modulator runs. Two of them, at
+ss_cold with mismatch sample 2 in both modes, read 256 of 256 samples wrong
+from the logic, whose output never left zero. Their operating point failed
+Newton, gmin stepping and source stepping, and ngspice then ran its
+transient operating point, a 10 us transient by default. d_cosim advances
+the co-simulation's time with that transient and keeps it, so every input
+of the real run arrived "in the past" and was dropped. Node sets from a
+converged sample did not help the operating point. The bench now runs the
+operating point alone first, and when it needs the fallback, the transient
+starts from zero node voltages (uic) with 1.2 us of power-up ahead of the
+32 warm-up cycles, longer than the slowest bias start-up of 0.9 us.
+
+The third, tt at 50 MS/s without mismatch, stopped with "timestep too small"
+exactly at the sampling edge at 2.9 us, the same kind of stop that two
+mismatch runs had shown before. The same deck at reltol 1e-4 passed that edge
+(190 accepted points a cycle against 85), so the bench repeats a run that
+stops that way once at reltol 1e-4 and says so in its log. No run is repeated
+with a looser setting.

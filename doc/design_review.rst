@@ -183,11 +183,14 @@ run that covers it now.
      - The input driver has its own mid-supply reference and 0.5 pF at INP
        and INN, instead of an ideal copy of the VCM pin. Later stops at clock
        edges on INP went away only with a 1 TOhm shunt on every node, which
-       every transient run now uses. The cause inside ngspice is not found,
-       and with the drawn core three 50 MS/s mismatch runs still stop.
+       every transient run now uses. The cause inside ngspice is not found.
+       A whole-modulator run that still stops, always exactly at a sampling
+       edge, is repeated once at reltol 1e-4, which got the tt 50 MS/s run
+       past its stop at 2.9 us. A run whose operating point needs ngspice's
+       transient fallback starts from zero with 1.2 us of power-up, because
+       the fallback leaves the logic's co-simulation clock 10 us ahead.
      - ``sndr_corners`` and ``suppression_trimmed`` at every corner and
-       sample. Every suppression run completes, and ``sndr_corners`` stands
-       in the pending list with the figures of the runs that complete.
+       sample.
    * - R-6
      - A whole-modulator run cost 690 to 840 CPU-s against a plan of 300.
      - serious
