@@ -195,7 +195,25 @@ transistor runs, not the same devices. Noise figures are estimates from
 ``.noise``, because ngspice has no periodic noise analysis and its devices are
 silent in a transient.
 
-RESULTS_TEXT
+In the run named under the table every row of the specification is met
+except these. The model agrees with the extracted core on suppression within
+1.5 dB at tt and ss_cold but reads 4.0 dB more at ff_hot (30.7 against 26.8 dB),
+which is open. The stretch row on suppression before trim reads 26.0 to
+31.7 dB against 30 dB. The tt whole-modulator run at 50 MS/s stopped at a
+sampling edge, was repeated at a tighter tolerance and outlasted the bench's
+time-out, so the typical SNDR, power and logic rows have no 50 MS/s figure in
+that run. The table gives each row's figures as signoff recorded them, so a
+row with a run that gave no value shows no figure.
+
+At tt and 100 MS/s the whole modulator reads 51.2 dB SNDR at -6 dBFS over 256
+cycles, and the logic's output matched the Python NCF on every sample of all
+13 runs that finished. Over the 12 mismatch runs the SNDR reads 46.7 to
+56.9 dB against the specification's 36 dB. The model reads 52.4 to 59.4 dB at
+-3 dBFS over every corner, sample and mode, against 52 dB, with ss_cold the
+worst corner. The stage-1 thermal noise, an estimate from ``.noise``, is 91 to
+103 nV/rtHz referred to the input, and it costs about 1 dB of the model's
+SNDR at ss_cold. The logic routes with no violation and has 1.67 ns of setup
+and 0.107 ns of hold slack at the slow and fast corners with a 5 % derate.
 
 Power by block
 ~~~~~~~~~~~~~~
@@ -213,10 +231,11 @@ Curves
 ------
 
 .. image:: spectrum_tt_mode0.png
-.. image:: spectrum_tt_mode1.png
 
-The transistor spectra come from the sign-off's whole-modulator runs at tt, 256
-samples with a Hann window, combined by the ``ncf`` logic inside the ngspice run.
+The transistor spectrum comes from the sign-off's whole-modulator run at tt,
+256 samples with a Hann window, combined by the ``ncf`` logic inside the
+ngspice run. The 50 MS/s spectrum waits for a sign-off run in which that run
+finishes.
 
 .. image:: model_sndr_amplitude.png
 

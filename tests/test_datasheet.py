@@ -64,5 +64,9 @@ def test_power_table_sums_the_blocks(tmp_path):
     # static sum 2.1 mW, so the switching line reads 1.66 - 2.1
     assert "- -0.440" in text and "- 1.660" in text and "- 0.600" in text
     (tmp_path / "spec" / "sndr" / "tt_mode_1" / "command.log").write_text("nothing\n")
+    power_table(tmp_path, tmp_path / "power.rst", "test run")
+    text = (tmp_path / "power.rst").read_text()
+    assert text.count("not measured") == 2 and "- 1.660" in text
+    (tmp_path / "spec" / "power_blocks" / "tt_mode_1" / "run.log").write_text("nothing\n")
     with pytest.raises(ValueError):
         power_table(tmp_path, tmp_path / "power.rst", "test run")

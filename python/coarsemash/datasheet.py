@@ -216,13 +216,22 @@ def power_table(run, path, label):
             if not match:
                 raise ValueError(f"{folder}/run.log holds no {key}")
             static[mode][key] = float(match.group(1))
-        totals[mode] = figure_from_log(run_folder(run, "sndr", f"tt mode={mode}"), "power_mw")
+        try:
+            totals[mode] = figure_from_log(run_folder(run, "sndr", f"tt mode={mode}"), "power_mw")
+        except (FileNotFoundError, ValueError) as error:
+            print(f"datasheet: no whole-modulator power in mode {mode}: {error}", flush=True)
+            totals[mode] = None
+
+    def total(mode, value):
+        return "not measured" if totals[mode] is None else f"{value(totals[mode]):.3f}"
+
     for key, name in POWER_BLOCKS:
         lines += [f"   * - {name}", f"     - {static[0][key]:.3f}", f"     - {static[1][key]:.3f}"]
     lines += ["   * - Switching (whole-modulator run less the static sum)",
-              f"     - {totals[0] - static[0]['static_mw']:.3f}",
-              f"     - {totals[1] - static[1]['static_mw']:.3f}",
-              "   * - Total (whole-modulator run)", f"     - {totals[0]:.3f}", f"     - {totals[1]:.3f}",
+              f"     - {total(0, lambda x: x - static[0]['static_mw'])}",
+              f"     - {total(1, lambda x: x - static[1]['static_mw'])}",
+              "   * - Total (whole-modulator run)", f"     - {total(0, lambda x: x)}",
+              f"     - {total(1, lambda x: x)}",
               "", f"Run: {label}.", ""]
     Path(path).write_text("\n".join(lines))
     print(f"datasheet: wrote {path}", flush=True)
@@ -241,17 +250,23 @@ def main(argv=None):
                   ["signoff/coarsemash.toml", "signoff/s1_core.toml"], out / "results.rst",
                   arguments.label)
     power_table(arguments.run, out / "power.rst", arguments.label)
-    for mode in (0, 1):
-        spectrum(arguments.run, mode, out / f"spectrum_tt_mode{mode}.png")
-    amplitude_sweep(arguments.run, out / "model_sndr_amplitude.png")
-    transfer_functions(arguments.run, out / "transfer_functions.png")
-    suppression_curve(arguments.run, out / "suppression_frequency.png")
-    trim_codes(arguments.run, out / "trim_codes.png")
-    return 0
 
+    # draw every curve that the run can give, and fail at the end if one is missing
+    curves = [(spectrum, (0, out / "spectrum_tt_mode0.png")),
+              (spectrum, (1, out / "spectrum_tt_mode1.png")),
+              (amplitude_sweep, (out / "model_sndr_amplitude.png",)),
+              (transfer_functions, (out / "transfer_functions.png",)),
+              (suppression_curve, (out / "suppression_frequency.png",)),
+              (trim_codes, (out / "trim_codes.png",))]
+    missing = []
+    for draw, extra in curves:
+        try:
+            draw(arguments.run, *extra)
+        except (FileNotFoundError, ValueError) as error:
+            print(f"datasheet: {extra[-1]} not drawn: {error}", flush=True)
+            missing.append(extra[-1])
+    return 1 if missing else 0
 
-if __name__ == "__main__":
-    sys.exit(main())
 
 
 SOURCES = {
@@ -338,3 +353,7 @@ def results_table(runs, configs, path, label, pending="signoff/pending"):
     lines += ["", f"Run: {label}.", ""]
     Path(path).write_text("\n".join(lines))
     print(f"datasheet: wrote {path}", flush=True)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -30,7 +30,41 @@ INP/INN ─┬─ R-RC all-pass ──► VG ─[OTA, C_int]─► V1 ─┬─ 
 
 ## Results
 
-@@RESULTS@@
+Every figure below comes from ngspice or from the Python model, as the last
+column says, in the sign-off run on commit 9309f31 (one whole `make test` of
+both configurations on a clean clone with an empty HOME, eight cores). The
+stage-1 core is drawn, and every bench that holds it (sndr, suppression,
+stability, agreement) simulates its capacitance-only extraction with the rest
+of the circuit from its schematics ("extracted core"). The model takes its
+parameters from block simulations of the schematic cells and the drawn core's
+wiring at the same corner and mismatch sample. Mismatch rows run two seeded
+samples at each corner. The datasheet's results table (`doc/results.rst`)
+lists every row with its runs.
+
+| Row (limit) | Corners, mode | Figure | Source |
+|---|---|---|---|
+| In-band SNDR at -6 dBFS, 256 cycles (at least 40 dB at tt) | tt, 100 / 50 MS/s | 51.2 dB at 100 MS/s; the 50 MS/s run timed out in that run (see below) | extracted core, logic in the run |
+| Same, with mismatch (at least 36 dB) | every corner, both modes, two samples | 46.7 to 56.9 dB in all 12 runs | extracted core, logic in the run |
+| Logic output against the Python NCF (0 samples apart) | every sndr run | 0 in all 13 runs that finished | extracted core, logic in the run |
+| Model SNDR at -3 dBFS, 16384 cycles (at least 52 dB) | every corner, both modes, two samples | 52.41 to 59.44 dB, worst at ss_cold, 50 MS/s | model |
+| Model against the core on suppression (at most 3 dB) | every corner, 100 MS/s | 0.89 dB (ss_cold), 1.46 dB (tt), 3.99 dB (ff_hot, open) | extracted core and model |
+| Power (at most 6 mW; stretch at most 2 mW at 50 MS/s) | tt, 100 / 50 MS/s | 1.66 mW at 100 MS/s; 50 MS/s not measured in that run | extracted core |
+| Suppression at V1 after trim (at least 20 dB) | every corner, two samples, 100 MS/s | 27.2 to 40.7 dB at codes 4 and 5 | extracted core |
+| Suppression before trim (stretch, at least 30 dB) | every corner, two samples | 26.0 to 31.7 dB | extracted core |
+| Integrator, OTA CM, Gm2 CM and 1/R loop margins (55, 45, 45, 45 deg) | every corner, both modes | 61.7, 71.7, 53.8 and 69.4 deg at worst | extracted core |
+| Bias start-up after the ramp (at most 1 us) | every corner, 0.1 and 10 us ramps, both modes | 0.72 us (0.90 us at 50 MS/s) | schematic |
+| Gm2 within 2 % (at least 0.6 V) | every corner; model at every sample | 0.69 V; 0.625 V in the model's block simulation | schematic |
+| Logic: self-checking bench, reset test, routed flow | slow and fast corners, 5 % derate | 0 failures, 0 unknown outputs, 0 violations, setup slack 1.67 ns, hold slack 0.107 ns | RTL in Icarus, OpenROAD |
+| Stage-1 core DRC, LVS, input branch, planted via | layout, every corner | no DRC error, LVS match, 3 rows met, fault caught | extracted core alone |
+
+In that run the tt, 50 MS/s whole-modulator run stopped with "timestep too
+small" at a sampling edge and was repeated at reltol 1e-4, which outlasted the
+bench's 40-minute time-out, so sndr_typical, its tap gain error and its logic
+check got no figure there in that mode. The time-out is now 90 minutes.
+
+The thermal noise is an estimate from `.noise`: 91 to 103 nV/rtHz referred to
+the input, against the plan's 63 nV/rtHz. Every row or part that is not met
+stands in `signoff/pending` with its reason, and the sign-off prints that list.
 
 ## Running it
 
@@ -153,20 +187,22 @@ read from the benches' own CPU prints, with eight runs sharing eight cores.
 
 | Bench | Runs | CPU time |
 |---|---|---|
-| sndr (whole modulator, 288 cycles, with its block simulations) | 14 | 1021 to 1226 CPU-s each for the 11 that finished, 200 CPU-minutes, and about 30 more for the 3 that stopped |
-| suppression (stage 1 with Gm2 as load, two 300-cycle runs) | 6 | 607 to 700 CPU-s a stage-1 run, 128 CPU-minutes |
-| stability (operating point from three starts, eight AC sweeps) | 6 | 50 to 71 CPU-s each, 6 CPU-minutes |
-| startup (real loads, supply ramp) | 12 | about 11 minutes in all |
-| flash_timing, latch_timing, gm2_linearity | 12 | about 2 minutes in all |
-| fault (start-up row with the planted bias fault) | 6 | 71 s of wall time |
+| sndr (whole modulator, 288 cycles, logic in the run, with its block simulations) | 14 | 947 to 1434 CPU-s each for the 13 that finished (the two that needed a power-up took the most), 230 CPU-minutes, and 40 minutes for the one that was repeated at the tighter tolerance and timed out |
+| suppression (stage 1 with Gm2 as load, two 300-cycle runs) | 6 | 474 to 565 CPU-s a stage-1 run, about 110 CPU-minutes |
+| agreement (one stage-1 run at code 4 and the model) | 3 | 495 to 565 CPU-s a stage-1 run, about 28 CPU-minutes |
+| model (block simulations, then five 16384-cycle model records) | 12 | 2.2 to 3.6 CPU-s of model each, about 1 minute with its block simulations |
+| stability (operating point from three starts, eight AC sweeps) | 6 | 48 to 64 CPU-s each, 6 CPU-minutes |
+| startup, power_blocks, flash_timing, latch_timing, gm2_linearity | 22 | about 14 minutes in all |
+| ncf_bench, ncf_reset (Icarus) | 2 | seconds |
+| ncf_flow (stock flow of the logic with nproc cores, then its routed timing) | 1 | 405 s of wall time |
+| faults (start-up, DAC1 unit width on every model run, unsigned coefficient) | 20 | 385 s of wall time |
 | s1_core configuration (DRC, LVS, extraction, input branch, planted via) | 1 | under a minute |
-| ncf_flow (stock flow of the logic on 2 cores, then its routed timing) | 1 | 488 s of wall time on 2 cores in a run of its own, not the sign-off above, 337 s of it in detailed routing, and about 13 CPU-minutes |
 
-The total is about 380 CPU-minutes (the `user` time of the whole `make test`),
+The total is about 447 CPU-minutes (the `user` time of the whole `make test`),
 against the plan's 240, and the spec check took 59 minutes of wall time on
 eight cores. Command benches give their ngspice CPU time. Deck runs give wall
 time, which is close to CPU time with one thread a run. On a 2-core machine the
-sign-off would take about three hours.
+sign-off would take about four hours.
 
 The whole-modulator run misses the plan's 6 CPU-minutes. Its CPU time follows
 the MOSFET count times the Newton iterations, at about 87 accepted and 20
