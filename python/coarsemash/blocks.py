@@ -94,14 +94,20 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIXES.get(suffix, 1.0)
 
 
-def wiring_capacitance(netlist, cell, net):
-    """Sum of the plain capacitors on one net of a level: extracted wiring, or none in a schematic."""
-    total = 0.0
+def wiring_capacitances(netlist, cell, nets):
+    """Sum of the plain capacitors on each net of a level, read in one pass: extracted wiring, or none in a schematic."""
+    totals = {net.lower(): 0.0 for net in nets}
     for line in cell_lines(transistor.level_text(netlist, cell), cell)[1:-1]:
         tokens = line.split()
-        if tokens and tokens[0][0] in "cC" and net.lower() in (t.lower() for t in tokens[1:3]):
-            total += spice_number(tokens[3])
-    return total
+        if tokens and tokens[0][0] in "cC":
+            for node in {t.lower() for t in tokens[1:3]} & totals.keys():
+                totals[node] += spice_number(tokens[3])
+    return [totals[net.lower()] for net in nets]
+
+
+def wiring_capacitance(netlist, cell, net):
+    """Sum of the plain capacitors on one net of a level: extracted wiring, or none in a schematic."""
+    return wiring_capacitances(netlist, cell, [net])[0]
 
 
 AC_SWEEP = "dec 10 10k 2g"
@@ -384,7 +390,7 @@ def stage2_block(header, netlist, vdd, mode, folder):
 
 def core_wiring(netlist, nets):
     """Mean extracted wiring capacitance of the drawn core's nets, zero for its schematic."""
-    return sum(wiring_capacitance(netlist, "s1_core", net) for net in nets) / len(nets)
+    return sum(wiring_capacitances(netlist, "s1_core", nets)) / len(nets)
 
 
 def measured_parameters(params, header, netlist, vdd, mode, folder):
