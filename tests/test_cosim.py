@@ -157,10 +157,15 @@ def test_logic_output_beyond_the_run_fails(tmp_path):
         cosim.logic_output(path, PERIOD, 10, end=12 * PERIOD)
 
 
+def clock_wave():
+    """Four periods of a 1.2 V clock sampled every 10 ps, rising mid-period."""
+    time_axis = np.arange(0, 40e-9, 10e-12)
+    return time_axis, np.where((time_axis % PERIOD) < PERIOD / 2, 0.0, 1.2)
+
+
 def test_clock_to_output_from_rising_edges():
     print("bits change 0.3 ns and 0.8 ns after rising clock edges, never measured from a falling one")
-    time_axis = np.arange(0, 40e-9, 10e-12)
-    clock = np.where((time_axis % PERIOD) < PERIOD / 2, 0.0, 1.2)
+    time_axis, clock = clock_wave()
     rise = np.where(time_axis > 5.3e-9, 1.2, 0.0)
     fall = np.where(time_axis > 25.8e-9, 0.0, 1.2)
     shortest, longest = cosim.clock_to_output(time_axis, clock, np.column_stack([rise, fall]), 1.2)
@@ -170,8 +175,7 @@ def test_clock_to_output_from_rising_edges():
 
 def test_clock_to_output_after_a_power_up():
     print("a bit change before the given time does not count")
-    time_axis = np.arange(0, 40e-9, 10e-12)
-    clock = np.where((time_axis % PERIOD) < PERIOD / 2, 0.0, 1.2)
+    time_axis, clock = clock_wave()
     early = np.where(time_axis > 5.9e-9, 1.2, 0.0)
     late = np.where(time_axis > 25.3e-9, 1.2, 0.0)
     bits = np.column_stack([early, late])
@@ -199,8 +203,7 @@ def test_power_up_deck_and_operating_point_deck(tmp_path):
 
 def test_clock_to_output_without_changes_fails():
     print("outputs that never change fail")
-    time_axis = np.arange(0, 40e-9, 10e-12)
-    clock = np.where((time_axis % PERIOD) < PERIOD / 2, 0.0, 1.2)
+    time_axis, clock = clock_wave()
     with pytest.raises(ValueError):
         cosim.clock_to_output(time_axis, clock, np.zeros((time_axis.size, 2)), 1.2)
 
