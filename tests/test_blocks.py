@@ -18,9 +18,6 @@ def test_ota_fit_reads_gain_and_unity():
     fit = OtaFit(frequency, single_pole(150.0, 1.5e6, frequency))
     assert 20 * np.log10(fit.dc_gain) == pytest.approx(20 * np.log10(150.0), abs=0.01)
     assert fit.unity_hz == pytest.approx(np.sqrt(150.0 ** 2 - 1) * 1.5e6, rel=0.01)
-    gain, pole = fit.single_pole(100e6)
-    assert gain == pytest.approx(150.0, rel=1e-3)
-    assert pole == pytest.approx(2 * np.pi * 1.5e6, rel=1e-3)
 
 
 def test_ota_fit_refuses_a_gain_without_unity_crossing():
@@ -29,7 +26,7 @@ def test_ota_fit_refuses_a_gain_without_unity_crossing():
     with pytest.raises(ValueError):
         OtaFit(frequency, single_pole(150.0, 1.5e6, frequency)).unity_hz
     with pytest.raises(ValueError):
-        OtaFit(frequency, -single_pole(150.0, 1.5e6, frequency)).single_pole(1e6)
+        OtaFit(frequency, -single_pole(150.0, 1.5e6, frequency)).second_order(1e6)
 
 
 def test_block_outputs_are_read_or_refused(tmp_path):
@@ -92,11 +89,36 @@ def test_second_order_fit_recovers_poles_and_zero():
     assert b2 == pytest.approx(1 / (pole * pole2), rel=1e-2)
 
 
-def test_second_order_fit_refuses_a_rising_gain():
-    print("refusing a gain that rises with frequency")
+def rounding_perturbed(gain, sign):
+    """The gain with relative errors of a few units in the last place, of one sign."""
+    noise = np.random.default_rng(11).uniform(1, 4, (2, gain.size)) * np.finfo(float).eps
+    return gain.real * (1 + sign * noise[0]) + 1j * gain.imag * (1 + sign * noise[1])
+
+
+@pytest.mark.parametrize("sign", [0, 1, -1])
+def test_second_order_fit_refuses_a_rising_gain(sign):
+    print(f"refusing a gain that rises with frequency, rounding perturbation sign {sign}")
+    frequency = np.logspace(4, 9, 40)
+    gain = rounding_perturbed(10.0 * (1 + 1j * frequency / 1e6), sign)
+    with pytest.raises(ValueError):
+        OtaFit(frequency, gain).second_order(100e6)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_second_order_fit_ignores_rounding_noise(sign):
+    print(f"fitting the two-pole gain with a rounding perturbation of sign {sign}")
+    frequency = np.logspace(4, 9, 80)
+    gain, (pole, pole2, zero) = second_order_gain(frequency)
+    dc, c1, b1, b2 = OtaFit(frequency, rounding_perturbed(gain, sign)).second_order(100e6)
+    assert dc == pytest.approx(150.0, rel=1e-3)
+    assert b1 == pytest.approx(1 / pole + 1 / pole2, rel=1e-3)
+
+
+def test_second_order_fit_refuses_a_flat_gain():
+    print("refusing a gain with no pole inside the band")
     frequency = np.logspace(4, 9, 40)
     with pytest.raises(ValueError):
-        OtaFit(frequency, 10.0 * (1 + 1j * frequency / 1e6)).second_order(100e6)
+        OtaFit(frequency, rounding_perturbed(np.full(frequency.size, 10.0 + 0j), 1)).second_order(100e6)
 
 
 def test_second_order_ota_matches_its_transfer():

@@ -284,6 +284,11 @@ def unit_currents(log, name, bits, scale):
     return np.array([abs(values[str(bit)] - values["held"]) * scale for bit in range(bits)])
 
 
+# b1 and b2 times the band's top radian frequency (and its square) must
+# exceed this, far above the rounding noise of a fit in which they vanish
+POLE_FLOOR = 1e-6
+
+
 @dataclass(frozen=True)
 class OtaFit:
     """Open-loop gain of the OTA with V1's real load."""
@@ -307,19 +312,6 @@ class OtaFit:
         y = np.log10(magnitude[k - 1:k + 1])
         return float(10 ** (x[0] - y[0] * (x[1] - x[0]) / (y[1] - y[0])))
 
-    def single_pole(self, top_hz):
-        """A0 and pole (rad/s) of A0 / (1 + s / pole), fitted to 1/A up to top_hz."""
-        keep = self.frequency <= top_hz
-        inverse = 1.0 / self.gain[keep]
-        omega = 2 * np.pi * self.frequency[keep]
-        dc_inverse = float(np.mean(inverse.real[: max(3, keep.sum() // 4)]))
-        slope, *_ = np.linalg.lstsq(omega[:, None], inverse.imag, rcond=None)
-        if dc_inverse <= 0 or slope[0] <= 0:
-            raise ValueError("OTA gain is not a low-pass with positive DC gain")
-        gain = 1.0 / dc_inverse
-        return gain, 1.0 / (slope[0] * gain)
-
-
     def second_order(self, top_hz, iterations=20):
         """A0, c1, b1 and b2 of (A0 + c1 s) / (1 + b1 s + b2 s^2), fitted up to top_hz.
 
@@ -339,9 +331,14 @@ class OtaFit:
             target = gain * weight
             x, *_ = np.linalg.lstsq(np.vstack([matrix.real, matrix.imag]),
                                     np.concatenate([target.real, target.imag]), rcond=None)
+
+        # judge the fit by its poles and its roll-off, never by the sign of
+        # a coefficient that may be rounding noise of the least-squares kernel
+        if not x[0] > 0 or not x[2] > POLE_FLOOR or not x[3] > POLE_FLOOR:
+            raise ValueError("the OTA gain has no two-pole fit with positive DC gain inside the band")
+        if abs((x[0] + x[1] * 1j) / (1 + x[2] * 1j - x[3])) >= x[0]:
+            raise ValueError("the fitted OTA gain does not fall from DC to the top of the band")
         dc, c1, b1, b2 = x[0], x[1] / scale, x[2] / scale, x[3] / scale ** 2
-        if dc <= 0 or b1 <= 0 or b2 <= 0:
-            raise ValueError("the OTA gain has no stable second-order fit with positive DC gain")
         return float(dc), float(c1), float(b1), float(b2)
 
 
