@@ -64,7 +64,7 @@ cqb1 dqb1 0 60f
 cq2 dq2 0 60f
 cqb2 dqb2 0 60f
 
-.options method=gear reltol=1e-4
+.options klu method=gear reltol=1e-4
 .tran 10p {td+12*per} 0 50p
 .save v(ck) v(ckb) v(q0) v(q1) v(q2) v(dq0) v(dq1) v(dq2) v(inp) v(inn) v(srcp) v(srcn) i(vddf) i(vddr) v(vdd)
 .save v(xflash.t0) v(xflash.t2)

@@ -28,7 +28,7 @@ cqb0 qb0 0 60f
 cq1 q1 0 60f
 cqb1 qb1 0 60f
 
-.options method=gear reltol=1e-4
+.options klu method=gear reltol=1e-4
 .tran 5p {td+2*per} 0 20p
 .save v(ck) v(q0) v(qb0) v(q1) v(qb1) v(vdd)
 

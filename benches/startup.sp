@@ -6,7 +6,7 @@
 .csparam tsettle_us={tsettle_us}
 .csparam mode={mode}
 .csparam vsupply={vdd}
-.options method=gear reltol=1e-4
+.options klu method=gear reltol=1e-4
 .include ../spice/flash1.spice
 .include ../spice/flash2.spice
 

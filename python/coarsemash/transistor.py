@@ -22,12 +22,13 @@ PROGRESS_SECONDS = 60
 
 # Mismatch samples stopped with 'timestep too small' on the input pins at clock
 # edges, and rshunt let the stopped decks run through. The 1 TOhm shunts leak
-# 1 pA a volt from each node.
-TRANSIENT_OPTIONS = ".options method=gear reltol=1e-3 rshunt=1e12"
+# 1 pA a volt from each node. KLU takes 12 to 22 % off a run with the same
+# time points; it breaks .noise, so noise decks keep the Sparse solver.
+TRANSIENT_OPTIONS = ".options klu method=gear reltol=1e-3 rshunt=1e12"
 
 # A whole-modulator run that still stops with 'timestep too small' at a clock
 # edge is repeated once at this tolerance, which costs about twice the time points.
-TIGHT_TRANSIENT_OPTIONS = ".options method=gear reltol=1e-4 rshunt=1e12"
+TIGHT_TRANSIENT_OPTIONS = ".options klu method=gear reltol=1e-4 rshunt=1e12"
 
 
 @dataclass
