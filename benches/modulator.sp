@@ -27,8 +27,14 @@ vinn srcn cm dc 0 sin(0 {-amplitude / 2} {frequency})
 rsp srcp inp 50
 rsn srcn inn 50
 
-* clock: falling edge at each sample time nT
-vclk clksrc 0 pulse({supply} 0 0 100p 100p {period / 2 - 100p} {period})
+* Clock through a bench buffer of the kit's devices, on its own supply, and
+* 50 Ohm. Its falling edge reaches CLK 0.1 ns after each sample time nT. A
+* pulse source on the pin itself stopped the tt 50 MS/s run with 'timestep too
+* small' where its slope jumps at the start of a falling edge.
+.include ${clock_driver}
+vclkdd clkdd 0 {supply}
+vclk clkin 0 pulse({supply} 0 0 100p 100p {period / 2 - 100p} {period})
+xclkdrv clkdd 0 clkin clksrc clock_driver
 rclk clksrc clk 50
 
 * Output capacitance of the input driver at each pin. Without it the inputs

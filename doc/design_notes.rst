@@ -85,169 +85,25 @@ worst Gm error over +-0.45 V to 0.41 % at ss_cold.
 Whole-modulator CPU time
 ------------------------
 
-The first whole-modulator run with ``method=gear reltol=1e-4`` needed about
-5.6 CPU-s a cycle, so the 288-cycle record would take 27 CPU-minutes. With the
-trapezoidal method and ``reltol=1e-3`` the 10-cycle start of the run needs
-2850 Newton iterations instead of 7766, and the full run took 14 CPU-minutes.
-The run evaluates about 640 PSP MOSFETs per iteration at about 10 us each, and
-the clock, comparator and latch edges need about 60 time points per cycle.
-Looser current and voltage tolerances and a larger truncation tolerance gained
-less than 20 % more. The plan's 5 CPU-minute target is not met.
+The first whole-modulator run at ``method=gear reltol=1e-4`` needed 5.6 CPU-s a
+cycle, 27 CPU-minutes for 288 cycles, and ``reltol=1e-3`` took it to 14. A
+30-cycle profile at tt in the 100 MS/s mode (schematic, ``rusage all``) read 86
+accepted and 21 rejected time points a cycle, 3.8 Newton iterations a point and
+82 % of the time in loading the matrix. A PSP MOSFET costs about 7 us an
+iteration here, so the CPU time follows the MOSFET count times the iterations.
 
-A 30-cycle profile of the bench's own whole-modulator deck at tt in the
-100 MS/s mode (``rusage all`` after the transient, schematic) reads 86.3
-accepted and 20.9 rejected time points a cycle and 3.83 Newton iterations a
-point, with 82 % of the CPU time in loading the matrix. Newton never fails at a
-time point, because raising the iteration limit of a point from 10 to 40 left
-every count the same, so the rejections come from the truncation-error check.
-On this machine a deck of 300 lone MOSFETs costs 7 us a device and iteration,
-and one of 300 rppd resistors 0.9 us, so the CPU time of a run follows the
-MOSFET count times the Newton iterations. Two identical runs of the profile
-deck took 96 and 65 CPU-s while other jobs shared the machine, so the table
-compares the iteration counts, which repeat exactly, and CPU times are only
-compared between runs made side by side.
-
-.. list-table:: 30-cycle profile, tt, 100 MS/s, schematic
-   :header-rows: 1
-
-   * - Attempt
-     - MOSFETs
-     - Points a cycle (accepted, rejected)
-     - Newton iterations
-     - Iterations times MOSFETs
-     - Kept
-   * - Before
-     - 729
-     - 86.3, 20.9
-     - 12306
-     - 8.97 M
-     -
-   * - Comparator latch set from the StrongARM outputs
-     - 689
-     - 84.6, 19.1
-     - 11812
-     - 8.14 M
-     - yes
-   * - Also one MODE footer in CDAC3
-     - 676
-     - 84.5, 19.2
-     - 11810
-     - 7.98 M
-     - yes
-   * - Clock source with no breakpoints
-     - 676
-     - 68, 30 until it stopped
-     - stopped
-     -
-     - no
-   * - Clock source edges of 300 ps
-     - 676
-     - 80.9, 24.9
-     - 12332
-     - 8.34 M
-     - no
-   * - Largest time step of 5 ns
-     - 676
-     - 81.7, 19.5
-     - 11690
-     - 7.90 M
-     - no
-
-The comparator's set-reset latch was the largest block that a simpler circuit
-can replace. Two buffers drove NMOS pull-downs into a keeper latch, 10
-MOSFETs. Now two PMOS set devices (2 um) hang straight on the StrongARM
-outputs and pull Q or QB up into a keeper of 1 um PMOS and 0.3 um NMOS, which
-they overpower about three to one, 6 MOSFETs. The buffers had been added
-because a NAND latch loaded the two StrongARM outputs unequally depending on
-its state (entry above). A set device is off through the reset whatever the
-latch holds and sees it only through its drain overlap, so the outputs stay
-equally loaded. The flash timing deck reads no wrong decision at 1 mV in
-either mode at tt, ss_cold and ff_hot, and a spare time of 3.83 ns at
-ss_cold in the 100 MS/s mode (3.93 ns before). At 0.3 mV, in a copy
-of that deck at the three corners in the 100 MS/s mode, the old latch let
-both outer comparators repeat their previous decision, while the new one
-decides correctly down to 0.1 mV. The set devices fight the keeper NMOS
-hardest with fast NMOS and slow PMOS, and at 1.08 V with that corner (fs) at
--20 and 85 C, and with sf at -20 C, the same deck reads no wrong decision at
-1 mV (0.3 mV at fs and -20 C) and at least 4.06 ns of spare time. The
-kickback print at ff_hot rose from 0.38 to 0.44 mV (100 MS/s) and from 0.14
-to 0.22 mV (50 MS/s), and resolving takes up to 0.1 ns longer, because the
-0.3 um keeper NMOS now pulls the output down.
-
-CDAC3's fourteen MODE-gated NAND drivers each had their own MODE transistor
-in the pull-down. One footer of 4 um now serves all of them, which leaves 71
-MOSFETs instead of 84. It only conducts in the 50 MS/s mode, where at most a
-few units fall in the same edge.
-
-Side by side, the 30-cycle deck took 64.9 CPU-s before the two circuit
-changes and 57.7 CPU-s after them.
-
-Three bench-side attempts on the time points were dropped. A clock
-source with no breakpoints (a tanh of a sine with 80 ps edges) cut the
-accepted points to 68 a cycle but rejected 30, and the run stopped with
-'timestep too small' at 184.7 ns on the VCM pin. Edges of 300 ps at the
-clock source made more rejected points than they saved, because the edge is
-sharpened again inside clkgen. A largest time step of 5 ns instead of a tenth
-of the period saved 1 % of the iterations, too little to change an analysis
-setting for.
-
-The table gives whole sndr runs at tt (``signoff sim`` of the sndr bench,
-nominal sample, schematic). The runs before and after were made side by side
-on the same tree, in which the wire-load estimates had just left the cells to
-be drawn, so their SNDR differs from the sign-off run's 56.46 and 54.81 dB.
-The run before the change in the 50 MS/s mode stopped with 'timestep too
-small' on INP at 4.36 us, after about 750 CPU-s (the stop of R-5, now in a
-nominal run).
-
-.. list-table:: Whole modulator at tt, 288 cycles, schematic
-   :header-rows: 1
-
-   * - Run
-     - ngspice CPU-s
-     - SNDR (dB)
-     - Tap gain error (%)
-     - Model SNDR (dB)
-     - Power (mW)
-   * - 100 MS/s, before
-     - 973
-     - 53.42
-     - -1.72
-     - 53.09
-     - 1.629
-   * - 100 MS/s, after
-     - 862
-     - 52.04
-     - -2.63
-     - 53.09
-     - 1.620
-   * - 50 MS/s, after
-     - 873
-     - 57.80
-     - -1.83
-     - 60.26
-     - 1.163
-
-The stage-1 suppression runs hold 3 of the 10 comparators, 318 MOSFETs instead
-of 330. Side by side at tt (``signoff sim`` of the suppression bench, nominal
-sample, schematic), the runs at codes 4 and 5 took 254 and 286 CPU-s after the
-change and 292 and 320 CPU-s before, against the plan's 180 a run. Both trees
-picked code 5, with 28.25 and 28.31 dB untrimmed and 39.63 and 39.17 dB
-trimmed (after and before).
-
-At ss_cold in the 100 MS/s mode the bench read 44.16 dB after the change
-(tap gain error -2.15 %, 927 CPU-s) and 51.68 dB before (-1.99 %, 1107 CPU-s,
-not side by side). The same two decks with the tone moved by 90 degrees,
-run side by side as a check of the scatter, read 49.88 dB (+4.29 %, 821 CPU-s)
-after and 47.09 dB (-5.04 %, 911 CPU-s) before, so the gap at the bench's
-phase is the scatter of a 256-sample record. In the 50 MS/s mode at ss_cold
-the bench read 51.15 dB after the change (-2.11 %, 967 CPU-s).
-
-Both tap gain errors at tt after the change lie about one sigma of the fit's
-scatter from zero, and the SNDR figures lie within the scatter of a 256-sample
-record. A whole run still takes about 2.4 times the plan's 6 CPU-minutes.
-What is left is spread over the latches (160 MOSFETs), the comparators (250),
-CDAC3 (71) and DAC2 (36), at about 85 accepted and 19 rejected time points a
-cycle that the clock, comparator and latch edges need.
+Two circuit changes were kept. The comparator's set-reset latch now has two
+2 um PMOS set devices straight on the StrongARM outputs over a keeper (6
+MOSFETs instead of 10), and one 4 um MODE footer serves CDAC3's fourteen
+drivers (71 MOSFETs instead of 84). The modulator fell from 729 to 676 MOSFETs
+and a tt run from 973 to 862 CPU-s. The flash timing deck still reads no wrong
+decision at 1 mV and 3.83 ns of spare time at ss_cold (3.93 ns before), and the
+new latch decides down to 0.1 mV where the old one repeated its last decision
+at 0.3 mV. Three bench-side attempts were dropped. A clock source with no
+breakpoints (a tanh of a sine) stopped with 'timestep too small' on the VCM
+pin, 300 ps clock edges added rejected points because clkgen sharpens the edge
+again, and a 5 ns largest step saved 1 % of the iterations. SNDR moved within
+the scatter of a 256-sample record (52.04 against 53.42 dB at tt, 100 MS/s).
 
 Latch that was not a pass-gate latch
 ------------------------------------
@@ -399,90 +255,20 @@ switches have not been changed yet.
 Model against transistors in the 100 MS/s mode
 ----------------------------------------------
 
-At tt the first cut's noise-cancelled SNDR was 40.22 dB at 100 MS/s and
-44.66 dB at 50 MS/s, about 10 dB below the model at the same corner. The
-model's taps were 15 % (100 MS/s) and 13 % (50 MS/s) too small, and
-regressing the low-passed D2 on V1 gave 2.23 full-scale units a volt on
-transistors against 2.50 in the model.
-
-The cause was a leaky stage-2 integrator. Gm2's output sinks were plain NMOS
-devices (6 um / 2 um), which put 6.2 uS per side on V2. With the 1 pF node
-that is a pole near 1 MHz, inside the 5 MHz band. In the closed stage-2 loop
-V2 follows the flash-2 output, so the leak feeds back g_o times the flash-2
-step (0.4 V) per unit of D2, which adds 6 % to the 7 DAC3 units. Gm2
-(99.5 uS) and the DAC3 unit (5.97 uA against 5.71 uA) account for 4.5 %
-more. Together they give 2.25 full-scale units a volt, which matches the
-transistor record.
-
-The sinks are now 12 um / 1 um under 12 um / 0.5 um NMOS cascodes. The
-cascode gate comes from a diode at about six times the cascode's current
-density, so the sink drains sit near 1.2 Vdsat at every corner. A first
-version with 24 um / 2 um sinks put four times the gate area on the CMFB
-node and cut the Gm2 common-mode margin at tt to 31.7 degrees. The sinks
-keep the old gate area, and the stability bench at tt now reads 46.6 degrees
-at 100 MS/s and 62.2 degrees at 50 MS/s (45.6 and 58.0 before). The table
-gives the output conductance per side at V2 from the stage-2 block
-simulation (schematic, mode 0).
-
-+---------+----------------+----------------+----------------------------+
-| Corner  | Before (uS)    | After (uS)     | After, at +-0.45 V on V2   |
-+=========+================+================+============================+
-| tt      | 6.21           | 1.22           | 2.3                        |
-+---------+----------------+----------------+----------------------------+
-| ss_cold |                | 1.18           | 1.7                        |
-+---------+----------------+----------------+----------------------------+
-| ff_hot  |                | 1.65           | 8.4                        |
-+---------+----------------+----------------+----------------------------+
-
-Before the change the conductance at +-0.45 V was 8.9 uS at tt. What is left
-comes mostly from the PMOS cascodes, whose fold nodes sit 0.2 V below VDD.
-
-The model now takes its stage-2 and stage-1 coefficients from block
-simulations at the bench's corner and sample: Gm2, the V2 output conductance
-and the DAC3 unit current, and the OTA's open-loop gain with V1's real load,
-the VG node load and the DAC1 unit current. The OTA is fitted as
-(A0 + c1 s) / (1 + b1 s + b2 s^2) up to 100 MHz, which holds the measured gain
-within 1 % at 100 MS/s and 6 % at 50 MS/s (tt). A single pole missed the
-second pole and the right-half-plane zero near 150 to 400 MHz, and moved the
-taps by several percent at ss_cold. The OTA and Gm2 are no longer ideal in
-the model. With these taps the first
-cut's own tt records read 52.42 dB at 100 MS/s (tap gain error -0.01 %) and
-57.93 dB at 50 MS/s (+1.07 %), against 40.22 dB and 44.66 dB with the old
-taps. These are the records of the sndr runs at tt before the change,
-re-read offline with the single-pole OTA of the first version of the model. The block simulation also shows that neither the fold-node
-pole nor the V2 node holds a surprise: Gm2 is flat within 0.5 % up to
-10 MHz with its fold-node pole above 300 MHz, and V2 holds 1.00 pF per side
-as planned.
-
-With the cascoded sinks and the new model, the sndr bench reads at tt
-(schematic, nominal sample):
-
-+-----------+-----------+-----------------------+--------------------+
-| Mode      | SNDR (dB) | Tap gain error (%)    | Model SNDR (dB)    |
-+===========+===========+=======================+====================+
-| 100 MS/s  | 49.57     | -0.96                 | 56.02              |
-+-----------+-----------+-----------------------+--------------------+
-| 50 MS/s   | 53.61     | -0.05                 | 53.04              |
-+-----------+-----------+-----------------------+--------------------+
-
-Both tap errors lie well inside the scatter of the fit. The model's printed
-figure is taken at another tone phase than the transistor record and reads
-51 to 60 dB over 12 phases at this corner. At the transistor record's own
-tone phase the model reads 51.29 dB (100 MS/s) and 52.02 dB (50 MS/s), within
-2 dB of the transistors.
-
-In the 100 MS/s mode the same bench reads 49.49 dB at ss_cold (tap gain
-error +6.99 %) and 53.49 dB at ff_hot (+1.86 %), schematic, nominal sample.
-The ss_cold error is 2.1 sigma of the fit's scatter there. It is the largest
-of the four runs, and the first place to look if a mismatch sample leaves the
-window.
-
-After the Gm2 bias rework, the cascoded DAC reference and the bench changes
-that followed, the whole sign-off run reads 56.46 dB (100 MS/s) and 54.81 dB
-(50 MS/s) at tt, with tap gain errors of -0.11 % and -1.86 %. Over every
-corner and mismatch sample that completed, the SNDR reads 44.9 to 57.5 dB and
-the tap gain error -6.2 to +11.2 %, the largest at ss_cold in the 100 MS/s mode
-(schematic).
+The first cut's noise-cancelled SNDR at tt was 40.22 dB (100 MS/s) and
+44.66 dB (50 MS/s), about 10 dB below the model, because the model's taps were
+13 to 15 % too small. Gm2's plain NMOS output sinks put 6.2 uS per side on V2,
+a pole near 1 MHz inside the band. The sinks are now 12 um / 1 um under
+12 um / 0.5 um NMOS cascodes, which leaves 1.22, 1.18 and 1.65 uS at tt, ss_cold
+and ff_hot (a first try with 24 um / 2 um sinks cut the Gm2 common-mode margin
+to 31.7 degrees). The model takes Gm2, the V2 conductance, the DAC units and
+the OTA with its real load from block simulations at the bench's corner and
+sample. The OTA is fitted as (A0 + c1 s) / (1 + b1 s + b2 s^2) up to 100 MHz,
+because a single pole missed its second pole and right-half-plane zero. With
+the new taps the first cut's own tt records read 52.42 and 57.93 dB. The
+sign-off run after the Gm2 bias rework read 56.46 dB (100 MS/s) and 54.81 dB
+(50 MS/s) at tt, and 44.9 to 57.5 dB over every corner and sample that
+completed, with tap gain errors of -6.2 to +11.2 % (schematic).
 
 OTA gain and bandwidth with the real load
 -----------------------------------------
@@ -906,114 +692,21 @@ network's wiring is added, so the extracted core must be checked there first.
 Stage-1 network layout
 ----------------------
 
-The stage-1 filter (s1_filter) and DAC2 are drawn together as one Magic cell,
-s1_network, because the RDAC2 units and the R_FF segments set the cancellation
-ratio together. You build it with ``make layout``, which runs
-``layout/s1_network.tcl`` through ``layout/write_gds.tcl`` and writes
-``build/layout/s1_network.gds``. Every device comes from the kit's Magic
-generators, and the script stops with an error when a generator fails or draws
-an empty cell.
+The filter network and DAC2 are drawn as one cell (s1_network) with its halves
+mirrored about a routing channel, the capacitors as columns of one 5.21 um
+unit with the C_a, C_int and C_FF pairs on one centroid, and each RDAC2 unit
+between R_FF and R_LF resistors. The schematics were changed to the units the
+layout draws, with segment lengths chosen so that each total keeps its value
+against rppd's end resistance (70 Ohm at w = 1 um, 140 Ohm at w = 0.5 um).
 
-The P half lies below a horizontal routing channel and the N half above it, as
-its mirror image. Each half holds, from left to right, a row of 16 capacitor
-columns, the CDAC2 column and the resistors, with the MOS switches, the trim
-inverters and the DAC2 drivers in a band past the passives. Every terminal
-leaves its device on a vertical Metal2 line towards the channel, where each
-net runs on a Metal3 track. Nets that appear in both halves get a track in each half of the
-channel, joined past the right end. Ports are Metal3 pads on the left edge
-(INP, INN, TRIM0 to TRIM2, MODE) and on the right edge (VGP, VGN, V1P, V1N,
-VSP, VSN, D0 to D2, DB0 to DB2). VSS and VDD are 2 um rails on the bottom and
-top edges.
-
-Matching is arranged as follows.
-
-- C_a, C_int, C_FF and their 50 MS/s halves are columns of one 5.21 um unit.
-  The 16 columns of a half are symmetric about the middle of the row, so that
-  the C_a (columns 5 and 12), C_int (6 and 11) and C_FF (7 and 10) pairs
-  share one centroid. Columns hold six units, or five where a count is odd.
-- Each RDAC2 unit sits between R_FF and R_LF resistors in the order RD0, R_FF1,
-  R_FF2, RD1, R_LF, RD2. The segments of one resistor stay side by side, so
-  the interleave is by resistor, not by segment.
-- The DAC2 drivers switch every cycle and sit past the last column that holds
-  a C_a or C_int plate. The static mode and trim switches sit over the
-  capacitors.
-
-The schematics were changed to the units that the layout draws, each its own
-instance. Series rppd segments add an end resistance of 70 Ohm (w = 1 um) or
-140 Ohm (w = 0.5 um) each, so the segment lengths were chosen to keep each
-total. The values below are at tt and 27 C from the kit's rppd model. The
-extracted layout has exactly the schematic's widths and lengths, so its
-values equal the new column.
-
-==========  ====================  ===============================  =========  =========
-Device      Before                Units                            Before     Units
-==========  ====================  ===============================  =========  =========
-R_IN        1 x 77 um, w 1        4 x 19.05 um                     19.85 k    19.86 k
-R_X         1 x 38.5 um, w 1      2 x 19.05 um                     9.96 k     9.93 k
-R_FF1       1 x 10.6 um, w 1      2 x 5.16 um                      2.79 k     2.79 k
-R_FF2       1 x 55.42 um, w 1     4 x 13.65 um                     14.31 k    14.31 k
-R_LF        1 x 77 um, w 1        4 x 19.05 um                     19.85 k    19.86 k
-Trim legs   400.8, 200.4, 100.2   8, 4 and 2 x 49.9 um             203.7 k    203.8 k
-RDAC2 unit  1 x 346 um, w 0.5     8 x 43.01 um                     175.84 k   175.85 k
-C_a, C_int  18.2 um square        12 x 5.21 um                     499.8 f    498.6 f
-C_FF        17.4 um square        11 x 5.21 um                     456.9 f    457.0 f
-C_FF, 2nd   30.2 um square        33 x 5.21 um                     1372.9 f   1371.2 f
-==========  ====================  ===============================  =========  =========
-
-R_X is now exactly half of R_IN, as the all-pass branch intends, and the trim
-legs are exact binary multiples of one segment. The trim legs' row gives the
-one-step leg.
-
-The cell checks as follows with a scratch analog configuration on the cell
-alone (``signoff run ... --only drc,lvs`` and ``signoff extract``).
-
-===========================  ==========================================
-Item                         Result
-===========================  ==========================================
-Size                         201.1 x 181.8 um (36,560 um2)
-DRC, kit's KLayout deck      0 errors
-LVS                          match, 126 devices and 57 nets after merging
-Extraction                   build/extracted/s1_network.spice
-===========================  ==========================================
-
-Wiring capacitance from the extracted layout, per net and summed over every
-coupling, is 105 to 109 fF on VGP and VGN, 102 to 105 fF on V1P and V1N, 41 to
-51 fF on VSP and VSN, and 207 to 208 fF on the T-network nodes FFP and FFN. The
-first cut's wire-load estimates were 20 fF on VG and 30 fF on V1 and VS. Most
-of the T-network node's load comes from its capacitor stacks and from the lines
-of the trim switches, and goes to VSS or to static nodes (TRIM, MODE), so it
-acts as extra C_FF. The cancellation must be checked on the extracted layout
-before C_FF is final.
-
-The suppression and stability benches were run at tt on the schematic before
-and after the change to units (``signoff sim signoff/coarsemash.toml
-suppression --corner tt --samples 0``, ``stability --corner tt``).
-
-===========================  =========  =========
-Figure                       Before     Units
-===========================  =========  =========
-Suppression untrimmed        28.04 dB   28.73 dB
-Suppression trimmed          37.16 dB   40.46 dB
-Trim code                    5          5
-Trim step                    2.64 %     2.65 %
-V1 peak                      0.224 V    0.225 V
-Integrator margin, 100 MS/s  71.26 deg  71.37 deg
-Integrator margin, 50 MS/s   67.35 deg  67.47 deg
-Mode-switch zero, 50 MS/s    701.8 MHz  702.7 MHz
-===========================  =========  =========
-
-The suppression rows come from the schematic that still holds the VS, VG and
-V1 wire-load estimates, because the suppression bench cannot run without the
-VS estimate (see below).
-
-The same bench was then run at tt with the extracted s1_network in place of
-the s1_filter and dac2 schematics (the OTA, DAC1 and the latches are still
-schematics). It reads 28.19 dB at code 4 and 32.64 dB at code 5 (V1 peak
-0.277 V, trim step 2.75 %), against 28.73 dB and 40.46 dB on the schematic.
-The trimmed figure stays above the 20 dB bound, but the null is shallower. The
-largest change in the extracted cell is the wiring load on the T-network node,
-and the bench tries only the two codes that the model predicts, so C_FF and
-the trim centre should be revisited on the extracted core.
+The extracted network loads the T-network nodes FFP and FFN with 207 fF of
+wiring, against 20 to 30 fF of estimates on the other nodes, most of it from
+the capacitor stacks and the trim switch lines, so it acts as extra C_FF. At
+tt the suppression bench read 28.19 dB at code 4 and 32.64 dB at code 5 with
+the extracted network in place (schematic OTA, DAC1 and latches), against
+28.73 and 40.46 dB on the schematic. The null is shallower but stays above the
+20 dB limit, and C_FF and the trim centre were revisited on the extracted
+core (below).
 
 Resistors not extracted without EXTBlock
 ----------------------------------------

@@ -90,6 +90,19 @@ def test_modulator_deck_filled_with_the_stimulus_of_the_stage1_deck(tmp_path):
         assert float(value) * 1e-12 == pytest.approx(transistor.PIN_FARADS)
     edge = re.search(r"pulse\(\{supply\} 0 0 (\d+)p (\d+)p", deck)
     assert float(edge.group(1)) * 1e-12 == pytest.approx(transistor.CLOCK_EDGE)
+    assert f".include {transistor.CLOCK_DRIVER}" in deck
+    assert re.search(r"^xclkdrv clkdd 0 clkin clksrc clock_driver$", deck, re.MULTILINE)
+    stage1 = transistor.stimulus(1.2, PERIOD, 0.4, 1.95e6)
+    assert f".include {transistor.CLOCK_DRIVER}" in stage1
+    assert re.search(r"^xclkdrv clkdd 0 clkin clksrc clock_driver$", stage1, re.MULTILINE)
+
+
+def test_clock_driver_is_a_subcircuit_of_kit_devices():
+    print("the bench clock buffer: two inverters of sg13_lv devices")
+    text = transistor.CLOCK_DRIVER.read_text()
+    assert re.search(r"^\.subckt clock_driver vdd vss in out$", text, re.MULTILINE)
+    devices = re.findall(r"^x\w+ \w+ \w+ \w+ \w+ (sg13_lv_[np]mos) ", text, re.MULTILINE)
+    assert sorted(devices) == ["sg13_lv_nmos"] * 2 + ["sg13_lv_pmos"] * 2
 
 
 def test_read_vcd_known_answer(tmp_path):

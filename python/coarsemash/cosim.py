@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .ncf import COEFFICIENT_MAX, COEFFICIENT_MIN, OUTPUT_BITS, TAPS
-from .transistor import ROOT, TRANSIENT_OPTIONS, edges, level_includes
+from .transistor import CLOCK_DRIVER, ROOT, TRANSIENT_OPTIONS, edges, level_includes
 
 DECK = ROOT / "benches" / "modulator.sp"
 RTL = ROOT / "rtl" / "ncf.sv"
@@ -96,6 +96,7 @@ def modulator_deck(header, netlist, vdd, mode, period, amplitude, frequency, sto
     """
     values = dict(header=Path(header).resolve(), netlist=Path(netlist).resolve(),
                   levels=level_includes(netlist=netlist), options=options,
+                  clock_driver=CLOCK_DRIVER,
                   vdd=vdd, mode=int(mode), period=period, amplitude=amplitude,
                   frequency=frequency, stop=stop, trim_code=int(trim_code),
                   registers=registers, logic=Path(logic).resolve(),
