@@ -591,7 +591,7 @@ for the via stacks to the OTA's capacitors. The figures below come from the
 extracted layouts, checked one cell at a time in a configuration of kind
 analog (``signoff run`` with ``--only drc,lvs,pex``).
 
-=========  ===============  ==========  =====  ==========
+=========  ===============  ==========  =====  ========================
 Cell       Size (um)        KLayout     LVS    Wiring capacitance (fF)
                             DRC errors
 =========  ===============  ==========  =====  ========================
