@@ -1033,3 +1033,33 @@ mismatch runs had shown before. The same deck at reltol 1e-4 passed that edge
 (190 accepted points a cycle against 85), so the bench repeats a run that
 stops that way once at reltol 1e-4 and says so in its log. No run is repeated
 with a looser setting.
+
+OTA fit judged by rounding noise
+--------------------------------
+
+The test that refuses a gain rising with frequency passed under OpenBLAS's
+Haswell, Sandybridge and Nehalem kernels and failed under SkylakeX, where the
+fit of 10 (1 + j f / 1 MHz) returned b1 = 1.4e-22 and b2 = 1.5e-31. The fit
+was accepted on the signs of b1 and b2, which were rounding noise of that
+kernel. It is now accepted only when b1 and b2, scaled to the top of the band
+(b1 w_top and b2 w_top^2), exceed 1e-6 and the fitted gain falls from DC to
+the top of the band. Its tests perturb the gain by a few units in the last
+place in both signs (fixed seed) and pass under all four kernels.
+
+Stop at the falling clock edge
+------------------------------
+
+The tt run at 50 MS/s stopped at exactly 2.9 us, the start of the falling
+clock edge at 145 periods, with a step of 2.5e-21 s and no recorded cause,
+with the Sparse and KLU solvers alike. That step is an eighth of ngspice's
+smallest step (1e-11 of the 2 ns largest step), so Newton failed even at the
+smallest step, where the slope of the bench's pulse source jumps on a node
+that only 50 Ohm and clkgen's gates hold. The bench clock now comes from a
+buffer of two kit inverters on its own supply (benches/clock_driver.spice)
+through the same 50 Ohm, so CLK gets rounded edges of about 105 ps and lags
+the sample time by 0.1 ns. With it the same deck passes 2.9 us, and whole
+tt runs (extracted core, KLU) finish in both modes without a repeat: 53.42 dB
+at 100 MS/s and 54.75 dB at 50 MS/s, with 93 and 96 accepted and 25 and 26
+rejected points a cycle (86 and 21 before) and 3.9 Newton iterations a point.
+The repeat at reltol 1e-4 stays as a fallback that keeps the stopped run's log
+and prints ``repeated_runs``, which rows ``sndr_no_repeat`` hold at zero.
