@@ -187,58 +187,16 @@ Headroom at the slow corner
 ---------------------------
 
 The stability bench prints Vds - Vdsat of every saturated device of the OTA,
-Gm2, DAC1, DAC3, bias and iref cells. At ss_cold some devices sit just in
-the linear region:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Device
-     - 100 MS/s
-     - 50 MS/s
-   * - iref MA2 (amplifier pair, drain at G)
-     - -34.0 mV
-     - -49.6 mV
-   * - OTA MT (tail)
-     - -14.6 mV
-     - +70.4 mV
-   * - Gm2 MFP, MFN (fold sources)
-     - -9.2 mV
-     - -9.3 mV
-   * - DAC3 MU0 to MU6 (unit sources)
-     - -3.9 mV
-     - -3.8 mV
-
-Every loop still meets its margin there, and the figures are a print, not a
-row. The iref amplifier's output sits one PMOS gate-source voltage below
-VDD, which leaves MA2 too little drain voltage. The OTA tail loses its
-headroom to the PMOS pair's gate-source voltage above VG. These cells have
-not been changed for it yet. At the crossed corners the least headroom is
--81 mV (OTA MT, ff at 1.08 V and 85 C, 100 MS/s, where the OTA's CMFB pair
-M9 and M10 also reads -36 mV) and -63 mV (iref MA2, ss at 1.08 V and -20 C
-with best-case resistors and capacitors, 50 MS/s).
-
-After the Gm2 bias rework (start-up entry below) the Gm2 fold sources and the
-DAC3 units keep more than 50 mV at ss_cold, and MA2 and MT are the two devices
-left in the linear region there. A wider OTA tail (40 um) brought MT to
-+26 mV, but the stability bench's operating point from the low rail then
-stopped converging at ss_cold in the 50 MS/s mode, so the tail is unchanged.
-Wider iref input devices moved MA2 to -79 mV, because its source rises with
-the lower gate-source voltage, so they are unchanged too. With the cascoded
-DAC reference, its diode-side cascode MCD reads -87 mV at ff_hot.
-
-Once a rail start could fall back from plain Newton to gmin stepping alone
-(entry on the OTA common-mode loop below), the 40 um OTA tail was tried again, with its reference
-diode MB and the copy M14 doubled so that the currents stay the same. MT
-then leaves the list at ss_cold in both modes, every margin holds at
-ss_cold and ff_hot, and the start-up stays at 0.72 and 0.90 us at ss_cold
-(schematic), so the wider tail is kept. Doubling the iref pass devices
-(MPP, MPC and MPB, 64 um) lifted the amplifier output G and brought MA2 out
-of the linear region at ss_cold in the 100 MS/s mode, but the 50 MS/s
-start-up at ss_cold then took 1.04 us, over the 1 us limit, because G carries
-twice the gate area. That change was dropped. After three attempts MA2
-(-34 and -50 mV at ss_cold) and MCD (-87 mV at ff_hot) stay in the linear
-region, and the Gm2 replica sinks MKNR and MKPR read -18 mV at ff_hot.
+Gm2, DAC1, DAC3, bias and iref cells. At ss_cold the iref amplifier input MA2
+(-34 mV, -50 mV at 50 MS/s), the OTA tail MT (-15 mV), the Gm2 fold sources
+(-9 mV) and the DAC3 units (-4 mV) sat in the linear region. The Gm2 bias
+rework (start-up entry below) mended the fold sources and DAC3. A 40 um OTA
+tail with its reference diode MB and copy M14 doubled mended MT once a rail
+start could fall back to gmin stepping alone. Wider iref input devices moved
+MA2 to -79 mV, and doubled iref pass devices lifted it at 100 MS/s but took
+the 50 MS/s start-up at ss_cold to 1.04 us, so both were dropped. After these
+three attempts MA2, the iref diode cascode MCD (-87 mV at ff_hot) and the Gm2
+replica sinks MKNR and MKPR (-18 mV at ff_hot) stayed in the linear region.
 
 Mode-switch zeros in the 50 MS/s mode
 -------------------------------------
@@ -331,41 +289,16 @@ pass the row at every corner.
 Time step collapse in a mismatch sample
 ---------------------------------------
 
-In the whole sign-off run of the first cut, the ff_hot 50 MS/s run of
-mismatch sample 1 stopped at 2.14 us with "timestep too small", and the
-ss_cold stage-1 run of mismatch sample 2 at trim code 5 stopped too. Both
-repeat exactly, because the mismatch draws are seeded. The sndr run stopped at
-the driver's common-mode node, which an ideal controlled source copied from the
-VCM pin, and with a 100 kOhm and 10 pF filter in the copy it stopped at the
-same time on the VCM pin itself. With the driver's own mid-supply reference
-and the VCM pin loaded by its 1 uA, the same sample ran through (42.9 dB). The
-suppression run then stopped at 0.25 us on the clock pin.
-
-Every stop falls on a clock edge, at a node that a bench source drives through
-50 Ohm. A 0.5 pF driver capacitance on INP and INN let the suppression sample
-run through (45.7 dB at code 5), but the same capacitance on CLK stopped the
-tt 50 MS/s run at 0.22 us, and with it on INP and INN only, two tt 50 MS/s
-mismatch samples of a whole sign-off run stopped at 1.92 us and 2.90 us on INP.
-The cause inside ngspice was not found. A 1 TOhm shunt from every node to
-ground (``rshunt``) let every one of these decks run through, rerun by hand on
-their own netlists, so every transient run of the modulator and of stage 1 now
-uses it. It leaks 1 pA a volt, far below any bias current of the design. The
-driver capacitance on INP and INN stays, because a driver has one.
-
-Three attempts are recorded: the driver's own reference, the driver
-capacitance and the node shunts. In the whole sign-off run after the third,
-the tt 50 MS/s run of mismatch sample 1 still stopped at 2.32 us on INP, while
-every other sndr and suppression run completed. Every stop so far falls on a
-falling clock edge, at a node that a bench source drives through 50 Ohm, and
-all but one are in the 50 MS/s mode. The row stays open with the figures of
-the runs that completed.
-
-With the extracted stage-1 core in the whole modulator, the clean-clone
-sign-off run stopped three of the fourteen sndr runs, all in the 50 MS/s mode:
-mismatch samples 1 and 2 at tt ('timestep too small' at 3.44 us on VCM and
-at 2.9 us on INP), and sample 1 at ss_cold, whose operating point failed with
-NaN at VCM before the transient began. The nodes are again the ones that a
-bench source drives through 50 Ohm. The other eleven runs completed.
+Whole-modulator and stage-1 runs of single mismatch samples stopped with
+'timestep too small', always at a clock edge on a node that a bench source
+drove through 50 Ohm (INP, INN, VCM or CLK), and mostly in the 50 MS/s mode.
+Three attempts were kept: the input driver takes its common mode from its own
+mid-supply reference instead of an ideal copy of the VCM pin, INP and INN carry
+a 0.5 pF driver capacitance (the same on CLK stopped a tt run at 0.22 us), and
+every transient has a 1 TOhm shunt from each node to ground (``rshunt``, 1 pA a
+volt). Runs still stopped afterwards (tt 50 MS/s samples at 2.32, 2.9 and
+3.44 us), until the bench clock got a real buffer (see the stop at the falling
+clock edge, below).
 
 Start-up with the real loads
 ----------------------------
@@ -462,49 +395,17 @@ Restoring the shunt form would need the flash-1 thresholds lowered by about 7 %.
 Trim step and centre
 --------------------
 
-The first cut's step (2 % of R_FF) cancels about 1.4 % of DAC1 full-scale error
-per code, which cannot span the corners of the table above. Each code now adds
-a conductance of 4.9 uS across R_FF2 (legs of 204, 102 and 51 kOhm), and code 4
-is centred where DAC1 is 3.5 % strong. The cancelled error per code is not
-even, because the legs add conductance. In the model at tt with the measured
-VS load, codes 0 to 7 cancel +18.8, +14.2, +10.2, +6.7, +3.5, +0.7, -1.9 and
--4.2 %. The suppression bench prints the step that it measures between its two
-runs as trim_step_pct, in the same unit.
-
-The table gives the suppression bench on the schematic at -6 dBFS and 2 MHz in
-the 100 MS/s mode (``signoff sim signoff/coarsemash.toml suppression``, nominal
-sample unless named). The first-cut row is the same bench before these changes.
-
-====================  ===========  =========  ====  =========  ===========
-Run                   Untrimmed    Trimmed    Code  Step (%)   V1 peak (V)
-====================  ===========  =========  ====  =========  ===========
-tt, first cut         24.2 dB      33.4 dB    1     n/a        0.243
-tt                    35.0 dB      35.0 dB    4     2.73       0.253
-tt, sample 1          30.9 dB      33.7 dB    3     2.74       0.278
-tt, sample 2          34.3 dB      34.3 dB    4     2.69       0.273
-ff_hot                23.9 dB      29.2 dB    3     2.50       0.389
-ff_hot, sample 1      22.8 dB      28.3 dB    2     2.56       0.504
-ff_hot, sample 2      23.5 dB      27.6 dB    2     2.56       0.413
-ss_cold               23.7 dB      35.9 dB    6     2.84       0.201
-ss_cold, sample 1     26.5 dB      38.7 dB    5     2.91       0.236
-ss_cold, sample 2     23.9 dB      31.7 dB    5     2.89       0.242
-====================  ===========  =========  ====  =========  ===========
-
-Read against the model, the in-phase residue crosses zero at code 3.7 (tt), 3.4
-and 3.7 (tt, samples 1 and 2), 2.7 (ff_hot), 2.5 and 2.6 (ff_hot, samples 1 and
-2), 5.7 (ss_cold) and 5.2 and 5.6 (ss_cold, samples 1 and 2), so every run
-keeps at least 0.8 code of margin inside codes 1 to 6. The quadrature part,
-which the trim cannot reach, is -0.9 % of DAC1 full scale at tt, -2.0 % at
-ff_hot and +0.8 % at ss_cold, and it limits the trimmed figure at ff_hot to
-about 29 dB. The search stops after two runs when its second prediction is
-within one code, so sample 2 at ff_hot ended on code 2 and sample 2 at ss_cold
-on code 5, although the codes beside them lie nearer their zeros. The ss_cold
-run of sample 2 at code 5, which stopped with 'timestep too small' in the first
-cut, ran through. With the wide-swing reference above, the DAC1 error drops by
-3.5 % at tt, 5.7 % at ff_hot and rises by 0.6 % at ss_cold, which moves the
-zeros to about 4.9, 4.2 and 5.4 (model step per code), still inside codes 3 to
-5 at tt and 1 to 6 elsewhere. The R_FF values therefore need no change when the
-reference is mended.
+The first cut's step (2 % of R_FF) cancelled about 1.4 % of DAC1 full-scale
+error per code, too little to span the corners, and the trim picked code 1 at
+tt. Each code now adds 4.9 uS across R_FF2 (legs of 204, 102 and 51 kOhm), and
+code 4 is centred where DAC1 is 3.5 % strong. In the model at tt codes 0 to 7
+cancel +18.8, +14.2, +10.2, +6.7, +3.5, +0.7, -1.9 and -4.2 %, and the bench
+prints the step it measures as trim_step_pct. On the schematic the suppression
+bench then picked codes 4 (tt), 2 to 3 (ff_hot) and 5 to 6 (ss_cold), with the
+in-phase residue crossing zero between codes 2.5 and 5.7, at least 0.8 code
+inside the range. The quadrature part, which the trim cannot reach (-0.9 % of
+full scale at tt, -2.0 % at ff_hot), limited the trimmed figure at ff_hot to
+about 29 dB.
 
 V1 swing and Gm2's linear range
 -------------------------------
@@ -840,66 +741,38 @@ planted fault (coefficient registers without ``signed``) gives 6097 failures of
 Model error and noise terms
 ---------------------------
 
-The model bench (``benches/model.py``) takes every error term from block
-simulations at its corner and sample. Six points needed a fix or stand as
-findings (``signoff sim signoff/coarsemash.toml model`` at every corner, both
-modes, two samples, model from schematic block simulations).
-
-``.noise`` returned no data at all under KLU, with no error. Every noise deck
-now asks for the Sparse solver, and the bench first checks one rppd resistor
-against 4kTR (ratio 1.000 at tt and ss_cold), so a kit model that made no
-noise would stop the run.
-
-The thermal noise referred to the input reads 91 to 103 nV/rtHz (estimate from
-``.noise``, bins 2 to 12 of the band), against the plan's 63 nV/rtHz. A
-per-device breakdown at ss_cold, 100 MS/s, sample 1 puts 36 % of the noise
-power in DAC1's two common-mode sinks, 28 % in the three DAC1 units and 23 %
-in the 1/R reference that feeds them. The sinks carry about 32 uA each with
-VG at 0.3 VDD, so their overdrive cannot grow. The noise costs about 1 dB of
-SNDR at the worst corner and is not mended.
+``.noise`` returned no data under KLU, with no error, so every noise deck asks
+for the Sparse solver, and the model bench first checks one rppd resistor
+against 4kTR (ratio 1.000). The thermal noise referred to the input read 91 to
+103 nV/rtHz (estimate from ``.noise``) against the plan's 63 nV/rtHz. At
+ss_cold, 100 MS/s, sample 1, DAC1's two common-mode sinks carried 36 % of the
+noise power, the three DAC1 units 28 % and the 1/R reference 23 %.
 
 The DAC3 units, each flipped alone from count 4, read about 0.06 % more for
-the units that were on than for those that were off, even without mismatch.
-The step depends on the code through the fold nodes. Because the thermometer
-code turns units on in order, a set of unit currents reproduces such a
-code-dependent step exactly, so the model takes the flipped steps as they are
-and the breakdown calls the term "DAC unit errors".
+units that were on than for those that were off, because the step depends on
+the code through the fold nodes. The thermometer code turns units on in order,
+so the model takes the flipped steps as they are.
 
-Gm2's DC sweep first read a linear range of only 0.35 V at ss_cold, against
-0.69 V or more in the gm2_linearity deck. The V2 short carried all of Gm2's
-output current, which the loop's DAC3 returns into the fold nodes, so the
-cascodes left their steady current. The sweep deck now returns the short's
-current into the fold nodes through a bench-side null, as the gm2_linearity
-deck does, and reads 0.62 V or more at every corner and sample.
+Gm2's DC sweep first read a linear range of 0.35 V at ss_cold, because the V2
+short carried Gm2's whole output current and the cascodes left their steady
+current. The sweep returns the short's current into the fold nodes through a
+bench-side null, as the gm2_linearity deck does, and reads 0.62 V or more.
 
-The model row first read 52.09 dB at ss_cold, 100 MS/s, sample 2, and 51.91 dB
-once the drawn core's wiring entered the model, against the specification's
-52 dB. At ss_cold the quantization floor alone read -54.5 to -56.2 dBFS.
-Putting that run's RC values back to nominal in the model lowered the floor by
-2.2 to 2.9 dB, because the loop coefficients move with the RC product and the
-trim corrects only the feed-forward gain. Offsets, the OTA and Gm2 each moved
-it by about 1 dB, which is also the scatter of one 16384-cycle record. C_int
-was then cut from twelve units to eleven (0.46 pF, 0.92 pF in the 50 MS/s
-mode), so the loop gain sits about 9 % above its ideal value at tt and comes
-closer to it at ss_cold. The model row then reads 52.41 to 59.44 dB over
-every corner, sample and mode (``signoff sim`` of the model bench, drawn core
-in the netlist), and tt gains about 1 dB. At ff_hot stage 2 reaches its end
-codes more often (745 of 16384 samples at code 0 against 337, model), with no
-loss of SNDR. The margin at ss_cold stays small; a trim of C_int would be the
-next step.
+The model row read 51.91 dB at ss_cold, 100 MS/s, sample 2, against the
+specification's 52 dB, because the loop coefficients move with the RC product
+and the trim corrects only the feed-forward gain (nominal RC values in that
+run lowered the quantization floor by 2.2 to 2.9 dB). C_int was cut from twelve
+units to eleven (0.46 pF, 0.92 pF at 50 MS/s), and the row then read 52.41 to
+59.44 dB over every corner, sample and mode.
 
-A trim of R_FF from the part's own output codes was tried in the model: the
-tone that D2 carries at the test frequency, relative to D1's, should be
-smallest at the best code. It was not (the best code was missed at a DAC1 gain
-error of +5 %), because stage 1's quantization error carries a component at
-the input frequency that does not depend on the trim. The trim code is
-therefore a pin setting, and the datasheet says how it was chosen.
+A trim of R_FF from the part's own output codes was tried in the model and
+missed the best code at a DAC1 gain error of +5 %, because stage 1's
+quantization error carries a component at the input frequency that does not
+depend on the trim. The trim code stays a pin setting.
 
-A static power deck with CLK held low left every StrongARM evaluating at DC.
-A comparator whose inputs sat at its threshold stayed balanced and drew 50 to
-55 uA through its tail and output latch, 1.4 mW in all, which the running
-circuit never draws. CLK is now held high, so the StrongARMs sit in reset.
-
+A static power deck with CLK held low left every StrongARM evaluating at DC,
+and comparators balanced at their thresholds drew 1.4 mW in all. CLK is now
+held high, so the StrongARMs sit in reset.
 
 Noise-cancellation logic in the stock flow
 ------------------------------------------
