@@ -5,8 +5,8 @@ vdd vdd 0 dc {vdd}
 vmode mode 0 dc 0
 
 * bias, reference currents and common-mode levels from their own cells
-xbias vdd 0 mode ib_ota ib_gm ib_cmp bias
-xiref vdd 0 ib_cmp iref1 iref3 iref
+xbias vdd 0 mode ib_ota ib_gm ib_cmp ib_ref bias
+xiref vdd 0 ib_ref iref1 iref3 iref
 xvcm vdd 0 vcm vcmo1 vcmo2 vcm
 
 * V1 around the OTA's common-mode reference

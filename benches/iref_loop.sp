@@ -6,8 +6,8 @@
 vdd vdd 0 dc {vdd}
 vmode mode 0 dc {mode*vdd}
 
-xbias vdd 0 mode ib_ota ib_gm ib_cmp bias
-xiref vdd 0 ib_cmp iref1 iref3 iref
+xbias vdd 0 mode ib_ota ib_gm ib_cmp ib_ref bias
+xiref vdd 0 ib_ref iref1 iref3 iref
 
 * DAC reference diodes and the other loads of the bias lines
 xldac1 iref1 iref1 vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1

@@ -15,8 +15,8 @@ vdig vdd_dig 0 dc {vdd}
 vmode mode 0 dc {mode*vdd}
 
 * bias, DAC reference and common-mode levels
-xbias vdd_ref 0 mode ib_ota ib_gm ib_cmp bias
-xiref vdd_ref 0 ib_cmp iref1 iref3 iref
+xbias vdd_ref 0 mode ib_ota ib_gm ib_cmp ib_ref bias
+xiref vdd_ref 0 ib_ref iref1 iref3 iref
 xvcm vdd_ref 0 vcm vcmo1 vcmo2 vcm
 rvcm vcm 0 600k
 

@@ -289,8 +289,8 @@ gs2p 0 xp f2 0 {-V2_SERVO_SIEMENS}
 * held DAC bits and comparator outputs
 {held_sources(vdd)}
 
-xbias vdd 0 mode ib_ota ib_gm ib_cmp bias
-xiref vdd 0 ib_cmp iref1 iref3 rg rg_b iref_p
+xbias vdd 0 mode ib_ota ib_gm ib_cmp ib_ref bias
+xiref vdd 0 ib_ref iref1 iref3 rg rg_b iref_p
 xvcm vdd 0 vcm vcmo1 vcmo2 vcm
 * stage-1 core, its latches transparent; both loops open between OP/ON and V1
 xcore vdd 0 inp inn vgp vgn oa_p oa_n v1p v1n vsp vsn q10 q11 q12 ck ckb d0 d1 d2 db0 db1 db2

@@ -14,8 +14,8 @@
 vdd vdd 0 dc {vdd} pwl(0 0 {tramp_us*1u} {vdd})
 vmode mode 0 dc {mode*vdd} pwl(0 0 {tramp_us*1u} {mode*vdd})
 
-xbias vdd 0 mode ib_ota ib_gm ib_cmp bias
-xiref vdd 0 ib_cmp iref1 iref3 iref
+xbias vdd 0 mode ib_ota ib_gm ib_cmp ib_ref bias
+xiref vdd 0 ib_ref iref1 iref3 iref
 xvcm vdd 0 vcm vcmo1 vcmo2 vcm
 
 * held levels of the loads' inputs, ramped with the supply

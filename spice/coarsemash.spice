@@ -3,8 +3,8 @@
 .subckt coarsemash VDD VSS INP INN VCM CLK MODE TRIM0 TRIM1 TRIM2
 + D1_0 D1_1 D1_2 D2_0 D2_1 D2_2 D2_3 D2_4 D2_5 D2_6
 xclock VDD VSS CLK CK CKB clkgen
-xbias VDD VSS MODE IB_OTA IB_GM IB_CMP bias
-xiref VDD VSS IB_CMP IREF1 IREF3 iref
+xbias VDD VSS MODE IB_OTA IB_GM IB_CMP IB_REF bias
+xiref VDD VSS IB_REF IREF1 IREF3 iref
 xvcm VDD VSS VCM VCMO1 VCMO2 vcm
 
 * stage 1 output V1 feeds stage 2 directly

@@ -136,3 +136,16 @@ C {lab_pin.sym} 1180 600 0 0 {name=l80 lab=NB}
 C {lab_pin.sym} 1220 630 0 0 {name=l81 lab=VSS}
 C {lab_pin.sym} 1220 600 0 0 {name=l82 lab=VSS}
 T {Gm sink unit, 2x core, fixed in both modes} 1240 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=MP5 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 570 0 0 {name=l83 lab=VDD}
+C {lab_pin.sym} 1580 600 0 0 {name=l84 lab=PB}
+C {lab_pin.sym} 1620 630 0 0 {name=l85 lab=IB_REF}
+C {lab_pin.sym} 1620 600 0 0 {name=l86 lab=VDD}
+T {Fixed 5 uA leg for the DAC reference amplifier, no mode switch} 1640 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=MNR l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 570 0 0 {name=l87 lab=IB_REF}
+C {lab_pin.sym} 1980 600 0 0 {name=l88 lab=IB_REF}
+C {lab_pin.sym} 2020 630 0 0 {name=l89 lab=VSS}
+C {lab_pin.sym} 2020 600 0 0 {name=l90 lab=VSS}
+T {DAC reference tail diode, 5 uA in both modes} 2040 640 0 0 0.2 0.2 {}
+C {iopin.sym} -400 240 0 0 {name=p7 lab=IB_REF}

@@ -23,8 +23,8 @@ def node_deck(header, netlist, vdd, mode):
 vdd vdd 0 {vdd}
 vmode mode 0 {vdd if mode else 0}
 vckb ckb 0 0
-xbias vdd 0 mode ib_ota ib_gm ib_cmp bias
-xiref vdd 0 ib_cmp iref1 iref3 iref
+xbias vdd 0 mode ib_ota ib_gm ib_cmp ib_ref bias
+xiref vdd 0 ib_ref iref1 iref3 iref
 xvcm vdd 0 vcm vcmo1 vcmo2 vcm
 
 * VS side: flash 1 alone, the filter and DAC2 are in the model
@@ -144,8 +144,8 @@ def bias_lines(vdd, mode):
     return f"""vdd vdd 0 {vdd}
 vmode mode 0 {vdd if mode else 0}
 vckb ckb 0 0
-xbias vdd 0 mode ib_ota ib_gm ib_cmp bias
-xiref vdd 0 ib_cmp iref1 iref3 iref
+xbias vdd 0 mode ib_ota ib_gm ib_cmp ib_ref bias
+xiref vdd 0 ib_ref iref1 iref3 iref
 xvcm vdd 0 vcm vcmo1 vcmo2 vcm"""
 
 

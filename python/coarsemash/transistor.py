@@ -223,8 +223,8 @@ vmode mode 0 0
 
 {stimulus(vdd, period, amplitude, frequency)}
 xclock vdd 0 clk ck ckb clkgen
-xbias vdd 0 mode ib_ota ib_gm ib_cmp bias
-xiref vdd 0 ib_cmp iref1 iref3 iref
+xbias vdd 0 mode ib_ota ib_gm ib_cmp ib_ref bias
+xiref vdd 0 ib_ref iref1 iref3 iref
 xvcm vdd 0 vcm vcmo1 vcmo2 vcm
 xstage1 vdd 0 inp inn v1p v1n ck ckb d0 d1 d2 trim0 trim1 trim2 mode ib_ota ib_cmp iref1 vcmo1 stage1
 
