@@ -17,7 +17,7 @@ einn inn vcmo1 vdiff 0 -0.5
 * Gm2 and DAC3 on their own supply for the current budget
 vddg vddg 0 dc {vdd}
 vddd vddd 0 dc {vdd}
-xgm vddg 0 inp inn v2p v2n xp xn vcmo2 ib_gm mode gm2
+xgm vddg 0 inp inn v2p v2n xp xn vcmo2 ib_gm mode iref3 gm2
 
 * DAC3 held at count 4 as the fold-node load
 vh0 h0 0 {vdd}

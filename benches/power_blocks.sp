@@ -33,7 +33,7 @@ xota vdd_ota 0 vg vg oap oan oap oan vcmo1 ib_ota mode ota
 xdac1 vdd_dac1 0 vg vg vdd_dig vdd_dig 0 0 0 vdd_dig iref1 dac1
 
 * Gm2 at the V1 level with DAC3 at count 4
-xgm vdd_gm 0 vcmo1 vcmo1 v2p v2n xp xn vcmo2 ib_gm mode gm2
+xgm vdd_gm 0 vcmo1 vcmo1 v2p v2n xp xn vcmo2 ib_gm mode iref3 gm2
 xdac3 vdd_gm xp xn vdd_dig vdd_dig vdd_dig vdd_dig 0 0 0 0 0 0 0 vdd_dig vdd_dig vdd_dig iref3 dac3
 
 * both flashes with the clock held, preamplifiers and ladders only

@@ -296,7 +296,7 @@ xvcm vdd 0 vcm vcmo1 vcmo2 vcm
 xcore vdd 0 inp inn vgp vgn oa_p oa_n v1p v1n vsp vsn q10 q11 q12 ck ckb d0 d1 d2 db0 db1 db2
 + 0 0 vdd mode ib_ota iref1 vcmo1 s1_core
 xflash1 vdd 0 vsp vsn ckb ib_cmp q10 q11 q12 qb10 qb11 qb12 flash1
-xgm vdd 0 v1p v1n v2p v2n xp xn vcmo2 ib_gm mode gcm_p gcm_n gm2_p_n
+xgm vdd 0 v1p v1n v2p v2n xp xn vcmo2 ib_gm mode iref3 gcm_p gcm_n gm2_p_n
 xdac3 vdd xp xn {e} {eb} iref3 dac3
 xcdac3 vdd 0 v2p v2n {e} {eb} mode cdac3
 xflash2 vdd 0 v2p v2n ckb ib_cmp {q2} {qb2} flash2

@@ -33,7 +33,7 @@ vota ota_b ib_ota dc 0
 xota vdd 0 vg vg oap oan oap oan vcmo1 ota_b mode ota
 vgm gm_b ib_gm dc 0
 vgmgnd gm_gnd 0 dc 0
-xgm vdd gm_gnd v1 v1 v2p v2n xp xn vcmo2 gm_b mode gm2
+xgm vdd gm_gnd v1 v1 v2p v2n xp xn vcmo2 gm_b mode iref3 gm2
 
 * DAC1 and DAC3 at mid code on their references
 vref1 dac1_r iref1 dc 0

@@ -1,7 +1,7 @@
 * stage2, Gm-C loop with its 3-bit flash
 
 .subckt stage2 VDD VSS V1P V1N CK CKB D0 D1 D2 D3 D4 D5 D6 MODE IB_GM IB_CMP IREF VCMO
-xgm VDD VSS V1P V1N V2P V2N XP XN VCMO IB_GM MODE gm2
+xgm VDD VSS V1P V1N V2P V2N XP XN VCMO IB_GM MODE IREF gm2
 xdac3 VDD XP XN D0 D1 D2 D3 D4 D5 D6 DB0 DB1 DB2 DB3 DB4 DB5 DB6 IREF dac3
 xcdac3 VDD VSS V2P V2N D0 D1 D2 D3 D4 D5 D6 DB0 DB1 DB2 DB3 DB4 DB5 DB6 MODE cdac3
 xflash VDD VSS V2P V2N CKB IB_CMP Q0 Q1 Q2 Q3 Q4 Q5 Q6 QB0 QB1 QB2 QB3 QB4 QB5 QB6 flash2

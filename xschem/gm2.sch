@@ -210,18 +210,18 @@ C {lab_pin.sym} 1620 1070 0 0 {name=l106 lab=KNR}
 C {lab_pin.sym} 1620 1130 0 0 {name=l107 lab=VSS}
 C {lab_pin.sym} 1620 1100 0 0 {name=l108 lab=VSS}
 T {tail 3 uA, 1/24 of MTP} 1640 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 800 0 0 {name=MPC l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 800 0 0 {name=MPC l=1u w=8.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 800 0 0 {name=l109 lab=VBP}
 C {lab_pin.sym} 2020 770 0 0 {name=l110 lab=VDD}
 C {lab_pin.sym} 2020 830 0 0 {name=l111 lab=VCMD}
 C {lab_pin.sym} 2020 800 0 0 {name=l112 lab=VDD}
-T {about 7 uA, less the two VCMO-side currents at balance, into the sink diode} 2040 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1100 0 0 {name=MCM2 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CMFB supply, 7.2 uA at tt: the VCMO-side tails and the fold-source share of MCM, tracks MFP} 2040 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1100 0 0 {name=MCM2 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2380 1100 0 0 {name=l113 lab=VCMD}
 C {lab_pin.sym} 2420 1070 0 0 {name=l114 lab=VCMD}
 C {lab_pin.sym} 2420 1130 0 0 {name=l115 lab=VCM}
 C {lab_pin.sym} 2420 1100 0 0 {name=l116 lab=VSS}
-T {level shift so that MKPR and MKNR stay saturated at ff_hot} 2440 1080 0 0 0.2 0.2 {}
+T {level shift, W/L 0.5 so that MKPR and MKNR stay saturated at ff_hot and sit nearer MKP's drain voltage} 2440 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 800 0 0 {name=MCM l=1u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2380 800 0 0 {name=l117 lab=VCM}
 C {lab_pin.sym} 2420 770 0 0 {name=l118 lab=VCM}
@@ -265,3 +265,10 @@ C {capa.sym} 2800 1500 0 0 {name=CWN m=1 value=20f footprint=1206 device="cerami
 C {lab_pin.sym} 2800 1470 0 0 {name=l139 lab=V2N}
 C {lab_pin.sym} 2800 1530 0 0 {name=l140 lab=VSS}
 T {wire load estimate for the V2N route} 2820 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1100 0 0 {name=MPCR l=2u w=7.76u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1980 1100 0 0 {name=l159 lab=IREF}
+C {lab_pin.sym} 2020 1070 0 0 {name=l160 lab=VDD}
+C {lab_pin.sym} 2020 1130 0 0 {name=l161 lab=VCMD}
+C {lab_pin.sym} 2020 1100 0 0 {name=l162 lab=VDD}
+T {CMFB supply, DAC3 share of MCM: 1/14.4 of the DAC3 reference diode, about 1 uA at tt} 2040 1080 0 0 0.2 0.2 {}
+C {iopin.sym} -600 -380 0 0 {name=p12 lab=IREF}

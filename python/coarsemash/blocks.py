@@ -38,7 +38,7 @@ v1n v1n 0 {0.65 * vdd}
 v2p v2p 0 dc {common} ac 0.5
 v2n v2n 0 dc {common} ac -0.5
 {transistor.held_dac3_sources(vdd)}
-xgm vdd 0 v1p v1n v2p v2n xp xn vcmo2 ib_gm mode gm2
+xgm vdd 0 v1p v1n v2p v2n xp xn vcmo2 ib_gm mode iref3 gm2
 xdac3 vdd xp xn {transistor.HELD_DAC3_PINS} iref3 dac3
 xflash2 vdd 0 v2p v2n ckb ib_cmp {' '.join(f'a{i}' for i in range(7))} {' '.join(f'b{i}' for i in range(7))} flash2
 
@@ -190,7 +190,7 @@ xflash1 vdd 0 vsp vsn ckb ib_cmp q0 q1 q2 qb0 qb1 qb2 flash1
 
 * Gm2 and DAC3 as the V1 load, V2 held differentially at DC
 {held_code_sources('h', 7, 4, vdd)}
-xgm vdd 0 v1p v1n v2p v2n xp xn vcmo2 ib_gm mode gm2
+xgm vdd 0 v1p v1n v2p v2n xp xn vcmo2 ib_gm mode iref3 gm2
 xdac3 vdd xp xn {code_pins('h', 7)} iref3 dac3
 lv2 v2p v2n 1e12
 
@@ -220,7 +220,7 @@ GM2_SWEEP_STEP = 0.005
 def stage2_cells():
     """Gm2 with DAC3 held at count 4, CDAC3 and flash 2, from V1 to V2."""
     flash_outputs = " ".join(f"a{i}" for i in range(7)) + " " + " ".join(f"b{i}" for i in range(7))
-    return (f"xgm vdd 0 v1p v1n v2p v2n xp xn vcmo2 ib_gm mode gm2\n"
+    return (f"xgm vdd 0 v1p v1n v2p v2n xp xn vcmo2 ib_gm mode iref3 gm2\n"
             f"xdac3 vdd xp xn {code_pins('h', 7)} iref3 dac3\n"
             f"xcdac3 vdd 0 v2p v2n {code_pins('h', 7)} mode cdac3\n"
             f"xflash2 vdd 0 v2p v2n ckb ib_cmp {flash_outputs} flash2")

@@ -230,7 +230,7 @@ xstage1 vdd 0 inp inn v1p v1n ck ckb d0 d1 d2 trim0 trim1 trim2 mode ib_ota ib_c
 
 * Gm2 with its DAC3 units held, as the V1 load
 {held_dac3_sources(vdd)}
-xgm vdd 0 v1p v1n v2p v2n xp xn vcmo2 ib_gm mode gm2
+xgm vdd 0 v1p v1n v2p v2n xp xn vcmo2 ib_gm mode iref3 gm2
 xdac3 vdd xp xn {HELD_DAC3_PINS} iref3 dac3
 
 .save v(clk) v(d0) v(d1) v(d2) v(v1p) v(v1n) v(xstage1.vsp) v(xstage1.vsn) v(inp) v(inn)
