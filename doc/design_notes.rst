@@ -1340,3 +1340,53 @@ mismatch runs had shown before. The same deck at reltol 1e-4 passed that edge
 (190 accepted points a cycle against 85), so the bench repeats a run that
 stops that way once at reltol 1e-4 and says so in its log. No run is repeated
 with a looser setting.
+
+
+DAC reference amplifier and its sink mirror
+-------------------------------------------
+
+The reference amplifier's tail hung from the comparator line, which MODE
+halves, so the DAC unit currents moved with the mode: DAC1 read 13.646 and
+13.577 uA at tt in the two modes (model bench on 5cd9eec). The tail now
+mirrors IB_REF, a 5 uA line of the bias cell that has no mode switch, and the
+two modes give 13.35 uA to within 0.03 %.
+
+At VREF = 0.75 VDD the NMOS input pair had too little drain voltage, because
+G sits one PMOS gate-source voltage below VDD (MA2 at -34 and -50 mV at
+ss_cold). A pair of W/L 8 at 2/3 VDD still left MA2 at -40 mV (operating point
+of bias, iref and the DAC reference diodes alone, ss_cold). With VREF and the
+sense node at VDD/2 and R_ref cut to six units, MA2 keeps more than 110 mV at
+every corner, and the pass device and its copy drop within 40 mV of each other
+at tt (0.60 against 0.64 V) instead of 0.30 against 0.78 V.
+
+A PMOS cascode on the copy, its gate on the amplifier tail, was tried to hold
+the copy's drain at X. The tail sits only 0.29 V below X at tt, less than any
+PMOS at 13 uA needs, and the copy went into the linear region (-66 mV). The
+copy's drain is now placed near X by the size of the output diode instead.
+
+The wide-swing sink cannot give all of MND, MCD, MO1 and MC1 50 mV. At ss_cold
+the output side has only IREF1 (0.43 V, set by DAC1's reference diode) for MO1
+and MC1, at ff_hot the diode side has only ND (0.57 V) for MND and MCD, and
+the PSP model gives no device a Vdsat below about 0.13 V at 85 C. Re-ratioing
+MBD alone moved the shortfall between MND and MCD. With the diodes at W/L 0.75,
+the cascodes at W/L 32 and MBD at 0.65/1 um, the least of the four is 33 mV
+(MCD, ff_hot), 45 mV (MC1, ss_cold) and 43 mV (MND, tt).
+
+Gm2 common-mode error over the corners
+--------------------------------------
+
+V2's common mode sat 40 mV below VCMO2 at ff_hot and 21 mV above it at
+ss_cold (stability bench on 5cd9eec). The CMFB supply XMPC mirrors the fold
+sources, but the current that the sink diode MCM must carry follows the DAC3
+units as well, and DAC3 comes from the 1/R reference, which does not track the
+constant-gm bias (the DAC reference current is 24 % of a fold source at
+ss_cold and 12 % at ff_hot). A 10 % change of XMPC shifts V2 by 36 to 92 mV
+(operating point of the bias cells, Gm2 and DAC3 alone), so XMPC alone could
+only centre that spread. The supply is now split: XMPC
+carries the tails and the fold-source share, and XMPCR, a 1/14.4 copy of the
+DAC3 reference diode on a new gm2 port, carries the DAC3 share. MKP and MKN
+drain at VDD while their replicas drain at VCMD, which offsets the sense pairs
+by 8 to 31 mV through channel-length modulation. A longer level-shift diode
+MCM2 raises VCMD, which cuts that offset and keeps MKPR and MKNR saturated at
+ff_hot. v2_cm_error_v now reads -7.4 to +6.3 mV over the three corners in both
+modes.
