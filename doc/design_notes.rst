@@ -1357,7 +1357,9 @@ ss_cold). A pair of W/L 8 at 2/3 VDD still left MA2 at -40 mV (operating point
 of bias, iref and the DAC reference diodes alone, ss_cold). With VREF and the
 sense node at VDD/2 and R_ref cut to six units, MA2 keeps more than 110 mV at
 every corner, and the pass device and its copy drop within 40 mV of each other
-at tt (0.60 against 0.64 V) instead of 0.30 against 0.78 V.
+at tt (0.60 against 0.64 V) instead of 0.30 against 0.78 V. The DAC1 unit
+current falls from 13.65 to 13.35 uA at tt, within 0.2 % of VDD / 90 kOhm,
+because the copy no longer gains current from its larger drain drop.
 
 A PMOS cascode on the copy, its gate on the amplifier tail, was tried to hold
 the copy's drain at X. The tail sits only 0.29 V below X at tt, less than any
