@@ -5,8 +5,8 @@ vdd vdd 0 dc {vdd}
 vmode mode 0 dc 0
 
 * bias, reference currents and common-mode levels from their own cells
-xbias vdd 0 mode ib_ota ib_gm ib_cmp bias
-xiref vdd 0 ib_cmp iref1 iref3 iref
+xbias vdd 0 mode ib_ota ib_gm ib_cmp ib_ref bias
+xiref vdd 0 ib_ref iref1 iref3 iref
 xvcm vdd 0 vcm vcmo1 vcmo2 vcm
 
 * V1 around the OTA's common-mode reference
@@ -17,7 +17,7 @@ einn inn vcmo1 vdiff 0 -0.5
 * Gm2 and DAC3 on their own supply for the current budget
 vddg vddg 0 dc {vdd}
 vddd vddd 0 dc {vdd}
-xgm vddg 0 inp inn v2p v2n xp xn vcmo2 ib_gm mode gm2
+xgm vddg 0 inp inn v2p v2n xp xn vcmo2 ib_gm mode iref3 gm2
 
 * DAC3 held at count 4 as the fold-node load
 vh0 h0 0 {vdd}
