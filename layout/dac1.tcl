@@ -21,9 +21,18 @@ proc dac1_width {entries type gap} {
     return [expr {[llength $entries] / 4 * ([lindex $box 2] - [lindex $box 0] + $gap) - $gap}]
 }
 
+proc dac1_resistor_width {w l segments} {
+    lay::place rppd probe 0 -100 "" w $w l $l nx $segments m 1 bar 0 guard 1 snake 0 vias 0
+    set box [lay::instance_box probe]
+    magic::select clear
+    magic::select cell probe
+    magic::delete
+    return [expr {[lindex $box 2] - [lindex $box 0]}]
+}
+
 proc draw_dac1 {} {
     lay::begin dac1
-    set ports {VDD VSS VGP VGN D0 D1 D2 DB0 DB1 DB2 IREF}
+    set ports {VDD VSS VGP VGN D0 D1 D2 DB0 DB1 DB2 IREFIN}
     set left 5.6
 
     # common-centroid unit array, two rows with a dummy at each end
@@ -36,16 +45,18 @@ proc draw_dac1 {} {
     set array_width [dac1_width $entries sg13_lv_pmos 0.4]
     set pitch [expr {($array_width + 0.4) / [llength $row_b]}]
     set shift [expr {$pitch - (7.5 + 0.38) + 0.7}]
-    set width [expr {$left + $array_width + $shift + 3.3}]
+    set filter_width [dac1_resistor_width 0.5 32 24]
+    set core_width [expr {$left + $array_width + $shift + 3.3}]
+    set width [expr {$core_width + $filter_width + 2.5}]
     set center [expr {$left + ($array_width + $shift) / 2.0}]
 
     # sinks, interleaved about the centre
     set sinks {}
     foreach name {MKP1 MKN1 MKP2 MKN2 MND1 MND2 MKN3 MKP3 MKN4 MKP4} {
         if {[string match MND* $name]} {
-            lappend sinks $name 4 4 1
+            lappend sinks $name 8 1 1
         } else {
-            lappend sinks $name 4.8 4 1
+            lappend sinks $name 9.6 1 1
         }
     }
     set sink_width [dac1_width $sinks sg13_lv_nmos 0.6]
@@ -54,9 +65,22 @@ proc draw_dac1 {} {
     set gate_y(NBD) 2.8
     set ptap_y [expr {$sink_top + 0.4}]
 
+    # sink degeneration: RKP and RND left of the sinks, RKN mirrored on the right
+    set sink_left [expr {$center - $sink_width / 2.0}]
+    set degeneration {RND 1 6 8 SND RKP 1 5 4 SKP}
+    set x [expr {$sink_left - 1.5}]
+    foreach {name w l segments net} $degeneration {
+        set x [expr {$x - [dac1_resistor_width $w $l $segments]}]
+        set ends($name) [lay::resistor $name $x $sink_y $w $l $segments]
+        set x [expr {$x - 1.0}]
+        set degeneration_net($name) $net
+    }
+    set ends(RKN) [lay::resistor RKN [expr {$sink_right + 1.5}] $sink_y 1 5 4]
+    set degeneration_net(RKN) SKN
+
     # sink drains and the switch gates share one channel
     set y [expr {$ptap_y + 1.3}]
-    foreach net {VSS VGP NBD VGN D0 DB0 D1 DB1 D2 DB2} {
+    foreach net {VSS SKP SND SKN VGP NBD VGN D0 DB0 D1 DB1 D2 DB2} {
         set low_y($net) $y
         set y [expr {$y + 0.6}]
     }
@@ -82,7 +106,8 @@ proc draw_dac1 {} {
     lay::mos DUML sg13_lv_pmos [expr {$center - 0.5 - $dummy_ng * 7.88 / 2.0 - 0.4}] [expr {$ntap_low + 0.9}] v $dummy_ng 7.5 $dummy_ng
     set dummy_box [lay::bbox DUML]
     lay::tie DUML [expr {$ntap_low + 0.23}]
-    set iref_b [expr {[lindex $dummy_box 3] + 0.7}]
+    set irin_b [expr {[lindex $dummy_box 3] + 0.7}]
+    set iref_b [expr {$irin_b + 0.6}]
     set row_b_y [expr {$iref_b + 0.5}]
     set entries {}
     foreach name $row_b {
@@ -92,7 +117,7 @@ proc draw_dac1 {} {
 
     # drain channel between the rows
     set y [expr {$row_b_top + 0.7}]
-    foreach net {VDD NU0 NU1 NU2 NBD IREF} {
+    foreach net {VDD NU0 NU1 NU2 NBD IREFIN} {
         set mid_y($net) $y
         set y [expr {$y + 0.6}]
     }
@@ -104,7 +129,8 @@ proc draw_dac1 {} {
     }
     lassign [dac1_row $entries sg13_lv_pmos [expr {$left + $shift}] [expr {$y + 0.1}] v 0.4] array_right row_a_top
     set iref_a [expr {$row_a_top + 0.5}]
-    lay::mos DUMH sg13_lv_pmos [lindex $dummy_box 0] [expr {$iref_a + 0.5}] "" $dummy_ng 7.5 $dummy_ng
+    set irin_a [expr {$iref_a + 0.6}]
+    lay::mos DUMH sg13_lv_pmos [lindex $dummy_box 0] [expr {$irin_a + 0.5}] "" $dummy_ng 7.5 $dummy_ng
     set dummy_top [lindex [lay::bbox DUMH] 3]
     set rail_y [expr {$dummy_top + 0.3}]
     set height [expr {$rail_y + 2.0}]
@@ -112,41 +138,39 @@ proc draw_dac1 {} {
     lay::tie DUMH [expr {$ntap_high + 0.23}]
 
     # unit connections
-    set drain_net {MREF IREF MU0 NU0 MU1 NU1 MU2 NU2 MR2 NBD}
+    # the reference diode's gate stays on IREFIN, every other gate in the rows is on
+    # the filtered line IREF, the edge dummies as part of its capacitance
+    set drain_net {MREF IREFIN MU0 NU0 MU1 NU1 MU2 NU2 MR2 NBD DUMA1 VDD DUMA2 VDD DUMB1 VDD DUMB2 VDD}
     foreach name [concat $row_a $row_b] {
         set base [lindex [split $name _] 0]
-        if {[string match DUM* $name]} {
-            lay::drains $name $mid_y(VDD)
-            lay::sources $name $mid_y(VDD)
-            lay::tie_gate $name 1
-            set net VDD
-        } else {
-            set net [dict get $drain_net $base]
-            lay::drains $name $mid_y($net)
-            lay::sources $name $mid_y(VDD)
-            if {[lsearch $row_a $name] >= 0} {
-                lay::gate $name $iref_a
-            } else {
-                lay::gate $name $iref_b
-            }
-        }
+        set net [dict get $drain_net $base]
+        lay::drains $name $mid_y($net)
+        lay::sources $name $mid_y(VDD)
+        set row [expr {[lsearch $row_a $name] >= 0 ? "a" : "b"}]
+        set gate_track [expr {$base eq "MREF" ? [set irin_$row] : [set iref_$row]}]
+        lay::gate $name $gate_track
         set box [lay::bbox $name]
         lappend reach($net,$mid_y($net)) [lindex $box 0] [lindex $box 2]
         lappend reach(VDD,$mid_y(VDD)) [lindex $box 0] [lindex $box 2]
+        set gate_net [expr {$base eq "MREF" ? "IREFIN" : "IREF"}]
+        lappend reach($gate_net,$gate_track) [lindex $box 0] [lindex $box 2]
     }
-    lappend reach(IREF,$iref_a) $left [expr {$width - 2.1}]
-    lappend reach(IREF,$iref_b) 0.4 [expr {$width - 2.1}]
+    lappend reach(IREFIN,$irin_b) 0.4
+    lappend reach(IREF,$iref_a) [expr {$left - 0.5}]
+    lappend reach(IREF,$iref_b) [expr {$left - 0.5}]
 
     # sink and switch connections
     set role {MKP VGP MKN VGN MND NBD}
+    set degenerated {MKP SKP MKN SKN MND SND}
     foreach {name w l ng} $sinks {
         set net [dict get $role [string range $name 0 2]]
+        set source [dict get $degenerated [string range $name 0 2]]
         lay::drains $name $low_y($net)
-        lay::sources $name $low_y(VSS)
+        lay::sources $name $low_y($source)
         lay::gate $name $gate_y(NBD)
         set box [lay::bbox $name]
         lappend reach($net,$low_y($net)) [lindex $box 0] [lindex $box 2]
-        lappend reach(VSS,$low_y(VSS)) [lindex $box 0] [lindex $box 2]
+        lappend reach($source,$low_y($source)) [lindex $box 0] [lindex $box 2]
         lappend reach(NBD,$gate_y(NBD)) [lindex $box 0] [lindex $box 2]
     }
     foreach {name w l ng} $switches {
@@ -165,6 +189,20 @@ proc draw_dac1 {} {
         lappend reach($out,$switch_track($out)) [lindex $box 0] [lindex $box 2]
         lappend reach(NU$bit,$switch_track(NU$bit)) [lindex $box 0] [lindex $box 2]
         lappend reach($control,$low_y($control)) [lindex $box 0] [lindex $box 2]
+    }
+
+    # degeneration resistors: the first end to the source track, the last to VSS
+    foreach name {RND RKP RKN} {
+        foreach point $ends($name) net [list $degeneration_net($name) VSS] {
+            lassign $point x y
+            if {$y > $sink_y + 5.0} {
+                lay::riser $x $y $low_y($net)
+                lappend reach($net,$low_y($net)) $x
+            } else {
+                lay::rect m2 [expr {$x - 0.1}] 1.0 [expr {$x + 0.1}] $y
+                lay::via $x 1.0 2 3
+            }
+        }
     }
 
     # links on the left
@@ -188,15 +226,26 @@ proc draw_dac1 {} {
     }
 
     # links on the right
-    set x [expr {$width - 1.5}]
+    set x [expr {$core_width - 1.5}]
     lay::link $x $low_y(VGN) $switch_track(VGN)
     lappend reach(VGN,$low_y(VGN)) $x
     lappend reach(VGN,$switch_track(VGN)) $x
-    set x [expr {$width - 2.1}]
-    lay::link $x $iref_b $mid_y(IREF)
-    lay::link $x $mid_y(IREF) $iref_a
-    lappend reach(IREF,$mid_y(IREF)) $x
-    set x [expr {$width - 2.7}]
+    set x [expr {$core_width - 2.1}]
+    lay::link $x $irin_b $mid_y(IREFIN)
+    lay::link $x $mid_y(IREFIN) $irin_a
+    foreach y [list $irin_b $mid_y(IREFIN) $irin_a] {
+        lappend reach(IREFIN,$y) $x
+    }
+
+    # reference filter right of the rows and outside their well, its ends up to the two gate lines above row A
+    set x [expr {$core_width + 1.0}]
+    lassign [lay::resistor RF $x $row_b_y 0.5 32 24] first last
+    lay::riser [lindex $first 0] [lindex $first 1] $irin_a
+    lappend reach(IREFIN,$irin_a) [lindex $first 0]
+    lay::riser [lindex $last 0] [lindex $last 1] $iref_a
+    lappend reach(IREF,$iref_a) [lindex $last 0]
+    lay::link [expr {$left - 0.5}] $iref_b $iref_a
+    set x [expr {$core_width - 2.7}]
     lay::rect m2 [expr {$x - 0.1}] [expr {$ntap_switch + 0.23}] [expr {$x + 0.1}] [expr {$rail_y + 1.0}]
     lay::via $x [expr {$ntap_switch + 0.23}] 1 2
     lay::via $x [expr {$ntap_low + 0.23}] 1 2
@@ -205,12 +254,12 @@ proc draw_dac1 {} {
     lappend reach(VDD,$mid_y(VDD)) $x
 
     # tap rows and wells
-    lay::tap p 1.2 $ptap_y [expr {$width - 3.3}] [expr {$ptap_y + 0.46}]
-    lay::tap n $left $ntap_switch [expr {$width - 2.4}] [expr {$ntap_switch + 0.46}]
-    lay::tap n $left $ntap_low [expr {$width - 2.4}] [expr {$ntap_low + 0.46}]
-    lay::tap n $left $ntap_high [expr {$width - 3.3}] [expr {$ntap_high + 0.46}]
-    lay::rect nwell [expr {$left - 0.4}] [expr {$switch_y - 0.4}] [expr {$width - 2.0}] [expr {$ntap_high + 0.8}]
-    for {set x [expr {$left + 0.4}]} {$x < $width - 3.5} {set x [expr {$x + 4.0}]} {
+    lay::tap p 1.2 $ptap_y [expr {$core_width - 3.3}] [expr {$ptap_y + 0.46}]
+    lay::tap n $left $ntap_switch [expr {$core_width - 2.4}] [expr {$ntap_switch + 0.46}]
+    lay::tap n $left $ntap_low [expr {$core_width - 2.4}] [expr {$ntap_low + 0.46}]
+    lay::tap n $left $ntap_high [expr {$core_width - 3.3}] [expr {$ntap_high + 0.46}]
+    lay::rect nwell [expr {$left - 0.4}] [expr {$switch_y - 0.4}] [expr {$core_width - 2.0}] [expr {$ntap_high + 0.8}]
+    for {set x [expr {$left + 0.4}]} {$x < $core_width - 3.5} {set x [expr {$x + 4.0}]} {
         lay::via $x [expr {$ntap_high + 0.23}] 1 3
     }
 
@@ -219,7 +268,7 @@ proc draw_dac1 {} {
         lappend reach($net,$low_y($net)) 0.4
         lay::port $net [lsearch $ports $net] 0 [expr {$low_y($net) - 0.4}] 0.8 [expr {$low_y($net) + 0.4}]
     }
-    lay::port IREF [lsearch $ports IREF] 0 [expr {$iref_b - 0.4}] 0.8 [expr {$iref_b + 0.4}]
+    lay::port IREFIN [lsearch $ports IREFIN] 0 [expr {$irin_b - 0.4}] 0.8 [expr {$irin_b + 0.4}]
     foreach net {VGN DB0 DB1 DB2} {
         lappend reach($net,$low_y($net)) [expr {$width - 0.4}]
         lay::port $net [lsearch $ports $net] [expr {$width - 0.8}] [expr {$low_y($net) - 0.4}] $width [expr {$low_y($net) + 0.4}]

@@ -5,11 +5,11 @@ proc draw_ota {} {
     set ports {VDD VSS INP INN OUTP OUTN SENP SENN VCMO IBIAS MODE}
 
     # channels from the bottom: NMOS gates, NMOS drains, PMOS gates, PMOS drains
-    set nmos_gate {X1 NB VCMO CMX VCMS X2}
-    set nmos_drain {VSS NB CMP CMTA X1 OUTP OUTN X2 CMTB CMD}
+    set nmos_gate {VCMO X1 SENP NB MODE NBC SENN X2}
+    set nmos_drain {VSS NB NBC CMP CMTA CMTB S1 X1 W1 OUTP OUTN W2 X2 S2 CMTC CMTD CMD}
     set pmos_gate {INP CMP INN CMD IBIAS}
-    set pmos_drain {TAIL NB IBIAS CMD X1 CMX X2 CMP OUTP VCMS OUTN CMTA SENP Z1 SENN CMTB MODE Z2}
-    set links {VSS X1 NB CMX OUTP CMP VCMS CMTA CMTB CMD OUTN IBIAS X2 VDD}
+    set pmos_drain {TAIL NB NBC IBIAS CMD X1 CMP X2 OUTP CMTA OUTN CMTB Z1 SENP W1 CMTC SENN CMTD Z2 W2}
+    set links {VSS X1 NB NBC CMP CMTA CMTB CMTC CMTD CMD OUTP SENP SENN OUTN W1 W2 IBIAS X2 VDD}
 
     # tracks and links at a wide pitch, because coupling between them costs integrator margin
     set pitch 0.9
@@ -22,38 +22,45 @@ proc draw_ota {} {
 
     # devices: name w l ng drain gate source
     set nmos {
-        M15 2 1 1 NB NB VSS
-        M9 2 0.5 1 CMP VCMO CMTA
-        M3 4 1 1 X1 CMX VSS
-        M5_1 6 1 2 OUTP X1 VSS
-        M6_1 6 1 2 OUTN X2 VSS
-        M6_2 6 1 2 OUTN X2 VSS
-        M5_2 6 1 2 OUTP X1 VSS
-        M4 4 1 1 X2 CMX VSS
-        M10 2 0.5 1 CMD VCMS CMTB
-        M13A 1.5 1 1 CMTA NB VSS
-        M13B 1.5 1 1 CMTB NB VSS
+        M15 16 2 4 NB NB VSS
+        M16 0.45 1.4 1 NBC NBC VSS
+        M13A 4 2 1 CMTA NB VSS
+        M9P 2 0.5 1 CMP VCMO CMTA
+        M10P 2 0.5 1 CMD SENP CMTB
+        M13B 4 2 1 CMTB NB VSS
+        M3 40 2 10 S1 NB VSS
+        M3C 10 0.5 2 X1 NBC S1
+        MW1 4 0.13 1 W1 MODE X1
+        M5_1 9 2 3 OUTP X1 VSS
+        M6_1 9 2 3 OUTN X2 VSS
+        M6_2 9 2 3 OUTN X2 VSS
+        M5_2 9 2 3 OUTP X1 VSS
+        MW2 4 0.13 1 W2 MODE X2
+        M4C 10 0.5 2 X2 NBC S2
+        M4 40 2 10 S2 NB VSS
+        M13C 4 2 1 CMTC NB VSS
+        M9N 2 0.5 1 CMP VCMO CMTC
+        M10N 2 0.5 1 CMD SENN CMTD
+        M13D 4 2 1 CMTD NB VSS
     }
     set pmos {
         M14 8 1 2 NB IBIAS VDD
         MB 8 1 2 IBIAS IBIAS VDD
+        M17 3 1 1 NBC IBIAS VDD
         M11 4 1 1 CMP CMP VDD
-        M7_1 10 1 2 OUTP CMP VDD
-        M8_1 10 1 2 OUTN CMP VDD
-        M8_2 10 1 2 OUTN CMP VDD
-        M7_2 10 1 2 OUTP CMP VDD
-        M7_3 10 1 2 OUTP CMP VDD
-        M8_3 10 1 2 OUTN CMP VDD
-        M8_4 10 1 2 OUTN CMP VDD
-        M7_4 10 1 2 OUTP CMP VDD
+        M7_1 50 2 5 OUTP IBIAS VDD
+        M8_1 50 2 5 OUTN IBIAS VDD
+        M8_2 50 2 5 OUTN IBIAS VDD
+        M7_2 50 2 5 OUTP IBIAS VDD
         M12 4 1 1 CMD CMD VDD
-        MT 40 1 4 TAIL IBIAS VDD
+        MTC 16 1 4 TAIL CMD VDD
+        MT 25.8 1 6 TAIL IBIAS VDD
     }
     set pair {
-        M1_1 8 0.5 2 X1 INP TAIL
-        M2_1 8 0.5 2 X2 INN TAIL
-        M2_2 8 0.5 2 X2 INN TAIL
-        M1_2 8 0.5 2 X1 INP TAIL
+        M1_1 14.4 0.6 3 X1 INP TAIL
+        M2_1 14.4 0.6 3 X2 INN TAIL
+        M2_2 14.4 0.6 3 X2 INN TAIL
+        M1_2 14.4 0.6 3 X1 INP TAIL
     }
 
     # NMOS row over its gate channel
@@ -66,9 +73,12 @@ proc draw_ota {} {
     set x $left
     set top $row_y
     foreach {name w l ng drain gate source} $nmos {
+        # a narrow device's gate riser needs more room from its neighbours
+        set narrow [expr {$w / $ng < 0.45 ? 0.6 : 0.0}]
+        set x [expr {$x + $narrow}]
         lay::mos $name sg13_lv_nmos $x $row_y "" $w $l $ng
         set box [lay::bbox $name]
-        set x [expr {[lindex $box 2] + 0.6}]
+        set x [expr {[lindex $box 2] + 0.6 + $narrow}]
         set top [expr {max($top, [lindex $box 3])}]
     }
     set nmos_right [expr {$x - 0.6}]
@@ -109,13 +119,10 @@ proc draw_ota {} {
 
     # resistors right of the transistors, mirrored about their centre
     set resistors {
-        RZ1 1 7 1 OUTP Z1
-        RS1 0.5 20 6 SENP VCMS
-        RC1 0.5 20 10 X1 CMX
-        RD 0.5 19.25 2 CMTA CMTB
-        RC2 0.5 20 10 CMX X2
-        RS2 0.5 20 6 VCMS SENN
-        RZ2 1 7 1 Z2 OUTN
+        RZ1 1 10 1 OUTP Z1
+        RDP 0.5 25 6 CMTA CMTB
+        RDN 0.5 25 6 CMTC CMTD
+        RZ2 1 10 1 Z2 OUTN
     }
     set x [expr {max($nmos_right, $pair_right) + 2.5}]
     set resistor_left $x
@@ -141,10 +148,10 @@ proc draw_ota {} {
 
     # capacitors over the resistors, each plate up to its own track
     set caps {
-        CS1 6.3 SENP VCMS
-        CC1 12 Z1 X1
-        CC2 12 Z2 X2
-        CS2 6.3 SENN VCMS
+        CM1 10.6 Z1 W1
+        CC1 15 Z1 X1
+        CC2 15 Z2 X2
+        CM2 10.6 Z2 W2
     }
     set cap_top [expr {$pmos_drain_y(TAIL) - 1.3}]
     set span 0
@@ -202,7 +209,7 @@ proc draw_ota {} {
     }
 
     # links between channels on the left
-    foreach net {NB CMX X1 X2 VCMS CMTA CMTB CMP CMD OUTP OUTN IBIAS} {
+    foreach net {NB NBC X1 X2 CMTA CMTB CMTC CMTD CMP CMD OUTP OUTN SENP SENN W1 W2 IBIAS} {
         set ys {}
         foreach table {nmos_gate_y nmos_drain_y pmos_gate_y pmos_drain_y} {
             if {[info exists ${table}($net)]} {
@@ -238,18 +245,15 @@ proc draw_ota {} {
     # ports on the left edge
     foreach {net y} [list VCMO $nmos_gate_y(VCMO) INP $pmos_gate_y(INP) INN $pmos_gate_y(INN) \
             IBIAS $pmos_gate_y(IBIAS) OUTP $pmos_drain_y(OUTP) OUTN $pmos_drain_y(OUTN) \
-            SENP $pmos_drain_y(SENP) SENN $pmos_drain_y(SENN) \
-            MODE $pmos_drain_y(MODE)] {
-        if {$net ne "MODE"} {
-            lappend reach($net,$y) 0.4
-        }
+            SENP $pmos_drain_y(SENP) SENN $pmos_drain_y(SENN) MODE $nmos_gate_y(MODE)] {
+        lappend reach($net,$y) 0.4
         lay::port $net [lsearch $ports $net] 0 [expr {$y - 0.4}] 0.8 [expr {$y + 0.4}]
     }
     lay::port VSS 1 0 0 $width 2.0
     lay::port VDD 0 0 $rail_y $width $height
 
     # both tracks of a differential pair span the same length, for equal loads
-    lay::pair_spans reach {X1 X2 OUTP OUTN SENP SENN CMTA CMTB} {nmos_gate_y nmos_drain_y pmos_drain_y}
+    lay::pair_spans reach {X1 X2 OUTP OUTN SENP SENN S1 S2 W1 W2 Z1 Z2} {nmos_gate_y nmos_drain_y pmos_drain_y}
 
     # tracks span their connections
     lay::spans reach VDD

@@ -112,7 +112,7 @@ proc draw_s1_core {} {
         xota INP VGP  xota INN VGN  xota OUTP OP  xota OUTN ON  xota VCMO VCMO
         xota SENP V1P  xota SENN V1N
         xota IBIAS IBIAS  xota MODE MODE
-        xdac1 VGP VGP  xdac1 D0 D0  xdac1 D1 D1  xdac1 D2 D2  xdac1 IREF IREF
+        xdac1 VGP VGP  xdac1 D0 D0  xdac1 D1 D1  xdac1 D2 D2  xdac1 IREFIN IREF
         xlatch0 Q D0  xlatch0 QB DB0  xlatch1 Q D1  xlatch1 QB DB1
         xlatch2 Q D2  xlatch2 QB DB2
     } {
