@@ -54,7 +54,7 @@ proc draw_ota {} {
         M7_2 50 2 5 OUTP IBIAS VDD
         M12 4 1 1 CMD CMD VDD
         MTC 16 1 4 TAIL CMD VDD
-        MT 25.8 1 6 TAIL IBIAS VDD
+        MT 23.2 1 6 TAIL IBIAS VDD
     }
     set pair {
         M1_1 14.4 0.6 3 X1 INP TAIL

@@ -50,12 +50,12 @@ C {lab_pin.sym} 20 430 0 0 {name=lM16o lab=VSS}
 C {lab_pin.sym} 20 400 0 0 {name=lM16b lab=VSS}
 T {cascode gate diode at high density; its size splits X between M3 and M3C, at least 40 mV over Vdsat each at every corner} 40 380 0 0 0.2 0.2 {}
 T {tail, input pair and cascoded loads} 400 -520 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=MT l=1u w=25.8u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=MT l=1u w=23.2u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -400 0 0 {name=lMTg lab=IBIAS}
 C {lab_pin.sym} 420 -430 0 0 {name=lMTt lab=VDD}
 C {lab_pin.sym} 420 -370 0 0 {name=lMTo lab=TAIL}
 C {lab_pin.sym} 420 -400 0 0 {name=lMTb lab=VDD}
-T {fixed tail, 64 uA} 440 -420 0 0 0.2 0.2 {}
+T {fixed tail, about 58 uA at tt; its width centres the CMFB part so that V1 sits within 50 mV of VCMO at every corner} 440 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=MTC l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -200 0 0 {name=lMTCg lab=CMD}
 C {lab_pin.sym} 420 -230 0 0 {name=lMTCt lab=VDD}
