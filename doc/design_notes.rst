@@ -1340,3 +1340,48 @@ mismatch runs had shown before. The same deck at reltol 1e-4 passed that edge
 (190 accepted points a cycle against 85), so the bench repeats a run that
 stops that way once at reltol 1e-4 and says so in its log. No run is repeated
 with a looser setting.
+
+
+OTA gain with the cascoded first stage
+--------------------------------------
+
+With the local resistors gone and the first-stage loads as plain sinks, the
+gain with the real load stayed at 49.8 to 51.6 dB at tt (stage-1 block deck
+of the model bench, mode 0): M3's output conductance was still 9.6 uS at
+L = 4 um, as large as that of M1. Cascodes on M3 and M4 lift the gain to
+57.1 dB at tt and 52.4 dB at ff_hot, where M1 itself is near the edge of
+saturation.
+
+The cascode gate diode first ran at low density (0.5/3.2 um). Its drop
+tracked M3's Vdsat badly over the corners: M3C was 33 mV in the linear
+region at ff_hot while M3 kept 29 mV at ss_cold. A short, dense diode splits
+X evenly. A 0.15 um wide diode did that best, but its generator cell breaks
+the Metal2 spacing rule, so M16 is 0.45/1.4 um. A cascode in the reference
+diode branch ran 23 mV in the linear region and was dropped; M3 and M15 at
+L = 2 um keep the mirror error small.
+
+The fixed tail MT was first 64 uA. M3 runs at a lower drain voltage than
+M15, so the tail needed less, the CMFB turned MTC down and V1 sat 75 to
+96 mV below VCMO at tt and ss_cold (stability bench, drawn core). At 23.2 um
+the stage-1 block deck reads V1 within -46 to +31 mV of VCMO at every corner.
+
+With CC at 0.27 pF the schematic core gave 52.7 deg of integrator margin at
+tt (the drawn core costs about 12 deg more), and the rail start of the
+stability deck failed once. CC is 0.34 pF, and MODE switches in 0.17 pF
+more at 50 MS/s, where the halved bias lowers the output pole. The model
+bench reads 56.6 dB of SNDR at tt (57.1 before): the OTA's second pole moved
+from 526 to about 360 MHz and the VG node carries 227 fF instead of 134 fF.
+The worst corner reads 52.9 dB (ss_cold, 100 MS/s, 53.0 before).
+
+DAC1 reference filter and sink degeneration
+-------------------------------------------
+
+A 104 kOhm filter resistor on the unit gates (about 10 pF) put its pole near
+150 kHz, and its own noise was 13 % of the stage-1 noise at 50 MS/s. At
+400 kOhm, with the four edge dummies added to the gate capacitance, it is
+below 3 %. Source resistors on the sinks of 0.21 V left MKP 15 mV over Vdsat
+at ff_hot on the schematic; 0.17 V keeps about 45 mV on the drawn core. The
+stage-1 noise falls from 91 to 103 nV/rtHz to 72 to 76 nV/rtHz (model bench).
+The units' own noise is then the largest part, about 40 % at 50 MS/s, and
+the sink resistors the next, about 25 %, so the plan's 63 nV/rtHz needs the
+units' noise lowered as well.
