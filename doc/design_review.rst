@@ -238,3 +238,67 @@ run that covers it now.
        the CMFB pair was degenerated for it. The leaves stay listed as
        schematics for the block simulations.
      - ``pm_integrator`` and ``pm_ota_cmfb`` on the extracted core.
+
+Review of the model, logic and drawn core
+=========================================
+
+The tree with the drawn core, the model's error and noise terms and the logic
+in the transistor run was run again from a clean clone, and its netlists were
+read once more. Eight findings came out, R-11 to R-18.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-11
+     - On a host whose OpenBLAS picks its SkylakeX kernel the test that
+       refuses a rising OTA gain failed, because the fit was accepted on the
+       signs of b1 and b2, which came out as rounding noise (1.4e-22 and
+       1.5e-31).
+     - serious
+     - The fit is accepted when b1 and b2, scaled to the top of the band,
+       exceed 1e-6 and the fitted gain falls from DC to the top of the band.
+     - ``tests/test_blocks.py`` runs the refused and the accepted fit on the
+       gain perturbed at rounding level in both signs (fixed seed), and passes
+       under the SkylakeX, Haswell, Sandybridge and Nehalem kernels.
+   * - R-12
+     - The tt 50 MS/s whole-modulator run stopped with 'timestep too small'
+       at exactly 2.9 us, the start of a falling clock edge, and its repeat
+       at reltol 1e-4 outlasted the bench's time-out.
+     - serious
+     - Newton failed down to ngspice's smallest step where the bench pulse
+       source's slope jumps on the CLK pin. The bench clock now comes from a
+       buffer of two kit inverters through 50 Ohm. The repeat stays as a
+       fallback that keeps the stopped log and prints ``repeated_runs``.
+       Every time-out is at least twice its bench's slowest run.
+     - Rows ``sndr_no_repeat`` and ``sndr_no_repeat_typical`` hold the
+       repeats at zero in every sndr run; ``sndr_typical`` and
+       ``sndr_corners``; the README's CPU table.
+   * - R-13
+     - The 1/R reference's amplifier hung from the comparator line, which
+       MODE halves, its input MA2 sat in the linear region at ss_cold (-34 mV,
+       -50 mV at 50 MS/s) and its diode cascode MCD at ff_hot (-87 mV), and
+       the copy's drain dropped 0.78 V against the reference's 0.30 V.
+     - serious
+     - The amplifier's tail mirrors IB_REF, a line of the bias cell with no
+       mode switch. VREF and the sense node sit at VDD/2 with six R_ref units,
+       and the sink mirror and its cascode bias were re-ratioed. The pass
+       device and its copy now drop 0.60 and 0.64 V at tt.
+     - The stability bench's headroom print at every corner in both modes
+       (least iref device 33 mV, MCD at ff_hot); the model bench's DAC1 and
+       DAC3 unit currents, equal in both modes within 0.03 % at tt.
+   * - R-15
+     - Gm2's common-mode supply could not balance the currents of its loop,
+       so V2's common mode sat 40 mV below VCMO2 at ff_hot and 21 mV above it
+       at ss_cold, and the replica sinks left saturation at ff_hot.
+     - serious
+     - The supply is split between XMPC, a copy of the fold sources, and
+       XMPCR, a copy of the DAC3 reference on a new gm2 port, and a longer
+       level-shift diode raises the replicas' drains.
+     - The stability bench's ``v2_cm_error_v``, -7.4 to +6.3 mV at every
+       corner in both modes; the headroom print.
