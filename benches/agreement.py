@@ -26,6 +26,9 @@ def main():
     # model with this corner's devices, loads, OTA and DAC units at code 4
     params = LoopParameters.from_netlist(netlist, header, mode, vdd, trim_code=TRIM_NOMINAL,
                                          workdir=folder / "devices")
+    say(f"rppd capacitance over 2 to 50 MHz: {params.c_vs_lines * 1e15:.1f} fF at VS, "
+        f"{(params.c_ff_node - params.c_ff) * 1e15:.1f} fF at the middle node, "
+        f"{params.r_dac2_line[0] * 1e15:.2f} fF bridging each RDAC2 unit")
     params, _ = blocks.loop_parameters(params, header, netlist, vdd, mode, folder / "blocks",
                                        report=say)
     params.save(folder / "parameters.json")

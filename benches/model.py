@@ -39,6 +39,9 @@ def main():
 
     # devices, loads, amplifiers and DAC units of this corner and sample
     params = LoopParameters.from_netlist(netlist, header, mode, vdd, workdir=folder / "devices")
+    say(f"rppd capacitance over 2 to 50 MHz: {params.c_vs_lines * 1e15:.1f} fF at VS, "
+        f"{(params.c_ff_node - params.c_ff) * 1e15:.1f} fF at the middle node, "
+        f"{params.r_dac2_line[0] * 1e15:.2f} fF bridging each RDAC2 unit")
     params, ota = blocks.loop_parameters(params, header, netlist, vdd, mode, blocks_folder,
                                          report=say)
 

@@ -138,11 +138,8 @@ def transfer_functions(run, path):
 
 def stage1_signal_transfer(params, frequency):
     """D1 per unit input (both in full scale) at one frequency."""
-    from .modulator import LOOP_STATES, SINE, VS, loop_response, state_matrices
-    a, _ = state_matrices(params)
-    omega = 2 * np.pi * frequency
-    open_loop = np.linalg.solve(1j * omega * np.eye(LOOP_STATES) - a[:LOOP_STATES, :LOOP_STATES],
-                                a[:LOOP_STATES, SINE])
+    from .modulator import VS, loop_response, open_loop_input
+    open_loop = open_loop_input(params, frequency)
     gain = loop_response(params, frequency)[0][VS, 0] / params.flash1_step
     return open_loop[VS] / params.flash1_step / (1.0 - gain) * params.full_scale
 

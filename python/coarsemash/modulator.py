@@ -59,7 +59,15 @@ def state_matrices(p, omega=0.0):
     tau_cross = p.r_cross * (p.c_cross + p.c_cross_node)
     g_cross = p.c_cross / (p.c_cross + p.c_cross_node) / p.r_cross
     r1, r2 = p.r_ff1, p.r_ff2_total
-    c_s, c_v2 = p.c_vs_node, p.c_v2_node
+    c_ff, c_s, c_v2 = p.c_ff_node, p.c_vs_node, p.c_v2_node
+
+    # The input feeds VG and the middle node through the bridging capacitance
+    # of R_direct and R_FF1 as well. The resistors' capacitances at VG and at
+    # the cross node are part of the VG load that the stage-1 block measures,
+    # and the bridging between the middle node and VS (R_FF2 and the trim
+    # legs that are on, a few fF across 15 kOhm) counts only in each node's
+    # own capacitance.
+    bridge_direct, bridge_ff1, bridge_lf = p.r_direct_line[0], p.r_ff1_line[0], p.r_lf_line[0]
 
     # cross branch capacitor, driven from the opposite input
     a[CROSS, CROSS] = -1.0 / tau_cross
@@ -68,6 +76,7 @@ def state_matrices(p, omega=0.0):
     if p.ota_gain is None:
         # ideal integrator on the input current and DAC1, VG stays at zero
         a[V1, SINE] = (1.0 / p.r_direct - g_cross) / p.c_int
+        a[V1, COSINE] = omega * bridge_direct / p.c_int
         a[V1, CROSS] = -g_cross / p.c_int
         b[V1, 0] = 1.0 / p.c_int
     else:
@@ -76,21 +85,25 @@ def state_matrices(p, omega=0.0):
         c_total = p.c_int + p.c_vg
         a[VG] -= p.c_int * a[V1] / c_total
         a[VG, SINE] += (1.0 / p.r_direct - g_cross) / c_total
+        a[VG, COSINE] += omega * bridge_direct / c_total
         a[VG, CROSS] += -g_cross / c_total
         a[VG, VG] += -(1.0 / p.r_direct + g_cross + p.g_vg) / c_total
         b[VG, 0] = 1.0 / c_total
         a[CROSS, VG] = -1.0 / tau_cross
 
     # T-network middle node
-    a[FF, SINE] = 1.0 / (r1 * p.c_ff)
-    a[FF, FF] = -(1.0 / r1 + 1.0 / r2) / p.c_ff
-    a[FF, VS] = 1.0 / (r2 * p.c_ff)
+    a[FF, SINE] = 1.0 / (r1 * c_ff)
+    a[FF, COSINE] = omega * bridge_ff1 / c_ff
+    a[FF, FF] = -(1.0 / r1 + 1.0 / r2) / c_ff
+    a[FF, VS] = 1.0 / (r2 * c_ff)
 
-    # quantizer input node with RDAC2
+    # quantizer input node with RDAC2, and V1's slope through R_LF's bridging
     a[VS, V1] = 1.0 / (p.r_lf * c_s)
     a[VS, FF] = 1.0 / (r2 * c_s)
     a[VS, VS] = -(1.0 / p.r_lf + 1.0 / r2 + 3.0 / p.r_dac2_unit) / c_s
-    b[VS, 1] = 1.0 / c_s
+    a[VS] += bridge_lf * a[V1] / c_s
+    b[VS] += bridge_lf * b[V1] / c_s
+    b[VS, 1] += 1.0 / c_s
 
     # Gm-C integrator with DAC3 and the output conductance at V2
     a[V2, V1] = p.gm2 / c_v2
@@ -158,7 +171,7 @@ class Modulator:
                                       -np.sum(np.where(on3, units3, -units3)))
 
         # charge kick of every code
-        self.kick1 = p.c_dac2_unit * p.vdd / p.c_vs_node * (3 - 2 * np.arange(4))
+        self.kick1 = p.c_dac2_coupling * p.vdd / p.c_vs_node * (3 - 2 * np.arange(4))
         self.kick2 = p.c_dac3_unit * p.vdd / p.c_v2_node * (7 - 2 * np.arange(8))
         self.thresholds1 = np.array(p.thresholds1)
         self.thresholds2 = np.array(p.thresholds2)
@@ -267,7 +280,7 @@ def sampled_loop(params):
     drive = np.array([[-3 * pr.i_unit1, -3 * pr.vdd / pr.r_dac2_unit, 0.0],
                       [0.0, 0.0, -7 * pr.i_unit3]]).T
     kick = np.zeros((LOOP_STATES, 2))
-    kick[VS, 0] = -3 * pr.c_dac2_unit * pr.vdd / pr.c_vs_node
+    kick[VS, 0] = -3 * pr.c_dac2_coupling * pr.vdd / pr.c_vs_node
     kick[V2, 1] = -7 * pr.c_dac3_unit * pr.vdd / pr.c_v2_node
 
     phi = phi_b @ phi_a
@@ -300,13 +313,20 @@ def input_suppression_linear(params, frequency):
     return -20 * np.log10(abs(v1_input_transfer(params, frequency)))
 
 
+def open_loop_input(params, frequency):
+    """Loop states per unit input tone with the DACs held, the input's slope terms included."""
+    omega = 2 * np.pi * frequency
+    a, _ = state_matrices(params, omega)
+    a_loop = a[:LOOP_STATES, :LOOP_STATES]
+
+    # the cosine column holds omega times each slope term, so j of it is the phasor
+    b_input = a[:LOOP_STATES, SINE] + 1j * a[:LOOP_STATES, COSINE]
+    return np.linalg.solve(1j * omega * np.eye(LOOP_STATES) - a_loop, b_input)
+
+
 def v1_input_transfer(params, frequency):
     """Complex V1 tone per unit input, both sampled at nT."""
-    a, _ = state_matrices(params)
-    omega = 2 * np.pi * frequency
-    a_loop = a[:LOOP_STATES, :LOOP_STATES]
-    b_input = a[:LOOP_STATES, SINE]
-    open_loop = np.linalg.solve(1j * omega * np.eye(LOOP_STATES) - a_loop, b_input)
+    open_loop = open_loop_input(params, frequency)
 
     response = loop_response(params, frequency)[0]
     gain1 = response[VS, 0] / params.flash1_step

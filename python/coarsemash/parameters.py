@@ -8,6 +8,7 @@ PERIODS = {0: 10e-9, 1: 20e-9}
 FULL_SCALE_RATIO = 2.0 / 3.0
 OSR = 10
 TRIM_NOMINAL = 4
+NO_LINE = (0.0, 0.0, 0.0)
 
 
 @dataclass(frozen=True)
@@ -49,6 +50,19 @@ class LoopParameters:
     c_dac2_unit: float = 20e-15
     c_dac2_idle: float = 60e-15
     c_vs: float = 85e-15
+
+    # rppd capacitances of each resistor as (bridging, first end, second end):
+    # its series admittance is 1/R + s bridging and each end sees its own
+    # capacitance to the body. The first end is the input, the middle node,
+    # V1 or the DAC2 driver, the second end VG, the cross node, the middle
+    # node or VS.
+    r_direct_line: tuple = NO_LINE
+    r_cross_line: tuple = NO_LINE
+    r_ff1_line: tuple = NO_LINE
+    r_ff2_line: tuple = NO_LINE
+    r_lf_line: tuple = NO_LINE
+    r_trim_line: tuple = (NO_LINE,) * 3
+    r_dac2_line: tuple = NO_LINE
 
     # stage 2
     gm2: float = 100e-6
@@ -147,8 +161,11 @@ class LoopParameters:
         unknown = set(values) - known
         if unknown:
             raise ValueError(f"{path} holds unknown parameters {sorted(unknown)}")
-        return cls(**{name: tuple(value) if isinstance(value, list) else value
-                      for name, value in values.items()})
+        return cls(**{name: _tuples(value) for name, value in values.items()})
+
+    @property
+    def trim_on(self):
+        return tuple(bool((self.trim_code >> bit) & 1) for bit in range(len(self.r_trim)))
 
     @property
     def r_ff2_total(self):
@@ -172,7 +189,32 @@ class LoopParameters:
 
     @property
     def c_vs_node(self):
-        return self.c_vs + 3 * self.c_dac2_unit + self.c_dac2_idle
+        return self.c_vs + 3 * self.c_dac2_unit + self.c_dac2_idle + self.c_vs_lines
+
+    @property
+    def c_vs_lines(self):
+        """rppd capacitance at VS with every other end held.
+
+        A trim leg whose gate is open hangs from VS by one end, and below its
+        own RC corner it loads VS with both end capacitances.
+        """
+        lines = [self.r_lf_line, self.r_ff2_line] + [self.r_dac2_line] * 3
+        total = sum(bridge + second for bridge, _, second in lines)
+        for on, (bridge, first, second) in zip(self.trim_on, self.r_trim_line):
+            total += bridge + second if on else first + second
+        return total
+
+    @property
+    def c_ff_node(self):
+        """C_FF with the rppd capacitance at the middle node."""
+        bridge1, _, second1 = self.r_ff1_line
+        lines = [self.r_ff2_line] + [line for on, line in zip(self.trim_on, self.r_trim_line) if on]
+        return self.c_ff + bridge1 + second1 + sum(bridge + first for bridge, first, _ in lines)
+
+    @property
+    def c_dac2_coupling(self):
+        """Charge per volt that a DAC2 driver edge puts on VS, through CDAC2 and its resistor's bridging capacitance."""
+        return self.c_dac2_unit + self.r_dac2_line[0]
 
     @property
     def c_v2_node(self):
@@ -203,3 +245,7 @@ class LoopParameters:
     def flash2_step(self):
         """V2 change per unit of y2 = (2 c2 - 7) / 7."""
         return 3.5 * self.th2
+
+
+def _tuples(value):
+    return tuple(_tuples(item) for item in value) if isinstance(value, list) else value
