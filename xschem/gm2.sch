@@ -229,19 +229,19 @@ C {lab_pin.sym} 2420 830 0 0 {name=l119 lab=VSS}
 C {lab_pin.sym} 2420 800 0 0 {name=l120 lab=VSS}
 T {sink diode, 1/10 of MSP} 2440 780 0 0 0.2 0.2 {}
 T {C2 bank and V2 wire load} 0 1340 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1500 0 0 {name=C2P model=cap_cmim w=17.6e-6 l=17.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1500 0 0 {name=C2P model=cap_cmim w=14.72e-6 l=14.72e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1470 0 0 {name=l121 lab=V2P}
 C {lab_pin.sym} 0 1530 0 0 {name=l122 lab=VSS}
-T {C2 0.47 pF: the 1 pF node less CDAC3, flash-2 inputs, CMFB gates and wire, 0.15 pF at tt} 20 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 1500 0 0 {name=C2N model=cap_cmim w=17.6e-6 l=17.6e-6 m=1 spiceprefix=X}
+T {C2 0.33 pF, 0.7 of what fills the 1 pF node, so the stage-2 gain sits between the slow and fast corners (model)} 20 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 1500 0 0 {name=C2N model=cap_cmim w=14.72e-6 l=14.72e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 1470 0 0 {name=l123 lab=V2N}
 C {lab_pin.sym} 400 1530 0 0 {name=l124 lab=VSS}
 T {matched to C2P} 420 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 1500 0 0 {name=C2P2 model=cap_cmim w=25.77e-6 l=25.77e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 1500 0 0 {name=C2P2 model=cap_cmim w=21.55e-6 l=21.55e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 1470 0 0 {name=l125 lab=V2P}
 C {lab_pin.sym} 800 1530 0 0 {name=l126 lab=B2P}
-T {second half 1.0 pF for mode 1} 820 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 1500 0 0 {name=C2N2 model=cap_cmim w=25.77e-6 l=25.77e-6 m=1 spiceprefix=X}
+T {second half 0.70 pF for mode 1, scaled as C2P} 820 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1500 0 0 {name=C2N2 model=cap_cmim w=21.55e-6 l=21.55e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1470 0 0 {name=l127 lab=V2N}
 C {lab_pin.sym} 1200 1530 0 0 {name=l128 lab=B2N}
 T {matched to C2P2} 1220 1480 0 0 0.2 0.2 {}

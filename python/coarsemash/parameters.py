@@ -114,7 +114,8 @@ class LoopParameters:
 
         # C2 is what is left of the V2 node total of 1 pF (2 pF) once CDAC3
         # and the comparator load are counted, so DAC3 moves V2 by one flash
-        # full scale per period.
+        # full scale per period. This is the ideal loop; the schematic's C2 is
+        # 0.7 of it, centred between the corners.
         c2 = 1.0e-12 * scale - 7 * c_dac3_unit - c_dac3_idle - c_v2
         values = dict(
             mode=mode,
