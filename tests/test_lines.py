@@ -25,7 +25,7 @@ def test_known_pi_network_is_recovered():
     print("fitting a pi network of 176 kOhm with 16 and 17 fF ends and -5.5 fF bridging")
     known = (1 / 176e3, -5.5e-15, 16e-15, 17e-15)
     fitted = fit_two_port(FREQUENCY, *pi_network(*known))
-    assert fitted == pytest.approx(known, rel=1e-6)
+    assert fitted == pytest.approx(known, rel=1e-6, abs=0)
 
 
 def test_distributed_line_fits_within_tolerance():
@@ -37,10 +37,10 @@ def test_distributed_line_fits_within_tolerance():
     conductance, bridge, first, second = fit_two_port(FREQUENCY, y11, y21, y21, y11)
 
     # a line's pi equivalent of first order: C/2 at each end, -C/6 across
-    assert conductance == pytest.approx(1 / resistance, rel=0.03)
-    assert bridge == pytest.approx(-capacitance / 6, rel=0.05)
-    assert first == pytest.approx(capacitance / 2, rel=0.05)
-    assert second == pytest.approx(first, rel=1e-9)
+    assert conductance == pytest.approx(1 / resistance, rel=0.03, abs=0)
+    assert bridge == pytest.approx(-capacitance / 6, rel=0.05, abs=0)
+    assert first == pytest.approx(capacitance / 2, rel=0.05, abs=0)
+    assert second == pytest.approx(first, rel=1e-9, abs=0)
 
 
 def test_sweep_file_round_trip(tmp_path):
@@ -51,7 +51,7 @@ def test_sweep_file_round_trip(tmp_path):
     write_sweep(tmp_path / "line_b.txt", FREQUENCY, y12, y22)
     frequency, first, transfer = read_port_currents(tmp_path / "line_a.txt")
     _, back, last = read_port_currents(tmp_path / "line_b.txt")
-    assert fit_two_port(frequency, first, transfer, back, last) == pytest.approx(known, rel=1e-6)
+    assert fit_two_port(frequency, first, transfer, back, last) == pytest.approx(known, rel=1e-6, abs=0)
 
 
 def test_missing_sweep_fails(tmp_path):
@@ -118,9 +118,9 @@ def test_line_capacitances_reach_the_nodes():
     # code 4: legs 0 and 1 hang open from VS, leg 2 bridges to the middle node
     assert loaded.trim_on == (False, False, True)
     extra = 3 * (line[0] + line[2]) + 2 * (line[1] + line[2]) + line[0] + line[2]
-    assert loaded.c_vs_node - plain.c_vs_node == pytest.approx(extra, rel=1e-9)
-    assert loaded.c_ff_node - plain.c_ff_node == pytest.approx(line[0] + line[1], rel=1e-9)
-    assert loaded.c_dac2_coupling == pytest.approx(plain.c_dac2_unit + line[0], rel=1e-9)
+    assert loaded.c_vs_node - plain.c_vs_node == pytest.approx(extra, rel=1e-9, abs=0)
+    assert loaded.c_ff_node - plain.c_ff_node == pytest.approx(line[0] + line[1], rel=1e-9, abs=0)
+    assert loaded.c_dac2_coupling == pytest.approx(plain.c_dac2_unit + line[0], rel=1e-9, abs=0)
 
 
 def test_line_capacitances_survive_a_saved_run(tmp_path):
