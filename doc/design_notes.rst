@@ -1390,8 +1390,16 @@ With the rppd two-port in the model, the quadrature residue at 2 MHz and code
 -0.0016, -0.0527 and +0.0452 in mode 1. CDAC2 and C_FF move it the same way,
 about +0.0017 per C_FF unit of 5.21 um and +0.0025 per 10 % of CDAC2, so the
 spread between the corners stays and only its centre can move. C_FF now has
-ten units (mode 0) and its 50 MS/s part 36, which puts the centre within 0.001
-of zero in both modes. CDAC2 keeps its 20 fF.
+ten units (mode 0), which puts the mode-0 centre within 0.001 of zero. CDAC2
+keeps its 20 fF.
+
+Mode 1 wanted two more C_FF units (46), and a first cut with 36 units in the
+50 MS/s part gave them. The stability bench then read the lowest mode-switch
+zero at 488.4 MHz at ss_cold in mode 1 against the 500 MHz floor (schematic,
+``signoff sim`` on commit 2689d56), because the C_FF switch MSFP now loaded
+more capacitance. The 50 MS/s part has 34 units, which keeps the mode-1 C_FF
+at its 44 units and the switch zero where it was. The mode-1 centre stays at
+-0.004.
 
 The table gives the model SNDR at -3 dBFS for C_int in units per half and C2
 as a factor of its old value, both modes scaled alike (``python3 -m

@@ -342,7 +342,7 @@ proc s1net::half {row s} {
     # centroid; C_int and its second half have eleven units, one column short by one,
     # and C_FF has ten
     set order {F2 A2 I2 F2 A I F F2 F2 F I A F2 I2 A2 F2}
-    set counts {6 6 6 6 6 6 5 6 6 5 5 6 6 5 6 6}
+    set counts {6 6 6 6 6 6 5 6 6 5 5 6 5 5 6 5}
     set x 4.0
     foreach kind $order count $counts {
         switch $kind {
