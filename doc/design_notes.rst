@@ -1352,7 +1352,7 @@ geometry at the bench's corner, and a pi two-port is fitted to it over 2 to
 50 MHz: a series admittance 1/R + sB and one capacitance at each end. R stays
 the instance's DC value, so the DAC2 current keeps its charge per period. At
 tt each RDAC2 unit reads B = -5.4 fF and 16.5 fF at each end, about 1 ns of
-lag of its current. VS gains 101 fF on its 217 fF, most of it from the two
+lag of its current. VS gains 101 fF on its 226 fF, most of it from the two
 trim legs that hang open at code 4 (57 fF) and the RDAC2 ends, and the middle
 node gains 7 fF.
 
@@ -1435,3 +1435,32 @@ against 0.78 and 0.62 V before. Scaling CDAC3 with C2 was worse at ff_hot
 A C2 below the ideal loop's also fails the model test of a first-order stage-2
 NTF, so the nominal parameters keep the ideal C2 and the benches take the
 drawn value from the netlist.
+
+The core with C2 at 0.7, C_FF at ten units and 34 in its 50 MS/s part reads
+as below (``signoff sim`` on commit f67f409, no mismatch, extracted core in
+the netlist). Model SNDR is at -3 dBFS with noise seed 1000, before and after
+from the model with the rppd two-port (commit cee50dc against f67f409).
+
+==========  ============  ============  ==============  ===============
+Corner      Mode          Model SNDR    Before          Integrator PM
+==========  ============  ============  ==============  ===============
+tt          0             57.53 dB      56.77 dB        not run
+ss_cold     0             54.20 dB      52.69 dB        73.8 deg
+ff_hot      0             57.37 dB      56.83 dB        67.8 deg
+tt          1             57.94 dB      56.69 dB        not run
+ss_cold     1             55.24 dB      53.27 dB        69.3 deg
+ff_hot      1             58.63 dB      60.04 dB        61.7 deg
+==========  ============  ============  ==============  ===============
+
+The Gm2 common-mode loop keeps 51.2 and 50.9 degrees at ss_cold and ff_hot in
+mode 0 and 63.3 and 61.6 degrees in mode 1, and the lowest mode-switch zero
+reads 517.1 MHz at ss_cold. The agreement bench reads 0.98 dB at tt (29.45
+against 28.47 dB), 0.51 dB at ss_cold (25.42 against 25.93 dB) and 2.23 dB at
+ff_hot (29.27 against 27.03 dB). The core's quadrature residue moved by
+-0.0018 at tt for the C_FF unit taken out, as the model predicts.
+
+The suppression bench picks code 5 at tt (28.47 dB untrimmed, 33.16 dB
+trimmed, V1 peak 0.242 V), the upper end of the codes allowed there, and code
+4 at ff_hot (27.03 dB untrimmed and trimmed, V1 peak 0.410 V). The ff_hot
+figure is still held by the quadrature residue, which the core carries 0.011
+above the model's.
