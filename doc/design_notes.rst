@@ -1452,6 +1452,10 @@ ss_cold     1             55.24 dB      53.27 dB        69.3 deg
 ff_hot      1             58.63 dB      60.04 dB        61.7 deg
 ==========  ============  ============  ==============  ===============
 
+With mismatch samples 1 and 2 the model reads 54.11 to 59.47 dB, worst at
+ss_cold in mode 0 (sample 2), and V1 peaks at 0.591 V at ff_hot in mode 0
+against a Gm2 linear range of 0.625 V or more.
+
 The Gm2 common-mode loop keeps 51.2 and 50.9 degrees at ss_cold and ff_hot in
 mode 0 and 63.3 and 61.6 degrees in mode 1, and the lowest mode-switch zero
 reads 517.1 MHz at ss_cold. The agreement bench reads 0.98 dB at tt (29.45
