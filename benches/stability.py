@@ -52,6 +52,7 @@ HEADROOM_CELLS = {"xcore.xota": "ota", "xgm": "gm2", "xcore.xdac1": "dac1", "xda
                   "xbias": "bias", "xiref": "iref"}
 # mode switches whose on-resistance is printed
 SWITCHES = {"xcore.xfilter": ("s1_filter", ["MSAP", "MSAN", "MSIP", "MSIN", "MSFP", "MSFN"]),
+            "xcore.xota": ("ota", ["MW1", "MW2"]),
             "xgm": ("gm2", ["MWP", "MWN"])}
 SWITCH_LENGTH = 0.13e-6
 SAMPLE_HZ = {0: 100e6, 1: 50e6}

@@ -30,12 +30,12 @@ proc draw_ota {} {
         M13B 4 2 1 CMTB NB VSS
         M3 40 2 10 S1 NB VSS
         M3C 10 0.5 2 X1 NBC S1
-        MW1 4 0.13 1 W1 MODE X1
+        MW1 12 0.13 3 W1 MODE X1
         M5_1 9 2 3 OUTP X1 VSS
         M6_1 9 2 3 OUTN X2 VSS
         M6_2 9 2 3 OUTN X2 VSS
         M5_2 9 2 3 OUTP X1 VSS
-        MW2 4 0.13 1 W2 MODE X2
+        MW2 12 0.13 3 W2 MODE X2
         M4C 10 0.5 2 X2 NBC S2
         M4 40 2 10 S2 NB VSS
         M13C 4 2 1 CMTC NB VSS

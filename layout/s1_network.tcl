@@ -388,7 +388,7 @@ proc s1net::half {row s} {
     set x [clear $row 4.0 {0 1.0}]
     set x [expr {$x + 1.5}]
     set start $x
-    set x [mos $row [expr {$x + 0.4}] sg13_lv_nmos 2 3 CAS$s MODE $vg]
+    set x [mos $row [expr {$x + 0.4}] sg13_lv_nmos 2 4 CAS$s MODE $vg]
     set x [mos $row [expr {$x + 0.4}] sg13_lv_nmos 2 3 CIS$s MODE $vg]
     set x [mos $row [expr {$x + 0.4}] sg13_lv_nmos 2 2 CFS$s MODE VSS]
     set x [mos $row [expr {$x + 0.4}] sg13_lv_nmos 5 1 $ff TRIM0 T0$s]

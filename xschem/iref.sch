@@ -103,19 +103,19 @@ C {lab_pin.sym} 380 600 0 0 {name=l52 lab=G}
 C {lab_pin.sym} 420 630 0 0 {name=l53 lab=ND}
 C {lab_pin.sym} 420 600 0 0 {name=l54 lab=VDD}
 T {Copy of the pass device, its drain at ND near X (VDD/2)} 440 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MND l=2u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MND l=3u w=2.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 570 0 0 {name=l55 lab=NX}
 C {lab_pin.sym} 780 600 0 0 {name=l56 lab=ND}
 C {lab_pin.sym} 820 630 0 0 {name=l57 lab=VSS}
 C {lab_pin.sym} 820 600 0 0 {name=l58 lab=VSS}
-T {Output diode, W/L 0.75 so ND sits near X and holds two Vdsat at ff_hot} 840 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MO1 l=2u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Output diode, W/L 0.75 so ND sits near X and holds two Vdsat at ff_hot, 6.75 um2 so the DAC copies match within 1 %} 840 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MO1 l=3u w=2.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=l59 lab=NO1}
 C {lab_pin.sym} 1180 600 0 0 {name=l60 lab=ND}
 C {lab_pin.sym} 1220 630 0 0 {name=l61 lab=VSS}
 C {lab_pin.sym} 1220 600 0 0 {name=l62 lab=VSS}
-T {DAC1 reference sink, matched to MND} 1240 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MO3 l=2u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {DAC1 reference sink, 4.4 % above MND so that R_FF trim codes 4 and 5 take the DAC1 spread (model)} 1240 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MO3 l=3u w=2.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 570 0 0 {name=l63 lab=NO3}
 C {lab_pin.sym} 1580 600 0 0 {name=l64 lab=ND}
 C {lab_pin.sym} 1620 630 0 0 {name=l65 lab=VSS}

@@ -144,17 +144,17 @@ C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=CM1 model=cap_cmim w=10.6e-6 l=10.6e
 C {lab_pin.sym} 1600 -30 0 0 {name=lCM1a lab=Z1}
 C {lab_pin.sym} 1600 30 0 0 {name=lCM1b lab=W1}
 T {0.17 pF more in mode 1, where the halved bias lowers the output pole} 1620 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MW1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MW1 l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 0 0 0 {name=lMW1g lab=MODE}
 C {lab_pin.sym} 1820 -30 0 0 {name=lMW1t lab=W1}
 C {lab_pin.sym} 1820 30 0 0 {name=lMW1o lab=X1}
 C {lab_pin.sym} 1820 0 0 0 {name=lMW1b lab=VSS}
-T {mode switch, on at 50 MS/s} 1840 -20 0 0 0.2 0.2 {}
+T {mode switch, on at 50 MS/s, 12 um for its zero above 500 MHz at ss_cold, where X1 leaves it little gate drive} 1840 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 200 0 0 {name=CM2 model=cap_cmim w=10.6e-6 l=10.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 170 0 0 {name=lCM2a lab=Z2}
 C {lab_pin.sym} 1600 230 0 0 {name=lCM2b lab=W2}
 T {matched to CM1} 1620 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=MW2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=MW2 l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 200 0 0 {name=lMW2g lab=MODE}
 C {lab_pin.sym} 1820 170 0 0 {name=lMW2t lab=W2}
 C {lab_pin.sym} 1820 230 0 0 {name=lMW2o lab=X2}
