@@ -22,6 +22,10 @@ def netlist(units, switch_drain="CASP"):
     for name in ("MSAP", "MSAN", "MSIP", "MSIN", "MSFP", "MSFN"):
         drain = switch_drain if name == "MSAP" else "CISP"
         lines.append(f"X{name} {drain} MODE VGP VSS sg13_lv_nmos w=6u l=0.13u ng=3 m=1")
+    lines += [".ends", ".subckt ota VDD VSS INP INN OUTP OUTN SENP SENN VCMO IBIAS MODE"]
+    for side in (1, 2):
+        lines += [f"XMW{side} W{side} MODE X{side} VSS sg13_lv_nmos w=12u l=0.13u ng=3 m=1",
+                  f"XCM{side} Z{side} W{side} cap_cmim w=10.6e-6 l=10.6e-6 m=1"]
     lines += [".ends", ".subckt gm2 VSS MODE A",
               "XMWP B MODE A VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
               "XMWN B MODE A VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
@@ -36,6 +40,7 @@ def test_every_unit_on_the_drain_counts():
     assert pairs["xcore.xfilter.MSAP"].count("[capacitance]") == 12
     assert "xcap2_12" in pairs["xcore.xfilter.MSAP"]
     assert pairs["xcore.xfilter.MSIP"].count("[capacitance]") == 1
+    assert pairs["xcore.xota.MW1"] == "@c.xcore.xota.xcm1.c1[capacitance]"
 
 
 def test_switch_without_capacitor_fails():
@@ -56,7 +61,11 @@ def drawn_core(switch_fingers):
               "X12 xfilter_cisp MODE VGP VSS sg13_lv_nmos w=6u l=0.13u",
               "X13 V1N xfilter_cisp cap_cmim l=5.21u w=5.21u",
               "X14 xfilter_casp MODE VGP VSS sg13_lv_nmos w=2u l=0.5u",
-              "C1 xfilter_casp VSS 1f", ".ends"]
+              "C1 xfilter_casp VSS 1f"]
+    for side in (1, 2):
+        lines += [f"X2{side}{k} xota_w{side} MODE xota_x{side} VSS sg13_lv_nmos w=4u l=0.13u" for k in range(3)]
+        lines.append(f"X3{side} xota_z{side} xota_w{side} cap_cmim l=10.6u w=10.6u")
+    lines.append(".ends")
     return netlist(2) + "\n".join(lines) + "\n"
 
 
@@ -67,6 +76,9 @@ def test_drawn_core_switch_is_its_fingers():
     switch, capacitor = pairs["xcore.xfilter.MSAP"]
     assert switch == [f"@n.xcore.x{k}.nsg13_lv_nmos" for k in range(3)]
     assert capacitor == "@c.xcore.x10.c1[capacitance] + @c.xcore.x11.c1[capacitance]"
+    switch, capacitor = pairs["xcore.xota.MW2"]
+    assert switch == [f"@n.xcore.x22{k}.nsg13_lv_nmos" for k in range(3)]
+    assert capacitor == "@c.xcore.x32.c1[capacitance]"
 
 
 def test_drawn_core_without_the_device_fails():
