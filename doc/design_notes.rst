@@ -328,45 +328,16 @@ because the 1/R reference follows the rppd corner by design.
 R_FF trim off centre: DAC1 full scale above the input current
 --------------------------------------------------------------
 
-The first suppression runs picked trim code 1 at tt and code 0, the end of the
-range, at ff_hot. Read against the model with the measured resistors and
-capacitors, the tt residue at code 4 is a DAC1 full-scale error of +5.3 % in
-phase and -1.2 % in quadrature. A block simulation of bias, iref and dac1 at
-their operating levels (VG held at 0.3 VDD, DAC1 at code 3), beside a copy of
-the 20 kOhm input resistor, gives the ratio of DAC1 full scale to input current
-below. Every figure comes from the schematic.
-
-========  ===============  ==================  ==================
-Corner    DAC1 unit (uA)   VDD / 90 kOhm (uA)  DAC1 / input
-========  ===============  ==================  ==================
-tt        14.11            13.33               1.050
-ff_hot    17.59            14.67               1.084
-ss_cold   11.03            12.00               0.996
-========  ===============  ==================  ==================
-
-The resistor string of the 1/R reference carries the right current. The error
-comes from the two mirrors behind it, whose drains sit at unequal voltages. The
-PMOS copy into the NMOS diode adds 1.8 % at every corner. The NMOS output that
-feeds the DAC1 reference diode sits at 0.56 V at tt and 0.70 V at ff_hot, while
-its diode sits at 0.42 V, and adds 3.8 % at tt and 6.5 % at ff_hot. The lv NMOS
-at L = 2 um changes its current by about 3 % per 100 mV of drain voltage, and
-still by 2 % at L = 8 um, so a longer channel does not remove it. The same
-mirror feeds the DAC3 units through IREF3. The fix belongs in iref, where both
-mirrors need equal drain voltages at every corner. A plain NMOS cascode does not
-fit at ss_cold, where IREF1 sits at 0.43 V. A wide-swing cascode does: L = 0.5 um
-cascodes on the NMOS diode and both outputs, biased from a quarter-size diode
-fed by a third copy of the PMOS mirror, bring the ratio to 1.015 (tt), 1.027
-(ff_hot) and 1.002 (ss_cold) in the same block simulation, and IREF1 keeps
-0.43 V at ss_cold. The PMOS copy's 1.8 % remains. The trim is centred between
-the reference as it was and a corrected one (next entries).
-
-The reference now has that cascode. With the real DAC reference diodes as
-loads (start-up bench, schematic), IREF1 reads 13.65, 11.16 and 16.65 uA at
-tt, ss_cold and ff_hot, 2.1 % and 2.7 % above the pass device at tt and
-ff_hot, where it read 5.7 % and 8.4 % above before. The 1/R reference loop
-margin rose from 62 to 69 degrees. At ff_hot the diode-side cascode MCD runs
-87 mV into triode, and at ss_cold MO1 keeps only 13 mV of headroom (stability
-bench headroom print).
+The first suppression runs picked trim code 1 at tt and code 0 at ff_hot. A
+block simulation of bias, iref and dac1 beside a copy of the 20 kOhm input
+resistor put DAC1 full scale at 1.050, 1.084 and 0.996 times the input current
+at tt, ff_hot and ss_cold (schematic). The resistor string carried the right
+current, but the reference's two mirrors had their drains at unequal voltages
+(the NMOS output at 0.56 V at tt and 0.70 V at ff_hot against 0.42 V on its
+diode), and the lv NMOS changes its current by about 3 % per 100 mV of drain
+voltage even at L = 2 um. Wide-swing cascodes on the NMOS diode and both
+outputs brought IREF1 to 2.1 % and 2.7 % above the pass device at tt and
+ff_hot (5.7 % and 8.4 % before), with IREF1 keeping 0.43 V at ss_cold.
 
 R_FF trim gates at the T-network's middle node
 -----------------------------------------------
@@ -411,46 +382,15 @@ V1 swing and Gm2's linear range
 -------------------------------
 
 V1 swung 0.40 and 0.48 V differential at ff_hot in the first cut's mismatch
-samples, beyond the 0.45 V over which Gm2 was checked. The Gm2 linearity deck
-now takes its bias, reference currents and levels from the bias, iref, vcm and
-dac3 cells and sweeps V1 by +-0.8 V around the OTA's common-mode reference. It
-prints the widest V1 swing with the large-signal transconductance (output
-current over V1) within 2 % of its small-signal value, and the same for the
-incremental transconductance. The figures come from the schematic
-(``signoff sim`` of the deck with the bench added to a local copy of the
-configuration).
-
-=========  ========  =====================  ===========================
-Corner     Gm (uS)   Large-signal range     Incremental range
-=========  ========  =====================  ===========================
-tt         104.4     beyond +-0.795 V       +-0.770 V
-ss_cold    90.9      beyond +-0.795 V       +-0.425 V
-ff_hot     117.1     beyond +-0.795 V       +-0.735 V
-=========  ========  =====================  ===========================
-
-V1 is largest at ff_hot, where VDD is 10 % high and R and C are both at their
-low ends, so a DAC1 unit moves V1 by about a third more than at tt. The model
-with the components measured at each corner, the DAC1 full scale of the first
-table and flash-1 offsets of 3 sigma (30 mV on each comparator, every sign
-pattern of 0 and +-3 sigma, 4096 cycles at three tone phases) gives the V1
-peaks below at the trimmed code.
-
-=========  ====  ==================  ====================  ====================
-Corner     Code  No offset, -6 dBFS  3 sigma, -6 dBFS      3 sigma, -3 dBFS
-=========  ====  ==================  ====================  ====================
-tt         4     0.312 V             0.404 V               0.397 V
-ff_hot     3     0.492 V             0.575 V               0.565 V
-ss_cold    6     0.258 V             0.346 V               0.348 V
-=========  ====  ==================  ====================  ====================
-
-Every figure is inside Gm2's large-signal range, and inside its incremental
-range at the same corner. At ff_hot the 3-sigma peak is above 0.45 V. A single
-250-cycle record of the transistors scatters with the tone's phase and the
-sample (0.389 V nominal, 0.504 and 0.413 V in samples 1 and 2), as the model's
-250-cycle records do (0.372 to 0.492 V over 12 tone phases without offsets).
-A bound of 0.45 V on V1 therefore fails at ff_hot, while V1 stays well inside
-the range over which Gm2 is verified at that corner. A corrected DAC1 reference lowers the ff_hot 3-sigma
-peak to 0.540 V.
+samples, beyond the 0.45 V over which Gm2 had been checked. The Gm2 linearity
+deck now takes its bias and levels from the bias, iref, vcm and dac3 cells,
+sweeps V1 by +-0.8 V and prints the widest swing with the large-signal
+transconductance within 2 % of its small-signal value: beyond +-0.795 V at
+every corner (schematic). V1 is largest at ff_hot, where a DAC1 unit moves it
+about a third more than at tt. The model with 3-sigma flash-1 offsets (30 mV,
+every sign pattern) put the V1 peak at the trimmed code at 0.404, 0.575 and
+0.346 V at tt, ff_hot and ss_cold, inside that range, so the V1 bound is
+Gm2's verified range (0.6 V) rather than 0.45 V.
 
 OTA common-mode loop opened at the OTA outputs
 ----------------------------------------------
@@ -1037,125 +977,80 @@ rppd admittance in the model
 ----------------------------
 
 The model took every rppd as its DC resistance, but the kit's rppd carries
-capacitance to its body at both ends of every segment. Each resistor as drawn
-(its segments in series, body at ground) now gets one AC deck per distinct
-geometry at the bench's corner, and a pi two-port is fitted to it over 2 to
-50 MHz: a series admittance 1/R + sB and one capacitance at each end. R stays
-the instance's DC value, so the DAC2 current keeps its charge per period. At
-tt each RDAC2 unit reads B = -5.4 fF and 16.5 fF at each end, about 1 ns of
-lag of its current. VS gains 101 fF on its 226 fF, most of it from the two
-trim legs that hang open at code 4 (57 fF) and the RDAC2 ends, and the middle
-node gains 7 fF.
-
-The first fit was held within 10 % of each admittance and failed on the
-eight-segment trim leg, whose Y11 a first-order pi misses by 12 % at 50 MHz
-(omega RC near 2.7). The tolerance is 15 %.
-
-With the circuit unchanged, the agreement bench reads as below (code 4, mode
-0, extracted core against the model). The tt and ss_cold rows are
-``signoff sim`` runs on commit cee50dc. The ff_hot row takes the core's
-figure from the run on 5cd9eec and the model's from the same run's block
-simulations with the line decks of cee50dc added, since the core did not
-change between them.
-
-=========  ==========  ===============  ==========  ===========
-Corner     Model       Extracted core   Error       Error before
-=========  ==========  ===============  ==========  ===========
-tt         29.31 dB    28.23 dB         1.08 dB     1.46 dB
-ss_cold    25.51 dB    25.91 dB         0.40 dB     0.89 dB
-ff_hot     28.95 dB    26.75 dB         2.20 dB     3.99 dB
-=========  ==========  ===============  ==========  ===========
-
-The core's V1 residue still carries 0.011 to 0.013 more quadrature than the
-model's at all three corners (+0.0157, -0.0127 and +0.0396 against +0.0041,
--0.0259 and +0.0287). No rppd term explains that offset. The RDAC2 bridging
-alone lowers the model's quadrature, and the added VS capacitance raises it
-by more.
-
+capacitance to its body at both ends of every segment. Each drawn resistor now
+gets one AC deck per distinct geometry at the bench's corner, and a pi
+two-port (series admittance 1/R + sB, one capacitance at each end) is fitted
+over 2 to 50 MHz, with R kept at the DC value so that DAC2 keeps its charge per
+period. At tt each RDAC2 unit reads B = -5.4 fF and 16.5 fF at each end, and VS
+gains 101 fF, most of it from the two trim legs open at code 4. A fit held
+within 10 % failed on the eight-segment trim leg (12 % off at 50 MHz), so the
+tolerance is 15 %. With the circuit unchanged, the agreement error fell from
+1.46, 0.89 and 3.99 dB to 1.08, 0.40 and 2.20 dB at tt, ss_cold and ff_hot
+(commit cee50dc). The core's V1 residue still carries 0.011 to 0.013 more
+quadrature than the model's at every corner, which no rppd term explains.
 
 Loop capacitors centred between the corners
 -------------------------------------------
 
 With the rppd two-port in the model, the quadrature residue at 2 MHz and code
-4 reads +0.0041 at tt, -0.0259 at ss_cold and +0.0287 at ff_hot (mode 0) and
--0.0016, -0.0527 and +0.0452 in mode 1. CDAC2 and C_FF move it the same way,
-about +0.0017 per C_FF unit of 5.21 um and +0.0025 per 10 % of CDAC2, so the
-spread between the corners stays and only its centre can move. C_FF now has
-ten units (mode 0), which puts the mode-0 centre within 0.001 of zero. CDAC2
-keeps its 20 fF.
+4 read +0.0041 at tt, -0.0259 at ss_cold and +0.0287 at ff_hot (mode 0).
+CDAC2 and C_FF move it alike at every corner (about +0.0017 per C_FF unit), so
+only the centre of that spread can move. C_FF now has ten units in mode 0,
+which centres it within 0.001, and CDAC2 keeps its 20 fF. Mode 1 wanted two
+more units, but 36 units in the 50 MS/s part took the C_FF switch's zero to
+488.4 MHz at ss_cold (stability bench on commit 2689d56), so that part keeps
+34 units.
 
-Mode 1 wanted two more C_FF units (46), and a first cut with 36 units in the
-50 MS/s part gave them. The stability bench then read the lowest mode-switch
-zero at 488.4 MHz at ss_cold in mode 1 against the 500 MHz floor (schematic,
-``signoff sim`` on commit 2689d56), because the C_FF switch MSFP now loaded
-more capacitance. The 50 MS/s part has 34 units, which keeps the mode-1 C_FF
-at its 44 units and the switch zero where it was. The mode-1 centre stays at
--0.004.
-
-The table gives the model SNDR at -3 dBFS for C_int in units per half and C2
-as a factor of its old value, both modes scaled alike (``python3 -m
-coarsemash.centring`` on the parameters of ``signoff sim`` runs of the model
-bench at each corner, commit cee50dc, mean over noise seeds 1000 to 1002).
-V1 is the largest peak at -3 dBFS.
+The table gives the model SNDR at -3 dBFS for C_int in units a half and C2 as
+a factor of its old value (``python3 -m coarsemash.centring`` on the
+parameters of model bench runs on commit cee50dc, mean of noise seeds 1000 to
+1002). V1 is the largest peak at -3 dBFS.
 
 =======  ====  =======  =======  =======  =======  =======  =======  =======  ======
 C_int    C2    tt, 0    ss, 0    ff, 0    tt, 1    ss, 1    ff, 1    Worst    V1 (V)
 =======  ====  =======  =======  =======  =======  =======  =======  =======  ======
 11       1.0   56.63    52.82    57.20    56.77    53.10    59.68    52.82    0.576
-11       0.9   56.99    53.41    57.04    57.40    53.78    59.75    53.41    0.576
 11       0.8   57.11    53.81    56.98    58.08    54.49    59.11    53.81    0.576
 11       0.7   57.77    54.29    56.75    58.60    55.33    58.89    54.29    0.576
-11       0.6   57.74    54.50    56.78    59.41    56.43    58.28    54.50    0.576
 11       0.5   58.43    55.56    56.92    60.27    57.27    57.39    55.56    0.576
-11       0.4   58.36    55.59    56.27    59.16    57.53    55.36    55.36    0.576
 10       1.0   57.10    54.16    55.91    57.37    53.79    59.67    53.79    0.626
-10       0.8   57.60    54.86    55.08    59.19    55.02    57.85    54.86    0.626
 10       0.7   57.85    54.78    54.48    59.71    56.35    56.83    54.48    0.626
 =======  ====  =======  =======  =======  =======  =======  =======  =======  ======
 
-Ten C_int units take V1 to 0.626 V at ff_hot (mode 0), past the 0.6 V that
-Gm2's linear range is verified for, so C_int keeps eleven units. C2 at 0.5
-gives the best worst corner in the model, but there the fast corners drive V2
-to 0.96 V (mode 0) and 1.14 V (mode 1) differential against a flash-2 full
-scale of 0.44 V, with 19 and 33 % of the samples at an end code. The model
-holds Gm2's output as linear over that swing, and a smaller C2 also lightens
-the Gm2 common-mode loop's load. C2 is therefore 0.7 of its old value (0.33
-pF, 0.70 pF more at 50 MS/s), where V2 reaches 0.92 and 0.87 V at ff_hot
-against 0.78 and 0.62 V before. Scaling CDAC3 with C2 was worse at ff_hot
-(50.0 dB at a factor of 0.55, stage 2 at its end codes in 41 % of the samples).
-A C2 below the ideal loop's also fails the model test of a first-order stage-2
-NTF, so the nominal parameters keep the ideal C2 and the benches take the
-drawn value from the netlist.
+Ten C_int units take V1 past the 0.6 V that Gm2's linear range is verified
+for, so C_int keeps eleven. C2 at 0.5 gives the best worst corner, but the
+fast corners then drive V2 to 0.96 and 1.14 V differential against a flash-2
+full scale of 0.44 V, with 19 to 33 % of the samples at an end code, where the
+model's linear Gm2 output is least trustworthy. C2 is 0.7 of its old value
+(0.33 pF, 0.70 pF more at 50 MS/s). Scaling CDAC3 with C2 gave 50.0 dB at
+ff_hot. A C2 below the ideal loop's fails the model test of a first-order
+stage-2 NTF, so the nominal parameters keep the ideal C2 and the benches take
+the drawn value from the netlist. On commit f67f409 the model then read 54.11
+to 59.47 dB over both mismatch samples of every corner and mode, and the
+agreement bench 0.98, 0.51 and 2.23 dB at tt, ss_cold and ff_hot.
 
-The core with C2 at 0.7, C_FF at ten units and 34 in its 50 MS/s part reads
-as below (``signoff sim`` on commit f67f409, no mismatch, extracted core in
-the netlist). Model SNDR is at -3 dBFS with noise seed 1000, before and after
-from the model with the rppd two-port (commit cee50dc against f67f409).
 
-==========  ============  ============  ==============  ===============
-Corner      Mode          Model SNDR    Before          Integrator PM
-==========  ============  ============  ==============  ===============
-tt          0             57.53 dB      56.77 dB        not run
-ss_cold     0             54.20 dB      52.69 dB        73.8 deg
-ff_hot      0             57.37 dB      56.83 dB        67.8 deg
-tt          1             57.94 dB      56.69 dB        not run
-ss_cold     1             55.24 dB      53.27 dB        69.3 deg
-ff_hot      1             58.63 dB      60.04 dB        61.7 deg
-==========  ============  ============  ==============  ===============
+Trim centre after the reference repair
+--------------------------------------
 
-With mismatch samples 1 and 2 the model reads 54.11 to 59.47 dB, worst at
-ss_cold in mode 0 (sample 2), and V1 peaks at 0.591 V at ff_hot in mode 0
-against a Gm2 linear range of 0.625 V or more.
+With the reference at VDD/2 the DAC1 unit fell from 13.65 to 13.35 uA at tt,
+and the two mismatch samples of each corner came 3.4 to 5.4 % apart, mostly
+from the 3 um2 output diode MND and its copy MO1. Read in the model from the
+model bench's parameters (code 4, 2 MHz, in-phase residue against the model's
+step per code), the trim zero then lay between codes 5.2 and beyond 7, so the
+suppression bench would have picked codes 6 and 7, outside the trim rows.
+MND and its copies are now 2.25/3 um (W/L 0.75 as before), and MO1 is 4.4 %
+wider than MND. The zeros then lie between 3.8 and 5.2 at every corner and
+sample (model bench, mode 0), the samples 2.8 % apart at tt, and the model
+reads 53.97 to 57.89 dB (mode 0). Start-up stays at 0.72 us at ss_cold.
 
-The Gm2 common-mode loop keeps 51.2 and 50.9 degrees at ss_cold and ff_hot in
-mode 0 and 63.3 and 61.6 degrees in mode 1, and the lowest mode-switch zero
-reads 517.1 MHz at ss_cold. The agreement bench reads 0.98 dB at tt (29.45
-against 28.47 dB), 0.51 dB at ss_cold (25.42 against 25.93 dB) and 2.23 dB at
-ff_hot (29.27 against 27.03 dB). The core's quadrature residue moved by
--0.0018 at tt for the C_FF unit taken out, as the model predicts.
+Mode switches of the OTA
+------------------------
 
-The suppression bench picks code 5 at tt (28.47 dB untrimmed, 33.16 dB
-trimmed, V1 peak 0.242 V), the upper end of the codes allowed there, and code
-4 at ff_hot (27.03 dB untrimmed and trimmed, V1 peak 0.410 V). The ff_hot
-figure is still held by the quadrature residue, which the core carries 0.011
-above the model's.
+The cascoded OTA added MODE switches (MW1, MW2, 4 um) for 0.17 pF more Miller
+capacitance at 50 MS/s. With their capacitors added to the stability bench's
+switch print, MW1 read 1992 Ohm and a zero at 427 MHz at ss_cold, because its
+source sits at the first stage's output and leaves it little gate drive, and
+the C_a switches read 500.0 MHz against the 500 MHz floor. MW1 and MW2 are
+12 um, the C_a switches 8 um, and the lowest zero is 517 MHz (C_FF's switch,
+stability bench at ss_cold, 50 MS/s, extracted core).
