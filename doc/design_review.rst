@@ -302,3 +302,45 @@ read once more. Eight findings came out, R-11 to R-18.
        level-shift diode raises the replicas' drains.
      - The stability bench's ``v2_cm_error_v``, -7.4 to +6.3 mV at every
        corner in both modes; the headroom print.
+   * - R-14
+     - The stage-1 noise read 91 to 103 nV/rtHz referred to the input
+       against the plan's 63, most of it from DAC1's common-mode sinks at
+       0.2 V of overdrive.
+     - serious
+     - The sinks carry source resistors of 0.17 V, and the unit gates sit
+       behind a 400 kOhm filter, at the same current and power. The noise
+       reads 72 to 76 nV/rtHz. The DAC1 units now carry about 43 % of it, and
+       degenerating them is the next step.
+     - The model bench's ``noise_nv_rthz`` at every corner and sample
+       (estimate from ``.noise``); ``noise_plan`` stays open with that figure.
+   * - R-16
+     - The OTA's DC gain was 40.3 to 44.0 dB with its real load, because the
+       common-mode sense resistors loaded V1 and the first stage's local CMFB
+       resistors sat across its output.
+     - serious
+     - V1's common mode is sensed by two degenerated pairs that steer part of
+       the tail, the first-stage loads are cascoded, and MODE switches 0.17 pF
+       more Miller capacitance in at 50 MS/s through 12 um switches.
+     - The model bench's OTA block simulation, 52.4 to 59.2 dB at every
+       corner in both modes; ``pm_integrator``, ``pm_ota_cmfb`` and
+       ``mode_switch_zero`` on the extracted core.
+   * - R-17
+     - The model took every rppd as a DC resistor, so DAC2's current lagged
+       by about 1 ns on transistors and not in the model, and the agreement
+       read 4.0 dB at ff_hot.
+     - serious
+     - Each resistor geometry gets an AC deck at the bench's corner, and the
+       model takes a pi two-port fitted over 2 to 50 MHz. C_FF was re-centred
+       on it (ten units), CDAC2 kept its value, and C2 was cut to 0.7 of its
+       value with the model centring the loop between the corners.
+     - ``model_agreement`` at every corner; the model's ``sndr_db``; the
+       sndr bench's ``tap_gain_error_pct``.
+   * - R-18
+     - The sign-off cost 447 CPU-minutes and 59 minutes of wall time on 8
+       cores, with ngspice on its Sparse solver.
+     - serious
+     - Every transient deck solves with KLU (noise decks keep Sparse), and
+       bench time-outs are at least twice the slowest run. The device count
+       was not cut further.
+     - The README's CPU table from the whole sign-off run; ``modulator_cpu``
+       stays open with its profile.
