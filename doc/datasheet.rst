@@ -256,7 +256,7 @@ at 2 MHz), at trim code 4.
 
 .. image:: s1_core_layout.png
 
-The drawn stage-1 core, 377 by 211 um.
+The drawn stage-1 core, 428 by 230 um.
 
 .. image:: ncf_layout.png
 

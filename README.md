@@ -98,7 +98,9 @@ The Python model (`python/coarsemash/`) solves both continuous-time loops
 exactly between clock edges, with the DAC timing of the circuit, and runs the
 frequency-domain least-squares calibration of the NCF taps. Every parameter
 of a model run comes from block simulations at the bench's corner and
-mismatch sample: the rppd and cap_cmim values, the VS and V2 loads, the OTA's
+mismatch sample: the cap_cmim values, each rppd as a two-port (its DC
+resistance and its capacitance to the body, fitted over 2 to 50 MHz from an AC
+deck of the kit's device), the VS and V2 loads, the OTA's
 gain and bandwidth with its real load, every DAC1 and DAC3 unit current, both
 flashes' trip points from a DC sweep of their preamplifiers, Gm2's
 transconductance and its excess current over a DC sweep of V1, and the
@@ -127,9 +129,10 @@ latches on the right. The DAC1 units are common-centroid with dummies, the
 RDAC2 units sit interleaved with the R_FF segments, and C_int, C_a, C_FF and
 CDAC2 are arrays of unit cap_cmim. The core has its own OTA-output pins (OP,
 ON), joined to V1 in the level above, so that the stability bench can open the
-integrator and the OTA's common-mode loop there. The core is 377 by 211 um
-(0.080 mm2), twice the plan's 0.04 mm2; the filter network alone takes
-201 by 182 um, most of it the unit capacitor arrays.
+integrator and the OTA's common-mode loop there. The core is 428 by 230 um
+(0.098 mm2), about 2.5 times the plan's 0.04 mm2. The filter network alone
+takes 201 by 182 um, most of it the unit capacitor arrays, and the cascoded
+OTA 192 by 70 um.
 
 Every bench that holds s1_core simulates its capacitance-only extraction,
 through the `s1_core` cell of the models configuration. The leaves stay listed
