@@ -72,7 +72,7 @@ def test_fill_deck_known_answer_and_checks():
 
 
 def test_modulator_deck_filled_with_the_stimulus_of_the_stage1_deck(tmp_path):
-    print("the modulator deck fills completely and keeps the driver and clock of the stage-1 deck")
+    print("the modulator deck fills completely, with the input driver of the stage-1 deck and a buffered clock")
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* cells\n")
     deck = cosim.modulator_deck(tmp_path / "header.spice", netlist, 1.2, 1, PERIOD, 0.4, 1.95e6,
@@ -93,8 +93,7 @@ def test_modulator_deck_filled_with_the_stimulus_of_the_stage1_deck(tmp_path):
     assert f".include {transistor.CLOCK_DRIVER}" in deck
     assert re.search(r"^xclkdrv clkdd 0 clkin clksrc clock_driver$", deck, re.MULTILINE)
     stage1 = transistor.stimulus(1.2, PERIOD, 0.4, 1.95e6)
-    assert f".include {transistor.CLOCK_DRIVER}" in stage1
-    assert re.search(r"^xclkdrv clkdd 0 clkin clksrc clock_driver$", stage1, re.MULTILINE)
+    assert re.search(rf"^rclk clksrc clk {transistor.SOURCE_OHMS}$", stage1, re.MULTILINE)
 
 
 def test_clock_driver_is_a_subcircuit_of_kit_devices():

@@ -10,8 +10,10 @@ from .trim import phasor
 
 FREQUENCY = 2.0e6
 AMPLITUDE_DBFS = -6.0
-WARMUP_CYCLES = 50
-RECORD_CYCLES = 250
+# The loop settles within a few cycles of its operating point, so 20 cycles of
+# warm-up suffice, and 200 samples hold four periods of the 2 MHz tone.
+WARMUP_CYCLES = 20
+RECORD_CYCLES = 200
 
 
 def residue(v1, e1, u, period):

@@ -132,11 +132,8 @@ vinn srcn cm dc 0 sin(0 {-amplitude / 2} {frequency})
 rsp srcp inp {SOURCE_OHMS}
 rsn srcn inn {SOURCE_OHMS}
 
-* clock through the bench buffer, falling edge 0.1 ns after each sample time nT
-.include {CLOCK_DRIVER}
-vclkdd clkdd 0 {vdd}
-vclk clkin 0 pulse({vdd} 0 0 {CLOCK_EDGE} {CLOCK_EDGE} {period / 2 - CLOCK_EDGE} {period})
-xclkdrv clkdd 0 clkin clksrc clock_driver
+* clock: falling edge at each sample time nT
+vclk clksrc 0 pulse({vdd} 0 0 {CLOCK_EDGE} {CLOCK_EDGE} {period / 2 - CLOCK_EDGE} {period})
 rclk clksrc clk {SOURCE_OHMS}
 
 * Output capacitance of the input driver at each pin. Without it the inputs
