@@ -1054,3 +1054,18 @@ source sits at the first stage's output and leaves it little gate drive, and
 the C_a switches read 500.0 MHz against the 500 MHz floor. MW1 and MW2 are
 12 um, the C_a switches 8 um, and the lowest zero is 517 MHz (C_FF's switch,
 stability bench at ss_cold, 50 MS/s, extracted core).
+
+Sign-off time on this host
+--------------------------
+
+A clean-clone sign-off started on commit 418f3e5 ran its stage-1 runs at 1000
+to 1090 CPU-s and its whole-modulator runs at 1730 to 1850 CPU-s with eight
+runs on eight cores, against 474 to 565 and 947 to 1434 CPU-s in the run of
+record before it. The iteration counts were those of the earlier trees (a
+stage-1 run with the plain pulse: 112,055 Newton iterations; with the clock
+buffer 126,978; with the cascoded OTA 126,267), so most of the difference is
+the host. Projected from its first 35 minutes, the whole sign-off would have
+taken about 120 minutes, CI's limit, so it was stopped. The stage-1 runs now
+take 20 warm-up and 200 record cycles (four periods of the 2 MHz tone) instead
+of 50 and 250, and keep the plain clock pulse, which has not stopped them since
+the node shunts came in and costs 12 % fewer iterations than the buffer.
