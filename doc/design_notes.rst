@@ -785,44 +785,17 @@ Noise-cancellation logic inside the transistor run
 --------------------------------------------------
 
 The sndr bench runs the ncf module in Icarus inside the whole-modulator
-transient, through ngspice's d_cosim model, and loads each D output with the
-logic's input (11 fF) in place of the earlier 20 fF estimate. With 20 fF the
-run with the logic (tt, 100 MS/s, extracted core, ``signoff sim`` of the sndr
-bench) gives exactly the figures of the run without it (52.68 dB, 1.6581 mW,
-4.774 ns from a DAC edge to the next sample), so the deck and the logic leave
-the analog result where it was. With 11 fF a few decisions change, and the tt
-runs read 50.16 dB at 100 MS/s and 52.42 dB at 50 MS/s, against 52.68 and
-54.71 dB before, within the scatter of a 256-sample figure. In every run with
-the logic, the one below included, its output equals the Python NCF's in every
-sample.
-
-Four traps came up while the deck was built.
-
-The logic's output stayed at zero for a whole run, with no error or warning.
-The ncf module has no timescale directive, so Icarus counts its time in
-seconds, and the ngspice shim advances the logic only by whole units of that
-time, so a 10 ns clock never moved it. The bench now compiles the module with a
-1 ps default timescale (``+timescale+1ps/1ps`` in an iverilog command file).
-
-The output record that ngspice writes for the logic (``eprvcd``) holds value
-changes and no end time. A read after the run had stopped would return the
-last value without complaint. The run now goes on 5.5 periods past the last
-sample, which covers the logic's latency of 4.5 periods and a read half a
-period later, and the bench fails when the run ended before the last read.
-
-With any XSPICE device in a circuit, ngspice cuts the transient's trtol from 7
-to 1 for the whole run and says so in one log line. The first whole run with
-the logic (tt, 100 MS/s, extracted core, ``signoff sim`` of the sndr bench)
-took 1872 CPU-s of ngspice, with 162 accepted and 53 rejected time points a
-cycle, against 1049 CPU-s and 86 and 20 for the same run without the logic.
-The bridges, the register source and the logic hold no analog state, so the
-deck sets ``xtrtol`` to 7, the default of every other bench, before the run.
-The run then takes 86 accepted and 21 rejected time points a cycle again.
-
-ngspice's expressions have no modulo operator. A trim bit written with ``%``
-came out as a fractional voltage (1.8 V for a 1.2 V supply) without an error,
-so the deck takes the bits of the trim code with ``floor``.
-
+transient through ngspice's d_cosim model, with each D output loaded by the
+logic's input (11 fF). Four traps came up. The logic's output stayed at zero
+for a whole run with no warning, because the module has no timescale directive
+and the shim advanced it only by whole seconds, so the bench compiles it with a
+1 ps default timescale. The logic's output record (``eprvcd``) holds value
+changes and no end time, so the run goes on 5.5 periods past the last sample
+and the bench fails when it ended before the last read. Any XSPICE device cuts
+the transient's trtol from 7 to 1 (162 accepted and 53 rejected points a cycle
+against 86 and 20), so the deck sets ``xtrtol`` back to 7. A trim bit written
+with ``%`` came out as a fractional voltage without an error, so the deck takes
+the bits with ``floor``.
 
 Stops and dead logic in the whole-modulator run
 -----------------------------------------------
