@@ -142,8 +142,8 @@ def test_wiring_capacitance_sums_the_extracted_net(tmp_path):
     netlist.write_text(".subckt s1_core VDD VSS VSP VSN\n"
                        "X0 VSP VSS rppd l=10u w=1u\n"
                        "C0 VSP VSS 12f\nC1 VSN VSP 3.0e-15\nC2 VSN VSS 40f\n.ends\n")
-    assert wiring_capacitance(netlist, "s1_core", "VSP") == pytest.approx(15e-15)
-    assert wiring_capacitance(netlist, "s1_core", "VSN") == pytest.approx(43e-15)
+    assert wiring_capacitance(netlist, "s1_core", "VSP") == pytest.approx(15e-15, rel=1e-9, abs=0)
+    assert wiring_capacitance(netlist, "s1_core", "VSN") == pytest.approx(43e-15, rel=1e-9, abs=0)
 
 
 def test_wiring_capacitance_of_the_schematic_core_is_zero(tmp_path):

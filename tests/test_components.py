@@ -37,12 +37,12 @@ def test_values_at_typical(tmp_path):
 
     # rppd at 260 ohm/sq and cap_cmim at 1.5 fF/um^2, within the heads and edges
     assert mode0.r_direct == pytest.approx(260 * 77, rel=0.05)
-    assert mode0.c_int == pytest.approx(1.5e-3 * 18 * 18 * 1e-12, rel=0.05)
+    assert mode0.c_int == pytest.approx(1.5e-3 * 18 * 18 * 1e-12, rel=0.05, abs=0)
 
     # second halves switched in for mode 1 only
-    assert mode1.c_int == pytest.approx(2 * mode0.c_int, rel=1e-6)
-    assert mode1.c_dac2_unit == pytest.approx(2 * mode0.c_dac2_unit, rel=1e-6)
-    assert mode0.c_dac2_idle == pytest.approx(3 * mode0.c_dac2_unit, rel=1e-6)
+    assert mode1.c_int == pytest.approx(2 * mode0.c_int, rel=1e-6, abs=0)
+    assert mode1.c_dac2_unit == pytest.approx(2 * mode0.c_dac2_unit, rel=1e-6, abs=0)
+    assert mode0.c_dac2_idle == pytest.approx(3 * mode0.c_dac2_unit, rel=1e-6, abs=0)
     assert mode1.c_dac3_idle == 0.0
     assert mode1.c_ff > 2.5 * mode0.c_ff
 
