@@ -1042,3 +1042,18 @@ taken about 120 minutes, CI's limit, so it was stopped. The stage-1 runs now
 take 20 warm-up and 200 record cycles (four periods of the 2 MHz tone) instead
 of 50 and 250, and keep the plain clock pulse, which has not stopped them since
 the node shunts came in and costs 12 % fewer iterations than the buffer.
+
+Logic clock events taken back at ss_cold
+----------------------------------------
+
+In the clean-clone sign-off on commit 9ef7752 every ss_cold whole-modulator run
+(both modes, both samples) ended with 197 to 287 "time reversal" errors of
+d_cosim's Icarus shim, each about 6 ps before a rising edge of the logic's
+clock (65.228 ns, 75.228 ns and so on). The clock bridge posts its event 10 ps
+after the CLK crossing that it finds inside a time step. At ss_cold the
+buffered clock edge is slow, ngspice then backs up to the crossing it was asked
+to hit after Icarus had already taken the event, and the shim cannot go back.
+The tt and ff_hot runs showed none. The bench fails a run whose log holds an
+error, so ss_cold has no whole-modulator figure in that run. The repair belongs
+in the bench: a clock for the logic whose edge ngspice meets at a breakpoint,
+or a bridge delay longer than the largest step across the edge.
