@@ -79,7 +79,7 @@ build/python.stamp:
 # whole modulator at typical, mode 0, with a quick look at its spectrum
 SIM_RUN := build/signoff/coarsemash.sim.sndr/spec/sndr/tt_mode_0.0
 sim: netlists python
-	@echo "sim: whole modulator at tt, 100 MS/s, about 15 CPU-minutes; the bench's log follows"
+	@echo "sim: whole modulator at tt, 100 MS/s, about 30 CPU-minutes; the bench's log follows"
 	@rm -rf build/signoff/coarsemash.sim.sndr; mkdir -p build
 	@signoff sim $(CONFIG) sndr --corner tt --at mode=0 --samples 0 > build/sim.log 2>&1 & run=$$!; \
 	  until [ -f $(SIM_RUN)/command.log ] || ! kill -0 $$run 2>/dev/null; do sleep 2; done; \

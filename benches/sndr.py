@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Whole-modulator SNDR bench
 
-import resource
 import sys
 import time
 from pathlib import Path
@@ -76,24 +75,10 @@ def main():
     deck.write_text(deck_text(stop, power_up))
     say(f"transistor run: {cycles} cycles at {1e-6 / period:.0f} MS/s, tone {frequency / 1e6:.3f} MHz, "
         f"{stop / period:.1f} cycles simulated for the power-up and the logic's latency")
-    # The repeat at the tighter tolerance is a fallback only; the stopped
-    # run's log is kept beside it and the repeat is printed as a figure.
-    repeats = 0
-    children_before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    try:
-        run = transistor.run_ngspice(deck, folder)
-    except RuntimeError:
-        log = folder / "modulator.log"
-        if "timestep too small" not in log.read_text().lower():
-            raise
-        log.rename(folder / "modulator_stopped.log")
-        say(f"fallback: ngspice stopped with 'timestep too small' (log in modulator_stopped.log); "
-            f"the run is repeated with '{transistor.TIGHT_TRANSIENT_OPTIONS}'")
-        deck.write_text(deck_text(stop, power_up, transistor.TIGHT_TRANSIENT_OPTIONS))
-        run = transistor.run_ngspice(deck, folder)
-        repeats = 1
-    ngspice_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - children_before
-    say(f"ngspice CPU {ngspice_cpu:.1f} s")
+    # A run that stops is not repeated at a tighter tolerance: a repeat costs
+    # about twice the run and would take the sign-off past CI's time.
+    run = transistor.run_ngspice(deck, folder)
+    say(f"ngspice CPU {run['cpu_s']:.1f} s")
     say(transistor.solver_summary(run["log"], stop / period))
 
     # decisions read after each rising edge
@@ -151,8 +136,7 @@ def main():
     print(f"tap_gain_error_pct = {gain_error:.2f}")
     print(f"ota_dc_gain_db = {20 * np.log10(ota.dc_gain):.2f}")
     print(f"ota_unity_mhz = {ota.unity_hz / 1e6:.1f}")
-    print(f"ngspice_cpu_s = {ngspice_cpu:.1f}")
-    print(f"repeated_runs = {repeats}")
+    print(f"ngspice_cpu_s = {run['cpu_s']:.1f}")
     return 0
 
 

@@ -847,8 +847,10 @@ the sample time by 0.1 ns. With it the same deck passes 2.9 us, and whole
 tt runs (extracted core, KLU) finish in both modes without a repeat: 53.42 dB
 at 100 MS/s and 54.75 dB at 50 MS/s, with 93 and 96 accepted and 25 and 26
 rejected points a cycle (86 and 21 before) and 3.9 Newton iterations a point.
-The repeat at reltol 1e-4 stays as a fallback that keeps the stopped run's log
-and prints ``repeated_runs``, which rows ``sndr_no_repeat`` hold at zero.
+In the clean-clone sign-off on 9ef7752 the ff_hot 50 MS/s run of sample 2
+still stopped the same way at 1.96 us, at a falling edge, and its repeat at
+reltol 1e-4 would have taken the sign-off past CI's 120 minutes, so the
+repeat is gone and such a run fails its rows.
 
 DAC reference amplifier and its sink mirror
 -------------------------------------------

@@ -272,13 +272,14 @@ read once more. Eight findings came out, R-11 to R-18.
        at reltol 1e-4 outlasted the bench's time-out.
      - serious
      - Newton failed down to ngspice's smallest step where the bench pulse
-       source's slope jumps on the CLK pin. The bench clock now comes from a
-       buffer of two kit inverters through 50 Ohm. The repeat stays as a
-       fallback that keeps the stopped log and prints ``repeated_runs``.
-       Every time-out is at least twice its bench's slowest run.
-     - Rows ``sndr_no_repeat`` and ``sndr_no_repeat_typical`` hold the
-       repeats at zero in every sndr run; ``sndr_typical`` and
-       ``sndr_corners``; the README's CPU table.
+       source's slope jumps on the CLK pin. The whole-modulator bench clock
+       now comes from a buffer of two kit inverters through 50 Ohm, which
+       took the tt runs through. The ff_hot 50 MS/s run of sample 2 still
+       stopped at a falling edge (1.96 us), and the ss_cold runs end with
+       co-simulation time-reversal errors, so both stay open. The repeat at
+       a tighter tolerance was dropped, because it took the sign-off past
+       CI's time. Every time-out is at least twice its bench's slowest run.
+     - ``sndr_typical`` and ``sndr_corners`` (open); the README's CPU table.
    * - R-13
      - The 1/R reference's amplifier hung from the comparator line, which
        MODE halves, its input MA2 sat in the linear region at ss_cold (-34 mV,

@@ -27,10 +27,6 @@ PROGRESS_SECONDS = 60
 # time points; it breaks .noise, so noise decks keep the Sparse solver.
 TRANSIENT_OPTIONS = ".options klu method=gear reltol=1e-3 rshunt=1e12"
 
-# A whole-modulator run that still stops with 'timestep too small' at a clock
-# edge is repeated once at this tolerance, which costs about twice the time points.
-TIGHT_TRANSIENT_OPTIONS = ".options klu method=gear reltol=1e-4 rshunt=1e12"
-
 
 @dataclass
 class Corner:
