@@ -51,10 +51,9 @@ def main():
     logic = cosim.compile_logic(folder)
     (folder / "registers.txt").write_text(cosim.register_table(taps, period))
 
-    def deck_text(stop, power_up, options=transistor.TRANSIENT_OPTIONS):
+    def deck_text(stop, power_up):
         return cosim.modulator_deck(header, netlist, vdd, mode, period, amplitude, frequency, stop,
-                                    TRIM_CODE, "registers.txt", logic, power_up=power_up,
-                                    options=options)
+                                    TRIM_CODE, "registers.txt", logic, power_up=power_up)
 
     probe = folder / "operating_point.cir"
     probe.write_text(cosim.operating_point_deck(deck_text(cosim.logic_stop(cycles, period), False)))
