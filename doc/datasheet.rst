@@ -42,7 +42,8 @@ Analog macro (``coarsemash``):
    * - INP, INN
      - input
      - differential input at VDD/2; full scale (0 dBFS) is a differential peak
-       of 2/3 VDD (0.80 V at 1.2 V); each pin sinks about 12 uA DC
+       of 2/3 VDD (0.80 V at 1.2 V); the pins are resistive and carry a DC
+       current into the input network, which this datasheet does not specify
    * - VCM
      - output
      - VDD/2 for your input driver, at most 1 uA of load
@@ -146,12 +147,17 @@ Trimming
 --------
 
 TRIM[2:0] sets a bank of switched rppd legs across the T-network, which moves
-the feedforward gain in steps of about 2.8 % of DAC1's full scale (tt, from
-the suppression bench). You set it once, on pins. The sign-off's trim search,
-run on the extracted stage-1 core, chose code 4 or 5 at every corner and
-mismatch sample (figure ``trim_codes.png``), and code 4 alone already meets the
+the feedforward gain in steps of about 2.8 % of DAC1's full scale (tt, from the
+suppression bench). You set it once, on pins. The sign-off's trim search, run on
+the extracted stage-1 core, chose code 4 or 5 at every corner and mismatch
+sample (figure ``trim_codes.png``), and code 4 alone already meets the
 specification's 20 dB of suppression everywhere. Tie TRIM to 4 unless your own
-characterisation says otherwise.
+characterisation says otherwise. Suppression is the input tone over the tone
+left at V1, both sampled at the sampling (falling) edges of CLK, with stage 1's
+quantization error (VS less the flash-1 level decided at the same edge, 16 lags)
+fitted out of V1 by least squares together with a constant. The plain tone ratio
+at V1 reads lower, because that error carries a component at the input
+frequency.
 
 The trim cannot be found from the output codes of a part. The model shows that
 the tone in D2 does not track the suppression at V1, because stage 1's

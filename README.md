@@ -59,6 +59,12 @@ Mismatch rows run two seeded samples at each corner.
 | Logic: self-checking bench, reset test, routed flow | slow and fast corners, 5 % derate | 0 failures, 0 unknown outputs, 0 violations, setup slack 1.67 ns, hold slack 0.107 ns | RTL in Icarus, OpenROAD |
 | Stage-1 core DRC, LVS, input branch, planted via | layout, every corner | no DRC error, LVS match, 3 rows met, fault caught (`signoff run signoff/s1_core.toml` on the same layout) | extracted core alone |
 
+Suppression is the input tone over the tone left at V1, both sampled at the
+sampling (falling) edges of CLK, with stage 1's quantization error (VS less the
+flash-1 level decided at the same edge, 16 lags) fitted out of V1 by least
+squares together with a constant. The plain tone ratio at V1 reads lower,
+because that error carries a component at the input frequency.
+
 Every ss_cold whole-modulator run of that sign-off ended with "time reversal"
 errors of the logic's co-simulation at the rising clock edges (design notes),
 and the ff_hot 50 MS/s run of mismatch sample 2 stopped with "timestep too
