@@ -160,8 +160,8 @@ at V1 reads lower, because that error carries a component at the input
 frequency.
 
 The trim cannot be found from the output codes of a part. The model shows that
-the tone in D2 does not track the suppression at V1, because stage 1's
-quantization error carries a component at the input frequency of its own.
+the tone in D2 does not track the suppression at V1, because of that same
+component of the quantization error at the input frequency.
 
 
 Calibration
